@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from verso import measure, post
+from verso.waves import read_wrdata
+
+
+def report(name, label, result, band_mv):
+    post.figure(name, result.time * 1e9)
+    if not result.settled:
+        post.note(f"{label} is still outside +/-{band_mv:g} mV one period after its launch, "
+                  f"so {name} is the period or more")
+    elif result.time == 0:
+        post.note(f"{label} stays inside +/-{band_mv:g} mV of its final value from the launch on, "
+                  f"so {name} is 0")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Settling of the step bench's run")
+    parser.add_argument("--up", type=int, required=True,
+                        help="index of the falling clk edge that launches the up step, from 0")
+    parser.add_argument("--down", type=int, required=True,
+                        help="index of the falling clk edge that launches the down step")
+    parser.add_argument("--band-mv", type=float, default=0.39, help="half-width of the band")
+    parser.add_argument("--waves", default="step.txt", help="wrdata file in the run folder")
+    args = parser.parse_args()
+
+    volts = post.supply_volts()
+    waves = read_wrdata(post.run_file(args.waves))
+    time = waves.time
+    signal = waves.column("v(outp)") - waves.column("v(outn)")
+    edges = measure.falling_edges(time, waves.column("v(clk)"), volts)
+    band = args.band_mv * 1e-3
+
+    up = measure.step_response(time, signal, edges, args.up, band)
+    down = measure.step_response(time, signal, edges, args.down, band)
+    report("settle_up_ns", "the up step", up.settling, args.band_mv)
+    report("settle_down_ns", "the down step", down.settling, args.band_mv)
+    report("settle_ns", "the worse step", measure.worst_settling(up.settling, down.settling),
+           args.band_mv)
+    post.figure("excursion_mv", max(up.excursion, down.excursion) * 1e3)
+    post.figure("step_mv", (up.final - up.initial) * 1e3)
+
+
+if __name__ == "__main__":
+    post.run(main)

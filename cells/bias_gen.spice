@@ -1,0 +1,22 @@
+.subckt bias_gen iref vbn vbc vtail vdda vss
+
+* REFERENCE BRANCH
+* The resistor drop between the cascode gate and vbn sets the source device's drain voltage.
+xrc iref vbn vss sky130_fd_pr__res_high_po_0p35 l=11 $ drop about 0.36 V at 31.25 uA, source Vds near 0.4 V at every corner
+xcas vbn iref nsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode copy
+xsrc_a nsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source copy, half a
+xsrc_b nsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source copy, half b
+
+* TAIL BIAS BRANCH
+xmir_a nmir vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit of current into the pmos mirror
+xmir_b nmir vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirc npd vbc nmir vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascoded like the array so the copy tracks it
+xpd npd npd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long channel pmos mirror, Vov near 0.3 V
+xpo vtail npd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode the preamp tail scales from
+
+* DECOUPLING
+xrf iref vbc vss sky130_fd_pr__res_high_po_0p35 l=20 $ with xcc, about 40 ns, keeps array kickback off the reference node
+xcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 2 pF, holds vbn against drain kickback through the array
+xcc vbc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 2 pF on the cascode gates
+.ends

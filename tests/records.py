@@ -1,0 +1,135 @@
+import numpy as np
+
+VDD = 1.8
+PERIOD = 10e-9
+EDGE = 50e-12                   # clock ramp, 0 to vdd
+FIRST_FALL = 5e-9               # 50% point of falling edge 0
+COMMON = 1.7                    # output common mode
+FULL_SCALE = 99.6e-3            # differential peak at 0 dBFS
+
+
+def falls(stop, period=PERIOD):
+    """50% points of the falling edges, with one before the record so that it starts mid-period."""
+    return FIRST_FALL + period * np.arange(-1, int((stop - FIRST_FALL) / period) + 2)
+
+
+def clock_corners(fall_times):
+    """Corners of a clock with linear edges falling through vdd/2 at fall_times, rising halfway."""
+    fall_times = np.asarray(fall_times)
+    rises = 0.5 * (fall_times[:-1] + fall_times[1:])
+    times = np.concatenate((fall_times - EDGE / 2, fall_times + EDGE / 2, rises - EDGE / 2,
+                            rises + EDGE / 2))
+    levels = np.concatenate((np.full(len(fall_times), VDD), np.zeros(len(fall_times)),
+                             np.zeros(len(rises)), np.full(len(rises), VDD)))
+    order = np.argsort(times)
+    return times[order], levels[order]
+
+
+def clock(time, fall_times):
+    return np.interp(time, *clock_corners(fall_times))
+
+
+def grid(stop, shortest, longest, breakpoints=(), seed=1):
+    """Random time steps between shortest and longest, plus every breakpoint, as ngspice does."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(shortest, longest, int(2 * stop / (shortest + longest)) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < stop]
+    breakpoints = np.asarray([point for point in breakpoints if 0 < point < stop])
+    if breakpoints.size:
+        nearest = np.searchsorted(breakpoints, time).clip(1, len(breakpoints) - 1)
+        distance = np.minimum(np.abs(time - breakpoints[nearest - 1]),
+                              np.abs(time - breakpoints[nearest]))
+        time = time[distance > 1e-12]
+    return np.union1d(np.concatenate((time, breakpoints, [stop])), [0.0])
+
+
+def write_wrdata(path, columns):
+    """Write columns (name to array, time first) as ngspice's wrdata does."""
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
+        np.savetxt(handle, data, fmt=" %.8e", delimiter=" ")
+    return path
+
+
+def differential(time, signal, fall_times, **extra):
+    columns = {"time": time, "v(outp)": COMMON + signal / 2, "v(outn)": COMMON - signal / 2,
+               "v(clk)": clock(time, fall_times)}
+    columns.update(extra)
+    return columns
+
+
+# SINE BENCH RECORD
+LAUNCH = 3                      # falling edge that launches the first sample
+SINE_STOP = FIRST_FALL + (LAUNCH + 66) * PERIOD
+SPIKE = (10e-9, 10.1e-9, 19.9e-9, 20e-9)                  # before the record
+CURRENTS = {"vdda": -2.5e-3, "vddd": -0.4e-3, "viref": -31.25e-6}
+
+
+def sine(time, cycles=7, tones=(), periods=64):
+    """Full-scale carrier of cycles per record plus tones given as (frequency over carrier, dBc)."""
+    phase = 2 * np.pi * cycles / (periods * PERIOD) * (time - (FIRST_FALL + LAUNCH * PERIOD))
+    signal = FULL_SCALE * np.sin(phase + 0.3)
+    for ratio, dbc in tones:
+        signal += FULL_SCALE * 10 ** (-dbc / 20) * np.sin(ratio * phase + 0.7 * ratio)
+    return signal
+
+
+def write_sine(path, cycles=7, tones=(), time=None, fall_times=None, offset=0.0):
+    """Sine record with constant supply currents and a 1 A spike on vdda before the record."""
+    if fall_times is None:
+        fall_times = falls(SINE_STOP)
+    if time is None:
+        breakpoints = np.sort(np.concatenate((clock_corners(fall_times)[0], SPIKE)))
+        time = grid(SINE_STOP, 5e-12, 40e-12, breakpoints)
+    spike = np.interp(time, SPIKE, [0, -1.0, -1.0, 0])
+    currents = {f"i({name})": np.full_like(time, value) for name, value in CURRENTS.items()}
+    currents["i(vdda)"] = currents["i(vdda)"] + spike
+    columns = differential(time, sine(time, cycles, tones) + offset, fall_times)
+    columns.update(currents)
+    return write_wrdata(path, columns)
+
+
+# STEP BENCH RECORD
+UP = 2                          # falling edge that launches code 255
+DOWN = 6                        # and the one that launches code 0
+STEP = 0.2
+BAND = 0.39e-3
+STEP_STOP = FIRST_FALL + (DOWN + 4) * PERIOD + 5e-9
+
+
+def launch(index):
+    return FIRST_FALL + index * PERIOD
+
+
+def step(time, tau_up, tau_down, delay=0.0, blips=(), shifts=()):
+    """RC step up from launch(UP) + delay and back down from launch(DOWN), plus triangular blips
+    given as (centre, half width, height) and steps given as (time, size)."""
+    start, stop = launch(UP) + delay, launch(DOWN)
+    rising = STEP * (1 - np.exp(-np.clip(time - start, 0, None) / tau_up))
+    held = STEP * (1 - np.exp(-(stop - start) / tau_up))
+    signal = np.where(time < stop, rising,
+                      held * np.exp(-np.clip(time - stop, 0, None) / tau_down))
+    for centre, half_width, height in blips:
+        signal += np.interp(time, [centre - half_width, centre, centre + half_width],
+                            [0, height, 0])
+    for moment, size in shifts:
+        signal += np.where(time >= moment, size, 0.0)
+    return signal
+
+
+def write_step(path, tau_up, tau_down, delay=0.0, blips=(), shifts=(), fall_times=None,
+               clock_column=True):
+    if fall_times is None:
+        fall_times = falls(STEP_STOP)
+    breakpoints = [*clock_corners(fall_times)[0], launch(UP) + delay, launch(DOWN)]
+    for centre, half_width, _ in blips:
+        breakpoints += [centre - half_width, centre, centre + half_width]
+    breakpoints += [moment for moment, _ in shifts]
+    time = grid(STEP_STOP, 2e-12, 20e-12, np.sort(breakpoints))
+    columns = differential(time, step(time, tau_up, tau_down, delay, blips, shifts), fall_times)
+    if not clock_column:
+        del columns["v(clk)"]
+    return write_wrdata(path, columns)

@@ -1,0 +1,289 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import records
+from records import BAND, DOWN, LAUNCH, PERIOD, STEP, UP, VDD
+from verso import measure
+from verso.measure import MeasurementError, Settling
+from verso.waves import WaveformError, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+CARRIER_MHZ = 7 / (64 * PERIOD) * 1e-6
+
+
+def spectrum_of(path, offset=0.0, cycles=7):
+    waves = read_wrdata(path)
+    edges = measure.falling_edges(waves.time, waves.column("v(clk)"), VDD)
+    start, period = measure.record_window(edges, LAUNCH, offset, 64)
+    signal = waves.column("v(outp)") - waves.column("v(outn)")
+    return measure.sfdr(waves.time, signal, start, period, cycles=cycles)
+
+
+# CLOCK EDGES
+def test_falling_edges_only():
+    fall_times = records.falls(60e-9)
+    time = records.grid(60e-9, 2e-12, 20e-12, np.sort(records.clock_corners(fall_times)[0]))
+    clock = records.clock(time, fall_times)
+    glitch = (time > 40e-9) & (time < 40.2e-9)                  # dips to 40% of vdd, no edge
+    clock[glitch] = 0.4 * VDD
+    edges = measure.falling_edges(time, clock, VDD)
+    assert edges == pytest.approx(fall_times[1:-1], abs=1e-15)
+
+
+def test_flat_clock_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasurementError, match="never falls"):
+        measure.falling_edges(time, np.full_like(time, VDD), VDD)
+
+
+def test_record_window_with_offset():
+    edges = records.FIRST_FALL + PERIOD * np.arange(80)
+    edges[70:] += 1e-9                                          # outside every window below
+    assert measure.record_window(edges, 3, 0.0, 64) == pytest.approx((35e-9, PERIOD))
+    assert measure.record_window(edges, 3, 2.5e-9, 64) == pytest.approx((37.5e-9, PERIOD))
+    assert measure.record_window(edges, 3, 12.5e-9, 64) == pytest.approx((47.5e-9, PERIOD))
+    with pytest.raises(MeasurementError, match="spacing varies"):
+        measure.record_window(edges, 6, 0.0, 64)
+
+
+# SFDR
+@pytest.mark.parametrize("tones, answer, spur_mhz", [
+    ([(3, 50)], 50.0, 3 * CARRIER_MHZ),
+    ([(3, 50), (2, 40)], 40.0, 2 * CARRIER_MHZ),
+    ([(3, 50), (40 / 7, 30)], 50.0, 3 * CARRIER_MHZ),             # bin 40 lies above fs/2
+])
+def test_sfdr_known_harmonics(tmp_path, tones, answer, spur_mhz):
+    spectrum = spectrum_of(records.write_sine(tmp_path / "sine.txt", tones=tones, offset=3e-3))
+    assert spectrum.sfdr_db == pytest.approx(answer, abs=0.1)
+    assert spectrum.carrier_amplitude == pytest.approx(records.FULL_SCALE, rel=1e-3)
+    assert spectrum.spur_frequency * 1e-6 == pytest.approx(spur_mhz, rel=1e-6)
+
+
+def test_sfdr_record_offset(tmp_path):
+    path = records.write_sine(tmp_path / "sine.txt", tones=[(3, 50)])
+    assert spectrum_of(path, offset=2.5e-9).sfdr_db == pytest.approx(50.0, abs=0.1)
+
+
+def test_sfdr_non_uniform_time(tmp_path):
+    fall_times = records.falls(records.SINE_STOP)
+    corners = np.sort(records.clock_corners(fall_times)[0])
+    middle = 300e-9
+    dense = records.grid(records.SINE_STOP, 2e-12, 6e-12, corners, seed=2)
+    sparse = records.grid(records.SINE_STOP, 40e-12, 60e-12, corners, seed=3)
+    time = np.union1d(dense[dense < middle], sparse[sparse >= middle])
+    steps = np.diff(time)
+    assert steps[time[1:] < middle].mean() * 5 < steps[time[1:] > middle].mean()
+    path = records.write_sine(tmp_path / "sine.txt", tones=[(3, 50)], time=time)
+    assert spectrum_of(path).sfdr_db == pytest.approx(50.0, abs=0.1)
+
+
+@pytest.mark.parametrize("cycles", [6, 8])
+def test_sfdr_wrong_carrier_bin(tmp_path, cycles):
+    path = records.write_sine(tmp_path / "sine.txt", cycles=cycles, tones=[(3, 50)])
+    with pytest.raises(MeasurementError, match=f"bin {cycles}, not the carrier bin 7"):
+        spectrum_of(path)
+
+
+def test_sfdr_uneven_clock(tmp_path):
+    fall_times = records.falls(records.SINE_STOP)
+    fall_times[LAUNCH + 21:] += 0.02 * PERIOD
+    path = records.write_sine(tmp_path / "sine.txt", tones=[(3, 50)], fall_times=fall_times)
+    with pytest.raises(MeasurementError, match="spacing varies"):
+        spectrum_of(path)
+
+
+def test_sfdr_record_too_short(tmp_path):
+    path = records.write_sine(tmp_path / "sine.txt", tones=[(3, 50)])
+    with pytest.raises(MeasurementError, match="falling edges 5 to 69 are needed, the record has 69"):
+        spectrum_of(path, offset=30e-9)
+
+
+# POWER
+def test_power_constant_currents(tmp_path):
+    waves = read_wrdata(records.write_sine(tmp_path / "sine.txt"))
+    currents = {name: waves.column(f"i({name})") for name in records.CURRENTS}
+    power = measure.supply_power(waves.time, currents, VDD, 35e-9, 675e-9)
+    assert power["vdda"] == pytest.approx(4.5e-3, rel=1e-9)
+    assert power["vddd"] == pytest.approx(0.72e-3, rel=1e-9)
+    assert power["viref"] == pytest.approx(56.25e-6, rel=1e-9)
+    spiked = measure.supply_power(waves.time, currents, VDD, 0.0, 640e-9)
+    assert spiked["vdda"] == pytest.approx(4.5e-3 + VDD * 1.0 * 9.9e-9 / 640e-9, rel=1e-6)
+
+
+def test_window_mean_exact():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    values = np.array([0.0, 2.0, 2.0, 0.0])
+    assert measure.window_mean(time, values, 0.5, 3.5) == pytest.approx((0.75 + 4 + 0.75) / 3)
+    with pytest.raises(MeasurementError, match="not inside the record"):
+        measure.window_mean(time, values, -1.0, 2.0)
+
+
+# LOGIC POWER
+def test_logic_power_from_stub(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    vcd = tmp_path / "logic.vcd"
+    vcd.write_text("$enddefinitions $end\n")
+    command = (sys.executable, str(CASES / "logic_power_stub.py"))
+    assert measure.logic_power_mw(vcd, 35e-9, 675e-9, command) == 1.5
+    arguments = (tmp_path / "logic_power_arguments.txt").read_text().split()
+    assert arguments == ["--vcd", str(vcd), "--from-ns", "35.000000", "--to-ns", "675.000000"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("logic_output_empty.txt", "found 0"),
+    ("logic_output_missing.txt", "found 0"),
+    ("logic_output_twice.txt", "found 2"),
+    ("logic_output_garbled.txt", "not a 'name = number' line"),
+    ("logic_output_zero.txt", "is not a power"),
+])
+def test_logic_power_bad_output(tmp_path, monkeypatch, name, message):
+    monkeypatch.chdir(tmp_path)
+    vcd = tmp_path / "logic.vcd"
+    vcd.write_text("$enddefinitions $end\n")
+    command = (sys.executable, str(CASES / "logic_power_stub.py"), name)
+    with pytest.raises(MeasurementError, match=message):
+        measure.logic_power_mw(vcd, 35e-9, 675e-9, command)
+    with pytest.raises(MeasurementError, match=message):
+        measure.parse_logic_power((CASES / name).read_text())
+
+
+def test_logic_power_missing_script_or_vcd(tmp_path):
+    vcd = tmp_path / "logic.vcd"
+    with pytest.raises(MeasurementError, match="no such VCD file"):
+        measure.logic_power_mw(vcd, 0.0, 1e-9)
+    vcd.write_text("$enddefinitions $end\n")
+    command = (sys.executable, str(tmp_path / "logic_power.py"))
+    with pytest.raises(MeasurementError, match="exited with 2"):
+        measure.logic_power_mw(vcd, 0.0, 1e-9, command)
+    command = (sys.executable, "-c", "import sys; sys.exit(3)")
+    with pytest.raises(MeasurementError, match="exited with 3"):
+        measure.logic_power_mw(vcd, 0.0, 1e-9, command)
+
+
+# SETTLING
+def step_of(path, index):
+    waves = read_wrdata(path)
+    edges = measure.falling_edges(waves.time, waves.column("v(clk)"), VDD)
+    signal = waves.column("v(outp)") - waves.column("v(outn)")
+    return measure.step_response(waves.time, signal, edges, index, BAND)
+
+
+def test_settling_rc_from_falling_edge(tmp_path):
+    path = records.write_step(tmp_path / "step.txt", tau_up=0.2e-9, tau_down=0.3e-9)
+    up, down = step_of(path, UP), step_of(path, DOWN)
+    assert up.settling.settled and down.settling.settled
+    assert up.settling.time == pytest.approx(0.2e-9 * np.log(STEP / BAND), abs=2e-12)
+    assert down.settling.time == pytest.approx(0.3e-9 * np.log(STEP / BAND), abs=2e-12)
+    assert up.launch == pytest.approx(records.launch(UP), abs=1e-15)
+    assert up.final - up.initial == pytest.approx(STEP, rel=1e-6)
+    assert down.final - down.initial == pytest.approx(-STEP, rel=1e-6)
+
+
+def test_settling_ngspice_record():
+    waves = read_wrdata(CASES / "rc_step.txt")
+    edges = measure.falling_edges(waves.time, waves.column("v(clk)"), VDD)
+    result = measure.step_response(waves.time, waves.column("v(out)"), edges, 0, BAND)
+
+    # The input ramp of 10 ps adds half its length. ngspice's 50 ps steps leave about 10 ps.
+    answer = 0.2e-9 * np.log(0.2 / BAND) + 5e-12
+    assert result.launch == pytest.approx(3.525e-9, abs=1e-15)
+    assert result.settling.time == pytest.approx(answer, abs=15e-12)
+
+
+def test_settling_wrong_edge_is_not_accepted(tmp_path):
+    right = 0.2e-9 * np.log(STEP / BAND)
+    path = records.write_step(tmp_path / "step.txt", tau_up=0.2e-9, tau_down=0.3e-9,
+                              delay=PERIOD / 2)
+    result = step_of(path, UP).settling
+    assert abs(result.time - right) > 1e-9
+    assert result.time == pytest.approx(PERIOD / 2 + right, abs=2e-12)
+
+
+def test_settling_restarts_on_later_disturbance(tmp_path):
+    rising_edge = records.launch(UP) + PERIOD / 2
+    path = records.write_step(tmp_path / "step.txt", tau_up=0.2e-9, tau_down=0.3e-9,
+                              blips=[(rising_edge, 0.2e-9, 1e-3)])
+    result = step_of(path, UP).settling
+    assert result.time == pytest.approx(PERIOD / 2 + 0.2e-9 * (1 - BAND / 1e-3), abs=2e-12)
+
+
+def test_final_value_before_fourth_launch(tmp_path):
+    shift = (records.launch(UP) + 4 * PERIOD - 1.5e-9, 0.3e-3)
+    path = records.write_step(tmp_path / "step.txt", tau_up=0.2e-9, tau_down=0.3e-9,
+                              shifts=[shift])
+    up = step_of(path, UP)
+    assert up.final == pytest.approx(STEP + 0.3e-3, abs=1e-9)
+    assert up.settling.time == pytest.approx(0.2e-9 * np.log(STEP / (BAND - 0.3e-3)), abs=2e-12)
+
+
+def test_excursion_after_settling(tmp_path):
+    later = records.launch(UP) + 2.5 * PERIOD
+    path = records.write_step(tmp_path / "step.txt", tau_up=0.2e-9, tau_down=0.3e-9,
+                              blips=[(later, 0.3e-9, -1.5e-3)])
+    assert step_of(path, UP).excursion == pytest.approx(1.5e-3, rel=1e-6)
+    assert step_of(path, DOWN).excursion < 1e-9
+
+
+def test_not_settled_reports_the_period(tmp_path):
+    path = records.write_step(tmp_path / "step.txt", tau_up=2e-9, tau_down=0.3e-9)
+    result = step_of(path, UP).settling
+    assert not result.settled
+    assert result.time == pytest.approx(PERIOD, rel=1e-6)
+
+
+def test_inside_band_from_launch():
+    time = np.linspace(0, 20e-9, 2001)
+    inside = np.full_like(time, 0.3e-3)
+    assert measure.settling(time, inside, 5e-9, PERIOD, BAND, 0.0) == Settling(
+        0.0, True, "inside the band from the launch on")
+    outside_at_launch = np.where(time <= 5e-9, 0.5e-3, 0.3e-3)
+    result = measure.settling(time, outside_at_launch, 5e-9, PERIOD, BAND, 0.0)
+    assert result.settled and 0 < result.time <= 10e-12
+
+
+def test_settling_missing_clock(tmp_path):
+    path = records.write_step(tmp_path / "step.txt", tau_up=0.2e-9, tau_down=0.3e-9,
+                              clock_column=False)
+    with pytest.raises(WaveformError, match=r"no column 'v\(clk\)'"):
+        step_of(path, UP)
+
+
+def test_settling_too_few_edges(tmp_path):
+    path = records.write_step(tmp_path / "step.txt", tau_up=0.2e-9, tau_down=0.3e-9)
+    with pytest.raises(MeasurementError, match="falling edges 7 to 11 are needed"):
+        step_of(path, DOWN + 1)
+
+
+# WORST CASE
+@pytest.mark.parametrize("up, down, worse", [
+    (Settling(2.0e-9, True), Settling(1.5e-9, True), "up"),
+    (Settling(1.5e-9, True), Settling(2.0e-9, True), "down"),
+    (Settling(10e-9, False), Settling(10e-9, True), "up"),
+    (Settling(10e-9, True), Settling(10e-9, False), "down"),
+])
+def test_worst_settling_both_orders(up, down, worse):
+    assert measure.worst_settling(up, down) is (up if worse == "up" else down)
+
+
+# DEAD ZONE
+def test_deadzone_halfwidth_signed():
+    assert measure.deadzone_halfwidth(CASES / "deadzone_good.txt") == pytest.approx(2.0)
+    assert measure.deadzone_halfwidth(CASES / "deadzone_negative.txt") == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.txt", "no such dead-zone file"),
+    ("deadzone_empty.txt", "empty dead-zone file"),
+    ("deadzone_missing_key.txt", "missing swapped_flip_mv"),
+    ("deadzone_repeated_key.txt", ":3: first_flip_mv is given twice"),
+    ("deadzone_garbled.txt", ":2: not a 'name = number' line"),
+    ("deadzone_not_number.txt", ":2: not a number: '2.7.5'"),
+    ("deadzone_nan.txt", ":1: nan is not finite"),
+    ("deadzone_unknown_key.txt", ":3: unknown key 'second_flip_mv'"),
+])
+def test_deadzone_bad_file(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.deadzone_halfwidth(CASES / name)

@@ -1,0 +1,297 @@
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# CLOCK EDGES
+def falling_edges(time, clock, vdd):
+    """Times where the clock falls through vdd/2, by linear interpolation.
+
+    A falling edge counts only once the clock has gone from above 70% to below 30% of vdd,
+    so that ringing near the midpoint cannot add edges.
+    """
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    middle = 0.5 * vdd
+    level = np.where(clock > 0.7 * vdd, 1, np.where(clock < 0.3 * vdd, -1, 0))
+    marked = np.flatnonzero(level)
+    change = np.flatnonzero(np.diff(level[marked]) < 0)
+    edges = []
+    for high, low in zip(marked[change], marked[change + 1]):
+        segment = clock[high:low + 1]
+        crossing = np.flatnonzero((segment[:-1] >= middle) & (segment[1:] < middle))[-1] + high
+        v0, v1 = clock[crossing], clock[crossing + 1]
+        t0, t1 = time[crossing], time[crossing + 1]
+        edges.append(t0 + (v0 - middle) / (v0 - v1) * (t1 - t0))
+    if not edges:
+        raise MeasurementError(
+            f"the clock never falls from above {0.7 * vdd:.3g} V to below {0.3 * vdd:.3g} V"
+        )
+    return np.array(edges)
+
+
+def clock_period(edges, first, count, tolerance=0.01):
+    """Mean spacing of edges[first] .. edges[first + count]; fails on spacing beyond the tolerance."""
+    if first < 0 or first + count >= len(edges):
+        raise MeasurementError(
+            f"falling edges {first} to {first + count} are needed, the record has "
+            f"{len(edges)} (0 to {len(edges) - 1})"
+        )
+    spacing = np.diff(edges[first:first + count + 1])
+    period = float(np.mean(spacing))
+    worst = float(np.max(np.abs(spacing - period)))
+    if worst > tolerance * period:
+        raise MeasurementError(
+            f"clock edge spacing varies by {100 * worst / period:.2f}% of the "
+            f"{period * 1e9:.4f} ns period (limit {100 * tolerance:g}%)"
+        )
+    return period
+
+
+def record_window(edges, launch, offset, periods):
+    """Start and clock period of a record of whole periods from a launching edge plus an offset.
+
+    The period is the mean spacing of the periods + 1 edges that bound the record, counted
+    from the last edge at or before its start.
+    """
+    if not 0 <= launch < len(edges) - 1:
+        raise MeasurementError(
+            f"launching edge {launch} is not followed by another edge "
+            f"(the record has {len(edges)} falling edges)"
+        )
+    skip = math.floor(offset / (edges[launch + 1] - edges[launch]) + 1e-9)
+    period = clock_period(edges, launch + skip, periods)
+    return float(edges[launch] + offset), period
+
+
+# WINDOWS
+def _segment(time, values, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(
+            f"window {start * 1e9:.4f} ns to {stop * 1e9:.4f} ns is not inside the record "
+            f"({time[0] * 1e9:.4f} ns to {time[-1] * 1e9:.4f} ns)"
+        )
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    return times, np.interp(times, time, values)
+
+
+def window_mean(time, values, start, stop):
+    """Time average of the piecewise-linear waveform from start to stop."""
+    times, samples = _segment(np.asarray(time), np.asarray(values), start, stop)
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times))
+    return float(area / (stop - start))
+
+
+def window_peak(time, values, start, stop):
+    _, samples = _segment(np.asarray(time), np.asarray(values), start, stop)
+    return float(np.max(np.abs(samples)))
+
+
+# SFDR
+@dataclass(frozen=True)
+class Spectrum:
+    sfdr_db: float
+    carrier_amplitude: float
+    spur_bin: int
+    spur_frequency: float
+
+
+def sfdr(time, signal, start, period, periods=64, points=16, cycles=7):
+    """Carrier over the largest other bin from bin 1 to the DAC's Nyquist bin, no window."""
+    count = periods * points
+    times = start + np.arange(count) * (period / points)
+    if times[0] < time[0] or times[-1] > time[-1]:
+        raise MeasurementError(
+            f"the {periods}-period record from {start * 1e9:.4f} ns runs past the waveform "
+            f"({time[0] * 1e9:.4f} ns to {time[-1] * 1e9:.4f} ns)"
+        )
+    samples = np.interp(times, time, signal)
+    magnitude = np.abs(np.fft.rfft(samples)) * 2 / count
+
+    nyquist = periods // 2
+    band = magnitude[1:nyquist + 1]
+    largest = int(np.argmax(band)) + 1
+    if largest != cycles:
+        raise MeasurementError(
+            f"the largest bin up to fs/2 is bin {largest}, not the carrier bin {cycles}, "
+            f"so the record does not hold {cycles} cycles in {periods} periods"
+        )
+    others = band.copy()
+    others[cycles - 1] = 0.0
+    spur = int(np.argmax(others)) + 1
+    if magnitude[spur] <= 0:
+        raise MeasurementError("every bin but the carrier is zero, so the SFDR is undefined")
+    return Spectrum(
+        sfdr_db=float(20 * np.log10(magnitude[cycles] / magnitude[spur])),
+        carrier_amplitude=float(magnitude[cycles]),
+        spur_bin=spur,
+        spur_frequency=spur / (periods * period),
+    )
+
+
+# POWER
+def supply_power(time, currents, volts, start, stop):
+    """Mean power that each source delivers, -V * I, with ngspice's branch current sign."""
+    return {name: -volts * window_mean(time, current, start, stop)
+            for name, current in currents.items()}
+
+
+LOGIC_POWER_COMMAND = (sys.executable, "scripts/logic/logic_power.py")
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def logic_power_mw(vcd, start, stop, command=LOGIC_POWER_COMMAND):
+    """Logic power estimate for the window, from the run's activity in the VCD."""
+    vcd = Path(vcd)
+    if not vcd.is_file():
+        raise MeasurementError(f"{vcd}: no such VCD file for the logic power estimate")
+    arguments = [*command, "--vcd", str(vcd),
+                 "--from-ns", f"{start * 1e9:.6f}", "--to-ns", f"{stop * 1e9:.6f}"]
+    try:
+        result = subprocess.run(arguments, capture_output=True, text=True)
+    except OSError as error:
+        raise MeasurementError(f"{' '.join(arguments)} could not start: {error}") from None
+    if result.returncode != 0:
+        raise MeasurementError(
+            f"{' '.join(arguments)} exited with {result.returncode}: {result.stderr.strip()[-500:]}"
+        )
+    return parse_logic_power(result.stdout, source=" ".join(command))
+
+
+def parse_logic_power(text, source="logic power output"):
+    values = []
+    for line in text.splitlines():
+        if line.split("=")[0].strip() != "power_logic_mw":
+            continue
+        match = _FIGURE.match(line)
+        if not match:
+            raise MeasurementError(f"{source}: not a 'name = number' line: {line.strip()!r}")
+        values.append(_number(match.group(2), f"{source}: power_logic_mw"))
+    if len(values) != 1:
+        raise MeasurementError(
+            f"{source}: expected one 'power_logic_mw = X' line, found {len(values)}"
+        )
+    if values[0] <= 0:
+        raise MeasurementError(f"{source}: power_logic_mw = {values[0]} is not a power")
+    return values[0]
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where}: {text} is not finite")
+    return value
+
+
+# SETTLING
+@dataclass(frozen=True)
+class Settling:
+    time: float
+    settled: bool
+    note: str = ""
+
+
+def settling(time, signal, launch, period, band, final):
+    """Time from the launch to the last exit from final +/- band within one period."""
+    times, samples = _segment(np.asarray(time), np.asarray(signal), launch, launch + period)
+    deviation = samples - final
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    if outside.size == 0:
+        return Settling(0.0, True, "inside the band from the launch on")
+    last = outside[-1]
+    if last == len(samples) - 1:
+        return Settling(period, False, "still outside the band one period after the launch")
+    edge = math.copysign(band, deviation[last])
+    fraction = (edge - deviation[last]) / (deviation[last + 1] - deviation[last])
+    crossing = times[last] + fraction * (times[last + 1] - times[last])
+    return Settling(float(crossing - launch), True)
+
+
+@dataclass(frozen=True)
+class Step:
+    launch: float
+    period: float
+    initial: float
+    final: float
+    settling: Settling
+    excursion: float
+
+
+FINAL_SPAN = 1e-9
+FINAL_LAUNCHES = 4
+
+
+def step_response(time, signal, edges, index, band):
+    """Settling, final value and later excursion of the step launched at falling edge index."""
+    period = clock_period(edges, index, FINAL_LAUNCHES)
+    launch = float(edges[index])
+    final_stop = launch + FINAL_LAUNCHES * period
+    initial = window_mean(time, signal, launch - FINAL_SPAN, launch)
+    final = window_mean(time, signal, final_stop - FINAL_SPAN, final_stop)
+    return Step(
+        launch=launch,
+        period=period,
+        initial=initial,
+        final=final,
+        settling=settling(time, signal, launch, period, band, final),
+        excursion=window_peak(time, np.asarray(signal) - final, launch + period, final_stop),
+    )
+
+
+def worst_settling(*results):
+    """The slowest result; on equal times an unsettled one wins."""
+    if not results:
+        raise MeasurementError("no settling results to compare")
+    return max(results, key=lambda result: (result.time, not result.settled))
+
+
+# DEAD ZONE
+DEADZONE_KEYS = ("first_flip_mv", "swapped_flip_mv")
+
+
+def read_deadzone(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such dead-zone file")
+    lines = path.read_text(errors="replace").splitlines()
+    if not any(line.strip() for line in lines):
+        raise MeasurementError(f"{path}: empty dead-zone file")
+
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        match = _FIGURE.match(line)
+        if not match:
+            raise MeasurementError(f"{path}:{number}: not a 'name = number' line: {line.strip()!r}")
+        name = match.group(1)
+        if name not in DEADZONE_KEYS:
+            raise MeasurementError(f"{path}:{number}: unknown key {name!r}")
+        if name in values:
+            raise MeasurementError(f"{path}:{number}: {name} is given twice")
+        values[name] = _number(match.group(2), f"{path}:{number}")
+
+    missing = [key for key in DEADZONE_KEYS if key not in values]
+    if missing:
+        raise MeasurementError(f"{path}: missing {' '.join(missing)}")
+    return values
+
+
+def deadzone_halfwidth(path):
+    """Half the distance from the first to the swapped decision's flip point, signed, in mV."""
+    values = read_deadzone(path)
+    return 0.5 * (values["swapped_flip_mv"] - values["first_flip_mv"])

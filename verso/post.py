@@ -1,0 +1,58 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from verso.measure import MeasurementError
+from verso.waves import WaveformError
+
+
+class PostError(RuntimeError):
+    pass
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise PostError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def run_file(name):
+    path = Path(name)
+    return path if path.is_absolute() else run_dir() / path
+
+
+def supply_volts():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise PostError("SIGNOFF_VDD is not set")
+    try:
+        volts = float(text)
+    except ValueError:
+        raise PostError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not 0 < volts < 10:
+        raise PostError(f"SIGNOFF_VDD = {text} is not a supply voltage")
+    return volts
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise PostError(f"{name} came out as {value}")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"note: {text}", flush=True)
+
+
+def run(main):
+    """Run a post script's main and turn a known failure into one line and exit status 1."""
+    try:
+        main()
+    except (PostError, MeasurementError, WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,83 @@
+# Measurements
+
+The sine, step and deadzone benches print their main figures from Python post scripts in benches/, which read what the deck left in the run folder and call the verso package. The definitions are those of the Verso-steer architecture, section "Benches and rows". Each definition below names the tests in tests/ that hold it, and `python3 -m pytest -q tests` runs them all.
+
+## Inputs
+
+The sine and step decks write their waveforms with `wrdata` after `set wr_singlescale` and `set wr_vecnames`, so the first line names the columns and the rows share one time axis that ngspice spaces unevenly. Columns are read by name, in any order. A branch current may be named `i(vdda)` or `vdda#branch`, and the case of a name does not matter. The reader fails with the file and line on a missing or empty file, a header that does not start with `time`, a repeated column, a row of the wrong length, a field that is not a number, a value that is not finite and a time that does not increase.
+
+Every post script reads `SIGNOFF_DIR` and `SIGNOFF_VDD`, prints figures as `name = number` and exits with status 1 and one `error:` line on any failure. Lines starting with `note:` explain a figure and are not figures.
+
+## Clock edges
+
+The bench clock `v(clk)` swings from 0 to vdd. A falling edge is the linear interpolation of the vdd/2 crossing, counted only once the clock has gone from above 70% to below 30% of vdd, so a glitch near the midpoint adds no edge. Edges are numbered from 0 in the order of the file, and the launching edge of a code is given to the post script by its number because the logic's latency sets it.
+
+Where a measurement needs the clock period T, it takes the mean spacing of the edges that bound its window and fails when any spacing is more than 1% away from that mean.
+
+Tests: `test_falling_edges_only`, `test_flat_clock_fails`, `test_record_window_with_offset`, `test_sfdr_uneven_clock`.
+
+## SFDR
+
+We take v = v(outp) - v(outn) over exactly 64 clock periods. The record starts at the launching edge plus an optional offset, and T is the mean spacing of the 65 falling edges that bound it. The record is resampled by linear interpolation at 16 points a period (1024 points) and transformed with no window, since 7 cycles in 64 periods is coherent. The carrier is bin 7. SFDR is the carrier over the largest other bin from bin 1 to bin 32 (fs/2 = 50 MHz), in dBc. The measurement fails when the largest bin in that range is not the carrier bin, which catches a record with the wrong number of cycles.
+
+| Figure | Meaning |
+|---|---|
+| sfdr_dbc | carrier over the worst spur, dBc |
+| carrier_mv | carrier amplitude of the differential output, peak, mV |
+| spur_mhz | frequency of the worst spur, MHz |
+
+Tests: `test_sfdr_known_harmonics` (a third harmonic 50 dB down, a second harmonic 40 dB down, and a 30 dB tone above fs/2 that must be ignored, each within 0.1 dB with the carrier amplitude within 0.1%), `test_sfdr_record_offset`, `test_sfdr_non_uniform_time` (steps of 2 ps to 6 ps in the first part of the record and 40 ps to 60 ps in the rest), `test_sfdr_wrong_carrier_bin` (6 and 8 cycles), `test_sfdr_record_too_short`, `test_post_sine`.
+
+## Power
+
+The power of each named supply source is the mean of -V * I over the SFDR record, with V = SIGNOFF_VDD and I its branch current column. ngspice counts a branch current into the source's + terminal, so a source that delivers power has a negative current. The mean is the exact integral of the piecewise-linear current over the window, so narrow current spikes at the clock edges are not lost to resampling.
+
+The logic draws nothing from the bench supplies, so its power is an estimate from the synthesised netlist with this run's activity. The post script runs `scripts/logic/logic_power.py --vcd FILE --from-ns START --to-ns STOP` over the same window and takes its one `power_logic_mw` line. A missing script, a missing VCD, a non-zero exit, no such line, two of them, a line that does not parse or a value that is not above zero fails the post script after the analog figures are printed, so the bench never reports a logic power of zero.
+
+| Figure | Meaning |
+|---|---|
+| power_NAME_mw | power delivered by source NAME, mW |
+| power_analog_mw | sum over the named sources, mW |
+| power_logic_mw | the logic's estimate, mW |
+| power_mw | power_analog_mw plus power_logic_mw |
+
+Tests: `test_power_constant_currents` (vdda, vddd and viref at known constant currents with a 1 A spike before the window), `test_window_mean_exact`, `test_logic_power_from_stub`, `test_logic_power_bad_output`, `test_logic_power_missing_script_or_vcd`, `test_post_sine`, `test_post_sine_fails_without_logic_power`, `test_post_sine_missing_supply`.
+
+## Settling
+
+We take v = v(outp) - v(outn) and measure the up step and the down step from their own launching edges. T is the mean spacing of the five edges from the launch to the fourth following launch. The final value is the mean of v from launch + 4T - 1 ns to launch + 4T. The settling time runs from the launching edge's 50% point to the last exit of v from the final value +/- 0.39 mV within the period from launch to launch + T. A disturbance later in that period (at the rising edge, for example) therefore restarts the count.
+
+- When v stays inside the band from the launch on, the settling time is 0 and a note says so.
+- When v is still outside the band at launch + T, the figure is T and a note says that it is the period or more.
+- settle_ns is the worse of the two steps. On equal times an unsettled step counts as the worse.
+
+The band crossing is interpolated linearly between ngspice's points, so the step bench must keep the time step short near the crossing. On the ngspice RC record in tests/cases (50 ps steps) the result is about 10 ps early.
+
+| Figure | Meaning |
+|---|---|
+| settle_up_ns, settle_down_ns | settling of each step, ns |
+| settle_ns | the worse of the two, ns |
+| excursion_mv | largest \|v - final\| from launch + T to launch + 4T, over both steps, mV |
+| step_mv | final value of the up step less the mean of v over the last ns before its launch, signed, mV |
+
+Tests: `test_settling_rc_from_falling_edge` (RC outputs starting at the falling edge with tau of 0.2 ns and 0.3 ns, a 200 mV step and an answer of tau * ln(200 mV / 0.39 mV), within 2 ps), `test_settling_ngspice_record`, `test_settling_wrong_edge_is_not_accepted` (the same output started at the rising edge half a period later must come out 5 ns longer), `test_settling_restarts_on_later_disturbance`, `test_final_value_before_fourth_launch`, `test_excursion_after_settling`, `test_not_settled_reports_the_period`, `test_inside_band_from_launch`, `test_settling_missing_clock`, `test_settling_too_few_edges`, `test_worst_settling_both_orders`, `test_post_step_worse_of_two` (up worse than down, then down worse than up), `test_post_step_not_settled`, `test_post_step_missing_file`.
+
+## Dead-zone half-width
+
+The deadzone bench writes deadzone.txt in the run folder with exactly two lines, `first_flip_mv = X` and `swapped_flip_mv = Y`, the trim points where the first and the swapped decision flip. The half-width is (Y - X) / 2 in mV, signed. Blank lines are ignored. A missing key, a repeated key, an unknown key, a line that is not `name = number` or a value that is not a finite number fails.
+
+| Figure | Meaning |
+|---|---|
+| halfwidth_mv | dead-zone half-width at the cal inputs, signed, mV |
+
+Tests: `test_deadzone_halfwidth_signed` (both signs), `test_deadzone_bad_file`, `test_post_deadzone`, `test_post_deadzone_garbled`.
+
+## Bench commands
+
+| Bench | Post command |
+|---|---|
+| sine | `python3 benches/post_sine.py --launch K --cycles 7 --waves sine.txt --supplies vdda,vddd,viref --vcd logic_ports.vcd` |
+| step | `python3 benches/post_step.py --up K --down L --waves step.txt` |
+| deadzone | `python3 benches/post_deadzone.py --file deadzone.txt` |
+
+K is the number of the falling edge that launches the first sample of the sine record or the up step, counted from 0 in the deck's own clock, and L = K + 4 launches the down step 40 ns later. The sine script also takes `--offset-ns` to start the record later than the launching edge, and the step script takes `--band-mv` (0.39 by default).
