@@ -1,4 +1,4 @@
-comparator front end, operating point, gain and bandwidth
+comparator front end, operating point, gain, bandwidth and settling
 .include cells/comparator.spice
 
 * BIAS
@@ -26,19 +26,21 @@ cq q 0 10f
 
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 .control
+
+* OPERATING POINT
 op
 let vcal = v(cala)
 let vcm_pre = (v(xcomp.prep) + v(xcomp.pren))/2
 let vds_pair = vcm_pre - v(xcomp.xpre.tail)
 let vds_tail = v(xcomp.xpre.tail)
 let itail_ua = 1e6*@m.xcomp.xpre.xm3.msky130_fd_pr__nfet_01v8[id]
-let ivdd_ua = -1e6*i(vdda)
 echo "cal_v = $&vcal"
 echo "pre_cm_v = $&vcm_pre"
 echo "pair_vds_v = $&vds_pair"
 echo "tail_vds_v = $&vds_tail"
 echo "tail_ua = $&itail_ua"
-echo "supply_ua = $&ivdd_ua"
+
+* GAIN AND BANDWIDTH
 ac dec 20 1k 1g
 let vin = v(calb) - v(cala)
 let vout = v(xcomp.prep) - v(xcomp.pren)

@@ -42,7 +42,6 @@ cq q 0 10f
 save vdda clk q cala calb vddc#branch xcomp.xlatch.xp xcomp.xlatch.xn
 run
 let half = v(vdda)[0]/2
-let period = 160n
 
 * DECISIONS
 * q is read 30 ns after each evaluating edge, and must hold through the edges that repeat it.

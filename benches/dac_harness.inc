@@ -1,7 +1,8 @@
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-viref vdda iref_top 0
+* The reference has a supply of its own, so its power is not counted twice.
+viref iref_top 0 {vdd}
 iref iref_top iref 31.25u
 rref iref_top iref 10meg
 

@@ -131,12 +131,10 @@ echo "decisions = $&runs"
 if failed
   echo "Error: a flip point lies outside the trim range of $&range_mv mV either side"
 else
-  let halfwidth = (second_mv - first_mv)/2
   echo "first_flip_mv = $&first_mv" > deadzone.txt
   echo "swapped_flip_mv = $&second_mv" >> deadzone.txt
   echo "first_flip_mv = $&first_mv"
   echo "swapped_flip_mv = $&second_mv"
-  echo "halfwidth_mv = $&halfwidth"
 end
 .endc
 .end

@@ -2,7 +2,7 @@
 
 * REFERENCE BRANCH
 * The resistor drop between the cascode gate and vbn sets the source device's drain voltage.
-xrc iref vbn vss sky130_fd_pr__res_high_po_0p35 l=11 $ drop about 0.36 V at 31.25 uA, source Vds near 0.4 V at every corner
+xrc iref vbn vss sky130_fd_pr__res_high_po_0p35 l=11 $ drop about 0.36 V at 31.25 uA, source Vds 0.31 V to 0.35 V over the corners
 xcas vbn iref nsrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode copy
 xsrc_a nsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source copy, half a
 xsrc_b nsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source copy, half b

@@ -29,7 +29,9 @@ def source_array():
         lines.append(nfet(f"xc{k}", f"d{k}", "vbc", f"ns{k}", 4, 0.5,
                           "cascode, Vov near 0.15 V, lifts the output impedance" if first else ""))
     lines += ["", "* BINARY CELLS"]
-    lines.append(nfet("xs63", "ns63", "vbn", "vss", 1, 0.7, "1 LSB, a quarter of the unit width"))
+    lines.append(nfet("xs63a", "ns63", "vbn", "nx63", 2.17, 0.7,
+                      "1 LSB as two series devices, since a 1 um wide device loses 9% to 18% to narrow-width effects"))
+    lines.append(nfet("xs63b", "nx63", "vbn", "vss", 2.17, 0.7, "width trimmed to 0.25 unit at tt"))
     lines.append(nfet("xc63", "d63", "vbc", "ns63", 1, 0.5))
     lines.append(nfet("xs64", "ns64", "vbn", "vss", 2, 0.7, "2 LSB, one unit half"))
     lines.append(nfet("xc64", "d64", "vbc", "ns64", 2, 0.5))

@@ -55,7 +55,7 @@ def main():
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "rtl" / "tests")
     parser.add_argument("--netlist", type=Path, help="also run the netlist benches on this synthesised netlist")
     parser.add_argument("--figures", action="store_true",
-                        help="also print failures and reset_unknowns as figures for a command bench")
+                        help="also print own_failures and reset_unknowns as figures for a command bench")
     parser.add_argument("benches", nargs="*", help="testbench names, all of tests/rtl/tb_*.sv by default")
     args = parser.parse_args()
 
@@ -95,7 +95,8 @@ def main():
         if not reset_unknowns:
             reset_unknowns.append(1)
             total_failed += 1
-        print(f"failures = {total_failed}")
+        # These benches check against their own reference functions, not the model's vectors.
+        print(f"own_failures = {total_failed}")
         print(f"reset_unknowns = {max(reset_unknowns)}")
     print(f"{total_passed} passed, {total_failed} failed")
     sys.exit(1 if total_failed else 0)

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and arithmetic only, with concrete cases worked through headroom, timing, budgets and the logic's sequences. The table keeps each fault that held, its fix in the design and the test or run that now covers it. A second reading of the plan and the specification added case 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 28 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - The logic runs inside d_cosim and draws nothing from the bench supplies, so the power row would read the analog part alone while about 1250 flops on the 100 MHz clock add 5 mW to 7 mW.
+     - The map and sort registers sit behind a kit clock gate (sky130_fd_sc_hd__dlclkp) that opens only during calibration and pair tests. The power figure adds an OpenSTA estimate on the synthesised netlist with the same run's activity.
+     - sine prints power_analog_mw, power_logic_mw and their sum power_mw.
+   * - 2
+     - high
+     - An alter of cell a's delvto in rank replaces the corner's own Vt shift, so cell a would be 16% larger at ss_cold and 13% smaller at ff_hot, and the alter breaks once the array is extracted.
+     - A sink of kit devices fed by a bench reference of 0.5% of iref draws from d5, a port net of source_array. rank measures the difference it made from the cal-line levels and fails outside 0.45% to 0.55%.
+     - rank at every corner (rows rank and rank_sink_difference), and rank with the sink removed at tt (row rank_tie_without_sink).
+   * - 3
+     - medium
+     - NMOS switches at ss_cold and 1.71 V would need their gates to cross above 1.36 V to keep the stack saturated, so the drain node would collapse at each transition.
+     - PMOS switches driven by a low-crossing driver. Both out switches conduct at the crossing and the drain stays near the output.
+     - step prints drain_min_v at every corner (row drain_headroom), and driver prints crossing_v (row driver_crossing).
+   * - 4
+     - medium
+     - A single latch on ck lets on[] leak through half a cycle early or move with the logic's skew, so the output could change at the rising edge.
+     - Master-slave capture on the falling ck edge, with half a period of setup and of hold for the logic.
+     - step at tt with the logic's output delay at 0.05 ns and 4 ns (row step_edge_delay_sweep on edge_ns).
+   * - 5
+     - medium
+     - Settling "from the clock edge" named no edge and no window, so the figure ranged from 7.5 ns to 17.5 ns and any later feedthrough above 0.39 mV restarted the count.
+     - Settling runs from the falling edge that launches the code to the last exit from 0.39 mV within that period, against the mean over the last ns before the fourth following launch.
+     - The settling tests in tests/test_measure.py (an RC step after a falling edge with a rising edge present, and a missing clock), and excursion_mv printed by step.
+   * - 6
+     - medium
+     - The driver had no path for its off input, so a selected cell would keep an out switch on beside its cal switch and split its current by the switches' mismatch.
+     - sa or sb inside latch_driver forces gp and gn high.
+     - rank prints out_drop_units (row rank_out_drop) and cal_drop_mv.
+   * - 7
+     - medium
+     - A unit of about 2 um2 meets 2% by the bare Pelgrom coefficient but not with the kit's size factor of 1.2 to 1.6.
+     - Each unit is two halves of 2 um by 0.7 um (2.8 um2 in all), sized with the factor included.
+     - unit_mismatch, a fixed-seed mismatch run of the array, recorded in doc/unit_mismatch.md.
+   * - 8
+     - medium
+     - Two pair tests in rank would take seven times the sine's simulated time and could break the run limit.
+     - rank runs one pair test, which puts the larger cell on calA and then on calB. Every bench's CPU time is measured.
+     - The CPU-time table in the README.
+   * - 9
+     - low
+     - A free-running divider lets the kept decision come seven divided cycles after a select that lands late in its count.
+     - The divider restarts at each select and swap, and the decision is kept at the eighth comp_clk edge, 128 clk cycles after the select.
+     - tests/rtl/tb_divider.sv, selects at all 16 divider phases.
+   * - 10
+     - medium
+     - Only source_array was to be drawn, so the output, cal and gate wiring of the 65 switch quads would never be extracted while settle and sfdr claim extracted figures.
+     - The layout block will hold the sources and the switch quads together, with outp, outn, cala, calb and the gate wiring drawn and extracted, and d[64:0] kept as ports for the rank sink.
+     - Not built yet. The layout is listed in signoff/pending with this rule.

@@ -10,3 +10,21 @@ Failures met while bringing the controller into the ngspice benches, with their 
 - **vlnggen reports success on failure.** The script exits 0 when Verilator stops on a warning. The make rule deletes the old library first and fails when no new one appears. The code source indexes its tables as slices of one vector, because Icarus takes no array parameters and Verilator warns on an index wider than the table.
 - **Clock activity in OpenSTA.** With a clock defined on the clk port, OpenSTA gives the flops' clock pins the clock's period even where the VCD shows the clock still, so a run with the clock stopped read 0.43 mW. The power script defines a virtual clock, so every pin takes its activity from the gate-level VCD (3.7 uW with the clock still).
 - **Map register in slang.** read_slang rejects an asynchronous-reset process with no else branch, and Icarus cannot assign a whole unpacked array. The map keeps its value with an element-wise else branch.
+
+## comparator
+
+Failures met while sizing the comparator, with their cause and fix.
+
+- **Decision held by the NAND latch.** With the StrongARM outputs wired straight to the NAND latch, a 0.1 mV input (1 mV at the latch) was decided the same way as the previous decision. A NAND input with its series nfet conducting loads its driver more than one with the nfet off, so the latch state unbalanced the regenerating nodes. Two inverters on each StrongARM output now isolate the latch, and a 0.1 mV input of either sign is decided correctly at every corner.
+- **Both outputs low for a moment.** At ff_hot the winning node dipped to 0.76 V before it recovered, both buffered outputs fell, and q glitched for about 0.5 ns when a decision repeated. The StrongARM tail was weakened (W 1 um, L 0.5 um), the pfet cross pair doubled to W 4 um, and the first buffer inverter was skewed to switch near 0.68 V. The winning node now stays above 0.89 V, and comp_resolve checks that q holds through repeated decisions.
+- **Preamp gain at ff_hot.** Loads of 34 kohm gave a gain of 7.7 at ff_hot, below the 8 that the dead-zone budget assumes for the latch. The loads were lengthened to 37 kohm (gain 8.5 at ff_hot, 10.3 at tt).
+- **Cal-line settling.** The cal lines settle to 1e-4 in 121 ns to 176 ns and the preamp output in 149 ns to 221 ns, beyond the 110 ns line of the architecture's budget. The 96 um2 input pair adds about 0.6 pF to each line with its Miller capacitance, and the 10 MHz output pole adds a second time constant. Both are kept, for matching and noise, because the decision comes 1.28 us after the select.
+
+## DAC core
+
+Failures met while bringing up the bias, the array and the drivers, with their cause and fix.
+
+- **Bias reference pin left open.** The first bias_gen fed the reference current into the vbc node and left the iref port unconnected, because a subcircuit cannot give one net two port names. The reference current now enters at iref, which is the gate of the reference cascode, and vbc is taken from iref through a 20 kohm and 2 pF filter that also keeps array kickback off the reference.
+- **Out-switch gates crossing high.** With minimum-length pull-ups in the output NANDs, gp and gn crossed at 0.96 V on a rising code, where a PMOS switch with its source near 1.8 V is nearly off, so the drain dipped to 1.55 V. The pfet threshold is reached early on a falling slave node, which starts the rising gate before the falling one. The NAND pull-ups are now 0.35 um long and the crossing sits at 0.39 V (rising code) and 0.21 V (falling code) at tt.
+- **1-LSB cell short of a quarter unit.** A single source device of 1 um width gave 0.91 LSB at tt and 0.82 LSB at ss_cold, because the kit's narrow-width terms lower its current and scale its corner Vt shift. The 1-LSB source is now two series devices of 2.17 um by 0.7 um, which give 0.251 units at tt in the unit_mismatch bench.
+- **Slow whole-circuit transients.** ngspice here chose its Sparse 1.3 solver for the benches, and 20 ns of the whole DAC took 48 s. The decks that hold dac_top set `.options klu bypass=1`, which brings the same 20 ns to about 16 s. The waveforms of the two solvers were not compared point by point.

@@ -111,7 +111,7 @@ The clock in the OpenSTA script is virtual, so the flops' clock pins take their 
 | tb_decoder | every code 0 to 255 decoded with the identity map two edges after it is set, and on[] moving only just after a rising edge |
 | tb_pair | a comparator model with made-up cell currents and offset: cells 5 and 9 in both orders, ties of both signs inside the dead zone, the selects and clk_en during each decision, the pair rule, cal_start starting nothing |
 
-tb_reset, tb_decoder and tb_pair also run on the synthesised netlist. tb_divider reads internal registers and runs on the RTL only. `run_rtl_tests.py --figures` also prints `failures` and `reset_unknowns` for a command bench.
+tb_reset, tb_decoder and tb_pair also run on the synthesised netlist. tb_divider reads internal registers and runs on the RTL only. `run_rtl_tests.py --figures` also prints `own_failures` and `reset_unknowns` for the logic bench of signoff. The count is named so because these benches check against their own reference functions, while the `logic_bench` row wants the model's vectors, which do not exist yet.
 
 tests/test_code_patterns.py checks the tables against their formulas, the committed include against its generator, and what code_source puts out over 200 edges of each pattern in Icarus. tests/test_logic_cosim_spice.py checks the committed subcircuits against their generator, the bit order of the d_cosim vectors, and that a port wider than 32 bits or a missing port is refused.
 

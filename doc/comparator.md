@@ -1,0 +1,104 @@
+# Calibration comparator
+
+The comparator ranks two unary cells by the voltages their currents develop across a matched pair of 10 kohm loads. A resistively loaded NMOS preamplifier with a gain near 10 drives a StrongARM latch, and a NAND latch holds each decision for the logic. q is high when the cell on calA carries more current, that is when V(cala) < V(calb).
+
+The comparator is a level (cells/comparator.spice) and is pulled into the decks with `.include`. It contains four leaf cells:
+
+| Instance | Cell | Connections |
+|---|---|---|
+| xload | cal_load | cala, calb to vdda |
+| xpre | preamp | inp = calb, inn = cala, outputs prep and pren, tail gate vtail |
+| xlatch | strongarm | inp = prep, inn = pren, clk = comp_clk, outputs latp and latn |
+| xhold | rs_latch | s = latn, r = latp, output q |
+
+The preamp sees calb on its positive input, so a lower V(cala) drives prep up, the StrongARM pulls latn low and the NAND latch sets q. The level also carries the estimated wiring (10 fF on each preamp output, 3 fF on each latch output). The 0.5 pF of switch drains and wiring on each cal line belongs to the array and is placed in the testbenches.
+
+## Operation
+
+The StrongARM evaluates on the rising edge of comp_clk and resets while comp_clk is low. Its clock buffer has two inverters, so the internal clock follows comp_clk. This matches the controller, whose 8th rising comp_clk edge comes exactly 128 clk cycles after a select and which keeps q four cycles later, leaving the comparator at least 30 ns to resolve. Between evaluations the StrongARM outputs both sit high, so the NAND latch holds the last decision through the 80 ns reset phase.
+
+The preamp bandwidth is limited to about 10 MHz by a MIM capacitor on each output. This keeps the noise bandwidth small and filters the StrongARM kickback before the next decision.
+
+The tail of the preamp is a 1:1 copy (W 2 um, L 1 um) of the diode in bias_gen that carries one unit current. bias_gen delivers 29.5 uA into it at tt, 26.7 uA at ss_cold and 30.7 uA at ff_hot.
+
+## Sizes
+
+| Cell | Device | W / L (um) | Reason |
+|---|---|---|---|
+| cal_load | xra, xrb | res_high_po_2p85, L 86.4 | 10 kohm, 246 um2 gives 0.14% sigma each, 0.6 mV of dead zone |
+| preamp | xm1, xm2 | 48 / 2, 8 fingers | 96 um2 gives 0.48 mV pair sigma, gm/Id near 20 |
+| preamp | xm3 (tail) | 2 / 1 | 1:1 copy of the bias diode |
+| preamp | xr1, xr2 | res_high_po_1p41, L 160 | 37 kohm, gain above 8 at ff_hot |
+| preamp | xc1, xc2 | MIM 14 x 14 | 0.4 pF, output pole 8 to 13 MHz |
+| strongarm | xi1, xi2 | 0.42 / 0.15 n, 0.84 / 0.15 p; 1 / 0.15 n, 2 / 0.15 p | two-stage clock buffer |
+| strongarm | xm0 (tail) | 1 / 0.5 | weak, slows the common-mode fall |
+| strongarm | xm1, xm2 | 8 / 0.5, 4 fingers | 2.7 mV sigma, 0.3 mV at the cal inputs |
+| strongarm | xm3, xm4 | 2 / 0.5 nfet | regeneration, longer than minimum for matching |
+| strongarm | xm5, xm6 | 4 / 0.5 pfet | pull the winning node back early |
+| strongarm | xm7 to xm10 | 1 / 0.15 pfet | reset of both outputs and both pair drains |
+| strongarm | xb1, xb3 | 1 / 0.15 n, 0.42 / 0.5 p | low-threshold first buffer (0.67 V to 0.69 V) |
+| strongarm | xb2, xb4 | 0.42 / 0.15 n, 0.84 / 0.15 p | restore the polarity, drive the NAND inputs |
+| rs_latch | xp1 to xp4, xn1 to xn4 | 1 / 0.15 | NAND pair, drives the logic input |
+
+The StrongARM output buffers keep the NAND latch off the regenerating nodes. A NAND input loads its driver by an amount that depends on the latch state, and without the buffers the previous decision outweighed 1 mV at the latch input (0.1 mV at the cal inputs). The winning node dips to 0.89 V to 0.94 V before it recovers, so the first buffer inverter is skewed to switch near 0.68 V and q shows no glitch when a decision repeats.
+
+## Results
+
+Schematic, `signoff sim build/comp/dev.toml BENCH --corner CORNER --samples 0`, where build/comp/dev.toml is a working configuration with the specification's corners, bias_gen and the four leaves, and the benches below. The dead-zone flip points at each corner are from the plain deck with no mismatch.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Cal line level (V) | 1.487 | 1.365 | 1.613 | comp_preamp |
+| Preamp output common mode (V) | 1.253 | 1.166 | 1.384 | comp_preamp |
+| Pair Vds (V) | 0.52 | 0.58 | 0.50 | comp_preamp |
+| Tail Vds (V) | 0.73 | 0.58 | 0.88 | comp_preamp |
+| Preamp gain | 10.3 | 12.1 | 8.5 | comp_preamp |
+| Preamp bandwidth (MHz) | 10.0 | 8.2 | 12.6 | comp_preamp |
+| Cal line settling to 1e-4 (ns) | 149 | 176 | 121 | comp_preamp |
+| Preamp output settling to 1e-4 (ns) | 184 | 221 | 149 | comp_preamp |
+| Decisions correct at 0.1 mV, both signs | yes | yes | yes | comp_resolve |
+| q delay after the evaluating edge (ns) | 1.8 | 2.0 | 1.5 | comp_resolve |
+| Winning node dip (V) | 0.89 | 0.90 | 0.94 | comp_resolve |
+| Comparator power without the cal lines (uW) | 55 | 47 | 61 | comp_resolve |
+| First flip point, no mismatch (mV) | 0.016 | 0.016 | 0.016 | deadzone |
+| Half-width, no mismatch (mV) | -0.016 | -0.016 | -0.016 | deadzone |
+| Input noise, .noise estimate (uV rms) | 82 | 66 | 100 | noise |
+
+The flip points without mismatch lie within one search step (0.031 mV) of zero, so the comparator has no systematic offset to speak of.
+
+The dead-zone row, schematic, `signoff sim build/comp/dev.toml deadzone --corner tt --samples 50 -j 2`: sigma 0.836 mV over 50 fixed-seed samples (the specification's limit is 3.1 mV), with half-widths from -1.67 mV to 1.77 mV. In every sample the swapped flip point is the negative of the first, as expected for a static offset with no memory. Ten samples each at ss_cold and ff_hot, run the same way for information, gave 0.73 mV and 0.83 mV.
+
+The sigma agrees with an estimate from the kit's mismatch coefficients:
+
+| Source | Estimate at the cal inputs (mV) |
+|---|---|
+| cal_load pair | 0.61 |
+| preamp pair | 0.48 |
+| preamp loads (0.2% over gm/Id of 20) | 0.10 |
+| StrongARM (3 mV to 5 mV over a gain of 10) | 0.3 to 0.5 |
+| Sum of squares | 0.85 to 0.93 |
+
+The cal-line settling exceeds the 110 ns line of the architecture's budget. The input pair and its Miller capacitance add about 0.6 pF to each line, and the 10 MHz output pole adds a second time constant of 16 ns. The worst case (221 ns at ss_cold) is still a sixth of the 1.28 us before the decision.
+
+## Testbenches
+
+| Bench | Contents | Figures |
+|---|---|---|
+| deadzone | bias_gen and comparator, trim search | first_flip_mv, swapped_flip_mv, decisions, and halfwidth_mv from benches/post_deadzone.py |
+| noise | bias_gen and comparator, StrongARM in reset, .noise | input_uv, gain, output_uv, bw_hz, cal_load_pct, pair_pct |
+| comp_preamp | bias_gen and comparator, operating point, .ac and a 2 mV trim step | gain, bw_hz, cal_bw_hz, settle_ns, cal_settle_ns and the bias levels |
+| comp_resolve | bias_gen and comparator, trim of 0.1 mV changing sign every two decisions | decisions_ok, q_rise_ns, q_fall_ns, resolve_ns, winner_dip_v, power_uw |
+
+All benches use bias_gen with a bench reference of 31.25 uA (an ideal source from vdda with 10 Mohm in parallel), 3 pF on vbn and on vbc for the array's gates, a 31.25 uA source with 10 Mohm in parallel on each cal line for the cells, and 0.5 pF on each line. comp_clk comes from a pulse source with 0.2 ns edges through 200 ohm, and q is loaded by 10 fF.
+
+### Dead-zone search
+
+The trim dI shifts the two cal currents to I0 + dI/2 and I0 - dI/2 and is given in mV at the cal inputs (dI times 10 kohm). The first decision puts I0 + dI/2 on cala, and the swapped decision puts it on calb. The deck bisects each decision's flip point over 16 mV either side of zero in ten steps, which leaves a bracket of 0.031 mV, and reports the middle of the bracket. Each step restarts the transient from the operating point with the new trim and reads q 30 ns after the eighth evaluating edge (1.31 us). An end of the range that the bisection never moved is decided once more, and a flip point outside the range prints an error, so the run fails.
+
+The deck writes the two flip points to deadzone.txt in its run folder and benches/post_deadzone.py reads them and prints halfwidth_mv = (swapped - first) / 2. A run takes 20 decisions and about 12 s on one core. A step limit of 2 ns gives the same flip points as 0.2 ns (checked on two samples). The search is tested in tests/test_deadzone_search.py on a stand-in comparator with a known offset of 0.7 mV and of -2.3 mV, and with offsets that must fail (20 mV, and a comparator stuck low).
+
+### Noise
+
+.noise runs from 1 Hz to 1 GHz with the output across the preamp outputs and the StrongARM held in reset as its load. The StrongARM decides within 2 ns, so it samples the whole output noise, and input_uv is the integrated output noise over the low-frequency gain. For a single pole this equals the input density over the noise bandwidth (pi/2 times the 3 dB bandwidth). Above 1 GHz less than 1% of the noise power remains.
+
+The deck checks that the cal_load resistors appear as noise sources (45% of the output noise power at tt, the input pair most of the rest) and fails otherwise. Devices are silent in transient and ngspice has no periodic noise analysis, so the figure is a .noise estimate and the deck says so. It leaves out the StrongARM's own noise during regeneration.

@@ -1,0 +1,51 @@
+# Unit current mismatch
+
+Each unary cell of source_array is a source of two halves, each W 2 um and L 0.7 um (WL 2.8 um2 a unit), under a W 4 um, L 0.5 um cascode. The halves are placed point-symmetric. The Verso-steer architecture (section Budgets) aims at a unit current sigma of about 2%, and the Design review of the architecture (finding 7) asks that the kit's size factor be included in the sizing.
+
+The kit draws a Vt offset for every nfet_01v8 instance, with a sigma of 3.356 mV um over sqrt(WL) multiplied by a size factor that depends on W and L. For a half of W 2 um and L 0.7 um the factor is 1.22, so one half has a sigma of 3.47 mV and the two halves together have 2.46 mV. At the typical operating point the source runs at gm/I near 8.4 per volt (Vds 0.33 V, Vdsat 0.19 V), which gives an expected current sigma of 2.1%. The kit models no current-factor mismatch, and the cascode adds almost nothing because it only moves the source's drain.
+
+## Testbench
+
+benches/unit_mismatch.sp holds bias_gen and source_array as they sit in dac_top:
+
+- A bench reference of 31.25 uA (an ideal current source from vdda with 10 Mohm in parallel) feeds iref, and vdda is the corner's supply.
+- The 65 drains are held at 1.6 V, the level the switches leave them at in operation. One voltage source sets the level, and a zero-volt source on each drain reads its current.
+- The estimated top-level wiring (0.2 pF on vbn and on vbc) is included.
+
+The deck uses an operating point, which is enough because nothing in the circuit latches. The figures are computed in the deck's .control block from the 63 unary currents and the two binary ones.
+
+| Figure | Meaning |
+|---|---|
+| sigma_pct | sample standard deviation (n - 1) of the 63 unary currents over their mean, % |
+| mean_ua | mean unary current, uA |
+| spread_pct | largest minus smallest unary current over the mean, % |
+| lsb1_units | current of the 1-LSB cell (d63) over the unary mean, expected 0.25 |
+| lsb2_units | current of the 2-LSB cell (d64) over the unary mean, expected 0.5 |
+
+The formula was checked once on a copy of the .control block with ideal current sources in place of the cells: 31 cells at 30 uA, 31 at 32 uA and one at 31 uA read sigma_pct = 3.2258 (3.2001 with n in place of n - 1) and spread_pct = 6.4516, with the cells in both orders. This check is not run in CI.
+
+## Mismatch runs
+
+The row unit_current_sigma holds sigma_pct at 2.5% or less in each of three fixed-seed samples at the typical corner. In a sampled run the kit's switch MC_MM_SWITCH is 1, and every source half, cascode and bias device draws its own offset (the array uses separate instances, never `m`). The bias devices shift the whole array from run to run, so the mean moves by a few percent while sigma and spread come from the cells alone. Note that the deck reads MC_MM_SWITCH and, when it is 1 while the unary currents are all equal, prints an error in place of sigma_pct. The row then fails on a missing figure instead of passing on a zero.
+
+Schematic, `signoff sim build/mismatch/dev.toml unit_mismatch --corner tt --samples 3`, where build/mismatch/dev.toml is a working configuration with the specification's corners, the two cells, this bench and this row:
+
+| Sample (seed) | sigma_pct | mean_ua | spread_pct | lsb1_units | lsb2_units |
+|---|---|---|---|---|---|
+| 1 | 2.169 | 32.46 | 8.84 | 0.232 | 0.520 |
+| 2 | 2.154 | 31.24 | 10.62 | 0.222 | 0.500 |
+| 3 | 1.917 | 31.73 | 10.25 | 0.212 | 0.518 |
+
+The three sigmas lie around the expected 2.1%. With 63 cells a single sample's sigma scatters by about 9% of its value, so three samples confirm the sizing but pin their mean down only to about 5% of its value. We checked in each run's deck that MC_MM_SWITCH is 1 and the seed differs, and in sample 1 that all 63 unary currents differ (30.77 uA to 33.64 uA) and that the two halves of a cell draw different offsets.
+
+## Corners without mismatch
+
+Schematic, `signoff sim build/mismatch/dev.toml unit_mismatch --corner CORNER --samples 0`:
+
+| Corner | mean_ua | lsb1_units | lsb2_units |
+|---|---|---|---|
+| tt | 31.37 | 0.227 | 0.499 |
+| ss_cold | 31.33 | 0.205 | 0.499 |
+| ff_hot | 31.42 | 0.244 | 0.499 |
+
+The unary mean stays within 0.6% of the reference at every corner, and the 2-LSB cell is half a unit to 0.3%. The 1-LSB cell falls short of a quarter unit: it carries 0.91 LSB at tt, 0.82 LSB at ss_cold and 0.98 LSB at ff_hot. Its source is W 1 um where every other source is W 2 um, so the kit's narrow-width terms and its larger size factor (which also scales the corner's Vt shift) lower its current. Calibration ranks only the unary cells and does not correct this, and no row judges lsb1_units yet.
