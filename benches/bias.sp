@@ -11,15 +11,10 @@ cgc vbc 0 0.9p
 
 .tran 0.2n 1600n
 .control
+set wr_singlescale
+set wr_vecnames
+save v(vbn)
 run
-meas tran vbn0 find v(vbn) at=199n
-meas tran vbn1 avg v(vbn) from=1500n to=1600n
-meas tran vbnpk max v(vbn) from=200n to=1600n
-meas tran vbc0 find v(vbc) at=199n
-meas tran vtail0 find v(vtail) at=199n
-meas tran nsrc0 find v(xbias.nsrc) at=199n
-meas tran ivdd avg i(vdda) from=100n to=199n
-let overshoot = 100*(vbnpk - vbn1)/(vbn1 - vbn0)
-echo "overshoot_pct = $&overshoot"
+wrdata bias.txt v(vbn)
 .endc
 .end

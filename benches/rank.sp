@@ -31,61 +31,23 @@ cwvbc vbc 0 0.2p
 
 * TRIM SINK ON D5
 * Long devices keep the mirror ratio near one with 1 V between the two drains.
+* The reference's 100 Mohm output resistance goes to ground. Across the source it would leak 14 nA into
+* the mirror and leave the cells 0.045% apart with the sink switched off.
 isink vdda sink_ref {sink_frac*31.25u}
-rsink vdda sink_ref 100meg
+rsink sink_ref 0 100meg
 xsinkd sink_ref sink_ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkm d5 sink_ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * test_go rises at 252 ns, so the select edge S is 265 ns, the kept decisions are at S + 128 and
 * S + 260 cycles (1545 ns and 2865 ns) and test_done rises at S + 264 (2905 ns).
 .options reltol=1e-4 klu bypass=1
-.tran 0.5n 2920n
+.tran 1n 2920n
 
 .control
-save v(cala) v(calb) v(outp) v(outn) v(vdda) v(test_first) v(test_second) v(test_done) v(q) v(comp_clk)
+set wr_singlescale
+set wr_vecnames
+save v(cala) v(calb) v(outp) v(outn) v(vdda) v(test_first) v(test_second) v(test_done)
 run
-meas tran supply find v(vdda) at=100n > /dev/null
-let half = supply / 2
-
-* DECISIONS
-meas tran first find v(test_first) at=2915n > /dev/null
-meas tran second find v(test_second) at=2915n > /dev/null
-meas tran done find v(test_done) at=2915n > /dev/null
-let first_bit = first gt half
-let second_bit = second gt half
-let done_bit = done gt half
-echo "first = $&first_bit"
-echo "second = $&second_bit"
-echo "done = $&done_bit"
-
-* CURRENTS FROM THE CAL LINES
-* With cell a on calA then on calB, the load resistances cancel from the ratio.
-meas tran cala1 avg v(cala) from=1500n to=1530n > /dev/null
-meas tran calb1 avg v(calb) from=1500n to=1530n > /dev/null
-meas tran cala2 avg v(cala) from=2820n to=2850n > /dev/null
-meas tran calb2 avg v(calb) from=2820n to=2850n > /dev/null
-let ratio = sqrt(((supply - cala1) * (supply - calb2)) / ((supply - calb1) * (supply - cala2)))
-let diff_pct = 100 * (ratio - 1)
-echo "sink_diff_pct = $&diff_pct"
-let cal_drop_mv = 1000 * (supply - calb1)
-echo "cal_drop_mv = $&cal_drop_mv"
-
-* OUTPUT CURRENT WHILE SELECTED
-* Code 0 holds every cell on outn, 63.75 units, before the select.
-meas tran outp0 avg v(outp) from=240n to=250n > /dev/null
-meas tran outn0 avg v(outn) from=240n to=250n > /dev/null
-meas tran outp1 avg v(outp) from=1500n to=1530n > /dev/null
-meas tran outn1 avg v(outn) from=1500n to=1530n > /dev/null
-let total0 = 2 * supply - outp0 - outn0
-let total1 = 2 * supply - outp1 - outn1
-let drop_units = 63.75 * (total0 - total1) / total0
-echo "out_drop_units = $&drop_units"
-
-* VERDICTS
-let tied = first_bit eq second_bit
-echo "tied = $&tied"
-let sink_ok = (diff_pct ge 0.45) and (diff_pct le 0.55)
-let ranked = done_bit and first_bit and (second_bit eq 0) and sink_ok
-echo "ranked_ok = $&ranked"
+wrdata rank.txt v(cala) v(calb) v(outp) v(outn) v(vdda) v(test_first) v(test_second) v(test_done)
 .endc
 .end

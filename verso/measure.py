@@ -295,3 +295,122 @@ def deadzone_halfwidth(path):
     """Half the distance from the first to the swapped decision's flip point, signed, in mV."""
     values = read_deadzone(path)
     return 0.5 * (values["swapped_flip_mv"] - values["first_flip_mv"])
+
+
+# PAIR TEST
+def logic_level(time, values, at, vdd, name="the level"):
+    """1 above vdd/2 and 0 below it at the given time; from 30% to 70% of vdd it is undecided."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= at <= time[-1]:
+        raise MeasurementError(
+            f"{name} is sampled at {at * 1e9:.4f} ns, outside the record "
+            f"({time[0] * 1e9:.4f} ns to {time[-1] * 1e9:.4f} ns)"
+        )
+    level = float(np.interp(at, time, values))
+    if 0.3 * vdd <= level <= 0.7 * vdd:
+        raise MeasurementError(
+            f"{name} is {level:.4g} V at {at * 1e9:.4f} ns, between 30% and 70% of "
+            f"{vdd:.4g} V, so it is undecided"
+        )
+    return int(level > 0.5 * vdd)
+
+
+@dataclass(frozen=True)
+class PairCurrents:
+    difference_pct: float
+    drops: tuple                # V - calA, V - calB straight, then V - calA, V - calB swapped
+
+
+LEAST_CAL_DROP = 10e-3
+
+
+def pair_difference(time, supply, cala, calb, straight, swapped, least_drop=LEAST_CAL_DROP):
+    """Current of cell a over cell b, less one, in percent, from the cal-line drops.
+
+    Cell a is on calA in the straight window and on calB in the swapped one, so both load
+    resistances cancel from the ratio of the two products.
+    """
+    time = np.asarray(time, dtype=float)
+    supply = np.broadcast_to(np.asarray(supply, dtype=float), time.shape)
+    lines = (("calA", cala, straight, "straight"), ("calB", calb, straight, "straight"),
+             ("calA", cala, swapped, "swapped"), ("calB", calb, swapped, "swapped"))
+    drops = []
+    for line, values, window, label in lines:
+        drop = window_mean(time, supply - np.asarray(values, dtype=float), *window)
+        if drop < least_drop:
+            raise MeasurementError(
+                f"{line} is {drop * 1e3:.3g} mV below the supply in the {label} window "
+                f"({window[0] * 1e9:g} ns to {window[1] * 1e9:g} ns), so no cell is on it "
+                f"(at least {least_drop * 1e3:g} mV expected)"
+            )
+        drops.append(drop)
+    ratio = math.sqrt(drops[0] * drops[3] / (drops[1] * drops[2]))
+    return PairCurrents(100 * (ratio - 1), tuple(drops))
+
+
+def output_drop_units(time, supply, outp, outn, idle, selected, units=63.75):
+    """Units that leave the outputs on a select, scaled from the idle total of both outputs."""
+    time = np.asarray(time, dtype=float)
+    supply = np.broadcast_to(np.asarray(supply, dtype=float), time.shape)
+    total = 2 * supply - np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
+    total_idle = window_mean(time, total, *idle)
+    total_selected = window_mean(time, total, *selected)
+    if total_idle <= 0:
+        raise MeasurementError(
+            f"the outputs carry no current from {idle[0] * 1e9:g} ns to {idle[1] * 1e9:g} ns "
+            f"(total drop {total_idle * 1e3:.3g} mV)"
+        )
+    return units * (total_idle - total_selected) / total_idle
+
+
+def pair_verdicts(first, second, done, difference_pct, low=0.45, high=0.55):
+    """Tied when both decisions agree; ranked when done, a over b, at the sink's difference."""
+    for name, bit in (("first", first), ("second", second), ("done", done)):
+        if bit not in (0, 1):
+            raise MeasurementError(f"{name} = {bit!r} is not a logic level")
+    tied = int(first == second)
+    ranked = int(done == 1 and first == 1 and second == 0 and low <= difference_pct <= high)
+    return tied, ranked
+
+
+# STEP OVERSHOOT
+@dataclass(frozen=True)
+class Overshoot:
+    before: float
+    after: float
+    peak: float                 # farthest value past the final one in the step's direction
+    overshoot_pct: float
+
+
+def step_overshoot(time, values, step, before, final_span, least_step=1e-3):
+    """Overshoot past the final value in the direction of the step, in percent of the step."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    final = (float(time[-1]) - final_span, float(time[-1]))
+    if before[1] > step:
+        raise MeasurementError(
+            f"the window before the step ends at {before[1] * 1e9:g} ns, after the step at "
+            f"{step * 1e9:g} ns"
+        )
+    if final[0] <= step:
+        raise MeasurementError(
+            f"the final {final_span * 1e9:g} ns of the record start at {final[0] * 1e9:g} ns, "
+            f"not after the step at {step * 1e9:g} ns"
+        )
+    level_before = window_mean(time, values, *before)
+    level_after = window_mean(time, values, *final)
+    change = level_after - level_before
+    if abs(change) < least_step:
+        raise MeasurementError(
+            f"no step seen: the settled value moves by {change * 1e3:.3g} mV, less than "
+            f"{least_step * 1e3:g} mV"
+        )
+
+    # The final span lies inside the search, so the overshoot is never negative but for rounding
+    # of the mean, which is clipped to avoid a figure of -1e-12 on a flat record.
+    direction = math.copysign(1.0, change)
+    _, samples = _segment(time, values, step, final[1])
+    beyond = direction * (samples - level_after)
+    peak = int(np.argmax(beyond))
+    return Overshoot(level_before, level_after, float(samples[peak]),
+                     max(0.0, float(100 * beyond[peak] / abs(change))))

@@ -1,10 +1,10 @@
 # Measurements
 
-The sine, step and deadzone benches print their main figures from Python post scripts in benches/, which read what the deck left in the run folder and call the verso package. The definitions are those of the Verso-steer architecture, section "Benches and rows". Each definition below names the tests in tests/ that hold it, and `python3 -m pytest -q tests` runs them all.
+The sine, step, rank, bias and deadzone benches print their main figures from Python post scripts in benches/, which read what the deck left in the run folder and call the verso package. The definitions are those of the Verso-steer architecture, section "Benches and rows". Each definition below names the tests in tests/ that hold it, and `python3 -m pytest -q tests` runs them all.
 
 ## Inputs
 
-The sine and step decks write their waveforms with `wrdata` after `set wr_singlescale` and `set wr_vecnames`, so the first line names the columns and the rows share one time axis that ngspice spaces unevenly. Columns are read by name, in any order. A branch current may be named `i(vdda)` or `vdda#branch`, and the case of a name does not matter. The reader fails with the file and line on a missing or empty file, a header that does not start with `time`, a repeated column, a row of the wrong length, a field that is not a number, a value that is not finite and a time that does not increase.
+The sine, step, rank and bias decks write their waveforms with `wrdata` after `set wr_singlescale` and `set wr_vecnames`, so the first line names the columns and the rows share one time axis that ngspice spaces unevenly. Columns are read by name, in any order. A branch current may be named `i(vdda)` or `vdda#branch`, and the case of a name does not matter. The reader fails with the file and line on a missing or empty file, a header that does not start with `time`, a repeated column, a row of the wrong length, a field that is not a number, a value that is not finite and a time that does not increase.
 
 Every post script reads `SIGNOFF_DIR` and `SIGNOFF_VDD`, prints figures as `name = number` and exits with status 1 and one `error:` line on any failure. Lines starting with `note:` explain a figure and are not figures.
 
@@ -72,12 +72,51 @@ The deadzone bench writes deadzone.txt in the run folder with exactly two lines,
 
 Tests: `test_deadzone_halfwidth_signed` (both signs), `test_deadzone_bad_file`, `test_post_deadzone`, `test_post_deadzone_garbled`.
 
+## Pair rank
+
+The rank bench runs one pair test of cells 5 and 9 with a trim sink on d5 that makes cell 5 0.5% larger. The deck writes rank.txt with v(cala), v(calb), v(outp), v(outn), v(vdda), v(test_first), v(test_second) and v(test_done). The supply V is v(vdda) from the record. A record without that column falls back to SIGNOFF_VDD, and a note says so.
+
+Cell a is on calA in the straight window (1500 ns to 1530 ns) and on calB in the swapped window (2820 ns to 2850 ns). Each window ends 15 ns before a kept decision (1545 ns and 2865 ns). We take the mean drop of each cal line below V in each window (dA1, dB1 straight, dA2, dB2 swapped) and get the current ratio as
+
+    Ia / Ib = sqrt((dA1 * dB2) / (dB1 * dA2))
+
+in which both load resistances cancel. A drop below 10 mV means that no cell is on that line in that window, and the measurement fails.
+
+The output drop compares the total drop of both outputs, 2V - v(outp) - v(outn), before the select (240 ns to 250 ns) with the straight window. Code 0 holds every cell on outn before the select, 63.75 units, so a pair that leaves both outputs completely gives 2 units.
+
+The decisions test_first, test_second and test_done are read at 2915 ns, 10 ns after test_done rises. A level above V/2 is 1 and one below is 0. A level between 30% and 70% of V (the bridge's undefined level is V/2) is undecided and fails the post script. The analog figures are printed before the decisions are read, so they stay in run.log when a decision fails.
+
+| Figure | Meaning |
+|---|---|
+| sink_diff_pct | 100 * (Ia / Ib - 1), % |
+| cal_drop_mv | V less calB in the straight window, mV |
+| out_drop_units | 63.75 * (total before - total selected) / total before, units |
+| first, second, done | decisions at 2915 ns, 0 or 1 |
+| tied | 1 when first equals second |
+| ranked_ok | 1 when done = 1, first = 1, second = 0 and 0.45 <= sink_diff_pct <= 0.55 |
+
+Tests: `test_sink_difference_unequal_loads` (cells 0.5% apart in both orders and 1% apart, with loads of 9.6 kohm and 11.3 kohm in both orders, within 1e-6 %), `test_sink_difference_reversed_phase`, `test_sink_difference_windows_exchanged` (both give -0.4975%), `test_sink_difference_before_select_fails`, `test_sink_difference_window_outside_record`, `test_sink_difference_window_on_kickback`, `test_output_drop_units` (1, 2 and 2.005 units), `test_output_drop_without_current`, `test_logic_level`, `test_logic_level_undecided`, `test_logic_level_outside_record`, `test_pair_verdicts`, `test_pair_verdicts_need_bits`, `test_post_rank` (first and second at (1, 0), (0, 1), (1, 1) and (0, 0)), `test_post_rank_sink_outside_band`, `test_post_rank_windows`, `test_post_rank_not_done`, `test_post_rank_undecided`, `test_post_rank_supply_from_signoff`, `test_post_rank_missing_column`, `test_post_rank_missing_file`, `test_post_rank_garbled`.
+
+## Bias overshoot
+
+The bias bench steps the reference current by 10% at 200 ns and writes bias.txt with v(vbn). The value before the step is the mean of v(vbn) from 150 ns to 199 ns, and the final value is its mean over the last 100 ns of the run. The overshoot is the largest excursion of v(vbn) past the final value in the direction of the step, from the step to the end of the run, in percent of the step. A falling step that undershoots its final value therefore gives a positive figure, and a response that approaches its final value from one side gives 0. A change of the settled value smaller than 1 mV is no step and fails.
+
+| Figure | Meaning |
+|---|---|
+| overshoot_pct | excursion past the final value over the step, % |
+| vbn_before_v | v(vbn) before the step, V |
+| vbn_after_v | final value of v(vbn), V |
+
+Tests: `test_overshoot_second_order` (damping of 0.25, 0.5 and 0.7, rising and falling, within 0.1 percentage point of exp(-pi zeta / sqrt(1 - zeta^2))), `test_overshoot_known_value` (16.3% at a damping of 0.5), `test_overshoot_overdamped`, `test_overshoot_flat_record_is_zero`, `test_overshoot_no_step`, `test_overshoot_window_after_step`, `test_overshoot_record_too_short`, `test_post_bias`, `test_post_bias_no_step`, `test_post_bias_missing_column`, `test_post_bias_missing_file`, `test_post_bias_garbled`.
+
 ## Bench commands
 
 | Bench | Post command |
 |---|---|
 | sine | `python3 benches/post_sine.py --launch K --cycles 7 --waves sine.txt --supplies vdda,vddd,viref --vcd logic_ports.vcd` |
 | step | `python3 benches/post_step.py --up K --down L --waves step.txt` |
+| rank | `python3 benches/post_rank.py --waves rank.txt` |
+| bias | `python3 benches/post_bias.py --waves bias.txt` |
 | deadzone | `python3 benches/post_deadzone.py --file deadzone.txt` |
 
-K is the number of the falling edge that launches the first sample of the sine record or the up step, counted from 0 in the deck's own clock, and L = K + 4 launches the down step 40 ns later. The sine script also takes `--offset-ns` to start the record later than the launching edge, and the step script takes `--band-mv` (0.39 by default).
+K is the number of the falling edge that launches the first sample of the sine record or the up step, counted from 0 in the deck's own clock, and L = K + 4 launches the down step 40 ns later. The sine script also takes `--offset-ns` to start the record later than the launching edge, and the step script takes `--band-mv` (0.39 by default). The rank script takes its windows as `--straight-ns`, `--swapped-ns` and `--idle-ns`, each as START STOP, with `--decision-ns` and `--units`. The bias script takes `--step-ns`, `--before-ns START STOP`, `--final-ns` and `--least-step-mv`. Every default is the value given above.
