@@ -9,17 +9,13 @@ from verso import measure, post
 from verso.waves import read_wrdata
 
 
-def nanoseconds(text):
-    return float(text) * 1e-9
-
-
 def main():
     parser = argparse.ArgumentParser(description="Overshoot of the bias bench's reference step")
-    parser.add_argument("--step-ns", type=nanoseconds, default=200e-9,
+    parser.add_argument("--step-ns", type=post.nanoseconds, default=200e-9,
                         help="time of the reference step")
-    parser.add_argument("--before-ns", type=nanoseconds, nargs=2, default=(150e-9, 199e-9),
+    parser.add_argument("--before-ns", type=post.nanoseconds, nargs=2, default=(150e-9, 199e-9),
                         metavar=("START", "STOP"), help="window of the settled value before it")
-    parser.add_argument("--final-ns", type=nanoseconds, default=100e-9,
+    parser.add_argument("--final-ns", type=post.nanoseconds, default=100e-9,
                         help="span at the end of the run that gives the final value")
     parser.add_argument("--least-step-mv", type=float, default=1.0,
                         help="smallest change of the settled value that counts as a step")

@@ -6,7 +6,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from verso import measure, post
-from verso.waves import read_wrdata
 
 PERIODS = 64
 POINTS = 16
@@ -26,10 +25,8 @@ def main():
     args = parser.parse_args()
 
     volts = post.supply_volts()
-    waves = read_wrdata(post.run_file(args.waves))
+    waves, signal, edges = post.output_record(args.waves, volts)
     time = waves.time
-    signal = waves.column("v(outp)") - waves.column("v(outn)")
-    edges = measure.falling_edges(time, waves.column("v(clk)"), volts)
     start, period = measure.record_window(edges, args.launch, args.offset_ns * 1e-9, PERIODS)
     stop = start + PERIODS * period
 

@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, by reading and arithmetic only
      - medium
      - The driver had no path for its off input, so a selected cell would keep an out switch on beside its cal switch and split its current by the switches' mismatch.
      - sa or sb inside latch_driver forces gp and gn high.
-     - rank prints out_drop_units (row rank_out_drop) and cal_drop_mv.
+     - rank prints out_drop_units (row rank_out_drop, missed at tt by 0.0005 units and listed as pending) and cal_drop_mv.
    * - 7
      - medium
      - A unit of about 2 um2 meets 2% by the bare Pelgrom coefficient but not with the kit's size factor of 1.2 to 1.6.

@@ -1,6 +1,12 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 
 VDD = 1.8
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
 EDGE = 50e-12                   # clock ramp, 0 to vdd
 FIRST_FALL = 5e-9               # 50% point of falling edge 0
@@ -133,3 +139,19 @@ def write_step(path, tau_up, tau_down, delay=0.0, blips=(), shifts=(), fall_time
     if not clock_column:
         del columns["v(clk)"]
     return write_wrdata(path, columns)
+
+
+def run_post(script, run_dir, *arguments, cwd=None, environment=None):
+    env = {**os.environ, "SIGNOFF_DIR": str(run_dir), "SIGNOFF_CORNER": "tt",
+           "SIGNOFF_VDD": str(VDD), "SIGNOFF_TEMP": "27"}
+    env.update(environment or {})
+    env = {name: value for name, value in env.items() if value is not None}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script), *map(str, arguments)],
+                            cwd=cwd or ROOT, env=env, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line and not line.startswith("note:"):
+            name, value = line.split(" = ")
+            assert name not in figures
+            figures[name] = float(value)
+    return result, figures

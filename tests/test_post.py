@@ -14,22 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
-def post(script, run_dir, *arguments, cwd=None, environment=None):
-    env = {**os.environ, "SIGNOFF_DIR": str(run_dir), "SIGNOFF_CORNER": "tt",
-           "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
-    env.update(environment or {})
-    env = {name: value for name, value in env.items() if value is not None}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / script), *map(str, arguments)],
-                            cwd=cwd or ROOT, env=env, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line and not line.startswith("note:"):
-            name, value = line.split(" = ")
-            assert name not in figures
-            figures[name] = float(value)
-    return result, figures
-
-
 @pytest.fixture
 def sine_run(tmp_path):
     run_dir = tmp_path / "run"
@@ -49,7 +33,7 @@ def install_stub(project):
 # SINE
 def test_post_sine(tmp_path, sine_run):
     install_stub(tmp_path)
-    result, figures = post("post_sine.py", sine_run, "--launch", 3, cwd=tmp_path)
+    result, figures = records.run_post("post_sine.py", sine_run, "--launch", 3, cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["sfdr_dbc"] == pytest.approx(50.0, abs=0.1)
     assert figures["carrier_mv"] == pytest.approx(99.6, rel=1e-3)
@@ -63,7 +47,7 @@ def test_post_sine(tmp_path, sine_run):
 
 
 def test_post_sine_fails_without_logic_power(tmp_path, sine_run):
-    result, figures = post("post_sine.py", sine_run, "--launch", 3, cwd=tmp_path)
+    result, figures = records.run_post("post_sine.py", sine_run, "--launch", 3, cwd=tmp_path)
     assert result.returncode == 1
     assert "logic_power.py" in result.stderr
     assert figures["power_analog_mw"] == pytest.approx(5.27625, rel=1e-5)
@@ -72,14 +56,14 @@ def test_post_sine_fails_without_logic_power(tmp_path, sine_run):
 
 def test_post_sine_missing_supply(tmp_path, sine_run):
     install_stub(tmp_path)
-    result, _ = post("post_sine.py", sine_run, "--launch", 3, "--supplies", "vdda,vbias",
+    result, _ = records.run_post("post_sine.py", sine_run, "--launch", 3, "--supplies", "vdda,vbias",
                      cwd=tmp_path)
     assert result.returncode == 1
     assert "no column 'i(vbias)'" in result.stderr
 
 
 def test_post_sine_needs_run_folder(sine_run):
-    result, _ = post("post_sine.py", sine_run, "--launch", 3, environment={"SIGNOFF_DIR": None})
+    result, _ = records.run_post("post_sine.py", sine_run, "--launch", 3, environment={"SIGNOFF_DIR": None})
     assert result.returncode == 1
     assert "SIGNOFF_DIR is not set" in result.stderr
 
@@ -92,7 +76,7 @@ def test_post_sine_needs_run_folder(sine_run):
 def test_post_step_worse_of_two(tmp_path, tau_up, tau_down, worse):
     records.write_step(tmp_path / "step.txt", tau_up, tau_down,
                        blips=[(records.launch(UP) + 2.5 * PERIOD, 0.3e-9, 1.5e-3)])
-    result, figures = post("post_step.py", tmp_path, "--up", UP, "--down", records.DOWN)
+    result, figures = records.run_post("post_step.py", tmp_path, "--up", UP, "--down", records.DOWN)
     assert result.returncode == 0, result.stderr
     expected = 0.3 * np.log(records.STEP / records.BAND)
     assert figures[worse] == pytest.approx(expected, abs=2e-3)
@@ -103,7 +87,7 @@ def test_post_step_worse_of_two(tmp_path, tau_up, tau_down, worse):
 
 def test_post_step_not_settled(tmp_path):
     records.write_step(tmp_path / "step.txt", 2e-9, 0.2e-9)
-    result, figures = post("post_step.py", tmp_path, "--up", UP, "--down", records.DOWN)
+    result, figures = records.run_post("post_step.py", tmp_path, "--up", UP, "--down", records.DOWN)
     assert result.returncode == 0, result.stderr
     assert figures["settle_up_ns"] == pytest.approx(10.0, rel=1e-4)
     assert figures["settle_ns"] == figures["settle_up_ns"]
@@ -112,7 +96,7 @@ def test_post_step_not_settled(tmp_path):
 
 
 def test_post_step_missing_file(tmp_path):
-    result, figures = post("post_step.py", tmp_path, "--up", UP, "--down", records.DOWN)
+    result, figures = records.run_post("post_step.py", tmp_path, "--up", UP, "--down", records.DOWN)
     assert result.returncode == 1
     assert "no such waveform file" in result.stderr and not figures
 
@@ -124,13 +108,13 @@ def test_post_step_missing_file(tmp_path):
 ])
 def test_post_deadzone(tmp_path, name, halfwidth):
     shutil.copy(CASES / name, tmp_path / "deadzone.txt")
-    result, figures = post("post_deadzone.py", tmp_path)
+    result, figures = records.run_post("post_deadzone.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures == {"halfwidth_mv": halfwidth}
 
 
 def test_post_deadzone_garbled(tmp_path):
     shutil.copy(CASES / "deadzone_garbled.txt", tmp_path / "deadzone.txt")
-    result, figures = post("post_deadzone.py", tmp_path)
+    result, figures = records.run_post("post_deadzone.py", tmp_path)
     assert result.returncode == 1
     assert "not a 'name = number' line" in result.stderr and not figures

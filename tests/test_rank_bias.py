@@ -28,20 +28,6 @@ IDLE = (240e-9, 250e-9)
 KICK = (1545e-9, 1550e-9, 1555e-9)       # comparator kickback on the cal lines, outside the windows
 
 
-def run_post(script, run_dir, *arguments):
-    env = {**os.environ, "SIGNOFF_DIR": str(run_dir), "SIGNOFF_CORNER": "tt",
-           "SIGNOFF_VDD": str(VDD), "SIGNOFF_TEMP": "27"}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / script), *map(str, arguments)],
-                            cwd=ROOT, env=env, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line and not line.startswith("note:"):
-            name, value = line.split(" = ")
-            assert name not in figures
-            figures[name] = float(value)
-    return result, figures
-
-
 # RANK RECORDS
 def rank_columns(cell_a=1.005 * UNIT, cell_b=UNIT, load_a=9.6e3, load_b=11.3e3, first=1,
                  second=0, done=1, reversed_phase=False, second_level=None):
@@ -200,7 +186,7 @@ def test_pair_verdicts_need_bits():
 ])
 def test_post_rank(tmp_path, first, second, tied, ranked):
     write_rank(tmp_path, first=first, second=second)
-    result, figures = run_post("post_rank.py", tmp_path)
+    result, figures = records.run_post("post_rank.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures == pytest.approx({
         "sink_diff_pct": 0.5, "cal_drop_mv": 11.3e3 * UNIT * 1e3, "out_drop_units": 2.005,
@@ -210,7 +196,7 @@ def test_post_rank(tmp_path, first, second, tied, ranked):
 
 def test_post_rank_sink_outside_band(tmp_path):
     write_rank(tmp_path, cell_a=1.01 * UNIT)
-    result, figures = run_post("post_rank.py", tmp_path)
+    result, figures = records.run_post("post_rank.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["sink_diff_pct"] == pytest.approx(1.0, abs=1e-5)
     assert figures["first"] == 1 and figures["second"] == 0 and figures["ranked_ok"] == 0
@@ -218,7 +204,7 @@ def test_post_rank_sink_outside_band(tmp_path):
 
 def test_post_rank_windows(tmp_path):
     write_rank(tmp_path)
-    result, figures = run_post("post_rank.py", tmp_path, "--straight-ns", 2820, 2850,
+    result, figures = records.run_post("post_rank.py", tmp_path, "--straight-ns", 2820, 2850,
                                "--swapped-ns", 1500, 1530)
     assert result.returncode == 0, result.stderr
     assert figures["sink_diff_pct"] == pytest.approx(100 * (1 / 1.005 - 1), abs=1e-5)
@@ -227,14 +213,14 @@ def test_post_rank_windows(tmp_path):
 
 def test_post_rank_not_done(tmp_path):
     write_rank(tmp_path)
-    result, figures = run_post("post_rank.py", tmp_path, "--decision-ns", 2900)
+    result, figures = records.run_post("post_rank.py", tmp_path, "--decision-ns", 2900)
     assert result.returncode == 0, result.stderr
     assert figures["done"] == 0 and figures["ranked_ok"] == 0
 
 
 def test_post_rank_undecided(tmp_path):
     write_rank(tmp_path, second_level=0.9)
-    result, figures = run_post("post_rank.py", tmp_path)
+    result, figures = records.run_post("post_rank.py", tmp_path)
     assert result.returncode == 1
     assert "test_second is 0.9 V" in result.stderr and "undecided" in result.stderr
     assert "ranked_ok" not in figures and "tied" not in figures
@@ -242,7 +228,7 @@ def test_post_rank_undecided(tmp_path):
 
 def test_post_rank_supply_from_signoff(tmp_path):
     write_rank(tmp_path, drop=["v(vdda)"])
-    result, figures = run_post("post_rank.py", tmp_path)
+    result, figures = records.run_post("post_rank.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "note: the record has no v(vdda)" in result.stdout
     assert figures["sink_diff_pct"] == pytest.approx(0.5, abs=1e-5)
@@ -251,20 +237,20 @@ def test_post_rank_supply_from_signoff(tmp_path):
 
 def test_post_rank_missing_column(tmp_path):
     write_rank(tmp_path, drop=["v(test_done)"])
-    result, _ = run_post("post_rank.py", tmp_path)
+    result, _ = records.run_post("post_rank.py", tmp_path)
     assert result.returncode == 1
     assert "no column 'v(test_done)'" in result.stderr
 
 
 def test_post_rank_missing_file(tmp_path):
-    result, figures = run_post("post_rank.py", tmp_path)
+    result, figures = records.run_post("post_rank.py", tmp_path)
     assert result.returncode == 1
     assert "rank.txt: no such waveform file" in result.stderr and not figures
 
 
 def test_post_rank_garbled(tmp_path):
     shutil.copy(CASES / "rank_garbled.txt", tmp_path / "rank.txt")
-    result, figures = run_post("post_rank.py", tmp_path)
+    result, figures = records.run_post("post_rank.py", tmp_path)
     assert result.returncode == 1
     assert "rank.txt:4: not a number: '1.8000000Oe+00'" in result.stderr and not figures
 
@@ -355,7 +341,7 @@ def write_bias(folder, zeta, start=LOW, final=HIGH, name="v(vbn)"):
 @pytest.mark.parametrize("start, final", [(LOW, HIGH), (HIGH, LOW)])
 def test_post_bias(tmp_path, start, final):
     write_bias(tmp_path, 0.5, start, final)
-    result, figures = run_post("post_bias.py", tmp_path)
+    result, figures = records.run_post("post_bias.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["overshoot_pct"] == pytest.approx(16.303, abs=0.1)
     assert figures["vbn_before_v"] == pytest.approx(start, abs=1e-5)
@@ -364,26 +350,26 @@ def test_post_bias(tmp_path, start, final):
 
 def test_post_bias_no_step(tmp_path):
     write_bias(tmp_path, 0.5, LOW, LOW + 0.5e-3)
-    result, figures = run_post("post_bias.py", tmp_path)
+    result, figures = records.run_post("post_bias.py", tmp_path)
     assert result.returncode == 1
     assert "no step seen" in result.stderr and not figures
 
 
 def test_post_bias_missing_column(tmp_path):
     write_bias(tmp_path, 0.5, name="v(vbc)")
-    result, figures = run_post("post_bias.py", tmp_path)
+    result, figures = records.run_post("post_bias.py", tmp_path)
     assert result.returncode == 1
     assert "no column 'v(vbn)'" in result.stderr and not figures
 
 
 def test_post_bias_missing_file(tmp_path):
-    result, figures = run_post("post_bias.py", tmp_path)
+    result, figures = records.run_post("post_bias.py", tmp_path)
     assert result.returncode == 1
     assert "bias.txt: no such waveform file" in result.stderr and not figures
 
 
 def test_post_bias_garbled(tmp_path):
     shutil.copy(CASES / "bias_garbled.txt", tmp_path / "bias.txt")
-    result, figures = run_post("post_bias.py", tmp_path)
+    result, figures = records.run_post("post_bias.py", tmp_path)
     assert result.returncode == 1
     assert "bias.txt:5: 1 fields where the header names 2" in result.stderr and not figures

@@ -3,8 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from verso.measure import MeasurementError
-from verso.waves import WaveformError
+from verso.measure import MeasurementError, falling_edges
+from verso.waves import WaveformError, read_wrdata
 
 
 class PostError(RuntimeError):
@@ -37,6 +37,18 @@ def supply_volts():
     if not 0 < volts < 10:
         raise PostError(f"SIGNOFF_VDD = {text} is not a supply voltage")
     return volts
+
+
+def nanoseconds(text):
+    return float(text) * 1e-9
+
+
+def output_record(name, volts):
+    """Time, the differential output v(outp) - v(outn) and the falling clk edges of a bench's record."""
+    waves = read_wrdata(run_file(name))
+    signal = waves.column("v(outp)") - waves.column("v(outn)")
+    edges = falling_edges(waves.time, waves.column("v(clk)"), volts)
+    return waves, signal, edges
 
 
 def figure(name, value):

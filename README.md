@@ -18,7 +18,40 @@ dac_top (cells/dac_top.spice) holds exactly the five analog blocks: bias_gen, so
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (transistors with junction areas and estimated wiring, no layout) in the run of `make test` on this version, that is `signoff run signoff/verso_steer.toml` with 8 jobs on 8 cores. The model and the layout are not built, so no figure comes from either.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sfdr, 10.9375 MHz at 100 MS/s, 0 dBFS (dBc) | at least 45 | 55.86 | 55.84 | 55.86 |
+| sfdr_typical (dBc) | at least 45, tt | 55.86 | | |
+| sfdr_stretch (dBc) | at least 52, tt, stretch | 55.86 | | |
+| power, full-scale sine (mW) | at most 11, tt | 4.67 (4.14 analog, 0.53 logic estimate) | 4.42 | 4.95 |
+| settle, full-scale step to 0.39 mV (ns) | at most 5, extracted array | 1.36 (schematic) | 1.57 (schematic) | 1.25 (schematic) |
+| dead_zone, sigma of the half-width over 50 samples (mV) | at most 3.1, tt | 0.836 | | |
+| comparator_noise, .noise estimate (uV rms) | reported | 81.9 | 65.7 | 100.1 |
+| rank, cells 0.5% apart in both orders | 1 | 1 | 1 | 1 |
+| bias_stability, vbn overshoot on a 10% iref step (%) | at most 10 | 0 | 0 | 0 |
+| logic_reset, unknown outputs after reset | 0 | 0 | | |
+| inl_calibrated, inl_uncalibrated, model_agreement | model | not built | | |
+| logic_bench (against the model's vectors) | 0 | not built | | |
+| flow_setup, flow_hold, flow_violations | flow | not built | | |
+
+The project adds rows of its own for the design review's cases and the blocks' budgets:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| step_edge_delay_sweep, output midpoint after the launching edge (ns) | 0 to 1.5, logic delay 0.05 ns and 4 ns | 0.601, 0.601 | | |
+| drain_headroom, lowest switching drain (V) | at least 0.55 | 1.558 | 1.363 | 1.671 |
+| driver_crossing, out-switch gate crossing (V) | at most 0.9 | 0.386 | 0.429 | 0.387 |
+| rank_sink_difference (%) | 0.45 to 0.55 | 0.495 | 0.473 | 0.496 |
+| rank_tie_without_sink | 1, tt | 1 | | |
+| rank_out_drop, selected pair leaving the outputs (units) | 1.98 to 2.02 | 1.9795 (missed, pending) | 2.0045 | 1.9925 |
+| unit_current_sigma, three fixed-seed samples (%) | at most 2.5, tt | 2.17, 2.15, 1.92 | | |
+| comparator_resolve, q after the evaluating edge at 0.1 mV (ns) | at most 30 | 1.77 | 2.00 | 1.54 |
+| comparator_decisions, both signs at 0.1 mV | 1 | 1 | 1 | 1 |
+| preamp_gain | at least 8 | 10.3 | 12.1 | 8.5 |
+| cosim_code, cosim_pair_selects | 90, 1 | 90, 1 | | |
+
 
 Figures marked "schematic" come from the transistor schematics with junction areas and estimated wiring, not from a drawn layout. Nothing is drawn yet, so the settling row, which the specification states on the extracted array, is met on the schematic only. Rows not yet built or not yet met are listed in signoff/pending with their reasons, and `signoff run` prints them.
 
@@ -47,7 +80,18 @@ On a fresh machine of this kind (the tools below installed), two commands do the
 
 ## Run times
 
-RUN_TIMES
+Elapsed time of each single-threaded ngspice run in the signoff run above (8 jobs on 8 cores, so close to CPU time):
+
+| Bench | Runs | Longest run (s) | All runs (s) |
+|---|---|---|---|
+| rank | 4 | 1391 | 5425 |
+| sine | 3 | 1358 | 3970 |
+| step | 5 | 340 | 1592 |
+| deadzone | 50 | 15 | 589 |
+| driver, comp_resolve, comp_preamp, bias, noise, unit_mismatch, logic | 19 | 7 | 49 |
+
+The whole `.ci/run` took 34 minutes of wall time, against an aim of 30. rank and sine dominate: each holds the 65 latch drivers and the co-simulated logic (about 3000 BSIM4 devices at about 10 ms a Newton iteration), and the bridges and clock edges hold the time step near 40 ps. The rank run cannot be shortened, because one pair test takes two decisions of 128 clock cycles each.
+
 
 ## Documents
 

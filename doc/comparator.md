@@ -44,7 +44,7 @@ The StrongARM output buffers keep the NAND latch off the regenerating nodes. A N
 
 ## Results
 
-Schematic, `signoff sim build/comp/dev.toml BENCH --corner CORNER --samples 0`, where build/comp/dev.toml is a working configuration with the specification's corners, bias_gen and the four leaves, and the benches below. The dead-zone flip points at each corner are from the plain deck with no mismatch.
+Schematic, from `signoff run signoff/verso_steer.toml` (the run of `make test`), which runs comp_preamp, comp_resolve and noise at every corner. The dead-zone flip points at each corner are from `signoff sim signoff/verso_steer.toml deadzone --corner CORNER --samples 0`, the plain deck with no mismatch.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ Schematic, `signoff sim build/comp/dev.toml BENCH --corner CORNER --samples 0`, 
 
 The flip points without mismatch lie within one search step (0.031 mV) of zero, so the comparator has no systematic offset to speak of.
 
-The dead-zone row, schematic, `signoff sim build/comp/dev.toml deadzone --corner tt --samples 50 -j 2`: sigma 0.836 mV over 50 fixed-seed samples (the specification's limit is 3.1 mV), with half-widths from -1.67 mV to 1.77 mV. In every sample the swapped flip point is the negative of the first, as expected for a static offset with no memory. Ten samples each at ss_cold and ff_hot, run the same way for information, gave 0.73 mV and 0.83 mV.
+The dead-zone row, schematic, from the same `signoff run`: sigma 0.836 mV over 50 fixed-seed samples (the specification's limit is 3.1 mV), with half-widths from -1.67 mV to 1.77 mV. In every sample the swapped flip point is the negative of the first, as expected for a static offset with no memory. Ten samples each at ss_cold and ff_hot, run once with `signoff sim` on a working copy of the configuration for information, gave 0.73 mV and 0.83 mV.
 
 The sigma agrees with an estimate from the kit's mismatch coefficients:
 

@@ -28,3 +28,5 @@ Failures met while bringing up the bias, the array and the drivers, with their c
 - **Out-switch gates crossing high.** With minimum-length pull-ups in the output NANDs, gp and gn crossed at 0.96 V on a rising code, where a PMOS switch with its source near 1.8 V is nearly off, so the drain dipped to 1.55 V. The pfet threshold is reached early on a falling slave node, which starts the rising gate before the falling one. The NAND pull-ups are now 0.35 um long and the crossing sits at 0.39 V (rising code) and 0.21 V (falling code) at tt.
 - **1-LSB cell short of a quarter unit.** A single source device of 1 um width gave 0.91 LSB at tt and 0.82 LSB at ss_cold, because the kit's narrow-width terms lower its current and scale its corner Vt shift. The 1-LSB source is now two series devices of 2.17 um by 0.7 um, which give 0.251 units at tt in the unit_mismatch bench.
 - **Slow whole-circuit transients.** ngspice here chose its Sparse 1.3 solver for the benches, and 20 ns of the whole DAC took 48 s. The decks that hold dac_top set `.options klu bypass=1`, which brings the same 20 ns to about 16 s. The waveforms of the two solvers were not compared point by point.
+- **Rank sink leaking with the sink off.** The bench reference of the rank sink first had its 100 Mohm output resistance across the source, from vdda. That resistance alone fed 14 nA into the sink mirror, so with the sink switched off cells 5 and 9 still differed by 0.045% and were ranked instead of tied, and with the sink on the difference read 0.546%, next to the 0.55% limit of the bench. The resistance now goes from the mirror's input to ground. The next run gave 0.002% and a tie with the sink off, and 0.47% to 0.50% with it on.
+- **Pair drop short of two units at tt.** While cells 5 and 9 sit on the cal lines, the outputs lose 62.06 uA against a unit of 31.35 uA measured before the select, 1.9795 units against the 1.98 to 2.02 that rank_out_drop allows (2.0045 at ss_cold, 1.9925 at ff_hot). The gap is 0.64 uA, about 0.03% of the current left on the outputs, so it may come from a small shift of every cell while the clock is gated rather than from the selected pair. The cause is not found yet, and the row is listed as pending.

@@ -119,6 +119,8 @@ tests/test_logic_power.py checks the power script: a missing VCD, three garbled 
 
 ## Benches
 
+The figures below come from `signoff sim signoff/verso_steer.toml logic_smoke logic_pair --corner tt`. The rows cosim_code and cosim_pair_selects hold two of them in every signoff run. The tdelay sweep and the CPU times were measured on plain ngspice copies of the smoke deck.
+
 | Deck | Content | Figures at tt |
 |---|---|---|
 | benches/logic_smoke.sp | sine codes from code_source into the logic, 170 ns | logic_smoke_on_count = 23, logic_smoke_code = 90 and logic_smoke_top_cell = 21 at the launch of sample 5 (160.05 ns), logic_smoke_delay_ns = 0.406 from the clk edge to on22 |

@@ -28,24 +28,24 @@ The formula was checked once on a copy of the .control block with ideal current 
 
 The row unit_current_sigma holds sigma_pct at 2.5% or less in each of three fixed-seed samples at the typical corner. In a sampled run the kit's switch MC_MM_SWITCH is 1, and every source half, cascode and bias device draws its own offset (the array uses separate instances, never `m`). The bias devices shift the whole array from run to run, so the mean moves by a few percent while sigma and spread come from the cells alone. Note that the deck reads MC_MM_SWITCH and, when it is 1 while the unary currents are all equal, prints an error in place of sigma_pct. The row then fails on a missing figure instead of passing on a zero.
 
-Schematic, `signoff sim build/mismatch/dev.toml unit_mismatch --corner tt --samples 3`, where build/mismatch/dev.toml is a working configuration with the specification's corners, the two cells, this bench and this row:
+Schematic, from the row unit_current_sigma in `signoff run signoff/verso_steer.toml` (the run of `make test`):
 
 | Sample (seed) | sigma_pct | mean_ua | spread_pct | lsb1_units | lsb2_units |
 |---|---|---|---|---|---|
-| 1 | 2.169 | 32.46 | 8.84 | 0.232 | 0.520 |
-| 2 | 2.154 | 31.24 | 10.62 | 0.222 | 0.500 |
-| 3 | 1.917 | 31.73 | 10.25 | 0.212 | 0.518 |
+| 1 | 2.169 | 32.46 | 8.84 | 0.254 | 0.503 |
+| 2 | 2.154 | 31.24 | 10.62 | 0.249 | 0.500 |
+| 3 | 1.917 | 31.73 | 10.25 | 0.247 | 0.496 |
 
 The three sigmas lie around the expected 2.1%. With 63 cells a single sample's sigma scatters by about 9% of its value, so three samples confirm the sizing but pin their mean down only to about 5% of its value. We checked in each run's deck that MC_MM_SWITCH is 1 and the seed differs, and in sample 1 that all 63 unary currents differ (30.77 uA to 33.64 uA) and that the two halves of a cell draw different offsets.
 
 ## Corners without mismatch
 
-Schematic, `signoff sim build/mismatch/dev.toml unit_mismatch --corner CORNER --samples 0`:
+Schematic, `signoff sim signoff/verso_steer.toml unit_mismatch --corner CORNER --samples 0`:
 
 | Corner | mean_ua | lsb1_units | lsb2_units |
 |---|---|---|---|
-| tt | 31.37 | 0.227 | 0.499 |
-| ss_cold | 31.33 | 0.205 | 0.499 |
-| ff_hot | 31.42 | 0.244 | 0.499 |
+| tt | 31.37 | 0.251 | 0.499 |
+| ss_cold | 31.33 | 0.254 | 0.499 |
+| ff_hot | 31.42 | 0.248 | 0.499 |
 
-The unary mean stays within 0.6% of the reference at every corner, and the 2-LSB cell is half a unit to 0.3%. The 1-LSB cell falls short of a quarter unit: it carries 0.91 LSB at tt, 0.82 LSB at ss_cold and 0.98 LSB at ff_hot. Its source is W 1 um where every other source is W 2 um, so the kit's narrow-width terms and its larger size factor (which also scales the corner's Vt shift) lower its current. Calibration ranks only the unary cells and does not correct this, and no row judges lsb1_units yet.
+The unary mean stays within 0.6% of the reference at every corner, and the 2-LSB cell is half a unit to 0.3%. The 1-LSB cell is two series sources of W 2.17 um and L 0.7 um. A single source of W 1 um carried only 0.91 LSB at tt, 0.82 LSB at ss_cold and 0.98 LSB at ff_hot, because the kit's narrow-width terms and its larger size factor (which also scales the corner's Vt shift) lower the current of a narrow device. Calibration ranks only the unary cells, and no row judges lsb1_units yet.
