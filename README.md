@@ -4,14 +4,15 @@ The circuits are hand-written SPICE, the controller is synthesisable SystemVeril
 ## Block diagram
 
 ```
- iref ──> bias_gen ── vbn, vbc ──> source_array ── d[64:0] ──> dac_slices ──> outp, outn (50 ohm and 2 pF each, to vdda)
-              │                                                 65 x latch_driver + switch_quad (PMOS)
-              └── vtail ──> comparator <── cala, calb ────────────┘
-                            cal_load, preamp, strongarm, rs_latch
- clk ──> clock_buffer ── ck ──> dac_slices                          q
-   │          ^ clk_en                                              │
-   └──> verso_steer_ctrl ── on[64:0], sel_a[62:0], sel_b[62:0] ─────┘
-        input register, decoder, cell map, pair sequencer, comp_clk = clk/16
+ iref ─> bias_gen ─ vbn, vbc ─> source_array ─ d[64:0] ─> dac_slices ─> outp, outn
+            │ vtail                                   │ cala, calb    ^
+            v                                         v               │ ck, on[64:0], sel_a, sel_b
+        comparator <──────────────────────────────────┘               │
+        (cal_load, preamp, strongarm, rs_latch)                       │
+            │ q            ^ comp_clk                                 │
+            v              │                                          │
+ code ─> verso_steer_ctrl ─┴─ on[64:0], sel_a[62:0], sel_b[62:0] ─────┤
+ clk ──> clock_buffer (gated by clk_en from the controller) ─ ck ─────┘
 ```
 
 dac_top (cells/dac_top.spice) holds exactly the five analog blocks: bias_gen, source_array, dac_slices, clock_buffer and comparator. Six MSBs drive 63 unary cells of 4 LSB (31.25 uA each) and two LSBs drive binary cells of 1 and 2 LSB, for 1.992 mA full scale. Each cell is an NMOS cascode source with four PMOS switches (outP, outN, calA, calB) and a master-slave latch driver that launches on the falling clock edge with a low gate crossing.
@@ -84,14 +85,13 @@ Elapsed time of each single-threaded ngspice run in the signoff run above (8 job
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| rank | 4 | 1391 | 5425 |
-| sine | 3 | 1358 | 3970 |
-| step | 5 | 340 | 1592 |
-| deadzone | 50 | 15 | 589 |
-| driver, comp_resolve, comp_preamp, bias, noise, unit_mismatch, logic | 19 | 7 | 49 |
+| rank | 4 | 1528 | 5896 |
+| sine | 3 | 1421 | 4026 |
+| step | 5 | 307 | 1468 |
+| deadzone | 50 | 15 | 554 |
+| driver, comp_resolve, comp_preamp, logic_pair, logic_smoke, logic, bias, unit_mismatch, noise | 21 | 18 | 58 |
 
-The whole `.ci/run` took 34 minutes of wall time, against an aim of 30. rank and sine dominate: each holds the 65 latch drivers and the co-simulated logic (about 3000 BSIM4 devices at about 10 ms a Newton iteration), and the bridges and clock edges hold the time step near 40 ps. The rank run cannot be shortened, because one pair test takes two decisions of 128 clock cycles each.
-
+The whole `.ci/run` took 36 minutes of wall time, against an aim of 30. rank and sine dominate: each holds the 65 latch drivers and the co-simulated logic (about 3000 BSIM4 devices at about 10 ms a Newton iteration), and the bridges and clock edges hold the time step near 40 ps. The rank run cannot be shortened, because one pair test takes two decisions of 128 clock cycles each. The runs add up to 200 minutes of CPU time, so on a machine with 2 cores the whole check would take about 1 h 45 min.
 
 ## Documents
 
