@@ -91,7 +91,7 @@ Elapsed time of each single-threaded ngspice run in the signoff run above (8 job
 | deadzone | 50 | 15 | 554 |
 | driver, comp_resolve, comp_preamp, logic_pair, logic_smoke, logic, bias, unit_mismatch, noise | 21 | 18 | 58 |
 
-The whole `.ci/run` took 36 minutes of wall time, against an aim of 30. rank and sine dominate: each holds the 65 latch drivers and the co-simulated logic (about 3000 BSIM4 devices at about 10 ms a Newton iteration), and the bridges and clock edges hold the time step near 40 ps. The rank run cannot be shortened, because one pair test takes two decisions of 128 clock cycles each. The runs add up to 200 minutes of CPU time, so on a machine with 2 cores the whole check would take about 1 h 45 min.
+The whole `.ci/run` took 36 and 40 minutes of wall time in two runs of this version, against an aim of 30. rank and sine dominate: each holds the 65 latch drivers and the co-simulated logic (about 3000 BSIM4 devices at about 10 ms a Newton iteration), and the bridges and clock edges hold the time step near 40 ps. The rank run cannot be shortened, because one pair test takes two decisions of 128 clock cycles each. The runs add up to 200 minutes of CPU time, so on a machine with 2 cores the whole check would take about 1 h 45 min.
 
 ## Documents
 
