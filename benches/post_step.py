@@ -41,6 +41,7 @@ def main():
            args.band_mv)
     post.figure("excursion_mv", max(up.excursion, down.excursion) * 1e3)
     post.figure("step_mv", (up.final - up.initial) * 1e3)
+    post.figure("edge_ns", measure.output_edge(time, signal, up) * 1e9)
 
 
 if __name__ == "__main__":

@@ -33,15 +33,5 @@ meas tran unary_min min v(xdut.d5) from=60n to=151n > /dev/null
 meas tran binary_min min v(xdut.d63) from=60n to=151n > /dev/null
 let drain_min = min(unary_min, binary_min)
 echo "drain_min_v = $&drain_min"
-
-* OUTPUT EDGE AFTER ITS LAUNCH
-* The up step launches at F_6 (70.05 ns), the midpoint crossing must follow it, never the rising edge before.
-let vdiff = v(outp) - v(outn)
-meas tran low_level avg vdiff from=64n to=69n > /dev/null
-meas tran high_level avg vdiff from=104n to=109n > /dev/null
-let mid = (low_level + high_level) / 2
-meas tran mid_time when vdiff=$&mid cross=1 from=60n > /dev/null
-let edge = (mid_time - 70.05e-9) * 1e9
-echo "edge_ns = $&edge"
 .endc
 .end

@@ -1,3 +1,4 @@
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -287,3 +288,39 @@ def test_deadzone_halfwidth_signed():
 def test_deadzone_bad_file(name, message):
     with pytest.raises(MeasurementError, match=message):
         measure.deadzone_halfwidth(CASES / name)
+
+
+# OUTPUT EDGE
+def test_output_edge_after_launch(tmp_path):
+    delay, tau = 0.3e-9, 0.2e-9
+    path = records.write_step(tmp_path / "step.txt", tau_up=tau, tau_down=tau, delay=delay)
+    waves = read_wrdata(path)
+    signal = waves.column("v(outp)") - waves.column("v(outn)")
+    up = step_of(path, UP)
+    assert measure.output_edge(waves.time, signal, up) == pytest.approx(delay + tau * np.log(2), abs=2e-12)
+
+
+def test_output_edge_early_move_is_negative(tmp_path):
+    tau = 0.2e-9
+    path = records.write_step(tmp_path / "step.txt", tau_up=tau, tau_down=tau, delay=-PERIOD / 2)
+    waves = read_wrdata(path)
+    signal = waves.column("v(outp)") - waves.column("v(outn)")
+    edge = measure.output_edge(waves.time, signal, step_of(path, UP))
+    assert edge == pytest.approx(-PERIOD / 2 + tau * np.log(2), abs=2e-12)
+
+
+def test_output_edge_needs_a_step(tmp_path):
+    path = records.write_step(tmp_path / "step.txt", tau_up=0.2e-9, tau_down=0.2e-9)
+    waves = read_wrdata(path)
+    signal = waves.column("v(outp)") - waves.column("v(outn)")
+    small = dataclasses.replace(step_of(path, UP), final=5e-3)
+    with pytest.raises(MeasurementError, match="no step to time"):
+        measure.output_edge(waves.time, np.zeros_like(signal), small)
+
+
+def test_output_edge_missing_crossing(tmp_path):
+    path = records.write_step(tmp_path / "step.txt", tau_up=0.2e-9, tau_down=0.2e-9)
+    waves = read_wrdata(path)
+    up = step_of(path, UP)
+    with pytest.raises(MeasurementError, match="never crosses"):
+        measure.output_edge(waves.time, np.zeros_like(waves.time), dataclasses.replace(up, final=0.2))

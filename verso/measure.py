@@ -252,6 +252,39 @@ def step_response(time, signal, edges, index, band):
     )
 
 
+LEAST_EDGE_STEP = 10e-3
+
+
+def output_edge(time, signal, step):
+    """Time from the launching edge to the output's first crossing of the midpoint of its step.
+
+    The level before the step is taken just before the rising edge that precedes the launch, and
+    the search starts at that rising edge, so an output that moves half a period early gives a
+    negative time instead of going unseen.
+    """
+    half = step.period / 2
+    before = window_mean(time, signal, step.launch - half - FINAL_SPAN, step.launch - half)
+    if abs(step.final - before) < LEAST_EDGE_STEP:
+        raise MeasurementError(
+            f"no step to time: the output moves {1e3 * (step.final - before):.4f} mV "
+            f"across the launch at {step.launch * 1e9:.4f} ns"
+        )
+    middle = 0.5 * (before + step.final)
+    times, samples = _segment(np.asarray(time), np.asarray(signal),
+                              step.launch - half, step.launch + step.period)
+    deviation = samples - middle
+    crossed = np.flatnonzero(np.sign(deviation[1:]) != np.sign(deviation[:-1]))
+    if crossed.size == 0:
+        raise MeasurementError(
+            f"the output never crosses its midpoint within half a period before and one period "
+            f"after the launch at {step.launch * 1e9:.4f} ns"
+        )
+    first = crossed[0]
+    fraction = deviation[first] / (deviation[first] - deviation[first + 1])
+    crossing = times[first] + fraction * (times[first + 1] - times[first])
+    return float(crossing - step.launch)
+
+
 def worst_settling(*results):
     """The slowest result; on equal times an unsettled one wins."""
     if not results:

@@ -41,7 +41,7 @@ The project adds rows of its own for the design review's cases and the blocks' b
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| step_edge_delay_sweep, output midpoint after the launching edge (ns) | 0 to 1.5, logic delay 0.05 ns and 4 ns | 0.601, 0.601 | | |
+| step_edge_delay_sweep, output midpoint after the launching edge (ns) | 0 to 1.5, logic delay 0.05 ns and 4 ns | 0.600, 0.600 | | |
 | drain_headroom, lowest switching drain (V) | at least 0.55 | 1.558 | 1.363 | 1.671 |
 | driver_crossing, out-switch gate crossing (V) | at most 0.9 | 0.386 | 0.429 | 0.387 |
 | rank_sink_difference (%) | 0.45 to 0.55 | 0.495 | 0.473 | 0.496 |

@@ -2,7 +2,7 @@
 
 ## verso_steer_ctrl
 
-Failures met while bringing the controller into the ngspice benches, with their cause and fix.
+Failures met while bringing the controller into the ngspice benches, with their cause and fix. The power figures are from scripts/logic/logic_power.py on runs of the logic_smoke deck at tt.
 
 - **Wide ports through d_cosim.** The Icarus shim of d_cosim keeps one 32-bit word a port, so on[64:0] and the 63-bit selects would be cut or corrupted. The co-simulation shell (rtl/verso_steer_cosim.sv) passes them in slices of at most 32 bits, and the generator of benches/logic_cosim.spice reads the slices from the shell and fails on a wider port.
 - **Two Icarus instances in one ngspice.** A second d_cosim instance running Icarus stops with "This VVP simulation has already run and can not be reused", and a copy of libvvp asserts at start-up because ngspice loads it with global symbols. The code source runs on Verilator (vlnggen) instead. Two d_cosim instances with the same `irreversible` number crash ngspice, so the logic uses 1 and the code source 2.
@@ -13,7 +13,7 @@ Failures met while bringing the controller into the ngspice benches, with their 
 
 ## comparator
 
-Failures met while sizing the comparator, with their cause and fix.
+Failures met while sizing the comparator, with their cause and fix. Figures are from the schematic, in `signoff sim` runs of comp_resolve, comp_preamp and noise at the corner named.
 
 - **Decision held by the NAND latch.** With the StrongARM outputs wired straight to the NAND latch, a 0.1 mV input (1 mV at the latch) was decided the same way as the previous decision. A NAND input with its series nfet conducting loads its driver more than one with the nfet off, so the latch state unbalanced the regenerating nodes. Two inverters on each StrongARM output now isolate the latch, and a 0.1 mV input of either sign is decided correctly at every corner.
 - **Both outputs low for a moment.** At ff_hot the winning node dipped to 0.76 V before it recovered, both buffered outputs fell, and q glitched for about 0.5 ns when a decision repeated. The StrongARM tail was weakened (W 1 um, L 0.5 um), the pfet cross pair doubled to W 4 um, and the first buffer inverter was skewed to switch near 0.68 V. The winning node now stays above 0.89 V, and comp_resolve checks that q holds through repeated decisions.
@@ -22,11 +22,11 @@ Failures met while sizing the comparator, with their cause and fix.
 
 ## DAC core
 
-Failures met while bringing up the bias, the array and the drivers, with their cause and fix.
+Failures met while bringing up the bias, the array and the drivers, with their cause and fix. Figures are from the schematic, in `signoff sim` runs of driver, unit_mismatch and rank at the corner named (tt where none is), and in the whole `signoff run` where the text says so. The solver timings are from plain ngspice runs of 20 ns of an early step deck that had bench sources in place of the logic.
 
 - **Bias reference pin left open.** The first bias_gen fed the reference current into the vbc node and left the iref port unconnected, because a subcircuit cannot give one net two port names. The reference current now enters at iref, which is the gate of the reference cascode, and vbc is taken from iref through a 20 kohm and 2 pF filter that also keeps array kickback off the reference.
 - **Out-switch gates crossing high.** With minimum-length pull-ups in the output NANDs, gp and gn crossed at 0.96 V on a rising code, where a PMOS switch with its source near 1.8 V is nearly off, so the drain dipped to 1.55 V. The pfet threshold is reached early on a falling slave node, which starts the rising gate before the falling one. The NAND pull-ups are now 0.35 um long and the crossing sits at 0.39 V (rising code) and 0.21 V (falling code) at tt.
 - **1-LSB cell short of a quarter unit.** A single source device of 1 um width gave 0.91 LSB at tt and 0.82 LSB at ss_cold, because the kit's narrow-width terms lower its current and scale its corner Vt shift. The 1-LSB source is now two series devices of 2.17 um by 0.7 um, which give 0.251 units at tt in the unit_mismatch bench.
 - **Slow whole-circuit transients.** ngspice here chose its Sparse 1.3 solver for the benches, and 20 ns of the whole DAC took 48 s. The decks that hold dac_top set `.options klu bypass=1`, which brings the same 20 ns to about 16 s. The waveforms of the two solvers were not compared point by point.
-- **Rank sink leaking with the sink off.** The bench reference of the rank sink first had its 100 Mohm output resistance across the source, from vdda. That resistance alone fed 14 nA into the sink mirror, so with the sink switched off cells 5 and 9 still differed by 0.045% and were ranked instead of tied, and with the sink on the difference read 0.546%, next to the 0.55% limit of the bench. The resistance now goes from the mirror's input to ground. The next run gave 0.002% and a tie with the sink off, and 0.47% to 0.50% with it on.
-- **Pair drop short of two units at tt.** While cells 5 and 9 sit on the cal lines, the outputs lose 62.06 uA against a unit of 31.35 uA measured before the select, 1.9795 units against the 1.98 to 2.02 that rank_out_drop allows (2.0045 at ss_cold, 1.9925 at ff_hot). The gap is 0.64 uA, about 0.03% of the current left on the outputs, so it may come from a small shift of every cell while the clock is gated rather than from the selected pair. The cause is not found yet, and the row is listed as pending.
+- **Rank sink leaking with the sink off.** The bench reference of the rank sink first had its 100 Mohm output resistance across the source, from vdda. That resistance alone fed 14 nA into the sink mirror, so with the sink switched off cells 5 and 9 still differed by 0.045% and were ranked instead of tied, and with the sink on the difference read 0.546%, next to the 0.55% limit of the bench. The resistance now goes from the mirror's input to ground. The next whole `signoff run` gave 0.002% and a tie with the sink off, and 0.47% to 0.50% with it on.
+- **Pair drop short of two units at tt.** While cells 5 and 9 sit on the cal lines, the outputs lose 62.06 uA against a unit of 31.35 uA measured before the select, 1.9795 units against the 1.98 to 2.02 that rank_out_drop allows (2.0045 at ss_cold, 1.9925 at ff_hot, in the whole `signoff run`). The gap is 0.64 uA, about 0.03% of the current left on the outputs, so it may come from a small shift of every cell while the clock is gated rather than from the selected pair. The cause is not found yet, and the row is listed as pending.

@@ -59,8 +59,9 @@ The band crossing is interpolated linearly between ngspice's points, so the step
 | settle_ns | the worse of the two, ns |
 | excursion_mv | largest \|v - final\| from launch + T to launch + 4T, over both steps, mV |
 | step_mv | final value of the up step less the mean of v over the last ns before its launch, signed, mV |
+| edge_ns | time from the up step's launching edge to the first crossing of the midpoint between the level before the preceding rising edge and the final value, searched from that rising edge, ns |
 
-Tests: `test_settling_rc_from_falling_edge` (RC outputs starting at the falling edge with tau of 0.2 ns and 0.3 ns, a 200 mV step and an answer of tau * ln(200 mV / 0.39 mV), within 2 ps), `test_settling_ngspice_record`, `test_settling_wrong_edge_is_not_accepted` (the same output started at the rising edge half a period later must come out 5 ns longer), `test_settling_restarts_on_later_disturbance`, `test_final_value_before_fourth_launch`, `test_excursion_after_settling`, `test_not_settled_reports_the_period`, `test_inside_band_from_launch`, `test_settling_missing_clock`, `test_settling_too_few_edges`, `test_worst_settling_both_orders`, `test_post_step_worse_of_two` (up worse than down, then down worse than up), `test_post_step_not_settled`, `test_post_step_missing_file`.
+Tests: `test_settling_rc_from_falling_edge` (RC outputs starting at the falling edge with tau of 0.2 ns and 0.3 ns, a 200 mV step and an answer of tau * ln(200 mV / 0.39 mV), within 2 ps), `test_settling_ngspice_record`, `test_settling_wrong_edge_is_not_accepted` (the same output started at the rising edge half a period later must come out 5 ns longer), `test_settling_restarts_on_later_disturbance`, `test_final_value_before_fourth_launch`, `test_excursion_after_settling`, `test_not_settled_reports_the_period`, `test_inside_band_from_launch`, `test_settling_missing_clock`, `test_settling_too_few_edges`, `test_worst_settling_both_orders`, `test_post_step_worse_of_two` (up worse than down, then down worse than up), `test_post_step_not_settled`, `test_post_step_missing_file`. For edge_ns: `test_output_edge_after_launch` (an RC step 0.3 ns after the launch with tau of 0.2 ns gives 0.3 ns + tau ln 2 within 2 ps), `test_output_edge_early_move_is_negative` (the same step started at the rising edge half a period early gives -5 ns + tau ln 2), `test_output_edge_needs_a_step`, `test_output_edge_missing_crossing`.
 
 ## Dead-zone half-width
 
