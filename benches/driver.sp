@@ -1,11 +1,25 @@
-driver slice, crossing of the switch gates and the drain at one cell
+driver slice, crossing of the switch gates and the drain of cell 0 in array_core
 xbias iref vbn vbc vtail vdda 0 bias_gen
 xclk clkin vddd ck vddd 0 clock_buffer
-xdrv on ck 0 0 gp gn ga gb vddd 0 latch_driver
-xsw d gp gn ga gb outp outn cala calb vdda switch_quad
-xcas d vbc ns 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa ns vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsb ns vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv on ck 0 0 gp0 gn0 ga0 gb0 vddd 0 latch_driver
+
+* CORE
+* Cell 0 is driven; every other cell sits on outn with its cal switches off, as at code 0.
+xcore vbn vbc gp0 vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda gn0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ga0 vdda vdda
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vdda vdda vdda gb0 vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vdda vdda vdda vdda vdda vdda vdda vdda d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16
++ d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40
++ d41 d42 d43 d44 d45 d46 d47 d48 d49 d50 d51 d52 d53 d54 d55 d56 d57 d58 d59 d60 d61 d62 d63 d64
++ outp outn cala calb vdda 0 array_core
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
@@ -16,14 +30,17 @@ rref vdda iref 10meg
 * LOADS
 * the other 64 driver clocks and the clock wire
 cck ck 0 0.6p
+* gate wiring up to the core, as in driver_bank
+cwgp gp0 0 1f
+cwgn gn0 0 1f
+cwga ga0 0 1f
+cwgb gb0 0 1f
 rlp vdda outp 50
 rln vdda outn 50
 cpp outp 0 2p
 cpn outn 0 2p
 rla vdda cala 10k
 rlb vdda calb 10k
-cgn vbn 0 1.6p
-cgc vbc 0 0.9p
 
 * STIMULUS
 vclk clksrc 0 pulse(0 {vdd} 2n 0.1n 0.1n 4.9n 10n)
@@ -37,14 +54,14 @@ ron onsrc on 200
 run
 let half = v(vddd)[0]/2
 meas tran tck when v(clkin)=$&half fall=2
-meas tran tgp when v(gp)=$&half fall=1
-meas tran tgn when v(gn)=$&half rise=1
-meas tran tcross when v(gp)=v(gn) cross=1 from=14n
-meas tran vcross find v(gp) at=tcross
-meas tran vdmin min v(d) from=14n to=40n
-meas tran tgp2 when v(gp)=$&half rise=1
-meas tran tcross2 when v(gp)=v(gn) cross=2 from=14n
-meas tran vcross2 find v(gp) at=tcross2
+meas tran tgp when v(gp0)=$&half fall=1
+meas tran tgn when v(gn0)=$&half rise=1
+meas tran tcross when v(gp0)=v(gn0) cross=1 from=14n
+meas tran vcross find v(gp0) at=tcross
+meas tran vdmin min v(d0) from=14n to=40n
+meas tran tgp2 when v(gp0)=$&half rise=1
+meas tran tcross2 when v(gp0)=v(gn0) cross=2 from=14n
+meas tran vcross2 find v(gp0) at=tcross2
 let delay = (tgp - tck)*1e9
 let cross_v = max(vcross, vcross2)
 echo "driver_delay_ns = $&delay"

@@ -39,7 +39,7 @@ def main():
     volts = supply(waves)
 
     # CURRENTS FROM THE CAL LINES
-    pair = measure.pair_difference(time, volts, waves.column("v(cala)"), waves.column("v(calb)"),
+    pair = measure.pair_difference(time, volts, waves.column("v(xdut.cala)"), waves.column("v(xdut.calb)"),
                                    args.straight_ns, args.swapped_ns)
     post.figure("sink_diff_pct", pair.difference_pct)
     post.figure("cal_drop_mv", pair.drops[1] * 1e3)

@@ -48,8 +48,8 @@ def rank_columns(cell_a=1.005 * UNIT, cell_b=UNIT, load_a=9.6e3, load_b=11.3e3, 
 
     return {
         "time": time,
-        "v(cala)": VDD - load_a * on_a - kick,
-        "v(calb)": VDD - load_b * on_b + kick,
+        "v(xdut.cala)": VDD - load_a * on_a - kick,
+        "v(xdut.calb)": VDD - load_b * on_b + kick,
         "v(outp)": outp,
         "v(outn)": outn,
         "v(vdda)": np.full_like(time, VDD),
@@ -68,8 +68,8 @@ def write_rank(folder, drop=(), **settings):
 
 
 def pair_of(columns, straight=STRAIGHT, swapped=SWAPPED):
-    return measure.pair_difference(columns["time"], columns["v(vdda)"], columns["v(cala)"],
-                                   columns["v(calb)"], straight, swapped)
+    return measure.pair_difference(columns["time"], columns["v(vdda)"], columns["v(xdut.cala)"],
+                                   columns["v(xdut.calb)"], straight, swapped)
 
 
 # SINK DIFFERENCE
