@@ -1,25 +1,11 @@
-driver slice, crossing of the switch gates and the drain of cell 0 in array_core
+driver slice, crossing of the switch gates and the drain of one core cell
+.include cells/core_slice.spice
 xbias iref vbn vbc vtail vdda 0 bias_gen
 xclk clkin vddd ck vddd 0 clock_buffer
 xdrv on ck 0 0 gp0 gn0 ga0 gb0 vddd 0 latch_driver
 
-* CORE
-* Cell 0 is driven; every other cell sits on outn with its cal switches off, as at code 0.
-xcore vbn vbc gp0 vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda gn0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ga0 vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda gb0 vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16
-+ d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40
-+ d41 d42 d43 d44 d45 d46 d47 d48 d49 d50 d51 d52 d53 d54 d55 d56 d57 d58 d59 d60 d61 d62 d63 d64
-+ outp outn cala calb vdda 0 array_core
+* CELL 0 OF THE CORE
+xcell vbn vbc gp0 gn0 ga0 gb0 d0 outp outn cala calb vdda 0 core_slice
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
@@ -37,6 +23,8 @@ cwga ga0 0 1f
 cwgb gb0 0 1f
 rlp vdda outp 50
 rln vdda outn 50
+* the other 62.75 units of the array, on outn as at code 0
+iothers outn 0 1.961m
 cpp outp 0 2p
 cpn outn 0 2p
 rla vdda cala 10k

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes cells/array_core.spice, cells/driver_bank.spice and cells/dac_top.spice, whose 65 slices differ only by index."""
+"""Writes cells/array_core.spice, cells/core_slice.spice, cells/driver_bank.spice and cells/dac_top.spice from one set of device sizes."""
 from pathlib import Path
 
 UNARY = 63
@@ -90,6 +90,20 @@ def array_core():
     return "\n".join(lines) + "\n"
 
 
+def core_slice():
+    lines = [HEADER + ".subckt core_slice vbn vbc gp gn ga gb d outp outn cala calb vdda vss",
+             "* cell 0 of array_core alone, for block benches of its driver"]
+    lines.append(nfet("xsa", "ns", "vbn", "vss", SOURCE_HALF))
+    lines.append(nfet("xsb", "ns", "vbn", "vss", SOURCE_HALF))
+    lines.append(nfet("xc", "d", "vbc", "ns", CASCODE))
+    lines.append(pfet("xwp", "d", "gp", "outp", SWITCH))
+    lines.append(pfet("xwn", "d", "gn", "outn", SWITCH))
+    lines.append(pfet("xwa", "d", "ga", "cala", SWITCH))
+    lines.append(pfet("xwb", "d", "gb", "calb", SWITCH))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def driver_bank():
     lines = [HEADER + f".subckt driver_bank {driver_bank_ports()}", "", "* DRIVERS"]
     lines.append("* The binary drivers have no selects, and their cal gate outputs go nowhere.")
@@ -134,6 +148,7 @@ def dac_top():
 
 def main():
     (ROOT / "cells/array_core.spice").write_text(array_core())
+    (ROOT / "cells/core_slice.spice").write_text(core_slice())
     (ROOT / "cells/driver_bank.spice").write_text(driver_bank())
     (ROOT / "cells/dac_top.spice").write_text(dac_top())
 

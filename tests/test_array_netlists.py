@@ -17,6 +17,7 @@ def sizes(text, name):
 
 def test_committed_netlists_match_generator():
     assert (ROOT / "cells/array_core.spice").read_text() == generator.array_core()
+    assert (ROOT / "cells/core_slice.spice").read_text() == generator.core_slice()
     assert (ROOT / "cells/driver_bank.spice").read_text() == generator.driver_bank()
     assert (ROOT / "cells/dac_top.spice").read_text() == generator.dac_top()
 
