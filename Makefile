@@ -5,9 +5,10 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all deps netlists sine test test-python signoff clean
 
-all: deps netlists rtl synth
+all: deps netlists rtl synth layout
 
 include mk/logic.mk
+include mk/layout.mk
 
 # SET-UP
 deps: build/.deps

@@ -18,9 +18,10 @@ SWITCH = (1.0, 0.15)         # triode drop about 0.1 V at 31.25 uA with the gate
 DUMMY = SOURCE_HALF
 
 # DUMMY RING
-# One row of dummies above and below the two source rows and one column at each end.
+# One row of dummies above and below the two source rows, one column at each end, and the one
+# position of the lower row that no cell half takes. layout/array_core.tcl draws the same count.
 SOURCE_COLUMNS = SLICES
-DUMMIES = 2 * (SOURCE_COLUMNS + 2) + 2 * 2
+DUMMIES = 2 * (SOURCE_COLUMNS + 2) + 2 * 2 + 1
 
 
 def device(kind, name, drain, gate, source, bulk, size, note=""):

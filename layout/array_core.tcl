@@ -1,0 +1,302 @@
+drc off
+units microns
+snap internal
+cellname rename (UNNAMED) array_core
+
+# FLOORPLAN (um)
+set units 63
+set slices 65
+set pitch 3.0
+set x0 4.8
+set width 201.6
+set offset 0.295                  ;# upper halves right of the column centre, lower halves left
+set yrail {0.3 7.1 13.9 37.93}   ;# ptap rails: bottom, between the source rows, top, under the cascodes
+set ydummy_low 2.4
+set ylow 5.5
+set yup 8.7
+set ydummy_up 11.8
+set ytrack 14.63
+set track_pitch 0.36
+set ycascode 42.53                 ;# top edge of every cascode's diffusion
+set ywell {43.33 51.43}
+set ytap_n {43.85 50.9}
+set yswitch {49.83 48.23 46.63 45.03}  ;# rows of the outp, outn, cala and calb switches
+set ytop 51.93
+
+# HELPERS
+proc um {v} {format %.3fum $v}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via12 {x y} {
+    via1 $x $y
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc vline {layer x y1 y2 w} {
+    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
+proc hline {layer y x1 x2 w} {
+    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+
+# tap strip of psd or nsd, 0.44 um across, with contacts and a metal1 rail
+proc tap {kind x1 y1 x2 y2} {
+    rect ${kind}d $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {set end {0.25 0.135}} else {set end {0.135 0.25}}
+    lassign $end ex ey
+    rect li [expr {$x1 + $ex - 0.08}] [expr {$y1 + $ey - 0.08}] [expr {$x2 - $ex + 0.08}] [expr {$y2 - $ey + 0.08}]
+    rect ${kind}c [expr {$x1 + $ex}] [expr {$y1 + $ey}] [expr {$x2 - $ex}] [expr {$y2 - $ey}]
+    rect mcon [expr {$x1 + $ex}] [expr {$y1 + $ey}] [expr {$x2 - $ex}] [expr {$y2 - $ey}]
+    rect m1 [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# one generator call a size; every instance is then placed by its origin
+proc variant {type w l} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 proto w $w l $l nf 1 guard 0 topc 1 botc 0
+    set def [instance list celldef proto]
+    select cell proto
+    delete
+    return $def
+}
+
+proc place {def name orient x y} {
+    getcell $def $orient child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+proc column {c} {expr {$::x0 + $c * $::pitch}}
+
+# The generator puts the gate at the origin in x, the diffusion 0.155 um below it in y (nfet, gate
+# contact on top only), and the source and drain contacts L/2 + 0.145 um either side of the gate.
+proc contact_offset {l} {expr {$l / 2.0 + 0.145}}
+
+# DEVICES
+set half [variant nfet 2 0.7]
+set lsb1 [variant nfet 2.17 0.7]
+set cascode_unit [variant nfet 4 0.5]
+set cascode_lsb1 [variant nfet 1 0.5]
+set cascode_lsb2 [variant nfet 2 0.5]
+set switch [variant pfet 1 0.15]
+set sd_source [contact_offset 0.7]
+set sd_cascode [contact_offset 0.5]
+
+# SOURCE ROWS
+# Half a of cell k sits in column k of the upper row and half b, turned by 180 degrees, in column
+# 64-k of the lower row, so both halves are point-symmetric about the centre of the array.
+set upper {}
+set lower {}
+for {set c 0} {$c < $slices} {incr c} {
+    if {$c < $units} {lappend upper [list xsa$c $half ns$c vss]} \
+    elseif {$c == 63} {lappend upper [list xs63a $lsb1 ns63 nx63]} \
+    else {lappend upper [list xs64 $half ns64 vss]}
+    if {$c == 0} {lappend lower [list xdum138 $half vss vss]} \
+    elseif {$c == 1} {lappend lower [list xs63b $lsb1 nx63 vss]} \
+    else {lappend lower [list xsb[expr {$slices - 1 - $c}] $half ns[expr {$slices - 1 - $c}] vss]}
+}
+
+set dummy 0
+for {set c -1} {$c <= $slices} {incr c} {
+    set x [column $c]
+    place $half xdum$dummy 0 [expr {$x + $offset}] [expr {$ydummy_up + 0.155}]
+    incr dummy
+    place $half xdum$dummy 180 [expr {$x - $offset}] [expr {$ydummy_low - 0.155}]
+    incr dummy
+    rect m1 [expr {$x + $offset - 0.61}] [expr {$ydummy_up + 0.8}] [expr {$x + $offset + 0.61}] [lindex $yrail 2]
+    rect m1 [expr {$x - $offset - 0.61}] [lindex $yrail 0] [expr {$x - $offset + 0.61}] [expr {$ydummy_low - 0.8}]
+}
+
+for {set c -1} {$c <= $slices} {incr c} {
+    set x [column $c]
+    set xu [expr {$x + $offset}]
+    set xl [expr {$x - $offset}]
+    if {$c < 0 || $c == $slices} {
+        set top [list xdum$dummy $half vss vss]
+        incr dummy
+        set bottom [list xdum$dummy $half vss vss]
+        incr dummy
+    } else {
+        set top [lindex $upper $c]
+        set bottom [lindex $lower $c]
+    }
+
+    # upper half: drain on the right, source on the left
+    lassign $top name def drain source
+    place $def $name 0 $xu [expr {$yup + 0.155}]
+    if {$source eq "vss"} {
+        rect m1 [expr {$xu - $sd_source - 0.115}] [lindex $yrail 1] [expr {$xu - $sd_source + 0.115}] [expr {$yup - 0.9}]
+    }
+    if {$drain eq "vss"} {
+        rect m1 [expr {$xu - 0.61}] [expr {$yup + 0.8}] [expr {$xu + 0.61}] [expr {$yup + 1.39}]
+    }
+
+    # lower half: drain on the left, source on the right
+    lassign $bottom name def drain source
+    place $def $name 180 $xl [expr {$ylow - 0.155}]
+    rect m1 [expr {$xl + $sd_source - 0.115}] [expr {$ylow + 0.9}] [expr {$xl + $sd_source + 0.115}] [lindex $yrail 1]
+    if {$drain eq "vss"} {
+        rect m1 [expr {$xl - 0.61}] [expr {$ylow - 1.39}] [expr {$xl + 0.61}] [expr {$ylow - 0.8}]
+    }
+}
+
+# VBN STRAPS
+# The straps sit on the gate contacts of the 2.17 um devices, which lie 0.085 um further out.
+set strap_up [list [expr {$yup + 1.245}] [expr {$yup + 1.475}]]
+set strap_low [list [expr {$ylow - 1.475}] [expr {$ylow - 1.245}]]
+set xjoin [expr {[column 64] + 1.5}]
+rect m1 [expr {[column 0] + $offset - 0.33}] [lindex $strap_up 0] [expr {$xjoin + 0.16}] [lindex $strap_up 1]
+rect m1 [expr {[column 1] - $offset - 0.33}] [lindex $strap_low 0] [expr {$xjoin + 0.16}] [lindex $strap_low 1]
+set yjoin_up [expr {$yup + 1.36}]
+set yjoin_low [expr {$ylow - 1.36}]
+via1 $xjoin $yjoin_up
+via1 $xjoin $yjoin_low
+vline m2 $xjoin $yjoin_low $yjoin_up 0.26
+port_label vbn m1 [expr {[column 32] - 0.5}] [lindex $strap_up 0] [expr {[column 32] + 0.5}] [lindex $strap_up 1]
+
+# VSS GRID
+foreach y $yrail {
+    tap ps 0.08 [expr {$y - 0.22}] [expr {$width - 0.08}] [expr {$y + 0.22}]
+}
+foreach x [list 0.3 [expr {$width - 0.3}]] {
+    foreach y1 [lrange $yrail 0 2] y2 [lrange $yrail 1 3] {
+        tap ps [expr {$x - 0.22}] [expr {$y1 + 0.22}] [expr {$x + 0.22}] [expr {$y2 - 0.22}]
+    }
+}
+for {set c -1} {$c < 64} {incr c} {
+    set x [expr {[column $c] + 1.5}]
+    vline m2 $x 0 [expr {[lindex $yrail 3] + 0.3}] 0.4
+    foreach y $yrail {via1 $x $y}
+}
+port_label vss m1 0 0 1.0 0.6
+
+# CASCODES
+for {set c 0} {$c < $slices} {incr c} {
+    set x [column $c]
+    set def [lindex [list $cascode_unit $cascode_lsb1 $cascode_lsb2] [expr {$c < $units ? 0 : $c - 62}]]
+    set w [lindex {4 1 2} [expr {$c < $units ? 0 : $c - 62}]]
+    place $def xc$c 0 [expr {$x + $offset + $sd_source - $sd_cascode}] [expr {$ycascode - $w / 2.0 + 0.155}]
+}
+set strap [list [expr {$ycascode + 0.16}] [expr {$ycascode + 0.39}]]
+rect m1 [expr {[column 0] + $sd_cascode - 0.23}] [lindex $strap 0] [expr {[column 64] + $sd_cascode + 0.23}] [lindex $strap 1]
+port_label vbc m1 [expr {[column 32]}] [lindex $strap 0] [expr {[column 32] + 0.8}] [lindex $strap 1]
+
+# NS TRACKS
+# Track k joins the cascode and half a of cell k (stub in column k) to half b (stub in column 64-k).
+# Track 63 carries nx63 between the two series halves of the 1-LSB cell.
+set ydrain_up [expr {$yup + 0.6}]
+set ydrain_low [expr {$ylow + 0.6}]
+proc track_y {t} {expr {$::ytrack + $t * $::track_pitch}}
+
+for {set c 0} {$c < $slices} {incr c} {
+    set x [expr {[column $c] + $offset + $sd_source}]
+    set w [lindex {4 1 2} [expr {$c < $units ? 0 : $c - 62}]]
+    set ysource [expr {$ycascode - $w + 0.3}]
+    via1 $x $ydrain_up
+    via1 $x $ysource
+    vline m2 $x $ydrain_up $ysource 0.26
+    if {$c < $units} {via1 $x [track_y $c]}
+}
+
+for {set c 1} {$c < $slices} {incr c} {
+    set x [expr {[column $c] - $offset - $sd_source}]
+    set t [expr {$c == 1 ? 63 : $slices - 1 - $c}]
+    via1 $x $ydrain_low
+    via1 $x [track_y $t]
+    vline m2 $x $ydrain_low [track_y $t] 0.26
+}
+
+set x [expr {[column 63] + $offset - $sd_source}]
+via1 $x $ydrain_up
+via1 $x [track_y 63]
+vline m2 $x $ydrain_up [track_y 63] 0.26
+
+for {set k 0} {$k < 64} {incr k} {
+    if {$k < $units} {
+        set xa [expr {[column $k] + $offset + $sd_source}]
+        set xb [expr {[column [expr {$slices - 1 - $k}]] - $offset - $sd_source}]
+    } else {
+        set xa [expr {[column 63] + $offset - $sd_source}]
+        set xb [expr {[column 1] - $offset - $sd_source}]
+    }
+    hline m1 [track_y $k] [expr {min($xa, $xb) - 0.16}] [expr {max($xa, $xb) + 0.16}] 0.16
+}
+
+# SWITCH QUADS
+# Rows from the top: outp, outn, cala, calb. Each pfet lies on its side with the drain strip on
+# top. The outp and outn switches have their gates on the right, the cal switches on the left,
+# and the rows are shifted so that the four gate lines of a column never cross a landing.
+set lines {outp outn cala calb}
+set gates {gp gn ga gb}
+set shift {0 0.45 0 -0.45}
+set side {1 1 -1 -1}
+set source_x {-0.43 0.6 0.43 -0.6}
+set xleft [expr {[column 0] - 2.0}]
+set xright [expr {[column 64] + 2.0}]
+
+rect nwell [expr {$xleft - 0.3}] [lindex $ywell 0] [expr {$xright + 0.3}] [lindex $ywell 1]
+foreach y $ytap_n {
+    tap ns [expr {$xleft}] [expr {$y - 0.22}] $xright [expr {$y + 0.22}]
+}
+foreach x [list [expr {$xleft + 0.15}] [expr {$xright - 0.15}]] {
+    vline m1 $x [lindex $ytap_n 0] [lindex $ytap_n 1] 0.3
+}
+port_label vdda m1 $xleft [expr {[lindex $ytap_n 0] - 0.3}] [expr {$xleft + 1.0}] [expr {[lindex $ytap_n 0] + 0.3}]
+
+for {set r 0} {$r < 4} {incr r} {
+    set y [lindex $yswitch $r]
+    hline m3 $y $xleft $xright 1.0
+    port_label [lindex $lines $r] m3 $xleft [expr {$y - 0.5}] [expr {$xleft + 1.0}] [expr {$y + 0.5}]
+}
+
+for {set c 0} {$c < $slices} {incr c} {
+    set x [column $c]
+    set ydrain [expr {$ycascode - 0.3}]
+    via1 $x $ydrain
+    vline m2 $x $ydrain [expr {[lindex $yswitch 0] + 0.22}] 0.26
+    port_label d$c m2 [expr {$x - 0.13}] [expr {$ycascode + 0.5}] [expr {$x + 0.13}] [expr {$ycascode + 0.7}]
+
+    for {set r 0} {$r < 4} {incr r} {
+        set y [lindex $yswitch $r]
+        set s [expr {$x + [lindex $shift $r]}]
+        set dir [lindex $side $r]
+        set gate [lindex $gates $r]
+        place $switch x[string map {gp wp gn wn ga wa gb wb} $gate]$c [expr {$dir > 0 ? 90 : 270}] \
+            [expr {$s + 0.18 * $dir}] $y
+        via1 $x [expr {$y + 0.22}]
+        via12 [expr {$x + [lindex $source_x $r]}] [expr {$y - 0.22}]
+        set xg [expr {$s + 0.82 * $dir}]
+        via1 $xg $y
+        if {$r >= 2 && $c >= $units} {
+            via1 $xg [lindex $ytap_n 1]
+            vline m2 $xg [expr {$y - 0.16}] [expr {[lindex $ytap_n 1] + 0.16}] 0.2
+        } else {
+            vline m2 $xg [expr {$y - 0.16}] $ytop 0.2
+            port_label $gate$c m2 [expr {$xg - 0.1}] [expr {$ytop - 0.3}] [expr {$xg + 0.1}] $ytop
+        }
+    }
+}
+
+# OUTPUT
+select top cell
+file mkdir build/gds
+gds write build/gds/array_core.gds
+quit -noprompt
