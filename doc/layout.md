@@ -1,0 +1,69 @@
+# array_core layout
+
+array_core is drawn by layout/array_core.tcl, one Magic script that places the kit's nfet_01v8 and pfet_01v8 generator cells and wires them with straight tracks, all from loops over the cell index. `make layout` runs it and writes build/gds/array_core.gds in the same Magic run. The block is checked by `signoff run signoff/array_core.toml` (KLayout and Magic DRC, LVS against cells/array_core.spice, C extraction). `make layout-png` draws the figure below from the GDS with scripts/plot_layout.py.
+
+![array_core layout](array_core_layout.png)
+
+## Floorplan
+
+The block has one column a cell, 3 um wide, for cells 0 to 64 from left to right, and one more column of dummies at each end. From the bottom up it holds:
+
+| Band | Height (um) | Contents |
+|---|---|---|
+| sources | 14.2 | bottom dummy row, lower source row, upper source row, top dummy row, three ptap rails |
+| ns channel | 23.4 | 64 horizontal metal1 tracks at 0.36 um pitch |
+| cascodes | 5.7 | ptap rail, 65 cascodes with their tops aligned, vbc strap |
+| switches | 8.1 | one n-well with an ntap rail at each edge and four rows of switches |
+| gate ports | 0.5 | metal2 gate lines up to the top edge |
+
+Half a of unary cell k (xsa{k}) sits in column k of the upper source row. Half b (xsb{k}) sits in column 64-k of the lower row, turned by 180 degrees. The four positions left over are filled point-symmetrically: xs63a in the upper row at column 63 and xs63b in the lower row at column 1, the 2-LSB half xs64 in the upper row at column 64, and a dummy in the lower row at column 0. The cascode of cell k is in column k, right above the channel.
+
+Each column carries its own vertical metal2 stubs, so no track is shared between cells:
+
+- Stub A joins the drain of the upper half to the source of the cascode and drops a via on track k.
+- Stub B rises from the drain of the lower half to the track of its cell (track 63, nx63, for xs63b).
+- Stub C, in column 63 only, takes the source of xs63a to track 63.
+
+Track k runs from column k to column 64-k. Every span contains the centre column, so the 64 tracks (ns0 to ns62 and nx63) cannot share rows, and the channel is as tall as 64 pitches.
+
+The drain d{k} leaves the cascode of cell k on a metal2 line that runs straight up through the four switch rows. The rows hold, from the top, the outp, outn, cala and calb switches of every cell, each pfet lying on its side with its drain strip under the d{k} line and its source stacked up to a 1 um metal3 line (outp, outn, cala or calb) that runs the full width over its row. The outp and outn switches have their gate contacts on the right and the cal switches on the left, and the outn and calb rows are shifted by 0.45 um. With that, the four metal2 gate lines of a column (gp, gn, ga, gb) run up to the top edge without crossing a landing, and each ends there as a port. The cal gates of cells 63 and 64 end on the upper ntap rail instead, since the schematic ties them to vdda.
+
+## Supplies, straps and taps
+
+- vss is a grid of metal1 rails over ptap strips (below the bottom dummies, between the two source rows, above the top dummies and under the cascodes), metal1 ptap columns at both block edges, and 65 metal2 lines on the column boundaries from the bottom rail to the cascode rail.
+- vbn runs on two metal1 straps over the gate contacts of the upper and lower source rows, joined by a metal2 jumper right of column 64. The straps sit on the contacts of the 2.17 um devices, which lie 0.085 um further out than the others.
+- vbc runs on one metal1 strap over the cascode gate contacts.
+- vdda is the n-well, tied by ntap rails above and below the switch rows and joined at both ends in metal1.
+
+Every source half lies within 0.4 um of the ptap between the source rows, and the dummies within 0.9 um of the outer rails. The farthest nfet diffusion from a ptap is the top of a cascode, 4.4 um above its rail. No pfet diffusion is more than 2.9 um from an ntap.
+
+The dummy ring holds 139 nfets of the source-half size: 67 above the sources, 67 below, two at each end of the source rows and the spare lower position. Every terminal of a dummy is on vss. LVS drops them as shorted devices, and the generated schematic holds the same 139.
+
+## Matching
+
+The upper half of cell k is centred at (x_k + 0.295, y_up) and its lower half at (x_(64-k) - 0.295, y_low), with x_k = 4.8 + 3k um. The two centres always average to (100.8, 7.1) um, the centre of the source array, for every k and for the pair xs63a and xs63b. A parameter with a linear gradient over the array, p = p0 + g_x x + g_y y, therefore averages to p0 + g_x 100.8 + g_y 7.1 in every cell, and the gradient leaves no error between cells. Because the lower half is rotated, the two halves also have opposite orientations, which cancels first-order effects of the drain-to-source direction. The dummy ring gives every half the same neighbourhood of poly and diffusion at the row ends.
+
+The point symmetry does not cancel curvature (a quadratic gradient), and the 2-LSB cell, which has one half only, sits about 96 um right of the centre and 1.6 um above it. For the unary cells a residual of either kind is left to the calibration, which ranks them by their measured current.
+
+## Area and extracted capacitance
+
+The block is 201.7 um wide and 52.0 um high, and signoff reports array_core.area_um2 = 10,483 um2 (its bounding box, including the implant overhang at the edges). The ns channel takes 45% of the area, the source band 27%, the switch n-well 16% and the cascode band 11%. The gate area of all 732 devices is 542 um2 (dummies included), about 5% of the block.
+
+The capacitances below are wiring only, summed over every capacitor on the net (to vss and coupling to other nets) in build/extracted/array_core.spice, which `signoff extract signoff/array_core.toml array_core` wrote from the GDS of this version. Junction and gate capacitance of the devices comes from the models.
+
+| Net | Extracted wiring capacitance (fF) |
+|---|---|
+| outp | 79.8 |
+| outn | 80.4 |
+| cala | 79.1 |
+| calb | 71.1 |
+| d5 | 3.8 (every d{k} lies between 3.2 and 3.8) |
+| ns{k} | 10.4 (ns32) to 51.3 (ns62) |
+
+Each output line carries about 25 fF to the 65 drains and 15 fF to each neighbouring line. The ns tracks differ by their length. By hand, the cascode's transconductance of about 0.4 mS against 51 fF of wiring and some 13 fF of device capacitance puts the ns pole near 1 GHz, far above the 100 MS/s update.
+
+## Sign-off runs
+
+`signoff run signoff/array_core.toml --only drc,lvs,pex` passed with DRC in 13.1 s (KLayout deck and Magic's full rules, no violation), LVS in 10.2 s (593 devices and 329 ports match, the dummies dropped) and extraction in 10.2 s, 14 s of wall time in all since the three run side by side. It reported 2,207 fF of wiring in the block. The settle row (core_settle.settle_ns, at most 1.5 ns at every corner) fails, and stands open in signoff/pending, until its bench, benches/core_settle.sp, is in the project.
+
+The planted layout fault, tests/faults/array_core_drain_open.patch, stops the drain track of cell 17 below its switch quad. On a patched copy `make layout` and `signoff extract` fail LVS with port d17 lacking four pfet source/drain terminals, and `signoff run signoff/array_core.toml --only faults` passes.
