@@ -121,6 +121,7 @@ for {set c -1} {$c <= $slices} {incr c} {
     incr dummy
     place $half xdum$dummy 180 [expr {$x - $offset}] [expr {$ydummy_low - 0.155}]
     incr dummy
+    # gate, drain and source of each dummy joined to the outer rail
     rect m1 [expr {$x + $offset - 0.61}] [expr {$ydummy_up + 0.8}] [expr {$x + $offset + 0.61}] [lindex $yrail 2]
     rect m1 [expr {$x - $offset - 0.61}] [lindex $yrail 0] [expr {$x - $offset + 0.61}] [expr {$ydummy_low - 0.8}]
 }
@@ -139,7 +140,7 @@ for {set c -1} {$c <= $slices} {incr c} {
         set bottom [lindex $lower $c]
     }
 
-    # upper half: drain on the right, source on the left
+    # upper half, drain on the right
     lassign $top name def drain source
     place $def $name 0 $xu [expr {$yup + 0.155}]
     if {$source eq "vss"} {
@@ -149,7 +150,7 @@ for {set c -1} {$c <= $slices} {incr c} {
         rect m1 [expr {$xu - 0.61}] [expr {$yup + 0.8}] [expr {$xu + 0.61}] [expr {$yup + 1.39}]
     }
 
-    # lower half: drain on the left, source on the right
+    # lower half, drain on the left
     lassign $bottom name def drain source
     place $def $name 180 $xl [expr {$ylow - 0.155}]
     rect m1 [expr {$xl + $sd_source - 0.115}] [expr {$ylow + 0.9}] [expr {$xl + $sd_source + 0.115}] [lindex $yrail 1]
@@ -206,6 +207,7 @@ set ydrain_up [expr {$yup + 0.6}]
 set ydrain_low [expr {$ylow + 0.6}]
 proc track_y {t} {expr {$::ytrack + $t * $::track_pitch}}
 
+# stubs from the cascodes through the channel to half a
 for {set c 0} {$c < $slices} {incr c} {
     set x [expr {[column $c] + $offset + $sd_source}]
     set w [lindex {4 1 2} [expr {$c < $units ? 0 : $c - 62}]]
@@ -216,6 +218,7 @@ for {set c 0} {$c < $slices} {incr c} {
     if {$c < $units} {via1 $x [track_y $c]}
 }
 
+# stubs from half b up to its track
 for {set c 1} {$c < $slices} {incr c} {
     set x [expr {[column $c] - $offset - $sd_source}]
     set t [expr {$c == 1 ? 63 : $slices - 1 - $c}]
@@ -224,11 +227,13 @@ for {set c 1} {$c < $slices} {incr c} {
     vline m2 $x $ydrain_low [track_y $t] 0.26
 }
 
+# source of xs63a up to nx63
 set x [expr {[column 63] + $offset - $sd_source}]
 via1 $x $ydrain_up
 via1 $x [track_y 63]
 vline m2 $x $ydrain_up [track_y 63] 0.26
 
+# tracks
 for {set k 0} {$k < 64} {incr k} {
     if {$k < $units} {
         set xa [expr {[column $k] + $offset + $sd_source}]
@@ -278,6 +283,7 @@ for {set c 0} {$c < $slices} {incr c} {
         set y [lindex $yswitch $r]
         set s [expr {$x + [lindex $shift $r]}]
         set dir [lindex $side $r]
+        # on its side the pfet's diffusion centre lies 0.18 um from its origin, the gate contact 0.82 um
         set gate [lindex $gates $r]
         place $switch x[string map {gp wp gn wn ga wa gb wb} $gate]$c [expr {$dir > 0 ? 90 : 270}] \
             [expr {$s + 0.18 * $dir}] $y
@@ -286,6 +292,7 @@ for {set c 0} {$c < $slices} {incr c} {
         set xg [expr {$s + 0.82 * $dir}]
         via1 $xg $y
         if {$r >= 2 && $c >= $units} {
+            # cal gates of the binary cells tied to vdda
             via1 $xg [lindex $ytap_n 1]
             vline m2 $xg [expr {$y - 0.16}] [expr {[lindex $ytap_n 1] + 0.16}] 0.2
         } else {

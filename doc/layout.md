@@ -64,6 +64,6 @@ Each output line carries about 25 fF to the 65 drains and 15 fF to each neighbou
 
 ## Sign-off runs
 
-`signoff run signoff/array_core.toml --only drc,lvs,pex` passed with DRC in 13.1 s (KLayout deck and Magic's full rules, no violation), LVS in 10.2 s (593 devices and 329 ports match, the dummies dropped) and extraction in 10.2 s, 14 s of wall time in all since the three run side by side. It reported 2,207 fF of wiring in the block. The settle row (core_settle.settle_ns, at most 1.5 ns at every corner) fails, and stands open in signoff/pending, until its bench, benches/core_settle.sp, is in the project.
+`signoff run signoff/array_core.toml --only drc,lvs,pex` passed with DRC in 12.8 s (KLayout deck and Magic's full rules, no violation), LVS in 10.4 s (593 devices and 329 ports match, the dummies dropped) and extraction in 10.3 s, 14 s of wall time in all since the three run side by side. It reported 2,207 fF of wiring in the block. The settle row (core_settle.settle_ns, at most 1.5 ns at every corner) fails, and stands open in signoff/pending, until its bench, benches/core_settle.sp, is in the project, so a whole `signoff run signoff/array_core.toml` ends OPEN.
 
-The planted layout fault, tests/faults/array_core_drain_open.patch, stops the drain track of cell 17 below its switch quad. On a patched copy `make layout` and `signoff extract` fail LVS with port d17 lacking four pfet source/drain terminals, and `signoff run signoff/array_core.toml --only faults` passes.
+The planted layout fault, tests/faults/array_core_drain_open.patch, stops the drain track of cell 17 below its switch quad. The whole run plants it in a copy, rebuilds with `make layout` and catches it by LVS in 10 s (port d17 lacks four pfet source/drain terminals). Applied by hand to a copy of the project, it fails `signoff extract` the same way.
