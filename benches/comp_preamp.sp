@@ -26,50 +26,20 @@ cq q 0 10f
 
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 .control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 
 * OPERATING POINT
 op
-let vcal = v(cala)
-let vcm_pre = (v(xcomp.prep) + v(xcomp.pren))/2
-let vds_pair = vcm_pre - v(xcomp.xpre.tail)
-let vds_tail = v(xcomp.xpre.tail)
-let itail_ua = 1e6*@m.xcomp.xpre.xm3.msky130_fd_pr__nfet_01v8[id]
-echo "cal_v = $&vcal"
-echo "pre_cm_v = $&vcm_pre"
-echo "pair_vds_v = $&vds_pair"
-echo "tail_vds_v = $&vds_tail"
-echo "tail_ua = $&itail_ua"
+print v(cala) v(calb) v(xcomp.prep) v(xcomp.pren) v(xcomp.xpre.tail) @m.xcomp.xpre.xm3.msky130_fd_pr__nfet_01v8[id] > preamp_op.txt
 
 * GAIN AND BANDWIDTH
 ac dec 20 1k 1g
-let vin = v(calb) - v(cala)
-let vout = v(xcomp.prep) - v(xcomp.pren)
-let gain = mag(vout/vin)
-let a0 = gain[0]
-let a3db = a0/sqrt(2)
-meas ac bw_hz when gain=a3db fall=1
-let inmag = mag(vin)
-let inbw = inmag[0]/sqrt(2)
-meas ac cal_bw_hz when inmag=inbw fall=1
-echo "gain = $&a0"
+wrdata preamp_ac.txt real(v(cala)) imag(v(cala)) real(v(calb)) imag(v(calb)) real(v(xcomp.prep)) imag(v(xcomp.prep)) real(v(xcomp.pren)) imag(v(xcomp.pren))
 
 * SETTLING
-* Time from the trim step until the preamp output stays within 1e-4 of its final step.
 tran 0.2n 1300n
-let dout = v(xcomp.prep) - v(xcomp.pren)
-meas tran dstart find dout at=19n
-meas tran dfinal avg dout from=1200n to=1300n
-let dstep = dfinal - dstart
-let derr = abs(dout - dfinal)/abs(dstep)
-meas tran tsettle when derr=1e-4 fall=last
-let settle_ns = (tsettle - 20e-9)*1e9
-let dcal = v(calb) - v(cala)
-meas tran cstart find dcal at=19n
-meas tran cfinal avg dcal from=1200n to=1300n
-let cerr = abs(dcal - cfinal)/abs(cfinal - cstart)
-meas tran tcal when cerr=1e-4 fall=last
-let cal_settle_ns = (tcal - 20e-9)*1e9
-echo "cal_settle_ns = $&cal_settle_ns"
-echo "settle_ns = $&settle_ns"
+wrdata preamp_tran.txt v(cala) v(calb) v(xcomp.prep) v(xcomp.pren)
 .endc
 .end

@@ -51,21 +51,10 @@ ron onsrc on 200
 .options reltol=1e-4
 .tran 5p 60n
 .control
+set wr_singlescale
+set wr_vecnames
+save v(clkin) v(gp0) v(gn0) v(d0)
 run
-let half = v(vddd)[0]/2
-meas tran tck when v(clkin)=$&half fall=2
-meas tran tgp when v(gp0)=$&half fall=1
-meas tran tgn when v(gn0)=$&half rise=1
-meas tran tcross when v(gp0)=v(gn0) cross=1 from=14n
-meas tran vcross find v(gp0) at=tcross
-meas tran vdmin min v(d0) from=14n to=40n
-meas tran tgp2 when v(gp0)=$&half rise=1
-meas tran tcross2 when v(gp0)=v(gn0) cross=2 from=14n
-meas tran vcross2 find v(gp0) at=tcross2
-let delay = (tgp - tck)*1e9
-let cross_v = max(vcross, vcross2)
-echo "driver_delay_ns = $&delay"
-echo "crossing_v = $&cross_v"
-echo "drain_min_v = $&vdmin"
+wrdata driver.txt v(clkin) v(gp0) v(gn0) v(d0)
 .endc
 .end

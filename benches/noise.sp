@@ -27,42 +27,19 @@ cq q 0 10f
 .options sparse
 
 .control
-let gain = 0
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 
 * GAIN
 * Only cala is driven, and the gain is taken on the difference of the two lines.
 ac dec 10 1 1g
-let vin = v(calb) - v(cala)
-let vout = v(xcomp.prep) - v(xcomp.pren)
-let gainmag = mag(vout/vin)
-let gain = gainmag[0]
-let edge = gain/sqrt(2)
-meas ac bw_hz when gainmag=$&edge fall=1
+wrdata noise_ac.txt real(v(cala)) imag(v(cala)) real(v(calb)) imag(v(calb)) real(v(xcomp.prep)) imag(v(xcomp.prep)) real(v(xcomp.pren)) imag(v(xcomp.pren))
 
 * NOISE
-* The output pole bounds the band, and above 1 GHz less than 1% of the noise power is left. The
-* latch samples the whole output noise, so it is referred to the input by the low-frequency gain.
+* The output pole bounds the band, and above 1 GHz less than 1% of the noise power is left.
 noise v(xcomp.prep, xcomp.pren) ia dec 10 1 1g 1
 setplot noise2
-let out_v = onoise_total
-let input_uv = 1e6*out_v/gain
-let output_uv = 1e6*out_v
-
-* The poly loads must show up as noise sources, or the figure is meaningless.
-let ra_v = onoise_total_r.xcomp.xload.xra.x0.rbody
-let rb_v = onoise_total_r.xcomp.xload.xrb.x0.rbody
-let cal_load_pct = 100*(ra_v^2 + rb_v^2)/out_v^2
-let pair_pct = 100*(onoise_total.m.xcomp.xpre.xm1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xcomp.xpre.xm2.msky130_fd_pr__nfet_01v8^2)/out_v^2
-
-echo "input_uv is a .noise estimate: ngspice devices are silent in transient and it has no periodic noise analysis"
-echo "gain = $&gain"
-echo "output_uv = $&output_uv"
-echo "cal_load_pct = $&cal_load_pct"
-echo "pair_pct = $&pair_pct"
-if cal_load_pct lt 1
-  echo "Error: the cal_load resistors make no noise in .noise"
-else
-  echo "input_uv = $&input_uv"
-end
+print all > noise_totals.txt
 .endc
 .end

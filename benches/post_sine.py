@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from verso import measure, post
+from verso import codes, measure, post
 
 PERIODS = 64
 POINTS = 16
@@ -22,6 +22,8 @@ def main():
     parser.add_argument("--supplies", default="vdda,vddd,viref",
                         help="supply sources, comma separated")
     parser.add_argument("--vcd", default="logic_ports.vcd", help="the logic's VCD in the run folder")
+    parser.add_argument("--lsb-mv", type=float, default=0.78125,
+                        help="differential output step of one code")
     args = parser.parse_args()
 
     volts = post.supply_volts()
@@ -35,6 +37,17 @@ def main():
     post.figure("sfdr_dbc", spectrum.sfdr_db)
     post.figure("carrier_mv", spectrum.carrier_amplitude * 1e3)
     post.figure("spur_mhz", spectrum.spur_frequency * 1e-6)
+
+    # RESIDUAL
+    # Code n of the sine is launched at falling edge launch + n.
+    launched = edges[args.launch:]
+    held = codes.sine_codes(0, len(launched))
+    left = measure.residual(time, signal, launched, held, start, period, PERIODS, args.cycles)
+    post.figure("residual_dbc", left.largest_db)
+    post.figure("residual_bin", left.largest_bin)
+    post.figure("residual_rms_lsb", left.rms / (args.lsb_mv * 1e-3))
+    post.note(f"the hold is matched with {left.gain * 1e3:.6g} mV a code and a delay of "
+              f"{left.delay * 1e9:.6g} ns")
 
     # SUPPLY POWER
     names = [name.strip() for name in args.supplies.split(",") if name.strip()]

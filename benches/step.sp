@@ -26,12 +26,6 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clk) v(xdut.d5) v(xdut.d63)
 run
-wrdata step.txt v(outp) v(outn) v(clk)
-
-* LOWEST DRAIN OF A SWITCHING CELL
-meas tran unary_min min v(xdut.d5) from=60n to=151n > /dev/null
-meas tran binary_min min v(xdut.d63) from=60n to=151n > /dev/null
-let drain_min = min(unary_min, binary_min)
-echo "drain_min_v = $&drain_min"
+wrdata step.txt v(outp) v(outn) v(clk) v(xdut.d5) v(xdut.d63)
 .endc
 .end

@@ -103,42 +103,15 @@ vd64 drain d64 0
 vmm mm_switch 0 {MC_MM_SWITCH} $ the kit's mismatch switch, 1 in sampled runs
 
 .control
+set numdgt=12
 op
 
 * CELL CURRENTS
-let cells = 65
-let current = vector(cells)
+print v(mm_switch) > unit_cells.txt
 let k = 0
-while k < cells
-  let current[k] = i(vd$&k)
+while k < 65
+  print i(vd$&k) >> unit_cells.txt
   let k = k + 1
 end
-
-* UNARY STATISTICS
-let units = current[0,62]
-let n = length(units)
-let mean_amps = mean(units)
-let deviation = units - mean_amps
-let sigma_amps = sqrt(mean(deviation*deviation)*n/(n-1))
-let sigma_pct = 100*sigma_amps/mean_amps
-let spread_pct = 100*(vecmax(units) - vecmin(units))/mean_amps
-let mean_ua = 1e6*mean_amps
-
-* BINARY CELLS
-let lsb1_units = current[63]/mean_amps
-let lsb2_units = current[64]/mean_amps
-
-* A sampled run whose cells all come out equal has lost its mismatch, so the sigma is
-* withheld there and the row fails on a missing figure rather than passing on zero.
-let mismatch_on = v(mm_switch)
-if mismatch_on > 0.5 & sigma_pct < 0.01
-  echo "error: mismatch is switched on but the unary cells are equal, sigma_pct not printed"
-else
-  echo "sigma_pct = $&sigma_pct"
-end
-echo "mean_ua = $&mean_ua"
-echo "spread_pct = $&spread_pct"
-echo "lsb1_units = $&lsb1_units"
-echo "lsb2_units = $&lsb2_units"
 .endc
 .end

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from verso import codes
+
 VDD = 1.8
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
@@ -50,13 +52,13 @@ def grid(stop, shortest, longest, breakpoints=(), seed=1):
     return np.union1d(np.concatenate((time, breakpoints, [stop])), [0.0])
 
 
-def write_wrdata(path, columns):
-    """Write columns (name to array, time first) as ngspice's wrdata does."""
+def write_wrdata(path, columns, digits=8):
+    """Write columns (name to array, time first) as ngspice's wrdata does, with numdgt digits."""
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
     with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
-        np.savetxt(handle, data, fmt=" %.8e", delimiter=" ")
+        handle.write(" " + "".join(f"{name:<15} " for name in names) + "\n")
+        np.savetxt(handle, data, fmt=f" %.{digits}e", delimiter=" ")
     return path
 
 
@@ -98,6 +100,52 @@ def write_sine(path, cycles=7, tones=(), time=None, fall_times=None, offset=0.0)
     return write_wrdata(path, columns)
 
 
+# HELD SINE RECORD
+CODE_STEP = 0.78125e-3          # differential output of one code
+
+
+def held_codes(fall_times, launch=LAUNCH):
+    """Code source's sine codes at each falling edge, sample 0 at edge launch (fall_times[launch + 1])."""
+    return np.array(codes.sine_codes(-launch - 1, len(fall_times)), dtype=float)
+
+
+def held_carrier(periods=64, cycles=7):
+    """Carrier amplitude of the zero-order hold of the 64 measured codes, from their DFT."""
+    values = np.array(codes.sine_codes(0, periods), dtype=float)
+    spectrum = np.fft.fft(values)[cycles] / periods
+    return CODE_STEP * 2 * abs(spectrum) * np.sinc(cycles / periods)
+
+
+def held_sine(time, fall_times, delay, tau=0.0, ramp=10e-12, tones=(), launch=LAUNCH):
+    """Zero-order hold of the sine codes through a delay and either a linear ramp or, with tau,
+    a first-order settling, plus tones given as (bin, dBc below the hold's carrier, sign)."""
+    values = CODE_STEP * (held_codes(fall_times, launch) - 127.5)
+    signal = np.full_like(time, values[0])
+    for moment, size in zip(fall_times[1:] + delay, np.diff(values)):
+        since = np.clip(time - moment, 0, None)
+        signal += size * (1 - np.exp(-since / tau) if tau else np.clip(since / ramp, 0, 1))
+    start = fall_times[launch + 1]
+    for number, dbc, sign in tones:
+        phase = 2 * np.pi * number / (64 * PERIOD) * (time - start)
+        signal += sign * held_carrier() * 10 ** (-dbc / 20) * np.cos(phase + 0.4)
+    return signal
+
+
+def write_held_sine(path, delay=0.4e-9, tau=0.0, tones=(), flip=False, drop=(), stop=SINE_STOP):
+    """Sine bench record whose output is the held sine codes, with the supply currents of write_sine."""
+    fall_times = falls(stop)
+    breakpoints = [*clock_corners(fall_times)[0], *(fall_times + delay)]
+    if not tau:
+        breakpoints += list(fall_times + delay + 10e-12)
+    time = grid(stop, 2e-12, 20e-12, np.sort(breakpoints))
+    signal = held_sine(time, fall_times, delay, tau, tones=tones)
+    columns = differential(time, -signal if flip else signal, fall_times)
+    columns.update({f"i({name})": np.full_like(time, value) for name, value in CURRENTS.items()})
+    for name in drop:
+        del columns[name]
+    return write_wrdata(path, columns)
+
+
 # STEP BENCH RECORD
 UP = 2                          # falling edge that launches code 255
 DOWN = 6                        # and the one that launches code 0
@@ -118,24 +166,38 @@ def step(time, tau_up, tau_down, delay=0.0, blips=(), shifts=()):
     held = STEP * (1 - np.exp(-(stop - start) / tau_up))
     signal = np.where(time < stop, rising,
                       held * np.exp(-np.clip(time - stop, 0, None) / tau_down))
-    for centre, half_width, height in blips:
-        signal += np.interp(time, [centre - half_width, centre, centre + half_width],
-                            [0, height, 0])
+    signal += triangles(time, blips)
     for moment, size in shifts:
         signal += np.where(time >= moment, size, 0.0)
     return signal
 
 
+DRAINS = {"v(xdut.d5)": (1.6, ()), "v(xdut.d63)": (1.65, ())}
+
+
+def triangles(time, shapes):
+    """Sum of triangles given as (centre, half width, height)."""
+    total = np.zeros_like(time)
+    for centre, half_width, height in shapes:
+        total += np.interp(time, [centre - half_width, centre, centre + half_width], [0, height, 0])
+    return total
+
+
 def write_step(path, tau_up, tau_down, delay=0.0, blips=(), shifts=(), fall_times=None,
-               clock_column=True):
+               clock_column=True, drains=DRAINS):
+    """Step bench record; drains maps each drain column to its level and its dips, given as
+    (centre, half width, depth)."""
     if fall_times is None:
         fall_times = falls(STEP_STOP)
     breakpoints = [*clock_corners(fall_times)[0], launch(UP) + delay, launch(DOWN)]
-    for centre, half_width, _ in blips:
+    dips = [dip for _, shapes in drains.values() for dip in shapes]
+    for centre, half_width, _ in [*blips, *dips]:
         breakpoints += [centre - half_width, centre, centre + half_width]
     breakpoints += [moment for moment, _ in shifts]
     time = grid(STEP_STOP, 2e-12, 20e-12, np.sort(breakpoints))
     columns = differential(time, step(time, tau_up, tau_down, delay, blips, shifts), fall_times)
+    for name, (level, shapes) in drains.items():
+        columns[name] = level - triangles(time, shapes)
     if not clock_column:
         del columns["v(clk)"]
     return write_wrdata(path, columns)

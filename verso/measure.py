@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from verso.waves import vector_key
+
 
 class MeasurementError(ValueError):
     pass
@@ -19,6 +21,25 @@ def falling_edges(time, clock, vdd):
     A falling edge counts only once the clock has gone from above 70% to below 30% of vdd,
     so that ringing near the midpoint cannot add edges.
     """
+    edges = _falls(time, clock, vdd)
+    if not edges.size:
+        raise MeasurementError(
+            f"the clock never falls from above {0.7 * vdd:.3g} V to below {0.3 * vdd:.3g} V"
+        )
+    return edges
+
+
+def rising_edges(time, clock, vdd):
+    """Times where the clock rises through vdd/2, with the same 30% and 70% marks."""
+    edges = _falls(time, vdd - np.asarray(clock, dtype=float), vdd)
+    if not edges.size:
+        raise MeasurementError(
+            f"the clock never rises from below {0.3 * vdd:.3g} V to above {0.7 * vdd:.3g} V"
+        )
+    return edges
+
+
+def _falls(time, clock, vdd):
     time = np.asarray(time, dtype=float)
     clock = np.asarray(clock, dtype=float)
     middle = 0.5 * vdd
@@ -32,10 +53,6 @@ def falling_edges(time, clock, vdd):
         v0, v1 = clock[crossing], clock[crossing + 1]
         t0, t1 = time[crossing], time[crossing + 1]
         edges.append(t0 + (v0 - middle) / (v0 - v1) * (t1 - t0))
-    if not edges:
-        raise MeasurementError(
-            f"the clock never falls from above {0.7 * vdd:.3g} V to below {0.3 * vdd:.3g} V"
-        )
     return np.array(edges)
 
 
@@ -97,6 +114,46 @@ def window_peak(time, values, start, stop):
     return float(np.max(np.abs(samples)))
 
 
+def window_min(time, values, start, stop):
+    _, samples = _segment(np.asarray(time), np.asarray(values), start, stop)
+    return float(np.min(samples))
+
+
+def window_max(time, values, start, stop):
+    _, samples = _segment(np.asarray(time), np.asarray(values), start, stop)
+    return float(np.max(samples))
+
+
+def lowest(time, columns, start, stop):
+    """Name and value of the lowest of several waveforms over a window."""
+    if not columns:
+        raise MeasurementError("no waveforms to compare")
+    values = {name: window_min(time, column, start, stop) for name, column in columns.items()}
+    name = min(values, key=values.get)
+    return name, values[name]
+
+
+# CROSSINGS
+def crossings(time, values, level, direction=0, start=None):
+    """Times where values cross level, by linear interpolation, from start on.
+
+    direction is 1 for rising crossings only, -1 for falling ones and 0 for both. A sample
+    exactly on the level ends the crossing that reaches it.
+    """
+    time = np.asarray(time, dtype=float)
+    deviation = np.asarray(values, dtype=float) - level
+    before, after = deviation[:-1], deviation[1:]
+    rising = (before < 0) & (after >= 0)
+    falling = (before > 0) & (after <= 0)
+    chosen = rising if direction > 0 else falling if direction < 0 else rising | falling
+    index = np.flatnonzero(chosen)
+    fraction = before[index] / (before[index] - after[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    if start is not None:
+        times = times[times >= start]
+    return times
+
+
 # SFDR
 @dataclass(frozen=True)
 class Spectrum:
@@ -136,6 +193,102 @@ def sfdr(time, signal, start, period, periods=64, points=16, cycles=7):
         carrier_amplitude=float(magnitude[cycles]),
         spur_bin=spur,
         spur_frequency=spur / (periods * period),
+    )
+
+
+# RESIDUAL
+@dataclass(frozen=True)
+class Residual:
+    largest_db: float           # carrier over the largest residual bin, dBc
+    largest_bin: int
+    rms: float                  # over bins 1 to band, same unit as the signal
+    gain: float                 # signed, signal unit a code
+    delay: float
+    carrier_amplitude: float
+
+
+def fourier_bins(time, signal, start, span, bins):
+    """Complex Fourier coefficients of the piecewise-linear waveform over start to start + span.
+
+    The integrals are exact, so the points that ngspice chose fold nothing back into the band.
+    """
+    times, samples = _segment(np.asarray(time, dtype=float), np.asarray(signal, dtype=float),
+                              start, start + span)
+    slope = np.diff(samples) / np.diff(times)
+    result = []
+    for omega in 2 * np.pi * np.asarray(bins, dtype=float) / span:
+        turns = np.exp(-1j * omega * (times - start))
+        parts = ((samples[:-1] * turns[:-1] - samples[1:] * turns[1:]) / (1j * omega)
+                 - slope * (turns[:-1] - turns[1:]) / omega ** 2)
+        result.append(parts.sum() / span)
+    return np.array(result)
+
+
+def hold_bins(edges, codes, start, span, bins):
+    """Complex Fourier coefficients of a zero-order hold of codes[n] from edges[n] to edges[n + 1].
+
+    The last code holds to the end of the window.
+    """
+    stop = start + span
+    if start < edges[0]:
+        raise MeasurementError(
+            f"the window starts at {start * 1e9:.4f} ns, before the first code's edge at "
+            f"{edges[0] * 1e9:.4f} ns"
+        )
+    bounds = np.append(np.asarray(edges, dtype=float), np.inf)
+    first = int(np.searchsorted(bounds, start, side="right")) - 1
+    last = int(np.searchsorted(bounds, stop, side="left")) - 1
+    if last >= len(codes):
+        raise MeasurementError(
+            f"the window needs codes 0 to {last}, and {len(codes)} are given"
+        )
+    low = np.clip(bounds[first:last + 1], start, stop)
+    high = np.clip(bounds[first + 1:last + 2], start, stop)
+    omega = 2 * np.pi * np.asarray(bins, dtype=float)[:, None] / span
+    turns = (np.exp(-1j * omega * (low - start)) - np.exp(-1j * omega * (high - start))) / (1j * omega)
+    return (turns * np.asarray(codes[first:last + 1], dtype=float)).sum(axis=1) / span
+
+
+def residual(time, signal, edges, codes, start, period, periods=64, cycles=7, band=31):
+    """Output less the ideal zero-order hold of its codes, matched in gain and delay at the carrier.
+
+    codes[n] is launched at edges[n]. The complex ratio of output to hold at the carrier bin gives
+    a gain and a delay, and the delay that a bin k of the periodic record sees is exp(-j w_k tau).
+    Of the delays that fit, the one of smallest magnitude is taken, which lies within a quarter of
+    the carrier period because the gain may be negative.
+    """
+    span = periods * period
+    bins = np.arange(1, band + 1)
+    if not 1 <= cycles <= band:
+        raise MeasurementError(f"the carrier bin {cycles} is not within bins 1 to {band}")
+    output = fourier_bins(time, signal, start, span, bins)
+    hold = hold_bins(edges, codes, start, span, bins)
+    carrier = cycles - 1
+    if abs(hold[carrier]) == 0 or abs(output[carrier]) == 0:
+        raise MeasurementError(f"the output or the hold of its codes has no carrier at bin {cycles}")
+
+    ratio = output[carrier] / hold[carrier]
+    phase = float(np.angle(ratio))
+    gain = abs(ratio)
+    if phase > np.pi / 2:
+        phase, gain = phase - np.pi, -gain
+    elif phase <= -np.pi / 2:
+        phase, gain = phase + np.pi, -gain
+    omega = 2 * np.pi * bins / span
+    delay = -phase / omega[carrier]
+
+    left = output - gain * np.exp(-1j * omega * delay) * hold
+    left[carrier] = 0.0
+    largest = int(np.argmax(np.abs(left)))
+    if abs(left[largest]) == 0:
+        raise MeasurementError("the residual is zero in every bin, so its largest bin is undefined")
+    return Residual(
+        largest_db=float(20 * np.log10(abs(output[carrier]) / abs(left[largest]))),
+        largest_bin=largest + 1,
+        rms=float(np.sqrt(2 * np.sum(np.abs(left) ** 2))),
+        gain=float(gain),
+        delay=float(delay),
+        carrier_amplitude=float(2 * abs(output[carrier])),
     )
 
 
@@ -292,36 +445,55 @@ def worst_settling(*results):
     return max(results, key=lambda result: (result.time, not result.settled))
 
 
+# VALUE FILES
+_VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def read_values(path, keys, what, only=False):
+    """The values of keys in a file of 'name = number' lines, as ngspice's print writes them.
+
+    Every key must be there exactly once. Other names fail when only is set and are skipped
+    otherwise. Names match in any case, and vdda#branch stands for i(vdda).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such {what} file")
+    lines = path.read_text(errors="replace").splitlines()
+    if not any(line.strip() for line in lines):
+        raise MeasurementError(f"{path}: empty {what} file")
+
+    wanted = {vector_key(key): key for key in keys}
+    values = {}
+    seen = set()
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        match = _VALUE.match(line)
+        if not match:
+            raise MeasurementError(f"{path}:{number}: not a 'name = number' line: {line.strip()!r}")
+        name = match.group(1)
+        key = vector_key(name)
+        if key in seen:
+            raise MeasurementError(f"{path}:{number}: {name} is given twice")
+        seen.add(key)
+        if key not in wanted:
+            if only:
+                raise MeasurementError(f"{path}:{number}: unknown key {name!r}")
+            continue
+        values[wanted[key]] = _number(match.group(2), f"{path}:{number}")
+
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise MeasurementError(f"{path}: missing {' '.join(missing)}")
+    return values
+
+
 # DEAD ZONE
 DEADZONE_KEYS = ("first_flip_mv", "swapped_flip_mv")
 
 
 def read_deadzone(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such dead-zone file")
-    lines = path.read_text(errors="replace").splitlines()
-    if not any(line.strip() for line in lines):
-        raise MeasurementError(f"{path}: empty dead-zone file")
-
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        match = _FIGURE.match(line)
-        if not match:
-            raise MeasurementError(f"{path}:{number}: not a 'name = number' line: {line.strip()!r}")
-        name = match.group(1)
-        if name not in DEADZONE_KEYS:
-            raise MeasurementError(f"{path}:{number}: unknown key {name!r}")
-        if name in values:
-            raise MeasurementError(f"{path}:{number}: {name} is given twice")
-        values[name] = _number(match.group(2), f"{path}:{number}")
-
-    missing = [key for key in DEADZONE_KEYS if key not in values]
-    if missing:
-        raise MeasurementError(f"{path}: missing {' '.join(missing)}")
-    return values
+    return read_values(path, DEADZONE_KEYS, "dead-zone", only=True)
 
 
 def deadzone_halfwidth(path):

@@ -18,11 +18,15 @@ class Waves:
     def time(self):
         return self.data[:, 0]
 
+    @property
+    def scale(self):
+        return self.data[:, 0]
+
     def __contains__(self, name):
-        return _key(name) in self._index()
+        return vector_key(name) in self._index()
 
     def column(self, name):
-        index = self._index().get(_key(name))
+        index = self._index().get(vector_key(name))
         if index is None:
             raise WaveformError(
                 f"{self.path}: no column {name!r} (columns: {' '.join(self.names)})"
@@ -30,10 +34,10 @@ class Waves:
         return self.data[:, index]
 
     def _index(self):
-        return {_key(name): i for i, name in enumerate(self.names)}
+        return {vector_key(name): i for i, name in enumerate(self.names)}
 
 
-def _key(name):
+def vector_key(name):
     # ngspice names a branch current either i(vdda) or vdda#branch, and keeps the case of v(...)
     key = name.strip().lower()
     if key.endswith("#branch"):
@@ -41,8 +45,11 @@ def _key(name):
     return key
 
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, scale="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The scale is the first column, time for a transient and frequency for an ac sweep.
+    """
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
@@ -52,12 +59,12 @@ def read_wrdata(path):
 
     # HEADER
     names = tuple(lines[0].split())
-    if not names or names[0].lower() != "time":
+    if not names or names[0].lower() != scale:
         raise WaveformError(
-            f"{path}: the first line must name the columns starting with 'time' "
+            f"{path}: the first line must name the columns starting with '{scale}' "
             "(set wr_singlescale and wr_vecnames before wrdata)"
         )
-    keys = [_key(name) for name in names]
+    keys = [vector_key(name) for name in names]
     repeated = sorted({name for name, key in zip(names, keys) if keys.count(key) > 1})
     if repeated:
         raise WaveformError(f"{path}: repeated column names {' '.join(repeated)}")
@@ -93,7 +100,7 @@ def read_wrdata(path):
     if np.any(steps <= 0):
         row = int(np.argmax(steps <= 0)) + 1
         raise WaveformError(
-            f"{path}:{row + 2}: time {data[row, 0]:.9g} does not increase "
+            f"{path}:{row + 2}: {scale} {data[row, 0]:.9g} does not increase "
             f"from {data[row - 1, 0]:.9g}"
         )
     return Waves(path, names, data)

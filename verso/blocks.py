@@ -1,0 +1,226 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from verso.measure import MeasurementError, crossings, window_max, window_mean, window_min
+
+
+# DRIVER
+def edge_delay(time, values, level, direction, edge, search_from, name="the signal"):
+    """Time from a clock edge to the first crossing of level in the given direction after search_from."""
+    found = crossings(time, values, level, direction, start=search_from)
+    if not found.size:
+        way = "rises" if direction > 0 else "falls"
+        raise MeasurementError(
+            f"{name} never {way} through {level:.4g} V after {search_from * 1e9:.4f} ns"
+        )
+    return float(found[0] - edge)
+
+
+def gate_crossings(time, first, second, start, count=2):
+    """Level of first where first and second cross, at each of count crossings from start on."""
+    first = np.asarray(first, dtype=float)
+    found = crossings(time, first - np.asarray(second, dtype=float), 0.0, start=start)
+    if found.size < count:
+        raise MeasurementError(
+            f"the gates cross {found.size} times after {start * 1e9:.4f} ns, {count} expected"
+        )
+    return np.interp(found[:count], time, first)
+
+
+# AC RESPONSE
+def low_frequency_gain(inp, out):
+    """Magnitude of out over inp at the first frequency of the sweep."""
+    inp, out = np.asarray(inp), np.asarray(out)
+    if abs(inp[0]) == 0:
+        raise MeasurementError("the input is zero at the first frequency, so the gain is undefined")
+    return float(abs(out[0] / inp[0]))
+
+
+def corner_frequency(frequency, magnitude):
+    """First frequency where magnitude falls through its first value over sqrt(2).
+
+    The crossing is interpolated linearly in frequency, as ngspice's meas does on an ac sweep.
+    """
+    magnitude = np.asarray(magnitude, dtype=float)
+    found = crossings(frequency, magnitude, magnitude[0] / math.sqrt(2), direction=-1)
+    if not found.size:
+        raise MeasurementError(
+            f"the response never falls 3 dB below its value at {frequency[0]:.4g} Hz "
+            f"up to {frequency[-1]:.4g} Hz"
+        )
+    return float(found[0])
+
+
+# RELATIVE SETTLING
+def relative_settling(time, values, step, before, final, tolerance=1e-4, least_step=1e-4):
+    """Time from step to the last entry of values into final +/- tolerance of the step size.
+
+    The level before the step is values at the time before, and the final level is the mean
+    over the window final.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not time[0] <= before <= step:
+        raise MeasurementError(
+            f"the level before the step is read at {before * 1e9:g} ns, which is not inside the "
+            f"record before the step at {step * 1e9:g} ns"
+        )
+    initial = float(np.interp(before, time, values))
+    settled = window_mean(time, values, *final)
+    size = abs(settled - initial)
+    if size < least_step:
+        raise MeasurementError(
+            f"no step seen: the level moves by {size * 1e3:.4g} mV, less than "
+            f"{least_step * 1e3:g} mV"
+        )
+    error = np.abs(values - settled) / size
+    if error[-1] > tolerance:
+        raise MeasurementError(
+            f"still {error[-1]:.3g} of the step away from the final level at the end of the record"
+        )
+    entries = crossings(time, error, tolerance, direction=-1, start=step)
+    if not entries.size:
+        return 0.0
+    return float(entries[-1] - step)
+
+
+# COMPARATOR
+@dataclass(frozen=True)
+class Decisions:
+    levels: tuple               # q at each read
+    wrong: tuple                # decision numbers, from 1, read on the wrong side of vdd/2
+    unheld: tuple               # repeated decisions whose q left 80% of its level before the read
+
+    @property
+    def ok(self):
+        return int(not self.wrong and not self.unheld)
+
+
+def comparator_decisions(time, q, vdd, edges, expected, read_after=30e-9, hold_before=5e-9):
+    """q read read_after each evaluating edge against the expected bits.
+
+    A decision that repeats the one before must also hold q above 80% (or below 20%) of vdd
+    from hold_before the edge to its read, so a glitch at the repeating edge counts as wrong.
+    """
+    time = np.asarray(time, dtype=float)
+    _enough_edges(edges, expected)
+    levels, wrong, unheld = [], [], []
+    for number, (edge, bit) in enumerate(zip(edges, expected), start=1):
+        read = edge + read_after
+        if read > time[-1]:
+            raise MeasurementError(
+                f"decision {number} is read at {read * 1e9:.4f} ns, after the record ends at "
+                f"{time[-1] * 1e9:.4f} ns"
+            )
+        level = float(np.interp(read, time, q))
+        levels.append(level)
+        if (level > vdd / 2) != bool(bit):
+            wrong.append(number)
+        if number > 1 and bit == expected[number - 2]:
+            if bit:
+                held = window_min(time, q, edge - hold_before, read) > 0.8 * vdd
+            else:
+                held = window_max(time, q, edge - hold_before, read) < 0.2 * vdd
+            if not held:
+                unheld.append(number)
+    return Decisions(tuple(levels), tuple(wrong), tuple(unheld))
+
+
+def _enough_edges(edges, expected):
+    if len(edges) < len(expected):
+        raise MeasurementError(
+            f"{len(expected)} evaluating clock edges are needed, the record has {len(edges)}"
+        )
+
+
+@dataclass(frozen=True)
+class Delays:
+    fall: float                 # slowest decision from 1 to 0
+    rise: float                 # slowest decision from 0 to 1
+
+    @property
+    def worst(self):
+        return max(self.fall, self.rise)
+
+
+def decision_delays(time, q, vdd, edges, expected, search_before=10e-9):
+    """Time from each evaluating edge to q's midpoint crossing, for decisions that change q.
+
+    The search starts search_before the edge, so a q that moves early gives a negative delay.
+    """
+    _enough_edges(edges, expected)
+    falls, rises = [], []
+    for number in range(1, len(expected)):
+        if expected[number] == expected[number - 1]:
+            continue
+        direction = 1 if expected[number] else -1
+        edge = edges[number]
+        delay = edge_delay(time, q, vdd / 2, direction, edge, edge - search_before,
+                           name=f"q at decision {number + 1}")
+        (rises if direction > 0 else falls).append(delay)
+    if not falls or not rises:
+        raise MeasurementError(
+            "the expected decisions must change q both ways to time a fall and a rise"
+        )
+    return Delays(max(falls), max(rises))
+
+
+def comparator_power(time, supply_current, vdd, cala, calb, window, cal_current, cal_resistance):
+    """Power from the comparator's own supply less the cal-line currents, which belong to the array.
+
+    The cal lines carry the bench's sources (cal_current in all) and resistors of
+    cal_resistance to ground, and both flow through the comparator's cal_load.
+    """
+    drawn = -window_mean(time, supply_current, *window)
+    lines = (window_mean(time, cala, *window) + window_mean(time, calb, *window)) / cal_resistance
+    return vdd * (drawn - cal_current - lines)
+
+
+# NOISE
+@dataclass(frozen=True)
+class Noise:
+    output: float               # V rms
+    input: float                # V rms, output over the low-frequency gain
+    cal_load_pct: float
+    pair_pct: float
+
+
+def noise_shares(total, gain, cal_load, pair):
+    """Input-referred noise and the shares of the cal loads and the input pair in the output power."""
+    if total <= 0:
+        raise MeasurementError(f"the output noise is {total:.4g} V rms, not a noise")
+    if gain <= 0:
+        raise MeasurementError(f"the gain is {gain:.4g}, so the noise cannot be referred to the input")
+    cal_load_pct = 100 * sum(part ** 2 for part in cal_load) / total ** 2
+    pair_pct = 100 * sum(part ** 2 for part in pair) / total ** 2
+    return Noise(total, total / gain, cal_load_pct, pair_pct)
+
+
+# UNIT CELLS
+@dataclass(frozen=True)
+class Cells:
+    mean: float                 # A, unary cells
+    sigma_pct: float            # sample standard deviation over the mean
+    spread_pct: float           # largest less smallest over the mean
+    binary: tuple               # binary cells in units of the unary mean
+
+
+def cell_statistics(currents, unary=63):
+    """Spread of the unary cell currents, and the binary cells that follow them in units."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size <= unary or unary < 2:
+        raise MeasurementError(f"{currents.size} cell currents, more than {unary} unary ones expected")
+    units = currents[:unary]
+    mean = float(np.mean(units))
+    if np.min(units) <= 0:
+        raise MeasurementError(
+            f"cell {int(np.argmin(units))} carries {np.min(units) * 1e6:.4g} uA, not a source current"
+        )
+    return Cells(
+        mean=mean,
+        sigma_pct=float(100 * np.std(units, ddof=1) / mean),
+        spread_pct=float(100 * (np.max(units) - np.min(units)) / mean),
+        binary=tuple(float(value / mean) for value in currents[unary:]),
+    )
