@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import pytest
 
 import records
 from records import BAND, DOWN, LAUNCH, PERIOD, STEP, UP, VDD
-from verso import measure
+from verso import codes, measure
 from verso.measure import MeasurementError, Settling
 from verso.waves import WaveformError, read_wrdata
 
@@ -32,6 +33,26 @@ def test_falling_edges_only():
     clock[glitch] = 0.4 * VDD
     edges = measure.falling_edges(time, clock, VDD)
     assert edges == pytest.approx(fall_times[1:-1], abs=1e-15)
+
+
+def test_rising_edges_only():
+    fall_times = records.falls(60e-9)
+    time = records.grid(60e-9, 2e-12, 20e-12, np.sort(records.clock_corners(fall_times)[0]))
+    clock = records.clock(time, fall_times)
+    glitch = (time > 42e-9) & (time < 42.2e-9)                  # rises to 60% of vdd, no edge
+    clock[glitch] = 0.6 * VDD
+    edges = measure.rising_edges(time, clock, VDD)
+    assert edges == pytest.approx(0.5 * (fall_times[1:-2] + fall_times[2:-1]), abs=1e-15)
+    with pytest.raises(MeasurementError, match="never rises"):
+        measure.rising_edges(time, np.zeros_like(time), VDD)
+
+
+def test_crossings_by_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    assert measure.crossings(time, values, 1.0, 1) == pytest.approx([0.5, 2.5])
+    assert measure.crossings(time, values, 1.0, -1) == pytest.approx([1.5, 3.5])
+    assert measure.crossings(time, values, 1.0, 0, start=1.0) == pytest.approx([1.5, 2.5, 3.5])
 
 
 def test_flat_clock_fails():
@@ -324,3 +345,88 @@ def test_output_edge_missing_crossing(tmp_path):
     up = step_of(path, UP)
     with pytest.raises(MeasurementError, match="never crosses"):
         measure.output_edge(waves.time, np.zeros_like(waves.time), dataclasses.replace(up, final=0.2))
+
+
+# RESIDUAL
+def residual_of(path, count=80):
+    waves = read_wrdata(path)
+    edges = measure.falling_edges(waves.time, waves.column("v(clk)"), VDD)
+    start, period = measure.record_window(edges, LAUNCH, 0.0, 64)
+    signal = waves.column("v(outp)") - waves.column("v(outn)")
+    return measure.residual(waves.time, signal, edges[LAUNCH:], codes.sine_codes(0, count),
+                            start, period)
+
+
+@pytest.mark.parametrize("tones, answer, bin_number", [
+    ([(21, 65, 1)], 65.0, 21),
+    ([(21, 70, -1)], 70.0, 21),
+    ([(14, 68, 1), (21, 72, 1)], 68.0, 14),
+    ([(14, 72, 1), (21, 68, -1)], 68.0, 21),
+])
+def test_residual_known_harmonics(tmp_path, tones, answer, bin_number):
+    result = residual_of(records.write_held_sine(tmp_path / "sine.txt", tones=tones))
+    assert result.largest_db == pytest.approx(answer, abs=0.1)
+    assert result.largest_bin == bin_number
+    amplitudes = [records.held_carrier() * 10 ** (-dbc / 20) for _, dbc, _ in tones]
+    assert result.rms == pytest.approx(math.sqrt(sum(a ** 2 for a in amplitudes) / 2), rel=1e-3)
+    assert result.carrier_amplitude == pytest.approx(records.held_carrier(), rel=1e-4)
+
+
+def test_residual_matches_gain_and_delay(tmp_path):
+    result = residual_of(records.write_held_sine(tmp_path / "sine.txt", delay=10.4e-9))
+    assert result.gain == pytest.approx(records.CODE_STEP, rel=1e-5)
+    assert result.delay == pytest.approx(10.405e-9, abs=1e-12)       # the 10 ps ramp adds 5 ps
+    assert result.largest_db > 120
+
+
+def test_residual_first_order_settling(tmp_path):
+    result = residual_of(records.write_held_sine(tmp_path / "sine.txt", tau=0.15e-9))
+    assert result.largest_db > 100
+    assert result.delay == pytest.approx(0.55e-9, abs=2e-12)
+
+
+def test_residual_sign_flip(tmp_path):
+    straight = residual_of(records.write_held_sine(tmp_path / "straight.txt", tones=[(21, 65, 1)]))
+    flipped = residual_of(records.write_held_sine(tmp_path / "flipped.txt", tones=[(21, 65, 1)],
+                                                  flip=True))
+    assert flipped.largest_db == pytest.approx(straight.largest_db, abs=1e-6)
+    assert flipped.largest_bin == straight.largest_bin == 21
+    assert flipped.gain == pytest.approx(-straight.gain, rel=1e-9)
+    assert flipped.delay == pytest.approx(straight.delay, abs=1e-15)
+
+
+def test_residual_ignores_bins_above_band(tmp_path):
+    path = records.write_held_sine(tmp_path / "sine.txt", tones=[(40, 40, 1), (32, 40, 1),
+                                                                  (21, 80, 1)])
+    result = residual_of(path)
+    assert result.largest_bin == 21
+    assert result.largest_db == pytest.approx(80.0, abs=0.1)
+
+
+def test_residual_of_a_plain_sine_is_quantization(tmp_path):
+    # A pure sine against the hold of its 64 codes leaves the hold's quantization spurs.
+    held = spectrum_of(records.write_held_sine(tmp_path / "held.txt"))
+    result = residual_of(records.write_sine(tmp_path / "sine.txt"))
+    assert held.sfdr_db == pytest.approx(55.83, abs=0.01)
+    assert result.largest_db == pytest.approx(held.sfdr_db, abs=0.05)
+
+
+def test_residual_needs_codes(tmp_path):
+    path = records.write_held_sine(tmp_path / "sine.txt")
+    with pytest.raises(MeasurementError, match="needs codes 0 to 63, and 60 are given"):
+        residual_of(path, count=60)
+
+
+def test_residual_window_before_codes():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasurementError, match="before the first code's edge"):
+        measure.residual(time, np.sin(time * 1e8), [50e-9 + 10e-9 * n for n in range(70)],
+                         list(range(70)), 40e-9, 10e-9)
+
+
+def test_fourier_bins_exact_on_coarse_points():
+    span = 640e-9
+    time = np.linspace(0, span, 65)                 # 10 ns points, exact for a triangle
+    triangle = np.interp(time, [0, span / 2, span], [0, 1, 0])
+    bins = measure.fourier_bins(time, triangle, 0.0, span, [1, 2, 3])
+    assert bins == pytest.approx([-2 / np.pi ** 2, 0, -2 / (9 * np.pi ** 2)], abs=1e-12)
