@@ -85,11 +85,11 @@ The cal-line settling exceeds the 110 ns line of the architecture's budget. The 
 | Bench | Contents | Figures |
 |---|---|---|
 | deadzone | bias_gen and comparator, trim search | first_flip_mv, swapped_flip_mv, decisions, and halfwidth_mv from benches/post_deadzone.py |
-| noise | bias_gen and comparator, StrongARM in reset, .noise | input_uv, gain, output_uv, bw_hz, cal_load_pct, pair_pct |
-| comp_preamp | bias_gen and comparator, operating point, .ac and a 2 mV trim step | gain, bw_hz, cal_bw_hz, settle_ns, cal_settle_ns and the bias levels |
-| comp_resolve | bias_gen and comparator, trim of 0.1 mV changing sign every two decisions | decisions_ok, q_rise_ns, q_fall_ns, resolve_ns, winner_dip_v, power_uw |
+| noise | bias_gen and comparator, StrongARM in reset, .noise | input_uv, gain, output_uv, bw_hz, cal_load_pct, pair_pct from benches/post_noise.py |
+| comp_preamp | bias_gen and comparator, operating point, .ac and a 2 mV trim step | gain, bw_hz, cal_bw_hz, settle_ns, cal_settle_ns and the bias levels from benches/post_comp_preamp.py |
+| comp_resolve | bias_gen and comparator, trim of 0.1 mV changing sign every two decisions | decisions_ok, q_rise_ns, q_fall_ns, resolve_ns, winner_dip_v, power_uw from benches/post_comp_resolve.py |
 
-All benches use bias_gen with a bench reference of 31.25 uA (an ideal source from vdda with 10 Mohm in parallel), 3 pF on vbn and on vbc for the array's gates, a 31.25 uA source with 10 Mohm in parallel on each cal line for the cells, and 0.5 pF on each line. comp_clk comes from a pulse source with 0.2 ns edges through 200 ohm, and q is loaded by 10 fF.
+The noise, comp_preamp and comp_resolve decks write their waveforms and values to the run folder, and their post scripts compute every figure (the Measurements note, sections Preamp, Comparator decisions and Noise). All benches use bias_gen with a bench reference of 31.25 uA (an ideal source from vdda with 10 Mohm in parallel), 3 pF on vbn and on vbc for the array's gates, a 31.25 uA source with 10 Mohm in parallel on each cal line for the cells, and 0.5 pF on each line. comp_clk comes from a pulse source with 0.2 ns edges through 200 ohm, and q is loaded by 10 fF.
 
 ### Dead-zone search
 
@@ -101,4 +101,4 @@ The deck writes the two flip points to deadzone.txt in its run folder and benche
 
 .noise runs from 1 Hz to 1 GHz with the output across the preamp outputs and the StrongARM held in reset as its load. The StrongARM decides within 2 ns, so it samples the whole output noise, and input_uv is the integrated output noise over the low-frequency gain. For a single pole this equals the input density over the noise bandwidth (pi/2 times the 3 dB bandwidth). Above 1 GHz less than 1% of the noise power remains.
 
-The deck checks that the cal_load resistors appear as noise sources (45% of the output noise power at tt, the input pair most of the rest) and fails otherwise. Devices are silent in transient and ngspice has no periodic noise analysis, so the figure is a .noise estimate and the deck says so. It leaves out the StrongARM's own noise during regeneration.
+The post script checks that the cal_load resistors appear as noise sources (45% of the output noise power at tt, the input pair most of the rest) and fails otherwise. Devices are silent in transient and ngspice has no periodic noise analysis, so the figure is a .noise estimate and a note says so. It leaves out the StrongARM's own noise during regeneration.

@@ -1,20 +1,22 @@
 # Measurements
 
-The sine, step, rank, bias and deadzone benches print their main figures from Python post scripts in benches/, which read what the deck left in the run folder and call the verso package. The definitions are those of the Verso-steer architecture, section "Benches and rows". Each definition below names the tests in tests/ that hold it, and `python3 -m pytest -q tests` runs them all.
+The analog benches print their figures from Python post scripts in benches/, which read what the deck left in the run folder and call the verso package. Only the deadzone deck's trim search and the co-simulation checks (logic_smoke and logic_pair) still decide inside their decks. The definitions are those of the Verso-steer architecture, section "Benches and rows". Each definition below names the tests in tests/ that hold it, and `python3 -m pytest -q tests` runs them all.
 
 ## Inputs
 
 The sine, step, rank and bias decks write their waveforms with `wrdata` after `set wr_singlescale` and `set wr_vecnames`, so the first line names the columns and the rows share one time axis that ngspice spaces unevenly. Columns are read by name, in any order. A branch current may be named `i(vdda)` or `vdda#branch`, and the case of a name does not matter. The reader fails with the file and line on a missing or empty file, a header that does not start with `time`, a repeated column, a row of the wrong length, a field that is not a number, a value that is not finite and a time that does not increase.
 
+An ac sweep is written the same way with `frequency` as its first column, and each complex node voltage as two columns named `real(v(NODE))` and `imag(v(NODE))`. Operating points and noise totals are written with `print NAME ... > FILE`, one `name = number` line each. The reader of these value files takes the names it is asked for, in any case, and fails on a missing file, an empty file, a line that is not `name = number`, a name given twice, a missing name, a value that is not a finite number and, where the script asks for exactly its names, any other name. Decks set `numdgt=12` before writing a value file or a record whose figure resolves less than 1e-8 of the signal (the preamp's settling).
+
 Every post script reads `SIGNOFF_DIR` and `SIGNOFF_VDD`, prints figures as `name = number` and exits with status 1 and one `error:` line on any failure. Lines starting with `note:` explain a figure and are not figures.
 
 ## Clock edges
 
-The bench clock `v(clk)` swings from 0 to vdd. A falling edge is the linear interpolation of the vdd/2 crossing, counted only once the clock has gone from above 70% to below 30% of vdd, so a glitch near the midpoint adds no edge. Edges are numbered from 0 in the order of the file, and the launching edge of a code is given to the post script by its number because the logic's latency sets it.
+The bench clock `v(clk)` swings from 0 to vdd. A falling edge is the linear interpolation of the vdd/2 crossing, counted only once the clock has gone from above 70% to below 30% of vdd, so a glitch near the midpoint adds no edge. Edges are numbered from 0 in the order of the file, and the launching edge of a code is given to the post script by its number because the logic's latency sets it. A rising edge is found the same way with the marks exchanged (comp_resolve's comp_clk, driver's clkin).
 
 Where a measurement needs the clock period T, it takes the mean spacing of the edges that bound its window and fails when any spacing is more than 1% away from that mean.
 
-Tests: `test_falling_edges_only`, `test_flat_clock_fails`, `test_record_window_with_offset`, `test_sfdr_uneven_clock`.
+Tests: `test_falling_edges_only`, `test_rising_edges_only`, `test_crossings_by_direction`, `test_flat_clock_fails`, `test_record_window_with_offset`, `test_sfdr_uneven_clock`.
 
 ## SFDR
 
@@ -27,6 +29,27 @@ We take v = v(outp) - v(outn) over exactly 64 clock periods. The record starts a
 | spur_mhz | frequency of the worst spur, MHz |
 
 Tests: `test_sfdr_known_harmonics` (a third harmonic 50 dB down, a second harmonic 40 dB down, and a 30 dB tone above fs/2 that must be ignored, each within 0.1 dB with the carrier amplitude within 0.1%), `test_sfdr_record_offset`, `test_sfdr_non_uniform_time` (steps of 2 ps to 6 ps in the first part of the record and 40 ps to 60 ps in the rest), `test_sfdr_wrong_carrier_bin` (6 and 8 cycles), `test_sfdr_record_too_short`, `test_post_sine`.
+
+## Residual
+
+The SFDR of this record sits on the quantization floor of its 64 codes (55.83 dBc for the ideal zero-order hold), so the sine bench also prints what the analog part adds. The residual is the differential output v less the ideal zero-order hold of the same codes, scaled and delayed to match v at the carrier bin.
+
+- The codes are sine_code(n) of scripts/logic/make_code_patterns.py, the generator of the bench's code source, with sample 0 launched at edge K. The post script loads that generator, so the two never hold separate tables.
+- The hold changes to code n at falling edge K + n as found in the record, so clock period and edge spacing come from the run.
+- The window is that of the SFDR (64 periods from the launching edge plus its offset), with bins 1 to 31 below fs/2. Bin k of v is the exact integral of the piecewise-linear record against exp(-j 2 pi k t / 64T), and bin k of the hold is the same integral over its flat steps. The 16-point resampling of the SFDR is not used here, because it folds the images of each output transition back into the band.
+- The complex ratio of v to the hold at the carrier bin gives a gain g and a delay tau, and bin k of the hold is scaled by g exp(-j w_k tau). The gain is signed, so a sign flip of the output (outp and outn exchanged) changes g and leaves the residual's magnitudes as they were. Of the delays that fit, the one of smallest magnitude is taken, which lies within a quarter of the carrier period (22.9 ns). An output delayed by more than that would be matched with the wrong sign and fail the row.
+
+residual_dbc is the carrier of v over the largest residual bin from 1 to 31 (the carrier bin is zero by construction). residual_rms_lsb is the rms of the residual over bins 1 to 31, sqrt(2 sum |R_k|^2) for the complex coefficients R_k, in LSB. One LSB moves 7.8125 uA from one 50 ohm load to the other, which is 0.39 mV on each side and 0.78125 mV differential. The measurement fails on a window that starts before the first code's edge, too few codes for the window, or a zero carrier.
+
+| Figure | Meaning |
+|---|---|
+| residual_dbc | carrier over the largest residual bin from 1 to 31, dBc |
+| residual_bin | bin of that largest residual, 21 for the third harmonic |
+| residual_rms_lsb | rms of the residual over bins 1 to 31, LSB of 0.78125 mV differential |
+
+A note gives the matched gain in mV a code and the delay. On the schematic sine run at tt of this version (`signoff sim signoff/verso_steer.toml sine --corner tt`), the largest residual bin is the third harmonic at 68.7 dBc, the rms is 0.040 LSB, and the hold is matched with -0.783 mV a code and 0.657 ns. The same record through the 16-point resampling would give bin 14 at 65.2 dBc, and at 256 points a period bin 21 at 68.75 dBc, which is why the integrals are exact.
+
+Tests: `test_residual_known_harmonics` (the hold through a delay of 0.4 ns with a third harmonic 65 dB below the carrier, one 70 dB below with its sign flipped, and the second and third harmonics at 68 and 72 dB in both orders, each within 0.1 dB with the rms within 0.1%), `test_residual_matches_gain_and_delay` (a delay of 10.4 ns), `test_residual_first_order_settling` (the hold through 0.4 ns and a first-order settling of 0.15 ns leaves no bin above -100 dBc), `test_residual_sign_flip`, `test_residual_ignores_bins_above_band`, `test_residual_of_a_plain_sine_is_quantization`, `test_residual_needs_codes`, `test_residual_window_before_codes`, `test_fourier_bins_exact_on_coarse_points`, `test_post_sine_residual` (straight and flipped), `test_post_sine_residual_missing_input` (no clock, no v(outn), a record 30 ns short).
 
 ## Power
 
@@ -62,6 +85,114 @@ The band crossing is interpolated linearly between ngspice's points, so the step
 | edge_ns | time from the up step's launching edge to the first crossing of the midpoint between the level before the preceding rising edge and the final value, searched from that rising edge, ns |
 
 Tests: `test_settling_rc_from_falling_edge` (RC outputs starting at the falling edge with tau of 0.2 ns and 0.3 ns, a 200 mV step and an answer of tau * ln(200 mV / 0.39 mV), within 2 ps), `test_settling_ngspice_record`, `test_settling_wrong_edge_is_not_accepted` (the same output started at the rising edge half a period later must come out 5 ns longer), `test_settling_restarts_on_later_disturbance`, `test_final_value_before_fourth_launch`, `test_excursion_after_settling`, `test_not_settled_reports_the_period`, `test_inside_band_from_launch`, `test_settling_missing_clock`, `test_settling_too_few_edges`, `test_worst_settling_both_orders`, `test_post_step_worse_of_two` (up worse than down, then down worse than up), `test_post_step_not_settled`, `test_post_step_missing_file`. For edge_ns: `test_output_edge_after_launch` (an RC step 0.3 ns after the launch with tau of 0.2 ns gives 0.3 ns + tau ln 2 within 2 ps), `test_output_edge_early_move_is_negative` (the same step started at the rising edge half a period early gives -5 ns + tau ln 2), `test_output_edge_needs_a_step`, `test_output_edge_missing_crossing`.
+
+## Drain headroom
+
+The step deck also writes v(xdut.d5) and v(xdut.d63), the drains of a unary and a binary cell that switch on both steps. drain_min_v is the lowest of the two from 60 ns to the end of the record, and a note names the drain that set it. The drains are given by `--drains` and the start by `--drain-from-ns`. A missing drain column fails after the settling figures are printed.
+
+| Figure | Meaning |
+|---|---|
+| drain_min_v | lowest switching drain from 60 ns to the end, V |
+
+Tests: `test_post_step_lower_drain` (dips to 1.2 V and 1.3 V, in both orders, with a deeper dip before 60 ns that must be ignored), `test_post_step_drain_to_end_of_record`, `test_post_step_missing_drain`.
+
+## Driver
+
+The driver deck writes driver.txt with v(clkin), v(gp0), v(gn0) and v(d0), for one cell driven by a code that rises before falling clkin edge 1 and falls before edge 3.
+
+- driver_delay_ns runs from falling clkin edge 1 to the first vdd/2 fall of gp0, searched from the rising clkin edge before it. A gate that moves on the rising edge therefore gives 5 ns more, and one that moves half a period early gives a negative delay.
+- The gates cross twice from 14 ns on, once for each code change. The crossing is where gp0 - gn0 changes sign, by linear interpolation, and the level is gp0 there. crossing_v is the higher of the two.
+- drain_min_v is the lowest of v(d0) from 14 ns to 40 ns.
+
+The window can be moved with `--window-ns`. Fewer than two crossings in it fails.
+
+| Figure | Meaning |
+|---|---|
+| driver_delay_ns | falling clkin edge to the gp0 fall, ns |
+| crossing_v | higher of the two gate crossings, V |
+| drain_min_v | lowest drain of the driven cell, V |
+
+Tests: `test_post_driver_higher_crossing` (0.36 V and 0.21 V in both orders), `test_gate_crossings_both_directions`, `test_post_driver_lowest_drain_in_window`, `test_post_driver_early_gate_is_negative`, `test_post_driver_rising_edge_launch`, `test_post_driver_one_crossing`, `test_post_driver_missing_column`, `test_post_driver_missing_file`.
+
+## Preamp
+
+The comp_preamp deck writes three files. preamp_op.txt holds the operating point (v(cala), v(calb), the preamp outputs, its tail node and the tail device's drain current). preamp_ac.txt holds the ac sweep from 1 kHz to 1 GHz at 20 points a decade, and preamp_tran.txt holds the 2 mV trim step at 20 ns.
+
+- The gain is |v(prep) - v(pren)| over |v(calb) - v(cala)| at the first frequency of the sweep.
+- bw_hz is the first frequency where that ratio falls through its first value over sqrt(2), and cal_bw_hz is the same for the cal-line difference alone. The crossing is interpolated linearly in frequency, as ngspice's meas does on an ac sweep.
+- A settling time runs from the step at 20 ns to the last entry of the signal into its final value +/- 1e-4 of the step. The level before the step is the signal at 19 ns, and the final value is its mean from 1200 ns to 1300 ns. settle_ns is taken on the preamp output difference and cal_settle_ns on the cal-line difference.
+
+A step smaller than 0.1 mV, or a signal still outside the band at the end of the record, fails.
+
+| Figure | Meaning |
+|---|---|
+| cal_v | v(cala) at the operating point, V |
+| pre_cm_v | mean of the preamp outputs, V |
+| pair_vds_v | pre_cm_v less the tail node, V |
+| tail_vds_v | tail node, V |
+| tail_ua | tail current, uA |
+| gain | low-frequency gain from the cal lines to the preamp outputs |
+| bw_hz, cal_bw_hz | 3 dB frequency of the preamp and of the cal lines, Hz |
+| settle_ns, cal_settle_ns | settling to 1e-4 of the trim step, ns |
+
+Tests: `test_post_comp_preamp` (a gain of 10.3, poles at 10 MHz and 14.5 MHz in both orders, settling with tau of 20 ns and 16 ns against tau ln 1e4), `test_corner_frequency_linear_in_frequency`, `test_corner_frequency_missing`, `test_relative_settling_known_tau`, `test_relative_settling_counts_the_last_entry`, `test_relative_settling_no_step`, `test_relative_settling_not_settled_at_end`, `test_post_comp_preamp_missing_operating_point`, `test_post_comp_preamp_garbled_operating_point`, `test_post_comp_preamp_missing_sweep`.
+
+## Comparator decisions
+
+The comp_resolve deck writes resolve.txt with v(vdda), v(clk), v(q), both cal lines, i(vddc) and the latch nodes v(xcomp.xlatch.xp) and v(xcomp.xlatch.xn). V is v(vdda) at the first point, and the evaluating edges are the rising clk edges.
+
+- Decision k is q read 30 ns after evaluating edge k and is 1 above V/2. The expected decisions are 1, 1, 0, 0, 1, 1, since the 0.1 mV trim changes sign after the second and the fourth.
+- A decision that repeats the one before must also keep q above 80% of V (below 20% for a 0) from 5 ns before its edge to its read, so a glitch at a repeating edge is caught.
+- decisions_ok is 1 when every decision reads as expected and every repeat holds, and 0 otherwise with a note for each miss.
+- For each decision that changes q, the delay runs from its edge to q's V/2 crossing in the new direction, searched from 10 ns before the edge. q_fall_ns and q_rise_ns are the slowest of each kind, and resolve_ns is the slower of the two. The expected decisions must change q both ways, and a q that never crosses fails.
+- winner_dip_v is the lowest of max(xp, xn) from 150 ns to 990 ns.
+- power_uw is V times the mean of -i(vddc) from 160 ns to 960 ns, less the currents that the bench draws through cal_load (the two sources, 62.5 uA, and the two 10 Mohm resistors at the mean cal-line levels).
+
+| Figure | Meaning |
+|---|---|
+| decisions_ok | 1 when all six decisions are right and held |
+| q_fall_ns, q_rise_ns | slowest delay from the evaluating edge to q, each direction, ns |
+| resolve_ns | the slower of the two, ns |
+| winner_dip_v | lowest level of the winning latch node, V |
+| power_uw | comparator power without the cal-line currents, uW |
+
+The expected decisions, the read delay and the windows are given by `--expect`, `--read-ns`, `--dip-ns` and `--power-ns`, and the bench's cal sources by `--cal-ua` and `--cal-ohms`.
+
+Tests: `test_post_comp_resolve` (fall 1.8 ns and rise 1.7 ns in both orders, and the power), `test_post_comp_resolve_lowest_winner` (dips of 0.85 V and 0.95 V on either node in both orders), `test_post_comp_resolve_late_decision`, `test_post_comp_resolve_glitch_on_repeat`, `test_post_comp_resolve_other_pattern`, `test_post_comp_resolve_q_never_falls`, `test_post_comp_resolve_missing_column`, `test_comparator_decisions_too_few_edges`.
+
+## Noise
+
+The noise deck writes noise_ac.txt, the ac sweep from 1 Hz to 1 GHz with only cala driven, and noise_totals.txt, a print of every integrated total in ngspice's noise2 plot. The gain and bw_hz are taken as for the preamp. The latch samples the whole output noise, so input_uv is onoise_total over the low-frequency gain. cal_load_pct is the share of the two cal_load resistors (onoise_total_r.xcomp.xload.xra.x0.rbody and its xrb twin) in the output noise power, and pair_pct that of the input pair xm1 and xm2.
+
+Poly resistors that make no noise in .noise would leave input_uv low without any error. When cal_load_pct is under 1% the script fails after printing the other figures, and input_uv is not printed. A note says that input_uv is a .noise estimate.
+
+| Figure | Meaning |
+|---|---|
+| input_uv | input-referred noise, uV rms |
+| output_uv | integrated output noise across the preamp outputs, uV rms |
+| gain | low-frequency gain from the cal lines to the preamp outputs |
+| bw_hz | 3 dB frequency of the preamp, Hz |
+| cal_load_pct, pair_pct | shares of the cal loads and of the input pair in the output noise power, % |
+
+Tests: `test_post_noise`, `test_post_noise_silent_cal_load` (0.898% fails), `test_post_noise_missing_total`, `test_post_noise_garbled_total`, `test_noise_shares_need_noise`.
+
+## Unit cells
+
+The unit_mismatch deck prints v(mm_switch) (the kit's MC_MM_SWITCH) and the 65 drain currents i(vd0) to i(vd64) into unit_cells.txt. Cells 0 to 62 are unary, and 63 and 64 are the 1-LSB and 2-LSB cells.
+
+- mean_ua is the mean unary current, sigma_pct the sample standard deviation (n - 1) of the unary currents over that mean, and spread_pct the largest less the smallest over the mean.
+- lsb1_units and lsb2_units are the binary cells over the unary mean.
+- A unary current that is not above zero fails.
+- In a sampled run (v(mm_switch) above 0.5) a sigma under 0.01% means the mismatch was lost. The script then fails after printing the other figures, and sigma_pct is not printed, so the row fails on a missing figure instead of passing on zero.
+
+| Figure | Meaning |
+|---|---|
+| sigma_pct | sample sigma of the 63 unary currents over their mean, % |
+| mean_ua | mean unary current, uA |
+| spread_pct | largest less smallest unary current over the mean, % |
+| lsb1_units, lsb2_units | binary cells over the unary mean |
+
+Tests: `test_post_unit_mismatch` (31 cells 2% above the unit, 31 below and one on it, shuffled, for a sigma of exactly 2% that the population formula would put at 1.984%), `test_post_unit_mismatch_nominal_run`, `test_post_unit_mismatch_sampled_run_without_mismatch`, `test_post_unit_mismatch_missing_value`, `test_post_unit_mismatch_extra_cell`, `test_post_unit_mismatch_garbled`, `test_cell_statistics_reversed_current`.
 
 ## Dead-zone half-width
 
@@ -119,5 +250,10 @@ Tests: `test_overshoot_second_order` (damping of 0.25, 0.5 and 0.7, rising and f
 | rank | `python3 benches/post_rank.py --waves rank.txt` |
 | bias | `python3 benches/post_bias.py --waves bias.txt` |
 | deadzone | `python3 benches/post_deadzone.py --file deadzone.txt` |
+| driver | `python3 benches/post_driver.py --waves driver.txt` |
+| comp_preamp | `python3 benches/post_comp_preamp.py --op preamp_op.txt --ac preamp_ac.txt --tran preamp_tran.txt` |
+| comp_resolve | `python3 benches/post_comp_resolve.py --waves resolve.txt` |
+| noise | `python3 benches/post_noise.py --ac noise_ac.txt --totals noise_totals.txt` |
+| unit_mismatch | `python3 benches/post_unit_mismatch.py --file unit_cells.txt` |
 
-K is the number of the falling edge that launches the first sample of the sine record or the up step, counted from 0 in the deck's own clock, and L = K + 4 launches the down step 40 ns later. The sine script also takes `--offset-ns` to start the record later than the launching edge, and the step script takes `--band-mv` (0.39 by default). The rank script takes its windows as `--straight-ns`, `--swapped-ns` and `--idle-ns`, each as START STOP, with `--decision-ns` and `--units`. The bias script takes `--step-ns`, `--before-ns START STOP`, `--final-ns` and `--least-step-mv`. Every default is the value given above.
+K is the number of the falling edge that launches the first sample of the sine record or the up step, counted from 0 in the deck's own clock, and L = K + 4 launches the down step 40 ns later. The sine script also takes `--offset-ns` to start the record later than the launching edge and `--lsb-mv` (0.78125 by default), and the step script takes `--band-mv` (0.39 by default). The rank script takes its windows as `--straight-ns`, `--swapped-ns` and `--idle-ns`, each as START STOP, with `--decision-ns` and `--units`. The bias script takes `--step-ns`, `--before-ns START STOP`, `--final-ns` and `--least-step-mv`. Every default is the value given above.

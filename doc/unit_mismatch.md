@@ -12,7 +12,7 @@ benches/unit_mismatch.sp holds bias_gen and source_array as they sit in dac_top:
 - The 65 drains are held at 1.6 V, the level the switches leave them at in operation. One voltage source sets the level, and a zero-volt source on each drain reads its current.
 - The estimated top-level wiring (0.2 pF on vbn and on vbc) is included.
 
-The deck uses an operating point, which is enough because nothing in the circuit latches. The figures are computed in the deck's .control block from the 63 unary currents and the two binary ones.
+The deck uses an operating point, which is enough because nothing in the circuit latches. It prints the 65 drain currents and the mismatch switch to unit_cells.txt, and benches/post_unit_mismatch.py computes the figures from the 63 unary currents and the two binary ones (the Measurements note, section Unit cells).
 
 | Figure | Meaning |
 |---|---|
@@ -22,11 +22,11 @@ The deck uses an operating point, which is enough because nothing in the circuit
 | lsb1_units | current of the 1-LSB cell (d63) over the unary mean, expected 0.25 |
 | lsb2_units | current of the 2-LSB cell (d64) over the unary mean, expected 0.5 |
 
-The formula was checked once on a copy of the .control block with ideal current sources in place of the cells: 31 cells at 30 uA, 31 at 32 uA and one at 31 uA read sigma_pct = 3.2258 (3.2001 with n in place of n - 1) and spread_pct = 6.4516, with the cells in both orders. This check is not run in CI.
+The formulas are tested in tests/test_blocks.py on written current lists: 31 cells 2% above the unit, 31 below and one on it, in a shuffled order, must read sigma_pct = 2 (1.984 with n in place of n - 1) and spread_pct = 4.
 
 ## Mismatch runs
 
-The row unit_current_sigma holds sigma_pct at 2.5% or less in each of three fixed-seed samples at the typical corner. In a sampled run the kit's switch MC_MM_SWITCH is 1, and every source half, cascode and bias device draws its own offset (the array uses separate instances, never `m`). The bias devices shift the whole array from run to run, so the mean moves by a few percent while sigma and spread come from the cells alone. Note that the deck reads MC_MM_SWITCH and, when it is 1 while the unary currents are all equal, prints an error in place of sigma_pct. The row then fails on a missing figure instead of passing on a zero.
+The row unit_current_sigma holds sigma_pct at 2.5% or less in each of three fixed-seed samples at the typical corner. In a sampled run the kit's switch MC_MM_SWITCH is 1, and every source half, cascode and bias device draws its own offset (the array uses separate instances, never `m`). The bias devices shift the whole array from run to run, so the mean moves by a few percent while sigma and spread come from the cells alone. Note that the post script reads MC_MM_SWITCH and, when it is 1 while the unary currents are all equal, fails without printing sigma_pct. The row then fails on a missing figure instead of passing on a zero.
 
 Schematic, from the row unit_current_sigma in `signoff run signoff/verso_steer.toml` (the run of `make test`):
 
