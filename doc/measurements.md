@@ -47,7 +47,7 @@ residual_dbc is the carrier of v over the largest residual bin from 1 to 31 (the
 | residual_bin | bin of that largest residual, 21 for the third harmonic |
 | residual_rms_lsb | rms of the residual over bins 1 to 31, LSB of 0.78125 mV differential |
 
-A note gives the matched gain in mV a code and the delay. On the schematic sine run at tt of this version (`signoff sim signoff/verso_steer.toml sine --corner tt`), the largest residual bin is the third harmonic at 68.7 dBc, the rms is 0.040 LSB, and the hold is matched with -0.783 mV a code and 0.657 ns. The same record through the 16-point resampling would give bin 14 at 65.2 dBc, and at 256 points a period bin 21 at 68.75 dBc, which is why the integrals are exact.
+A note gives the matched gain in mV a code and the delay. On a schematic sine run at tt (`signoff sim signoff/verso_steer.toml sine --corner tt` on the netlist with source_array, switch_quad and dac_slices, before array_core and driver_bank took their place), the largest residual bin is the third harmonic at 68.7 dBc, the rms is 0.040 LSB, and the hold is matched with -0.783 mV a code and 0.657 ns. The same record through the 16-point resampling would give bin 14 at 65.2 dBc, and at 256 points a period bin 21 at 68.75 dBc, which is why the integrals are exact.
 
 Tests: `test_residual_known_harmonics` (the hold through a delay of 0.4 ns with a third harmonic 65 dB below the carrier, one 70 dB below with its sign flipped, and the second and third harmonics at 68 and 72 dB in both orders, each within 0.1 dB with the rms within 0.1%), `test_residual_matches_gain_and_delay` (a delay of 10.4 ns), `test_residual_first_order_settling` (the hold through 0.4 ns and a first-order settling of 0.15 ns leaves no bin above -100 dBc), `test_residual_sign_flip`, `test_residual_ignores_bins_above_band`, `test_residual_of_a_plain_sine_is_quantization`, `test_residual_needs_codes`, `test_residual_window_before_codes`, `test_fourier_bins_exact_on_coarse_points`, `test_post_sine_residual` (straight and flipped), `test_post_sine_residual_missing_input` (no clock, no v(outn), a record 30 ns short).
 
