@@ -1,9 +1,10 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/verso_steer.toml
+CONFIGS := signoff/array_core.toml $(CONFIG)
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps netlists sine test test-python signoff clean
+.PHONY: all deps netlists sine test test-python signoff records clean
 
 all: deps netlists rtl synth layout
 
@@ -35,8 +36,14 @@ test-python: deps
 
 test: all test-python test-rtl signoff
 
+# Both configurations run whole, the drawn core first, and the target fails if either fails.
 signoff: all
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+# RECORDED RUNS
+# Whole-circuit rows outside CI; their results go into doc/recorded_runs.md, misses too.
+records: all
+	signoff run extra/records.toml -j $(JOBS) --out build/records | tee build/records.log
 
 clean:
 	rm -rf build
