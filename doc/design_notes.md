@@ -30,3 +30,11 @@ Failures met while bringing up the bias, the array and the drivers, with their c
 - **Slow whole-circuit transients.** ngspice here chose its Sparse 1.3 solver for the benches, and 20 ns of the whole DAC took 48 s. The decks that hold dac_top set `.options klu bypass=1`, which brings the same 20 ns to about 16 s. The waveforms of the two solvers were not compared point by point.
 - **Rank sink leaking with the sink off.** The bench reference of the rank sink first had its 100 Mohm output resistance across the source, from vdda. That resistance alone fed 14 nA into the sink mirror, so with the sink switched off cells 5 and 9 still differed by 0.045% and were ranked instead of tied, and with the sink on the difference read 0.546%, next to the 0.55% limit of the bench. The resistance now goes from the mirror's input to ground. The next whole `signoff run` gave 0.002% and a tie with the sink off, and 0.47% to 0.50% with it on.
 - **Pair drop short of two units at tt.** While cells 5 and 9 sit on the cal lines, the outputs lose 62.06 uA against a unit of 31.35 uA measured before the select, 1.9795 units against the 1.98 to 2.02 that rank_out_drop allows (2.0045 at ss_cold, 1.9925 at ff_hot, in the whole `signoff run`). The gap is 0.64 uA, about 0.03% of the current left on the outputs, so it may come from a small shift of every cell while the clock is gated rather than from the selected pair. The cause is not found yet, and the row is listed as pending.
+
+## clock_buffer
+
+Failures met on the clock gate, with their cause and fix. Figures are from the schematic, in `signoff sim` runs of the clock_gate bench (one latch driver and 0.6 pF on ck) at the corner named, and in plain ngspice runs of the same deck where the text says so.
+
+- **Runt and late ck pulses.** The first clock_buffer ANDed clk with clk_en, which the logic changes 0.3 ns after the rising clk edge. On the clock_gate bench at tt (plain ngspice run of the old cell) the select edge cut a ck pulse to a 0.36 ns runt reaching 1.54 V and the release edge started a pulse 0.42 ns late. clk_en is now held by a latch that is open while clk is low, ahead of the gate. The latch runs on clk delayed by one and two inverters, so it opens only after the gate has seen clk low. ck_min_pulse_ns is now 4.968 ns at tt, 4.923 ns at ss_cold and 4.980 ns at ff_hot.
+- **Latch sampling point.** Plain ngspice runs of the deck with the "just after" clk_en edges moved in 0.05 ns steps show that the latch samples clk_en when its 0.2 ns ramp starts between 0.2 ns and 0.15 ns before the clk midpoint at all three corners, so the logic's change 0.3 ns after the edge has about 0.45 ns of hold margin. Inside that window at ss_cold one ck pulse started 0.1 ns late (4.80 ns wide), as any latch does there.
+- **Multiplier on a subcircuit.** ngspice ignored m=64 on a latch_driver instance (the runs with m=1 and m=64 agreed to 1e-8), because the kit's devices are subcircuits with a multiplier of their own. The bench therefore loads ck with one latch driver and the 0.6 pF estimate. A plain ngspice run with driver_bank in their place gave a rising ck delay of 0.317 ns against 0.371 ns, so the estimate is the heavier load, and driver_bank took 12 minutes for 60 ns, too long for a block bench.

@@ -1,6 +1,6 @@
 # Measurements
 
-The sine, step, rank, bias and deadzone benches print their main figures from Python post scripts in benches/, which read what the deck left in the run folder and call the verso package. The definitions are those of the Verso-steer architecture, section "Benches and rows". Each definition below names the tests in tests/ that hold it, and `python3 -m pytest -q tests` runs them all.
+The sine, step, rank, bias, deadzone and clock_gate benches print their main figures from Python post scripts in benches/, which read what the deck left in the run folder and call the verso package. The definitions are those of the Verso-steer architecture, section "Benches and rows". Each definition below names the tests in tests/ that hold it, and `python3 -m pytest -q tests` runs them all.
 
 ## Inputs
 
@@ -110,6 +110,29 @@ The bias bench steps the reference current by 10% at 200 ns and writes bias.txt 
 
 Tests: `test_overshoot_second_order` (damping of 0.25, 0.5 and 0.7, rising and falling, within 0.1 percentage point of exp(-pi zeta / sqrt(1 - zeta^2))), `test_overshoot_known_value` (16.3% at a damping of 0.5), `test_overshoot_overdamped`, `test_overshoot_flat_record_is_zero`, `test_overshoot_no_step`, `test_overshoot_window_after_step`, `test_overshoot_record_too_short`, `test_post_bias`, `test_post_bias_no_step`, `test_post_bias_missing_column`, `test_post_bias_missing_file`, `test_post_bias_garbled`.
 
+## Clock gate
+
+The clock_gate bench writes clock_gate.txt with v(clk), v(clk_en) and v(ck), the inputs and output of clock_buffer. The rising edges of clk are its vdd/2 crossings with the same 30% and 70% hysteresis as the falling edges above. A period runs from one rising clk edge to the next, so the stretch after the last rising edge is not judged. A ck pulse is a stretch of ck above vdd/2, from its rising to its falling crossing, both interpolated linearly, and belongs to the period in which it rises. A stretch cut by an end of the record is no pulse.
+
+The enable of a period is v(clk_en) at the period's rising clk edge, as an ideal latch that is open while clk is low would hold it. It is 1 above vdd/2 and 0 below, and a level between 30% and 70% of vdd is undecided and fails. The post script then checks every period:
+
+- A period with the enable at 1 holds exactly one ck pulse.
+- A period with the enable at 0 holds no ck pulse, and ck stays below 30% of vdd throughout it.
+- Every ck pulse reaches 70% of vdd, and ck falls below 30% of vdd between two pulses.
+- No ck pulse rises before the first rising clk edge.
+
+ck_min_pulse_ns is the shortest of every ck high pulse and every ck low gap between two consecutive pulses (the falling crossing of one to the rising crossing of the next), over the judged periods. A runt at a select edge therefore shows as its own width, and a pulse split in two shows as the gap inside it. The figures are printed before the checks, and any broken check exits with status 1, its first failure on the `error:` line and the others as notes.
+
+| Figure | Meaning |
+|---|---|
+| ck_min_pulse_ns | shortest ck high pulse or low gap between pulses, ns |
+| ck_pulses | ck pulses in the judged periods |
+| ck_gated_periods | judged periods with the enable at 0 |
+| ck_delay_ns | mean time from a period's rising clk edge to the rising crossing of its ck pulse, ns |
+| ck_delay_spread_ns | largest less smallest of those times, ns, which shows a pulse that starts late |
+
+Tests: `test_ungated_clock_pulse_shorter_than_gap` (pulses of 4.8 ns and gaps of 5.2 ns), `test_gated_clock_gap_shorter_than_pulse` (the reverse, with clk_en changing 0.3 ns after the rising edge as the logic drives it), `test_runt_at_select_edge` (a runt of 0.39 ns reaching 1.56 V gives 0.39 ns), `test_late_pulse_at_release_edge` (a pulse 0.46 ns late in a period whose enable was 0 fails, after printing 4.54 ns and a spread of 0.46 ns), `test_late_pulse_in_enabled_period`, `test_shortest_pulse_either_order` (4.5 ns and 4.2 ns in both orders), `test_split_pulse_gives_short_gap` (early and late in the record), `test_missing_pulse_in_enabled_period`, `test_runt_below_middle_in_gated_period`, `test_pulse_short_of_full_swing`, `test_ck_not_low_between_pulses`, `test_undecided_enable_at_clock_edge`, `test_no_ck_pulse`, `test_missing_record`, `test_garbled_record`, `test_record_without_ck`, `test_supply_not_set`, `test_pulses_cut_by_record_ends`, `test_rising_edges_interpolated`, `test_one_rising_edge_is_not_enough`, all in tests/test_clock_gate.py.
+
 ## Bench commands
 
 | Bench | Post command |
@@ -119,5 +142,6 @@ Tests: `test_overshoot_second_order` (damping of 0.25, 0.5 and 0.7, rising and f
 | rank | `python3 benches/post_rank.py --waves rank.txt` |
 | bias | `python3 benches/post_bias.py --waves bias.txt` |
 | deadzone | `python3 benches/post_deadzone.py --file deadzone.txt` |
+| clock_gate | `python3 benches/post_clock_gate.py --waves clock_gate.txt` |
 
 K is the number of the falling edge that launches the first sample of the sine record or the up step, counted from 0 in the deck's own clock, and L = K + 4 launches the down step 40 ns later. The sine script also takes `--offset-ns` to start the record later than the launching edge, and the step script takes `--band-mv` (0.39 by default). The rank script takes its windows as `--straight-ns`, `--swapped-ns` and `--idle-ns`, each as START STOP, with `--decision-ns` and `--units`. The bias script takes `--step-ns`, `--before-ns START STOP`, `--final-ns` and `--least-step-mv`. Every default is the value given above.
