@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/verso_steer.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps netlists sine test test-python signoff clean
+.PHONY: all deps netlists sine test test-python signoff crossed clean
 
 all: deps netlists rtl synth
 
@@ -36,6 +36,14 @@ test: all test-python test-rtl signoff
 
 signoff: all
 	signoff run $(CONFIG) -j $(JOBS)
+
+# CROSSED CORNERS
+# Outside CI. The run fails on any missed row, and the table is kept either way.
+CROSSED := crossed/verso_steer_crossed.toml
+
+crossed: all
+	set -o pipefail; signoff run $(CROSSED) -j 3 -v | tee build/crossed.log; status=$$?; \
+	cp build/signoff/verso_steer_crossed/spec/table.md build/crossed_table.md && exit $$status
 
 clean:
 	rm -rf build

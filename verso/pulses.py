@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from verso.measure import MeasurementError, falling_edges, logic_level
+from verso.measure import (MeasurementError, Settling, falling_edges, logic_level, settling,
+                           window_mean)
 
 
 # CROSSINGS
@@ -132,3 +133,40 @@ def gated_clock(time, clk, clk_en, ck, vdd):
     faults.sort(key=lambda fault: fault[0])
     return GatedClock(min(spans), len(pulses), gated, tuple(delays),
                       tuple(text for _, text in faults))
+
+
+# GATE STEPS
+def gate_launches(time, up_gate, down_gate, vdd):
+    """50% points of the one falling edge of up_gate and the one of down_gate, which must come later."""
+    launches = []
+    for name, gate in (("the up step's gate", up_gate), ("the down step's gate", down_gate)):
+        edges = falling_edges(time, gate, vdd)
+        if edges.size != 1:
+            raise MeasurementError(f"{name} falls {edges.size} times, exactly once expected")
+        launches.append(float(edges[0]))
+    if launches[1] <= launches[0]:
+        raise MeasurementError(
+            f"the down step's gate falls at {launches[1] * 1e9:.4f} ns, not after the up step's "
+            f"at {launches[0] * 1e9:.4f} ns"
+        )
+    return tuple(launches)
+
+
+@dataclass(frozen=True)
+class GateStep:
+    launch: float
+    initial: float              # mean over the span before the launch
+    final: float                # mean over the span before launch + hold
+    settling: Settling
+
+
+def gate_step(time, signal, launch, hold, window, band, span=1e-9):
+    """Settling of a step launched at a gate edge, to the last exit from final +/- band within window."""
+    if not span <= window <= hold:
+        raise MeasurementError(
+            f"the settling window of {window * 1e9:g} ns must lie between the {span * 1e9:g} ns span "
+            f"and the {hold * 1e9:g} ns hold"
+        )
+    initial = window_mean(time, signal, launch - span, launch)
+    final = window_mean(time, signal, launch + hold - span, launch + hold)
+    return GateStep(launch, initial, final, settling(time, signal, launch, window, band, final))
