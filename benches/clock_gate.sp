@@ -1,9 +1,10 @@
 clock gate, ck pulses of clock_buffer around clk_en edges at the logic's timing and at the latch's worst timing
 .param period=10n first_rise=5.05n ramp=0.2n logic=0.3n after=0.1n before=0.1n before_fall=0.1n
 
-* Rising clk edges cross vdd/2 at first_rise + k period and falling ones half a period later.
-* Each clk_en ramp starts at these times, and the gated periods are 4 to 6, 10 and 11, 14 and 15,
-* 18 and 19.
+* CLK_EN EDGES
+* Rising clk edges cross vdd/2 at first_rise + k period. clk_en falls and rises again at the
+* logic's timing, starting just after a rising edge, ending just before a rising edge and ending
+* just before a falling edge, so periods 4 to 6, 10 and 11, 14 and 15, and 18 and 19 are gated.
 .param fall_logic={first_rise + 3*period + logic}
 .param rise_logic={first_rise + 6*period + logic}
 .param fall_after={first_rise + 9*period + after}

@@ -49,12 +49,15 @@ cwcb calb 0 {wiring}
 
 * GATE DRIVE
 * Code 0 to 255 at launch_up and back at launch_down. The falling gate leads the rising one by
-* skew, so the gates cross near 0.35 V as the latch driver's do.
+* skew, so the gates cross near 0.35 V as the latch driver's do. Each gate has its own 1.6 kohm,
+* the output resistance of the driver's pull-down at tt, which holds the gate of every conducting
+* switch while the outputs settle. The driver's weak pull-up (near 16 kohm) holds only gates of
+* switches that are off, 0.1 V above their sources.
 vgp gpsrc 0 pwl(0 {vdd} {launch_up} {vdd} {launch_up + edge} 0
 + {launch_down + skew} 0 {launch_down + skew + edge} {vdd})
 vgn gnsrc 0 pwl(0 0 {launch_up + skew} 0 {launch_up + skew + edge} {vdd}
 + {launch_down} {vdd} {launch_down + edge} 0)
-rgp0 gpsrc gp0 1.6k $ the driver's pull-down, which holds the on switch's gate
+rgp0 gpsrc gp0 1.6k
 rgp1 gpsrc gp1 1.6k
 rgp2 gpsrc gp2 1.6k
 rgp3 gpsrc gp3 1.6k

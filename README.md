@@ -64,6 +64,7 @@ On a fresh machine of this kind (the tools below installed), two commands do the
 |---|---|
 | `make sine` | installs the Python packages, builds the controller for co-simulation, runs the sine bench at tt and prints SFDR and power |
 | `make test` | installs and builds the same, runs the Python and Icarus tests, then `signoff run signoff/verso_steer.toml` whole |
+| `make crossed` | runs the short block benches at the crossed corners of supply, temperature and process, outside CI (doc/crossed_corners.md) |
 
 `.ci/run` calls `make test`. Its last line is the verdict of signoff: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -102,4 +103,5 @@ The whole `.ci/run` took 36 and 40 minutes of wall time in two runs of this vers
 | doc/comparator.md | comparator topology, sizes and figures |
 | doc/logic.md | controller ports, timing and co-simulation |
 | doc/measurements.md | definitions of the measured figures and their tests |
+| doc/crossed_corners.md | the short benches at the crossed corners, with the run's figures |
 | doc/unit_mismatch.md | unit current spread under the kit's mismatch |

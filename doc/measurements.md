@@ -1,6 +1,6 @@
 # Measurements
 
-The sine, step, rank, bias, deadzone and clock_gate benches print their main figures from Python post scripts in benches/, which read what the deck left in the run folder and call the verso package. The definitions are those of the Verso-steer architecture, section "Benches and rows". Each definition below names the tests in tests/ that hold it, and `python3 -m pytest -q tests` runs them all.
+The sine, step, rank, bias, deadzone, clock_gate and core_settle benches print their main figures from Python post scripts in benches/, which read what the deck left in the run folder and call the verso package. The definitions are those of the Verso-steer architecture, section "Benches and rows". Each definition below names the tests in tests/ that hold it, and `python3 -m pytest -q tests` runs them all.
 
 ## Inputs
 
@@ -133,6 +133,20 @@ ck_min_pulse_ns is the shortest of every ck high pulse and every ck low gap betw
 
 Tests: `test_ungated_clock_pulse_shorter_than_gap` (pulses of 4.8 ns and gaps of 5.2 ns), `test_gated_clock_gap_shorter_than_pulse` (the reverse, with clk_en changing 0.3 ns after the rising edge as the logic drives it), `test_runt_at_select_edge` (a runt of 0.39 ns reaching 1.56 V gives 0.39 ns), `test_late_pulse_at_release_edge` (a pulse 0.46 ns late in a period whose enable was 0 fails, after printing 4.54 ns and a spread of 0.46 ns), `test_late_pulse_in_enabled_period`, `test_shortest_pulse_either_order` (4.5 ns and 4.2 ns in both orders), `test_split_pulse_gives_short_gap` (early and late in the record), `test_missing_pulse_in_enabled_period`, `test_runt_below_middle_in_gated_period`, `test_pulse_short_of_full_swing`, `test_ck_not_low_between_pulses`, `test_undecided_enable_at_clock_edge`, `test_no_ck_pulse`, `test_missing_record`, `test_garbled_record`, `test_record_without_ck`, `test_supply_not_set`, `test_pulses_cut_by_record_ends`, `test_rising_edges_interpolated`, `test_one_rising_edge_is_not_enough`, all in tests/test_clock_gate.py.
 
+## Core settling
+
+The core_settle bench drives every gate of array_core from two bench sources, steps the code from 0 to 255 and back, and writes core_settle.txt with v(outp), v(outn), v(gp0) and v(gn0). We take v = v(outp) - v(outn). The up step is launched at the 50% point of the one falling edge of v(gp0) and the down step at that of the one falling edge of v(gn0), each found as the clock edges above. The measurement fails when either gate falls other than exactly once, or when the down step does not come after the up step.
+
+Each code is held 40 ns. The final value of a step is the mean of v over the last ns before its launch + 40 ns, and its initial value the mean over the last ns before its launch. The settling time runs from the launch to the last exit of v from the final value +/- 0.39 mV within 10 ns of the launch, by the same function and with the same notes as the step bench's settling above (0 when v stays inside the band, 10 ns and a note when v is still outside it at the end of the window). settle_ns is the worse of the two steps, and on equal times an unsettled step counts as the worse.
+
+| Figure | Meaning |
+|---|---|
+| settle_up_ns, settle_down_ns | settling of each step, ns |
+| settle_ns | the worse of the two, ns |
+| step_mv | final value of the up step less its initial value, signed, mV |
+
+Tests: `test_worse_of_two_steps` (RC outputs with tau of 0.3 ns and 0.2 ns in both orders and a 200 mV step give tau * ln(200 mV / 0.39 mV) within 2 ps, and a step of -200 mV), `test_counted_from_falling_gate_not_rising` (the rising gate 0.4 ns late moves nothing), `test_output_delay_counts`, `test_later_disturbance_restarts_count`, `test_disturbance_after_window_ignored`, `test_not_settled_in_window`, `test_gate_falls_twice`, `test_steps_in_wrong_order`, `test_record_too_short`, `test_missing_gate_column`, `test_missing_record`, `test_garbled_record`, `test_window_longer_than_hold`, all in tests/test_core_settle.py.
+
 ## Bench commands
 
 | Bench | Post command |
@@ -143,5 +157,6 @@ Tests: `test_ungated_clock_pulse_shorter_than_gap` (pulses of 4.8 ns and gaps of
 | bias | `python3 benches/post_bias.py --waves bias.txt` |
 | deadzone | `python3 benches/post_deadzone.py --file deadzone.txt` |
 | clock_gate | `python3 benches/post_clock_gate.py --waves clock_gate.txt` |
+| core_settle | `python3 benches/post_core_settle.py --waves core_settle.txt` |
 
-K is the number of the falling edge that launches the first sample of the sine record or the up step, counted from 0 in the deck's own clock, and L = K + 4 launches the down step 40 ns later. The sine script also takes `--offset-ns` to start the record later than the launching edge, and the step script takes `--band-mv` (0.39 by default). The rank script takes its windows as `--straight-ns`, `--swapped-ns` and `--idle-ns`, each as START STOP, with `--decision-ns` and `--units`. The bias script takes `--step-ns`, `--before-ns START STOP`, `--final-ns` and `--least-step-mv`. Every default is the value given above.
+K is the number of the falling edge that launches the first sample of the sine record or the up step, counted from 0 in the deck's own clock, and L = K + 4 launches the down step 40 ns later. The sine script also takes `--offset-ns` to start the record later than the launching edge, and the step script takes `--band-mv` (0.39 by default). The core_settle script takes `--hold-ns`, `--window-ns` and `--band-mv`. The rank script takes its windows as `--straight-ns`, `--swapped-ns` and `--idle-ns`, each as START STOP, with `--decision-ns` and `--units`. The bias script takes `--step-ns`, `--before-ns START STOP`, `--final-ns` and `--least-step-mv`. Every default is the value given above.
