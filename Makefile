@@ -4,7 +4,7 @@ CONFIG := signoff/verso_steer.toml
 CONFIGS := signoff/array_core.toml $(CONFIG)
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps netlists sine test test-python signoff records clean
+.PHONY: all deps netlists sine test test-python signoff records crossed clean
 
 all: deps netlists rtl synth layout
 
@@ -44,6 +44,14 @@ signoff: all
 # Whole-circuit rows outside CI; their results go into doc/recorded_runs.md, misses too.
 records: all
 	signoff run extra/records.toml -j $(JOBS) --out build/records | tee build/records.log
+
+# CROSSED CORNERS
+# Outside CI. The run fails on any missed row, and the table is kept either way.
+CROSSED := extra/crossed.toml
+
+crossed: all
+	set -o pipefail; signoff run $(CROSSED) -j 3 -v | tee build/crossed.log; status=$$?; \
+	cp build/signoff/crossed/spec/table.md build/crossed_table.md && exit $$status
 
 clean:
 	rm -rf build
