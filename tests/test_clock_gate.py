@@ -95,6 +95,7 @@ def test_ungated_clock_pulse_shorter_than_gap(tmp_path):
     assert figures["ck_min_pulse_ns"] == pytest.approx(4.8, abs=1e-3)
     assert figures["ck_pulses"] == 11
     assert figures["ck_gated_periods"] == 0
+    assert figures["ck_faults"] == 0
     assert figures["ck_delay_ns"] == pytest.approx(0.3, abs=1e-3)
     assert figures["ck_delay_spread_ns"] == pytest.approx(0, abs=1e-3)
 
@@ -105,6 +106,7 @@ def test_gated_clock_gap_shorter_than_pulse(tmp_path):
     assert figures["ck_min_pulse_ns"] == pytest.approx(4.8, abs=1e-3)
     assert figures["ck_pulses"] == 8
     assert figures["ck_gated_periods"] == 3
+    assert figures["ck_faults"] == 0
     assert figures["ck_delay_ns"] == pytest.approx(0.1, abs=1e-3)
 
 
@@ -122,10 +124,11 @@ def test_late_pulse_at_release_edge(tmp_path):
     # The release edge of an ungated AND: ck starts 0.46 ns late in a period whose clk_en was low.
     late = [(rise(6) + 0.76 * NS, rise(6) + 5.3 * NS, VDD)]
     result, figures = run(tmp_path, ck_pulses([*ENABLED, 6], special={6: late}), LOGIC_CHANGES)
-    assert result.returncode == 1
+    assert result.returncode == 0, result.stderr
     assert figures["ck_min_pulse_ns"] == pytest.approx(4.54, abs=1e-3)
     assert figures["ck_delay_spread_ns"] == pytest.approx(0.46, abs=1e-3)
-    assert "period 6 " in result.stderr and "with clk_en low, none expected" in result.stderr
+    assert figures["ck_faults"] == 1
+    assert "period 6 " in result.stdout and "with clk_en low, none expected" in result.stdout
 
 
 def test_late_pulse_in_enabled_period(tmp_path):
@@ -152,40 +155,44 @@ def test_split_pulse_gives_short_gap(tmp_path, period):
     start = rise(period) + 0.3 * NS
     split = [(start, start + 2.4 * NS, VDD), (start + 2.65 * NS, start + 5 * NS, VDD)]
     result, figures = run(tmp_path, ck_pulses(ALL, special={period: split}))
-    assert result.returncode == 1
+    assert result.returncode == 0, result.stderr
     assert figures["ck_min_pulse_ns"] == pytest.approx(0.25, abs=1e-3)
-    assert f"period {period} " in result.stderr and "holds 2 ck pulses" in result.stderr
+    assert figures["ck_faults"] == 1
+    assert f"period {period} " in result.stdout and "holds 2 ck pulses" in result.stdout
 
 
 # FAULTS THAT THE WIDTH DOES NOT SHOW
 def test_missing_pulse_in_enabled_period(tmp_path):
     result, figures = run(tmp_path, ck_pulses([index for index in ENABLED if index != 8]),
                           LOGIC_CHANGES)
-    assert result.returncode == 1
-    assert figures["ck_pulses"] == 7
-    assert "period 8 " in result.stderr and "holds 0 ck pulses with clk_en high" in result.stderr
+    assert result.returncode == 0, result.stderr
+    assert figures["ck_pulses"] == 7 and figures["ck_faults"] == 1
+    assert "period 8 " in result.stdout and "holds 0 ck pulses with clk_en high" in result.stdout
 
 
 def test_runt_below_middle_in_gated_period(tmp_path):
     glitch = [(rise(5) + 0.3 * NS, rise(5) + 0.5 * NS, 0.7)]
     result, figures = run(tmp_path, ck_pulses(ENABLED) + glitch, LOGIC_CHANGES)
-    assert result.returncode == 1
+    assert result.returncode == 0, result.stderr
     assert figures["ck_min_pulse_ns"] == pytest.approx(5.0, abs=1e-3)
-    assert "period 5 " in result.stderr and "ck reaches 0.7 V" in result.stderr
+    assert figures["ck_faults"] == 1
+    assert "period 5 " in result.stdout and "ck reaches 0.7 V" in result.stdout
 
 
 def test_pulse_short_of_full_swing(tmp_path):
     weak = [(rise(7) + 0.3 * NS, rise(7) + 5.3 * NS, 1.1)]
-    result, _ = run(tmp_path, ck_pulses(ENABLED, special={7: weak}), LOGIC_CHANGES)
-    assert result.returncode == 1
-    assert "reaches only 1.1 V" in result.stderr
+    result, figures = run(tmp_path, ck_pulses(ENABLED, special={7: weak}), LOGIC_CHANGES)
+    assert result.returncode == 0, result.stderr
+    assert figures["ck_faults"] == 1
+    assert "reaches only 1.1 V" in result.stdout
 
 
 def test_ck_not_low_between_pulses(tmp_path):
     shapes = ck_pulses(ALL) + [(rise(2) + 5.0 * NS, rise(2) + 10.4 * NS, 0.8)]
-    result, _ = run(tmp_path, shapes)
-    assert result.returncode == 1
-    assert "ck falls only to 0.8 V" in result.stderr
+    result, figures = run(tmp_path, shapes)
+    assert result.returncode == 0, result.stderr
+    assert figures["ck_faults"] >= 1
+    assert "ck falls only to 0.8 V" in result.stdout
 
 
 # BROKEN INPUTS

@@ -245,14 +245,14 @@ Tests: `test_overshoot_second_order` (damping of 0.25, 0.5 and 0.7, rising and f
 
 The clock_gate bench writes clock_gate.txt with v(clk), v(clk_en) and v(ck), the inputs and output of clock_buffer. The rising edges of clk are its vdd/2 crossings with the same 30% and 70% hysteresis as the falling edges above. A period runs from one rising clk edge to the next, so the stretch after the last rising edge is not judged. A ck pulse is a stretch of ck above vdd/2, from its rising to its falling crossing, both interpolated linearly, and belongs to the period in which it rises. A stretch cut by an end of the record is no pulse.
 
-The enable of a period is v(clk_en) at the period's rising clk edge, as an ideal latch that is open while clk is low would hold it. It is 1 above vdd/2 and 0 below, and a level between 30% and 70% of vdd is undecided and fails. The post script then checks every period:
+The enable of a period is v(clk_en) at the period's rising clk edge, as an ideal latch that is open while clk is low would hold it. It is 1 above vdd/2 and 0 below, and a level between 30% and 70% of vdd is undecided and fails. The post script then counts the broken checks of every period as ck_faults:
 
 - A period with the enable at 1 holds exactly one ck pulse.
 - A period with the enable at 0 holds no ck pulse, and ck stays below 30% of vdd throughout it.
 - Every ck pulse reaches 70% of vdd, and ck falls below 30% of vdd between two pulses.
 - No ck pulse rises before the first rising clk edge.
 
-ck_min_pulse_ns is the shortest of every ck high pulse and every ck low gap between two consecutive pulses (the falling crossing of one to the rising crossing of the next), over the judged periods. A runt at a select edge therefore shows as its own width, and a pulse split in two shows as the gap inside it. The figures are printed before the checks, and any broken check exits with status 1, its first failure on the `error:` line and the others as notes.
+ck_min_pulse_ns is the shortest of every ck high pulse and every ck low gap between two consecutive pulses (the falling crossing of one to the rising crossing of the next), over the judged periods. A runt at a select edge therefore shows as its own width, and a pulse split in two shows as the gap inside it. Each broken check is printed as a note. A record that cannot be judged (no ck pulse, an undecided enable, a missing column) exits with status 1.
 
 | Figure | Meaning |
 |---|---|
@@ -261,8 +261,9 @@ ck_min_pulse_ns is the shortest of every ck high pulse and every ck low gap betw
 | ck_gated_periods | judged periods with the enable at 0 |
 | ck_delay_ns | mean time from a period's rising clk edge to the rising crossing of its ck pulse, ns |
 | ck_delay_spread_ns | largest less smallest of those times, ns, which shows a pulse that starts late |
+| ck_faults | broken checks over the judged periods |
 
-Tests: `test_ungated_clock_pulse_shorter_than_gap` (pulses of 4.8 ns and gaps of 5.2 ns), `test_gated_clock_gap_shorter_than_pulse` (the reverse, with clk_en changing 0.3 ns after the rising edge as the logic drives it), `test_runt_at_select_edge` (a runt of 0.39 ns reaching 1.56 V gives 0.39 ns), `test_late_pulse_at_release_edge` (a pulse 0.46 ns late in a period whose enable was 0 fails, after printing 4.54 ns and a spread of 0.46 ns), `test_late_pulse_in_enabled_period`, `test_shortest_pulse_either_order` (4.5 ns and 4.2 ns in both orders), `test_split_pulse_gives_short_gap` (early and late in the record), `test_missing_pulse_in_enabled_period`, `test_runt_below_middle_in_gated_period`, `test_pulse_short_of_full_swing`, `test_ck_not_low_between_pulses`, `test_undecided_enable_at_clock_edge`, `test_no_ck_pulse`, `test_missing_record`, `test_garbled_record`, `test_record_without_ck`, `test_supply_not_set`, `test_pulses_cut_by_record_ends`, `test_rising_edges_interpolated`, `test_one_rising_edge_is_not_enough`, all in tests/test_clock_gate.py.
+Tests: `test_ungated_clock_pulse_shorter_than_gap` (pulses of 4.8 ns and gaps of 5.2 ns), `test_gated_clock_gap_shorter_than_pulse` (the reverse, with clk_en changing 0.3 ns after the rising edge as the logic drives it), `test_runt_at_select_edge` (a runt of 0.39 ns reaching 1.56 V gives 0.39 ns), `test_late_pulse_at_release_edge` (a pulse 0.46 ns late in a period whose enable was 0 gives one fault, 4.54 ns and a spread of 0.46 ns), `test_late_pulse_in_enabled_period`, `test_shortest_pulse_either_order` (4.5 ns and 4.2 ns in both orders), `test_split_pulse_gives_short_gap` (early and late in the record), `test_missing_pulse_in_enabled_period`, `test_runt_below_middle_in_gated_period`, `test_pulse_short_of_full_swing`, `test_ck_not_low_between_pulses`, `test_undecided_enable_at_clock_edge`, `test_no_ck_pulse`, `test_missing_record`, `test_garbled_record`, `test_record_without_ck`, `test_supply_not_set`, `test_pulses_cut_by_record_ends`, `test_rising_edges_interpolated`, `test_one_rising_edge_is_not_enough`, all in tests/test_clock_gate.py.
 
 ## Core settling
 
