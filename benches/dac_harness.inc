@@ -43,8 +43,7 @@ rtb4 tb_source4 test_b4 50
 vtb5 tb_source5 0 {vdd*(floor(pair_b/32)-2*floor(pair_b/64))}
 rtb5 tb_source5 test_b5 50
 
-* LOGIC AND CODE SOURCE
-xcode clk code0 code1 code2 code3 code4 code5 code6 code7 vddd 0 code_source pattern={pattern}
+* LOGIC
 xlogic clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 cal_start test_go test_a0
 + test_a1 test_a2 test_a3 test_a4 test_a5 test_b0 test_b1 test_b2 test_b3 test_b4 test_b5 q on0
 + on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 on19 on20

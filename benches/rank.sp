@@ -1,10 +1,21 @@
 rank, one pair test of cells 5 and 9 with cell 5 made 0.5% larger by a sink on d5
-.param pattern=1 tdelay=0.3n go_at=252n pair_a=5 pair_b=9 sink_frac=0.005
+.param tdelay=0.3n go_at=252n pair_a=5 pair_b=9 sink_frac=0.005
 .include cells/driver_bank.spice
 .include cells/comparator.spice
 .include cells/dac_top.spice
 .include benches/logic_cosim.spice
 .include benches/dac_harness.inc
+
+* CODE
+* The tester holds code 0, so every cell sits on outn until the select and the array is quiet.
+rcode0 code0 0 50
+rcode1 code1 0 50
+rcode2 code2 0 50
+rcode3 code3 0 50
+rcode4 code4 0 50
+rcode5 code5 0 50
+rcode6 code6 0 50
+rcode7 code7 0 50
 
 xdut iref clk clk_en comp_clk on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14
 + on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32 on33
@@ -29,7 +40,10 @@ xsinkm xdut.d5 sink_ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2
 
 * test_go rises at 252 ns, so the select edge S is 265 ns, the kept decisions are at S + 128 and
 * S + 260 cycles (1545 ns and 2865 ns) and test_done rises at S + 264 (2905 ns).
-.options reltol=1e-4 klu bypass=1
+* Device bypass is off because it left the cell currents up to 0.03% stale. chgtol relaxes the
+* step control on every capacitance holding less than 1 pC, all but the pads and the bias
+* decoupling, and moved no figure of this bench by more than its resolution (doc/run_time.md).
+.options reltol=1e-4 klu bypass=0 chgtol=1e-12
 .tran 1n 2920n
 
 .control
@@ -37,6 +51,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.cala) v(xdut.calb) v(outp) v(outn) v(vdda) v(test_first) v(test_second) v(test_done)
 run
+rusage all
 wrdata rank.txt v(xdut.cala) v(xdut.calb) v(outp) v(outn) v(vdda) v(test_first) v(test_second) v(test_done)
 .endc
 .end

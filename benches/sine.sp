@@ -6,6 +6,9 @@ sine, 10.9375 MHz at 0 dBFS through the whole DAC and its logic
 .include benches/logic_cosim.spice
 .include benches/dac_harness.inc
 
+* CODE SOURCE
+xcode clk code0 code1 code2 code3 code4 code5 code6 code7 vddd 0 code_source pattern={pattern}
+
 xdut iref clk clk_en comp_clk on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14
 + on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32 on33
 + on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47 on48 on49 on50 on51 on52

@@ -6,6 +6,9 @@ step, full scale up at F_6 and down at F_10 through the whole DAC and its logic
 .include benches/logic_cosim.spice
 .include benches/dac_harness.inc
 
+* CODE SOURCE
+xcode clk code0 code1 code2 code3 code4 code5 code6 code7 vddd 0 code_source pattern={pattern}
+
 xdut iref clk clk_en comp_clk on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14
 + on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32 on33
 + on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47 on48 on49 on50 on51 on52
@@ -18,14 +21,18 @@ xdut iref clk clk_en comp_clk on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 
 + sb41 sb42 sb43 sb44 sb45 sb46 sb47 sb48 sb49 sb50 sb51 sb52 sb53 sb54 sb55 sb56 sb57 sb58 sb59
 + sb60 sb61 sb62 outp outn q vdda vddd 0 dac_top
 
-.options reltol=1e-4 klu bypass=1
-.tran 50p 151n
+* Device bypass is off because it left the cell currents up to 0.03% stale. chgtol relaxes the
+* step control on every capacitance holding less than 1 pC, all but the pads and the bias
+* decoupling, and moved no figure of this bench by more than its resolution (doc/run_time.md).
+.options reltol=1e-4 klu bypass=0 chgtol=1e-12
+.tran 100p 151n
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clk) v(xdut.d5) v(xdut.d63)
 run
+rusage all
 wrdata step.txt v(outp) v(outn) v(clk) v(xdut.d5) v(xdut.d63)
 .endc
 .end

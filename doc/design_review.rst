@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and arithmetic only, with concrete cases worked through headroom, timing, budgets and the logic's sequences. The table keeps each fault that held, its fix in the design and the test or run that now covers it. A second reading of the plan and the specification added case 10.
+The plan was reviewed before any circuit existed, by reading and arithmetic only, with concrete cases worked through headroom, timing, budgets and the logic's sequences. The table keeps each fault that held, its fix in the design and the test or run that now covers it. A second reading of the plan and the specification added case 10. A second round, held after the whole DAC first ran on transistors, read the netlists, benches, logic and one whole CI run against the specification and added cases 11 to 16.
 
 .. list-table::
    :header-rows: 1
@@ -61,4 +61,34 @@ The plan was reviewed before any circuit existed, by reading and arithmetic only
      - medium
      - Only source_array was to be drawn, so the output, cal and gate wiring of the 65 switch quads would never be extracted while settle and sfdr claim extracted figures.
      - The layout block will hold the sources and the switch quads together, with outp, outn, cala, calb and the gate wiring drawn and extracted, and d[64:0] kept as ports for the rank sink.
-     - Not built yet. The layout is listed in signoff/pending with this rule.
+     - array_core (cells/array_core.spice, drawn by layout/array_core.tcl) holds the 65 source stacks and the 65 switch quads with d[64:0] as ports. signoff/array_core.toml checks its DRC and LVS, and sine, step and rank simulate its extraction through the layout key in signoff/verso_steer.toml. The layout fault tests/faults/array_core_drain_open.patch must fail LVS.
+   * - 11
+     - high
+     - Run time. The first version's runs added up to about 200 CPU minutes, and the plan still adds the extracted core, the model bench, the calibration bench and the flow, past CI's two hours on two cores.
+     - Solver settings of the whole-circuit decks chosen by measurement (doc/run_time.md), rank_tie_without_sink and step_edge_delay_sweep moved to `make records` (extra/records.toml, results in doc/recorded_runs.md).
+     - The README's run-time table, from the logs of the whole run.
+   * - 12
+     - high
+     - Model agreement at tt is set by quantization, so a wrong model passes sfdr_gap_db.
+     - A residual row compares model and transistors, with a planted model fault.
+     - Not built yet. The model stands in signoff/pending.
+   * - 13
+     - medium
+     - A model drawn from sigma alone compares a different array from the transistors'.
+     - The model takes the cell currents of the same netlist and sample as its transistor record.
+     - Not built yet. The model stands in signoff/pending.
+   * - 14
+     - medium
+     - sfdr sits on the quantization floor at every corner, so it cannot show what the analog part adds or what extraction costs.
+     - sine prints the residual, the output less the gain- and delay-matched ideal zero-order hold of its codes (doc/measurements.md). The mechanism is in doc/residual.md.
+     - Row residual, at least 60 dBc at every corner, on the extracted core.
+   * - 15
+     - medium
+     - clock_buffer ANDed clk with a clk_en that the logic changes 0.3 ns after the rising edge, so the select edge cut a ck pulse to a 0.39 ns runt.
+     - clk_en is latched while clk is low inside clock_buffer.
+     - clock_gate at every corner (rows clock_gate_pulse and clock_gate_faults), and the planted fault tests/faults/clock_latch_phase.patch.
+   * - 16
+     - low
+     - A selected pair left the outputs by 1.9795 units at tt, outside 1.98 to 2.02, with 0.64 uA unexplained.
+     - The gap was ngspice's device bypass, which leaves device currents stale within the tolerance. The whole-circuit decks run with bypass=0 (doc/design_notes.md).
+     - rank at every corner, row rank_out_drop.

@@ -38,3 +38,12 @@ Failures met on the clock gate, with their cause and fix. Figures are from the s
 - **Runt and late ck pulses.** The first clock_buffer ANDed clk with clk_en, which the logic changes 0.3 ns after the rising clk edge. On the clock_gate bench at tt (plain ngspice run of the old cell) the select edge cut a ck pulse to a 0.36 ns runt reaching 1.54 V and the release edge started a pulse 0.42 ns late. clk_en is now held by a latch that is open while clk is low, ahead of the gate. The latch runs on clk delayed by one and two inverters, so it opens only after the gate has seen clk low. ck_min_pulse_ns is now 4.968 ns at tt, 4.923 ns at ss_cold and 4.980 ns at ff_hot.
 - **Latch sampling point.** Plain ngspice runs of the deck with the "just after" clk_en edges moved in 0.05 ns steps show that the latch samples clk_en when its 0.2 ns ramp starts between 0.2 ns and 0.15 ns before the clk midpoint at all three corners, so the logic's change 0.3 ns after the edge has about 0.45 ns of hold margin. Inside that window at ss_cold one ck pulse started 0.1 ns late (4.80 ns wide), as any latch does there.
 - **Multiplier on a subcircuit.** ngspice ignored m=64 on a latch_driver instance (the runs with m=1 and m=64 agreed to 1e-8), because the kit's devices are subcircuits with a multiplier of their own. The bench therefore loads ck with one latch driver and the 0.6 pF estimate. A plain ngspice run with driver_bank in their place gave a rising ck delay of 0.317 ns against 0.371 ns, so the estimate is the heavier load, and driver_bank took 12 minutes for 60 ns, too long for a block bench.
+
+## array_core layout
+
+Failures met while drawing array_core, with their cause and fix. Figures are from `signoff run signoff/array_core.toml --only drc,lvs,pex` and `signoff extract` on the layout of this version.
+
+- **Notched ptap contacts at the block corners.** The ptap columns at the block edges overlapped the horizontal ptap rails, which left notches in the contacts and the local interconnect, and DRC reported li.3, licon.2 and li.c2 at four corners. The edge columns are now drawn as separate pieces between the rails.
+- **Dummy ring off point symmetry.** The top dummy row sat at 11.7 um against the 11.8 um that mirrors the bottom row about the source centre, so the dummies were 0.05 um off the symmetry of the halves. The top dummy row and its rail are now placed as mirrors of the bottom ones, and everything above them moved up by 0.23 um.
+- **Magic log of 2 MB.** Every `box` call printed the box, which made the build log too large to read. The script uses `box values`.
+- **Driver bench on the whole core.** With array_core in place of the single switch quad, the driver bench held about 600 devices and took 3 min 50 s at tt against 8 s. It now holds core_slice, one cell of the core written by the same generator from the same sizes, and takes 11 s with the same crossing (0.354 V) and drain (1.553 V).
