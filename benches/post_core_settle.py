@@ -9,16 +9,6 @@ from verso import measure, post, pulses
 from verso.waves import read_wrdata
 
 
-def report(name, label, result, window_ns, band_mv):
-    post.figure(name, result.time * 1e9)
-    if not result.settled:
-        post.note(f"{label} is still outside +/-{band_mv:g} mV {window_ns:g} ns after its gate edge, "
-                  f"so {name} is the window or more")
-    elif result.time == 0:
-        post.note(f"{label} stays inside +/-{band_mv:g} mV of its final value from the gate edge on, "
-                  f"so {name} is 0")
-
-
 def main():
     parser = argparse.ArgumentParser(description="Settling of array_core after full-scale gate steps")
     parser.add_argument("--hold-ns", type=float, default=40.0, help="time each code is held")
@@ -38,10 +28,9 @@ def main():
 
     up = pulses.gate_step(time, signal, up_launch, hold, window, band)
     down = pulses.gate_step(time, signal, down_launch, hold, window, band)
-    report("settle_up_ns", "the up step", up.settling, args.window_ns, args.band_mv)
-    report("settle_down_ns", "the down step", down.settling, args.window_ns, args.band_mv)
-    report("settle_ns", "the worse step", measure.worst_settling(up.settling, down.settling),
-           args.window_ns, args.band_mv)
+    post.settling_figures(up.settling, down.settling,
+                          measure.worst_settling(up.settling, down.settling),
+                          args.band_mv, f"{args.window_ns:g} ns", "gate edge", "the window")
     post.figure("step_mv", (up.final - up.initial) * 1e3)
 
 

@@ -8,16 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from verso import measure, post
 
 
-def report(name, label, result, band_mv):
-    post.figure(name, result.time * 1e9)
-    if not result.settled:
-        post.note(f"{label} is still outside +/-{band_mv:g} mV one period after its launch, "
-                  f"so {name} is the period or more")
-    elif result.time == 0:
-        post.note(f"{label} stays inside +/-{band_mv:g} mV of its final value from the launch on, "
-                  f"so {name} is 0")
-
-
 def main():
     parser = argparse.ArgumentParser(description="Settling of the step bench's run")
     parser.add_argument("--up", type=int, required=True,
@@ -39,10 +29,9 @@ def main():
 
     up = measure.step_response(time, signal, edges, args.up, band)
     down = measure.step_response(time, signal, edges, args.down, band)
-    report("settle_up_ns", "the up step", up.settling, args.band_mv)
-    report("settle_down_ns", "the down step", down.settling, args.band_mv)
-    report("settle_ns", "the worse step", measure.worst_settling(up.settling, down.settling),
-           args.band_mv)
+    post.settling_figures(up.settling, down.settling,
+                          measure.worst_settling(up.settling, down.settling),
+                          args.band_mv, "one period", "launch", "the period")
     post.figure("excursion_mv", max(up.excursion, down.excursion) * 1e3)
     post.figure("step_mv", (up.final - up.initial) * 1e3)
     post.figure("edge_ns", measure.output_edge(time, signal, up) * 1e9)

@@ -17,6 +17,6 @@ xtail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 
 * DECOUPLING
 xrf iref vbc vss sky130_fd_pr__res_high_po_0p35 l=20 $ with xcc, about 40 ns, keeps array kickback off the reference node
-xcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 2 pF, holds vbn against drain kickback through the array
-xcc vbc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 2 pF on the cascode gates
+xcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.1 pF, holds vbn against drain kickback through the array
+xcc vbc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.1 pF on the cascode gates
 .ends

@@ -61,6 +61,24 @@ def note(text):
     print(f"note: {text}", flush=True)
 
 
+def settling_figures(up, down, worst, band_mv, window, start, limit):
+    """settle_up_ns, settle_down_ns and settle_ns, each with a note when it is 0 or the window.
+
+    window is how long after start ("launch") the exit is sought ("one period"), and limit is what
+    an unsettled figure then equals ("the period").
+    """
+    for name, label, result in (("settle_up_ns", "the up step", up),
+                                ("settle_down_ns", "the down step", down),
+                                ("settle_ns", "the worse step", worst)):
+        figure(name, result.time * 1e9)
+        if not result.settled:
+            note(f"{label} is still outside +/-{band_mv:g} mV {window} after its {start}, "
+                 f"so {name} is {limit} or more")
+        elif result.time == 0:
+            note(f"{label} stays inside +/-{band_mv:g} mV of its final value from the {start} on, "
+                 f"so {name} is 0")
+
+
 def run(main):
     """Run a post script's main and turn a known failure into one line and exit status 1."""
     try:
