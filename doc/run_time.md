@@ -1,0 +1,73 @@
+# Run time of the whole-circuit benches
+
+The sine, step and rank benches hold the whole DAC: about 3,100 BSIM4 devices (2,340 of them in the 65 latch drivers), the extracted array_core with 5,600 wiring capacitors, and the logic and the code source in d_cosim behind their bridges. They take nearly all of the CPU time of a `signoff run`. We measured where that time goes with ngspice's `rusage all`, which the decks print at the end of every run, and chose the solver settings from those measurements. A setting was kept only where every figure of the bench moved by less than its tests' resolution: 0.1 dB for SFDR and the residual, 0.05 ns for a settling time and 0.01% for rank's cal-line difference.
+
+Run times below are elapsed seconds of single-threaded ngspice runs on this machine with 4 to 10 other runs beside them, so they scatter by some 30%. Iterations and timepoints do not depend on the load, and the comparisons rest on them.
+
+## Where the time goes
+
+Every accepted timepoint takes 3.1 to 3.4 Newton iterations, and loading the devices takes 65% to 70% of the analysis time, factoring 10% to 13%. The cost of a run is therefore close to the number of timepoints times the device count. The timepoints cluster at the clock edges:
+
+- In the sine at tt (extracted core, the first settings) a 10 ns clock period holds about 275 timepoints. About 96 fall in the ns after each clock edge, where the drivers, the bridges and the outputs move. The rest sit at the 100 ps step limit.
+- In rank the array is quiet during the pair test, since the clock gate holds ck low, and yet a period held 73 timepoints, 40 of them in the 0.25 ns after each edge of clk.
+- A test deck of clock_buffer alone with clk_en low took 1,376 timepoints for 400 ns. With the logic and the code source in d_cosim behind their bridges it took 3,563, and with the code source alone 2,515. The co-simulated logic and the clock edges, not the analog core, set the step in rank.
+
+First settings: reltol 1e-4, KLU, device bypass on, chgtol at its default of 1e-14, and a step limit of 50 ps (step), 100 ps (sine) and 1 ns (rank).
+
+| Bench at tt | Timepoints | Rejected | Iterations | Elapsed (s) |
+|---|---|---|---|---|
+| sine, schematic core | 25,380 | 4,601 | 84,888 | 1,996 |
+| rank, schematic core | 29,603 | 5,084 | 94,999 | 2,141 |
+| step, schematic core | 6,024 | 893 | 19,313 | 492 |
+| sine, extracted core | 25,422 | 4,692 | 85,248 | 2,186 |
+| rank, extracted core | 29,510 | 5,054 | 94,946 | 2,330 |
+| step, extracted core | 6,051 | 906 | 19,472 | 679 |
+
+## Settings tried
+
+chgtol is the charge below which ngspice's truncation-error control stops scaling its tolerance with the charge of a capacitance. At the default, a node of a few fF (every driver node, and the cascode drains at about 15 fC) gets a current tolerance of reltol x 1e-14 C over the step, 0.1 uA at a 10 ps step, and the logic-sized nodes at each clock edge force steps of a few ps. At 1e-12 that tolerance is 100 times looser for every capacitance holding less than 1 pC, which is all but the pads and the bias decoupling.
+
+Device bypass skips the evaluation of a device whose terminal voltages moved by less than the tolerance. It saves about 13% of the time per iteration (rank at tt over 600 ns: 985 s against 1,129 s for the same 30,600 iterations), but it leaves the device currents stale. In rank, with code 0 and the array otherwise idle, the total output current wandered by 0.8 uA (0.04%) between 10 ns windows with bypass on (1,998.77 uA to 1,999.26 uA between 200 ns and 260 ns) and stayed within 0.13 uA with it off (1,999.44 uA to 1,999.57 uA), against 1,999.59 uA from an operating point. That wander was the cause of the rank_out_drop miss (doc/design_notes.md).
+
+step at tt, extracted core, 151 ns:
+
+| Setting | Iterations | settle_up_ns | settle_down_ns | settle_ns | excursion_mv | edge_ns | drain_min_v |
+|---|---|---|---|---|---|---|---|
+| first settings | 19,472 | 1.452 | 1.467 | 1.467 | 0.048 | 0.6135 | 1.554 |
+| chgtol 1e-12 | 11,794 | 1.436 | 1.484 | 1.484 | 0.064 | 0.6150 | 1.562 |
+| bypass off, chgtol 1e-12 | 11,780 | 1.461 | 1.471 | 1.471 | 0.040 | 0.6151 | 1.562 |
+| bypass off, chgtol 1e-12, 100 ps limit | 7,618 | 1.425 | 1.450 | 1.450 | 0.041 | 0.6142 | 1.558 |
+| bypass off, chgtol 1e-12, 200 ps limit | 5,700 | 1.398 | 1.436 | 1.436 | 0.041 | 0.6150 | 1.558 |
+
+step on the schematic core, 151 ns, first settings otherwise:
+
+| Setting | Iterations | settle_up_ns | settle_down_ns | settle_ns |
+|---|---|---|---|---|
+| first settings | 19,187 | 1.342 | 1.376 | 1.376 |
+| method=gear | 21,037 | 1.326 | 1.346 | 1.346 |
+| 100 ps limit | 15,715 | 1.331 | 1.368 | 1.368 |
+| 200 ps limit | 14,090 | 1.359 | 1.350 | 1.359 |
+
+rank at tt, extracted core, 2,920 ns:
+
+| Setting | Iterations | sink_diff_pct | cal_drop_mv | out_drop_units | first, second |
+|---|---|---|---|---|---|
+| first settings | 94,946 | 0.4927 | 313.04 | 1.9833 | 1, 0 |
+| chgtol 1e-12 | 36,895 | 0.4912 | 313.01 | 1.9974 | 1, 0 |
+| bypass off, chgtol 1e-12 | 36,931 | 0.4914 | 313.02 | 2.0034 | 1, 0 |
+
+Also tried and not kept:
+
+- A clock without corners (a tanh of a sine through the same 50 ohm, so no breakpoints): rank over 600 ns took 10,625 timepoints against 9,420, since the step control then has to find each edge itself.
+- trtol raised from 7 to 15: no change with the logic in the deck (3,563 timepoints in the test deck either way).
+- method=gear: 21% more timepoints in step.
+
+SINE_PLACEHOLDER
+
+## Chosen settings
+
+- step: bypass off, chgtol 1e-12, 100 ps step limit. Every figure moved by 0.03 ns or less (settle_up_ns by 0.027 ns), in 39% of the iterations. The 200 ps limit moved settle_up_ns by 0.054 ns and is out.
+- rank: bypass off, chgtol 1e-12. sink_diff_pct moved by 0.0013% and the decisions did not change, in 39% of the iterations. out_drop_units moved from 1.983 to 2.003, because bypass no longer biases it. The tester also holds code 0 until the select, so the first 265 ns no longer switch the array (the full-scale steps there had 6.3 timepoints a ns against 3.1 in the quiet pair test).
+- sine: SINE_CHOICE
+
+rank_tie_without_sink and step_edge_delay_sweep add whole-circuit runs of their own (one rank and two step runs) and moved to `make records` (extra/records.toml). doc/recorded_runs.md keeps their results.
