@@ -22,7 +22,9 @@ xdut iref clk clk_en comp_clk on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 
 + sb60 sb61 sb62 outp outn q vdda vddd 0 dac_top
 
 * Samples 0 to 63 launch at F_10 (110.05 ns) to F_73, so the record ends at 750.05 ns.
-.options reltol=1e-4 klu bypass=1
+* Device bypass is off, since it moved the residual by 0.7 dB. chgtol stays at its default here,
+* because every larger value tried moved sfdr_dbc or residual_dbc by more than 0.1 dB.
+.options reltol=1e-4 klu bypass=0
 .tran 100p 752n
 
 .control
@@ -30,6 +32,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clk) i(vdda) i(vddd) i(viref)
 run
+rusage all
 wrdata sine.txt v(outp) v(outn) v(clk) i(vdda) i(vddd) i(viref)
 echo "note: power_logic_mw is an OpenSTA estimate on the synthesised netlist with this run's activity"
 .endc

@@ -20,7 +20,7 @@ The plan was reviewed before any circuit existed, by reading and arithmetic only
    * - 2
      - high
      - An alter of cell a's delvto in rank replaces the corner's own Vt shift, so cell a would be 16% larger at ss_cold and 13% smaller at ff_hot, and the alter breaks once the array is extracted.
-     - A sink of kit devices fed by a bench reference of 0.5% of iref draws from d5, a port net of source_array. rank measures the difference it made from the cal-line levels and fails outside 0.45% to 0.55%.
+     - A sink of kit devices fed by a bench reference of 0.5% of iref draws from d5, a port net of array_core that keeps its name after extraction. rank measures the difference it made from the cal-line levels and fails outside 0.45% to 0.55%.
      - rank at every corner (rows rank and rank_sink_difference), and rank with the sink removed at tt (row rank_tie_without_sink).
    * - 3
      - medium
@@ -59,8 +59,8 @@ The plan was reviewed before any circuit existed, by reading and arithmetic only
      - tests/rtl/tb_divider.sv, selects at all 16 divider phases.
    * - 10
      - medium
-     - Only source_array was to be drawn, so the output, cal and gate wiring of the 65 switch quads would never be extracted while settle and sfdr claim extracted figures.
-     - The layout block will hold the sources and the switch quads together, with outp, outn, cala, calb and the gate wiring drawn and extracted, and d[64:0] kept as ports for the rank sink.
+     - Only the sources were to be drawn, so the output, cal and gate wiring of the 65 switch quads would never be extracted while settle and sfdr claim extracted figures.
+     - The drawn block holds the sources and the switch quads together, with outp, outn, cala, calb and the gate wiring drawn and extracted, and d[64:0] kept as ports for the rank sink.
      - array_core (cells/array_core.spice, drawn by layout/array_core.tcl) holds the 65 source stacks and the 65 switch quads with d[64:0] as ports. signoff/array_core.toml checks its DRC and LVS, and sine, step and rank simulate its extraction through the layout key in signoff/verso_steer.toml. The layout fault tests/faults/array_core_drain_open.patch must fail LVS.
    * - 11
      - high

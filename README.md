@@ -4,18 +4,17 @@ The circuits are hand-written SPICE, the controller is synthesisable SystemVeril
 ## Block diagram
 
 ```
- iref ─> bias_gen ─ vbn, vbc ─> source_array ─ d[64:0] ─> dac_slices ─> outp, outn
-            │ vtail                                   │ cala, calb    ^
-            v                                         v               │ ck, on[64:0], sel_a, sel_b
-        comparator <──────────────────────────────────┘               │
-        (cal_load, preamp, strongarm, rs_latch)                       │
-            │ q            ^ comp_clk                                 │
-            v              │                                          │
- code ─> verso_steer_ctrl ─┴─ on[64:0], sel_a[62:0], sel_b[62:0] ─────┤
- clk ──> clock_buffer (gated by clk_en from the controller) ─ ck ─────┘
+ iref ─> bias_gen ─ vbn, vbc ─> array_core (drawn) ─> outp, outn
+            │ vtail              │ cala, calb   ^ gp, gn, ga, gb
+            v                    v              │
+        comparator <─────────────┘          driver_bank (65 latch_driver) <── ck ── clock_buffer <── clk
+        (cal_load, preamp, strongarm, rs_latch)  ^ on[64:0], sel_a, sel_b           ^ clk_en
+            │ q            ^ comp_clk            │                                 │
+            v              │                     │                                 │
+ code ─> verso_steer_ctrl ─┴─────────────────────┴─────────────────────────────────┘
 ```
 
-dac_top (cells/dac_top.spice) holds exactly the five analog blocks: bias_gen, source_array, dac_slices, clock_buffer and comparator. Six MSBs drive 63 unary cells of 4 LSB (31.25 uA each) and two LSBs drive binary cells of 1 and 2 LSB, for 1.992 mA full scale. Each cell is an NMOS cascode source with four PMOS switches (outP, outN, calA, calB) and a master-slave latch driver that launches on the falling clock edge with a low gate crossing.
+dac_top (cells/dac_top.spice) holds exactly five blocks: bias_gen, array_core, driver_bank, clock_buffer and comparator. Six MSBs drive 63 unary cells of 4 LSB (31.25 uA each) and two LSBs drive binary cells of 1 and 2 LSB, for 1.992 mA full scale. array_core is the drawn core: 65 NMOS source-plus-cascode stacks, each unit split into two halves placed point-symmetric about the array centre, and one quad of PMOS switches (outP, outN, calA, calB) on each cascode drain. scripts/gen_array_netlists.py writes array_core, driver_bank and dac_top from one set of device sizes, and layout/array_core.tcl draws the core from the kit's device generators (doc/layout.md). Each latch driver captures its bit on the falling clock edge in a master-slave stage and crosses its switch gates low. clock_buffer latches clk_en while clk is low, so the controller can stop ck without cutting a pulse.
 
 ## Results
 
