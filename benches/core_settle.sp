@@ -188,8 +188,8 @@ rgn62 gnsrc gn62 1.6k
 rgn63 gnsrc gn63 1.6k
 rgn64 gnsrc gn64 1.6k
 
-.options reltol=1e-4
-.tran 5p 92n
+.options reltol=1e-4 klu
+.tran 50p 92n
 
 .control
 set wr_singlescale
