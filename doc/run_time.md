@@ -62,12 +62,43 @@ Also tried and not kept:
 - trtol raised from 7 to 15: no change with the logic in the deck (3,563 timepoints in the test deck either way).
 - method=gear: 21% more timepoints in step.
 
-SINE_PLACEHOLDER
+sine at tt, extracted core with the bias decoupling at 2.1 pF, 752 ns, 100 ps step limit unless named:
+
+| Setting | Iterations | sfdr_dbc | residual_dbc | residual_rms_lsb |
+|---|---|---|---|---|
+| bypass off, chgtol default (chosen) | 86,048 | 55.20 | 67.67 | 0.0415 |
+| bypass on, chgtol default (first settings) | 86,237 | 55.07 | 67.01 | 0.0443 |
+| bypass off, chgtol 3e-14 | 71,500 | 55.23 | 67.52 | 0.0421 |
+| bypass off, chgtol 5e-14 | 64,301 | 55.21 | 67.49 | 0.0421 |
+| bypass off, chgtol 1e-13 | 55,826 | 55.33 | 67.66 | 0.0420 |
+| bypass off, chgtol 1e-12 | 40,507 | 55.92 | 68.40 | 0.0423 |
+| bypass off, chgtol 1e-12, 200 ps limit | 30,878 | 55.37 | 67.41 | 0.0418 |
+
+The sine is the most sensitive bench. sfdr_dbc sits on the quantization floor, where the analog third harmonic adds to the quantization spur of bin 21 with its own phase, and residual_dbc is a bin 67 dB below the carrier. Every setting that saved time moved one of the two by more than 0.1 dB, the smallest change (chgtol 3e-14) residual_dbc by 0.14 dB, so the sine keeps chgtol at its default. Device bypass moved residual_dbc by 0.66 dB and is off, although that costs about 13% a run.
+
+core_settle at tt, extracted core alone, 92 ns:
+
+| Setting | Timepoints | Elapsed (s) | settle_up_ns | settle_down_ns | step_mv |
+|---|---|---|---|---|---|
+| Sparse solver, 5 ps step limit (first settings) | not finished, stopped | | | | |
+| KLU, 5 ps step limit | 18,432 | 262 | 0.811 | 0.837 | -199.75 |
+| KLU, 20 ps step limit | 4,639 | 76 | 0.807 | 0.836 | -199.73 |
+| KLU, 50 ps step limit (chosen) | 1,880 | 32 | 0.802 | 0.832 | -199.71 |
+
+deadzone at tt, four fixed-seed samples:
+
+| Setting | Elapsed, four samples (s) | halfwidth_mv of samples 1 to 4 |
+|---|---|---|
+| chgtol default (kept) | 74 | -0.266, 1.141, 0.984, 1.172 |
+| chgtol 1e-12 | 49 | -0.547, 1.266, 0.516, 0.734 |
+
+The trim search's flip points moved by up to 0.47 mV, against a search resolution of 0.03 mV, so deadzone keeps its settings.
 
 ## Chosen settings
 
 - step: bypass off, chgtol 1e-12, 100 ps step limit. Every figure moved by 0.03 ns or less (settle_up_ns by 0.027 ns), in 39% of the iterations. The 200 ps limit moved settle_up_ns by 0.054 ns and is out.
 - rank: bypass off, chgtol 1e-12. sink_diff_pct moved by 0.0013% and the decisions did not change, in 39% of the iterations. out_drop_units moved from 1.983 to 2.003, because bypass no longer biases it. The tester also holds code 0 until the select, so the first 265 ns no longer switch the array (the full-scale steps there had 6.3 timepoints a ns against 3.1 in the quiet pair test).
-- sine: SINE_CHOICE
+- sine: bypass off, chgtol at its default and the 100 ps step limit, as above.
+- core_settle: KLU and a 50 ps step limit, which moved settle_ns by 0.005 ns in an eighth of the time.
 
 rank_tie_without_sink and step_edge_delay_sweep add whole-circuit runs of their own (one rank and two step runs) and moved to `make records` (extra/records.toml). doc/recorded_runs.md keeps their results.
