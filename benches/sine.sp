@@ -22,9 +22,10 @@ xdut iref clk clk_en comp_clk on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 
 + sb60 sb61 sb62 outp outn q vdda vddd 0 dac_top
 
 * Samples 0 to 63 launch at F_10 (110.05 ns) to F_73, so the record ends at 750.05 ns.
-* Device bypass is off, since it moved the residual by 0.7 dB. chgtol stays at its default here,
-* because every larger value tried moved sfdr_dbc or residual_dbc by more than 0.1 dB.
-.options reltol=1e-4 klu bypass=0
+* Device bypass is off, since it moved the residual by 0.7 dB. chgtol=1e-12 halves the run and
+* reads sfdr_dbc and residual_dbc about 0.7 dB higher than the default at tt. The default runs past
+* the 40-minute limit, so the difference stands in signoff/pending (doc/run_time.md).
+.options reltol=1e-4 klu bypass=0 chgtol=1e-12
 .tran 100p 752n
 
 .control

@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Run times of a finished signoff run, a table a bench, from the files that each run left."""
+import argparse
+import json
+import sys
+from pathlib import Path
+
+
+class RunTimeError(RuntimeError):
+    pass
+
+
+def run_seconds(folder):
+    """Seconds from the deck's setup (run.sp is written at launch) to the last file the run wrote."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise RunTimeError(f"{folder}: no run.sp, so the start of the run is unknown")
+    if not (folder / "run.log").is_file():
+        raise RunTimeError(f"{folder}: no run.log, so the run did not finish")
+    start = deck.stat().st_mtime
+    end = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
+    return end - start
+
+
+def bench_times(spec):
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise RunTimeError(f"{spec}: no such folder of runs")
+    table = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        runs = [run_seconds(run) for run in sorted(bench.iterdir()) if run.is_dir()]
+        if runs:
+            table[bench.name] = runs
+    if not table:
+        raise RunTimeError(f"{spec}: no runs")
+    return table
+
+
+def check_seconds(report):
+    """Seconds of each check other than spec, from report.json."""
+    checks = json.loads(Path(report).read_text())["checks"]
+    return {name: float(check["seconds"]) for name, check in checks.items()
+            if name != "spec" and float(check.get("seconds", 0)) > 0}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="+", help="signoff output folders, such as build/signoff/verso_steer")
+    args = parser.parse_args()
+
+    grand, longest = 0.0, 0.0
+    print("| Configuration | Bench or check | Runs | Longest run (s) | All runs (s) |")
+    print("|---|---|---|---|---|")
+    for folder in map(Path, args.folders):
+        for bench, runs in bench_times(folder / "spec").items():
+            print(f"| {folder.name} | {bench} | {len(runs)} | {max(runs):.0f} | {sum(runs):.0f} |")
+            grand += sum(runs)
+            longest = max(longest, max(runs))
+        report = folder / "report.json"
+        if report.is_file():
+            for name, seconds in check_seconds(report).items():
+                print(f"| {folder.name} | {name} | 1 | {seconds:.0f} | {seconds:.0f} |")
+                grand += seconds
+                longest = max(longest, seconds)
+    print(f"\nall runs: {grand / 60:.1f} min, longest run: {longest / 60:.1f} min")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunTimeError, OSError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -13,32 +13,33 @@ The specification's rows hold from 1.71 V to 1.89 V and from -40 C to 85 C. The 
 | ss_cold_rc_low | ss | 1.71 | -40 | low |
 | ff_hot_rc_high | ff | 1.89 | 85 | high |
 
-The benches are driver, bias, comp_preamp, comp_resolve, noise, deadzone, unit_mismatch, clock_gate and core_settle, each run once at every corner with no mismatch. core_settle runs with its estimated line wiring (wiring = 0.3 pF), as on the schematic in signoff/verso_steer.toml.
+The benches are driver, bias, comp_preamp, comp_resolve, noise, deadzone, unit_mismatch, clock_gate and core_settle, each run once at every corner with no mismatch. The configuration carries the layout key of array_core, so core_settle and unit_mismatch simulate its extraction, as signoff/array_core.toml and signoff/verso_steer.toml do.
 
 ## Results
 
-All figures come from the schematic (transistors with junction areas and estimated wiring, no layout), in one run of `make crossed` on this version: 54 runs, 924 s of wall time on 3 jobs. Every judged row was met at every crossing, and the run ended in SIGNOFF PASS.
+The figures of core_settle and unit_mismatch come from the extracted array_core and the rest from the schematic, in one run of `make crossed` on this version: 54 runs, 1,162 s of wall time on 3 jobs. That run still used core_settle's first step limit of 5 ps, which moves settle_ns by less than 0.01 ns against the 50 ps limit of doc/run_time.md. Every judged row was met at every crossing, and the run ended in SIGNOFF PASS.
 
 | Bench | Figure | Row | ss_hot | ss_cold_1v89 | ff_hot_1v71 | ff_cold | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|
 | driver | crossing_v (V) | driver_crossing, at most 0.9, met | 0.347 | 0.409 | 0.350 | 0.344 | 0.374 | 0.371 |
 | driver | driver_delay_ns | reported | 0.728 | 0.617 | 0.531 | 0.433 | 0.752 | 0.463 |
-| driver | drain_min_v (V) | reported | 1.428 | 1.615 | 1.478 | 1.666 | 1.350 | 1.677 |
+| driver | drain_min_v (V) | reported | 1.428 | 1.615 | 1.478 | 1.667 | 1.350 | 1.677 |
 | bias | overshoot_pct (%) | bias_stability (specification), at most 10, met | 0 | 0 | 0 | 0 | 0 | 0 |
 | comp_preamp | gain | preamp_gain, at least 8, met | 9.93 | 13.11 | 8.03 | 10.43 | 9.28 | 10.93 |
 | comp_preamp | cal_settle_ns | reported | 182 | 179 | 120 | 118 | 113 | 191 |
 | comp_resolve | resolve_ns | comparator_resolve, at most 30, met | 2.44 | 1.53 | 1.92 | 1.27 | 2.10 | 1.49 |
 | comp_resolve | decisions_ok | comparator_decisions, at least 1, met | 1 | 1 | 1 | 1 | 1 | 1 |
 | noise | input_uv (uV) | comparator_noise (specification), reported | 87.0 | 64.6 | 101.5 | 74.1 | 76.4 | 84.7 |
-| deadzone | halfwidth_mv (mV) | reported | -0.016 | 0.016 | -0.016 | -0.016 | 0.016 | 0.016 |
+| deadzone | halfwidth_mv (mV) | reported | -0.016 | 0.016 | -0.016 | 0.016 | 0.016 | -0.016 |
 | unit_mismatch | mean_ua (uA) | reported | 31.35 | 31.35 | 31.40 | 31.39 | 31.36 | 31.37 |
 | unit_mismatch | lsb1_units | reported | 0.248 | 0.254 | 0.248 | 0.255 | 0.257 | 0.245 |
 | clock_gate | ck_min_pulse_ns | clock_gate_pulse, at least 4, met | 4.961 | 4.954 | 4.971 | 4.954 | 4.923 | 4.980 |
+| clock_gate | ck_faults | clock_gate_faults, at most 0, met | 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate | ck_delay_ns | reported | 0.451 | 0.391 | 0.358 | 0.306 | 0.478 | 0.317 |
-| core_settle | settle_ns | core_settle, at most 1.5, met | 0.855 | 0.835 | 0.824 | 0.811 | 0.848 | 0.817 |
-| core_settle | step_mv (mV) | reported | -199.6 | -199.8 | -199.8 | -200.0 | -199.8 | -199.7 |
+| core_settle | settle_ns | core_settle, at most 1.5, met | 0.871 | 0.839 | 0.832 | 0.813 | 0.866 | 0.819 |
+| core_settle | step_mv (mV) | reported | -199.6 | -199.7 | -199.8 | -200.0 | -199.8 | -199.6 |
 
-The overshoot is below 1e-11% at every crossing (0 in the table), because vbn approaches its final value from one side.
+The overshoot is 0.0011% or less at every crossing (0 in the table), because vbn approaches its final value from one side.
 
 The dead-zone row and the unit-sigma row are statistics over fixed-seed mismatch samples at the typical corner, so they are not judged here. Without mismatch the dead zone comes out as one trim step (0.016 mV) either side, which shows only that the comparator decides at every crossing. The specification's settling row is judged on the whole DAC in the step bench, and the drain headroom row there too, so neither was run at the crossings.
 

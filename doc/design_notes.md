@@ -27,7 +27,7 @@ Failures met while bringing up the bias, the array and the drivers, with their c
 - **Bias reference pin left open.** The first bias_gen fed the reference current into the vbc node and left the iref port unconnected, because a subcircuit cannot give one net two port names. The reference current now enters at iref, which is the gate of the reference cascode, and vbc is taken from iref through a 20 kohm and 2 pF filter that also keeps array kickback off the reference.
 - **Out-switch gates crossing high.** With minimum-length pull-ups in the output NANDs, gp and gn crossed at 0.96 V on a rising code, where a PMOS switch with its source near 1.8 V is nearly off, so the drain dipped to 1.55 V. The pfet threshold is reached early on a falling slave node, which starts the rising gate before the falling one. The NAND pull-ups are now 0.35 um long and the crossing sits at 0.39 V (rising code) and 0.21 V (falling code) at tt.
 - **1-LSB cell short of a quarter unit.** A single source device of 1 um width gave 0.91 LSB at tt and 0.82 LSB at ss_cold, because the kit's narrow-width terms lower its current and scale its corner Vt shift. The 1-LSB source is now two series devices of 2.17 um by 0.7 um, which give 0.251 units at tt in the unit_mismatch bench.
-- **Slow whole-circuit transients.** ngspice here chose its Sparse 1.3 solver for the benches, and 20 ns of the whole DAC took 48 s. The decks that hold dac_top set `.options klu bypass=1`, which brings the same 20 ns to about 16 s. The waveforms of the two solvers were not compared point by point.
+- **Slow whole-circuit transients.** ngspice here chose its Sparse 1.3 solver for the benches, and 20 ns of the whole DAC took 48 s. The decks that hold dac_top set `.options klu`, which brings the same 20 ns to about 16 s. Device bypass, first on as well, left the cell currents stale and is now off (the next note), and doc/run_time.md has the measurements behind the settings of each whole-circuit deck.
 - **Rank sink leaking with the sink off.** The bench reference of the rank sink first had its 100 Mohm output resistance across the source, from vdda. That resistance alone fed 14 nA into the sink mirror, so with the sink switched off cells 5 and 9 still differed by 0.045% and were ranked instead of tied, and with the sink on the difference read 0.546%, next to the 0.55% limit of the bench. The resistance now goes from the mirror's input to ground. The next whole `signoff run` gave 0.002% and a tie with the sink off, and 0.47% to 0.50% with it on.
 - **Pair drop short of two units at tt.** While cells 5 and 9 sat on the cal lines, the outputs lost 1.9795 units at tt against the 1.98 to 2.02 that rank_out_drop allows. An operating point of array_core and bias_gen alone gives 1.9997 units for the same pair (62.715 uA of 1,999.43 uA), so the circuit was not short. In 600 ns runs of rank at tt on the extracted core, the total output current at code 0 wandered by 0.8 uA between 10 ns windows with ngspice's device bypass on (1,998.77 uA to 1,999.26 uA between 200 ns and 260 ns) and stayed within 0.13 uA with it off, 1,999.44 uA to 1,999.57 uA against 1,999.59 uA from the operating point with the sink. Bypass skips a device whose terminal voltages moved by less than the tolerance, so every cell's current can be stale by about 0.03%, and the two windows that the row compares differed by that much. The whole-circuit decks now run with bypass=0, and rank at tt reads 2.0044 units (2.005 expected with the sink) in the run of this version.
 

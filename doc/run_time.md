@@ -74,7 +74,7 @@ sine at tt, extracted core with the bias decoupling at 2.1 pF, 752 ns, 100 ps st
 | bypass off, chgtol 1e-12 | 40,507 | 55.92 | 68.40 | 0.0423 |
 | bypass off, chgtol 1e-12, 200 ps limit | 30,878 | 55.37 | 67.41 | 0.0418 |
 
-The sine is the most sensitive bench. sfdr_dbc sits on the quantization floor, where the analog third harmonic adds to the quantization spur of bin 21 with its own phase, and residual_dbc is a bin 67 dB below the carrier. Every setting that saved time moved one of the two by more than 0.1 dB, the smallest change (chgtol 3e-14) residual_dbc by 0.14 dB, so the sine keeps chgtol at its default. Device bypass moved residual_dbc by 0.66 dB and is off, although that costs about 13% a run.
+The sine is the most sensitive bench. sfdr_dbc sits on the quantization floor, where the analog third harmonic adds to the quantization spur of bin 21 with its own phase, and residual_dbc is a bin 67 dB below the carrier. Every setting that saved time moved one of the two by more than 0.1 dB, even the smallest change (chgtol 3e-14, residual_dbc by 0.14 dB), and the changes do not grow steadily with chgtol, so the default itself is probably not settled to 0.1 dB either. No reference at a tighter reltol was run. Device bypass moved residual_dbc by 0.66 dB and is off.
 
 core_settle at tt, extracted core alone, 92 ns:
 
@@ -98,7 +98,7 @@ The trim search's flip points moved by up to 0.47 mV, against a search resolutio
 
 - step: bypass off, chgtol 1e-12, 100 ps step limit. Every figure moved by 0.03 ns or less (settle_up_ns by 0.027 ns), in 39% of the iterations. The 200 ps limit moved settle_up_ns by 0.054 ns and is out.
 - rank: bypass off, chgtol 1e-12. sink_diff_pct moved by 0.0013% and the decisions did not change, in 39% of the iterations. out_drop_units moved from 1.983 to 2.003, because bypass no longer biases it. The tester also holds code 0 until the select, so the first 265 ns no longer switch the array (the full-scale steps there had 6.3 timepoints a ns against 3.1 in the quiet pair test).
-- sine: bypass off, chgtol at its default and the 100 ps step limit, as above.
+- sine: bypass off, chgtol 1e-12 and the 100 ps step limit. This breaks the rule above: at tt it reads sfdr_dbc 0.72 dB and residual_dbc 0.73 dB higher than the default. With the default the sine takes about 86,000 iterations, and in a whole CI run of this version the three sine runs were still going when signoff stopped them at the 40-minute limit (the machine then showed about 30% of its CPU time stolen by the host, `top`). With chgtol 1e-12 a run takes 40,500 iterations. The difference stands in signoff/pending as sine-solver, so every run prints it, and a later speed-up of the whole circuit should bring the default back.
 - core_settle: KLU and a 50 ps step limit, which moved settle_ns by 0.005 ns in an eighth of the time.
 
 rank_tie_without_sink and step_edge_delay_sweep add whole-circuit runs of their own (one rank and two step runs) and moved to `make records` (extra/records.toml). doc/recorded_runs.md keeps their results.
