@@ -28,7 +28,7 @@ cells/array_core.spice cells/core_slice.spice cells/driver_bank.spice cells/dac_
 # MAIN JOB
 sine: all
 	signoff sim $(CONFIG) sine --corner tt --out build/sine | tee build/sine.log
-	grep -E '^(sfdr_dbc|power_mw|power_analog_mw|power_logic_mw) = ' build/sine/spec/sine/tt/run.log
+	grep -E '^(sfdr_dbc|residual_dbc|power_mw|power_analog_mw|power_logic_mw) = ' build/sine/spec/sine/tt/post.log
 
 # TESTS
 test-python: deps

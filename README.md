@@ -61,11 +61,19 @@ On a fresh machine of this kind (the tools below installed), two commands do the
 
 | Command | What it does |
 |---|---|
-| `make sine` | installs the Python packages, builds the controller for co-simulation, runs the sine bench at tt and prints SFDR and power |
-| `make test` | installs and builds the same, runs the Python and Icarus tests, then `signoff run signoff/verso_steer.toml` whole |
-| `make crossed` | runs the short block benches at the crossed corners of supply, temperature and process, outside CI (doc/crossed_corners.md) |
+| `make sine` | installs the Python packages, builds the controller for co-simulation and the layout of array_core, runs the sine bench at tt on the extracted core and prints SFDR, the residual and power |
+| `make test` | installs and builds the same and the layout of array_core, runs the Python and Icarus tests, then `signoff run` whole on signoff/array_core.toml and signoff/verso_steer.toml |
 
-`.ci/run` calls `make test`. Its last line is the verdict of signoff: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list.
+Other targets, outside CI:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws array_core with Magic into build/gds/array_core.gds |
+| `make layout-png` | draws doc/array_core_layout.png from that GDS |
+| `make records` | the whole-circuit rows kept out of CI for run time (doc/recorded_runs.md) |
+| `make crossed` | the short block benches at the crossed corners of supply, temperature and process (doc/crossed_corners.md) |
+
+`.ci/run` calls `make test`. The last line of each configuration's run is the verdict of signoff: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Tools
 
@@ -76,8 +84,9 @@ On a fresh machine of this kind (the tools below installed), two commands do the
 | Verilator | the bench's code source inside ngspice |
 | Yosys | synthesis of the controller to sky130_fd_sc_hd |
 | OpenSTA | the controller's power estimate |
-| signoff | the project's sign-off; it runs the benches at the corners and judges every row |
-| Python 3 with numpy, scipy, matplotlib, pytest | measurements and tests (installed by pip from requirements.txt) |
+| Magic | drawing array_core from the kit's device generators |
+| signoff | the project's sign-off: it runs the benches at the corners and judges every row, and for array_core runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction |
+| Python 3 with numpy, scipy, matplotlib, pytest | measurements and tests (installed by pip from requirements.txt); $PYTHON_EXE with klayout for the layout picture |
 
 ## Run times
 
@@ -102,5 +111,9 @@ The whole `.ci/run` took 36 and 40 minutes of wall time in two runs of this vers
 | doc/comparator.md | comparator topology, sizes and figures |
 | doc/logic.md | controller ports, timing and co-simulation |
 | doc/measurements.md | definitions of the measured figures and their tests |
+| doc/layout.md | floorplan, matching, area and extracted wiring of array_core |
+| doc/residual.md | what the sine's residual shows, and the bias kickback behind it |
+| doc/run_time.md | where the time of the whole-circuit benches goes, and the solver settings chosen by measurement |
+| doc/recorded_runs.md | results of the rows kept out of CI (`make records`) |
 | doc/crossed_corners.md | the short benches at the crossed corners, with the run's figures |
 | doc/unit_mismatch.md | unit current spread under the kit's mismatch |

@@ -1,16 +1,16 @@
 # Unit current mismatch
 
-Each unary cell of source_array is a source of two halves, each W 2 um and L 0.7 um (WL 2.8 um2 a unit), under a W 4 um, L 0.5 um cascode. The halves are placed point-symmetric. The Verso-steer architecture (section Budgets) aims at a unit current sigma of about 2%, and the Design review of the architecture (finding 7) asks that the kit's size factor be included in the sizing.
+Each unary cell of array_core is a source of two halves, each W 2 um and L 0.7 um (WL 2.8 um2 a unit), under a W 4 um, L 0.5 um cascode. The halves are placed point-symmetric about the centre of the source array (doc/layout.md). The Verso-steer architecture (section Budgets) aims at a unit current sigma of about 2%, and the Design review of the architecture (finding 7) asks that the kit's size factor be included in the sizing.
 
 The kit draws a Vt offset for every nfet_01v8 instance, with a sigma of 3.356 mV um over sqrt(WL) multiplied by a size factor that depends on W and L. For a half of W 2 um and L 0.7 um the factor is 1.22, so one half has a sigma of 3.47 mV and the two halves together have 2.46 mV. At the typical operating point the source runs at gm/I near 8.4 per volt (Vds 0.33 V, Vdsat 0.19 V), which gives an expected current sigma of 2.1%. The kit models no current-factor mismatch, and the cascode adds almost nothing because it only moves the source's drain.
 
 ## Testbench
 
-benches/unit_mismatch.sp holds bias_gen and source_array as they sit in dac_top:
+benches/unit_mismatch.sp holds bias_gen and array_core as they sit in dac_top, with every switch gate at vdda so that each drain carries its own cell alone. signoff simulates the extraction of array_core, since signoff/verso_steer.toml carries its layout key:
 
 - A bench reference of 31.25 uA (an ideal current source from vdda with 10 Mohm in parallel) feeds iref, and vdda is the corner's supply.
 - The 65 drains are held at 1.6 V, the level the switches leave them at in operation. One voltage source sets the level, and a zero-volt source on each drain reads its current.
-- The estimated top-level wiring (0.2 pF on vbn and on vbc) is included.
+- The deck puts 0.2 pF of wiring on vbn and on vbc, which an operating point does not see.
 
 The deck uses an operating point, which is enough because nothing in the circuit latches. It prints the 65 drain currents and the mismatch switch to unit_cells.txt, and benches/post_unit_mismatch.py computes the figures from the 63 unary currents and the two binary ones (the Measurements note, section Unit cells).
 
@@ -36,7 +36,7 @@ Schematic, from the row unit_current_sigma in `signoff run signoff/verso_steer.t
 | 2 | 2.154 | 31.24 | 10.62 | 0.249 | 0.500 |
 | 3 | 1.917 | 31.73 | 10.25 | 0.247 | 0.496 |
 
-The three sigmas lie around the expected 2.1%. With 63 cells a single sample's sigma scatters by about 9% of its value, so three samples confirm the sizing but pin their mean down only to about 5% of its value. We checked in each run's deck that MC_MM_SWITCH is 1 and the seed differs, and in sample 1 that all 63 unary currents differ (30.77 uA to 33.64 uA) and that the two halves of a cell draw different offsets.
+The three sigmas lie around the expected 2.1%. With 63 cells a single sample's sigma scatters by about 9% of its value, so three samples confirm the sizing but pin their mean down only to about 5% of its value. Each run's deck was read for MC_MM_SWITCH = 1 and the seed differs, and in sample 1 that all 63 unary currents differ (30.77 uA to 33.64 uA) and that the two halves of a cell draw different offsets.
 
 ## Corners without mismatch
 
