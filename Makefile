@@ -36,8 +36,10 @@ test-python: deps
 
 test: all test-python test-rtl signoff
 
-# Both configurations run whole, the drawn core first, and the target fails if either fails.
+# The open items are printed first, then both configurations run whole, the drawn core first,
+# and the target fails if either fails.
 signoff: all
+	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # RECORDED RUNS

@@ -38,14 +38,15 @@ save q vdda
 
 * SEARCH SETTINGS
 * Every step restarts the transient from the operating point with the new trim and takes the
-* decision 30 ns after the eighth evaluating edge. Ten halvings of 32 mV leave a bracket of
-* 0.031 mV, and the flip point is its middle. A 2 ns step limit gives the same flip points as
-* 0.2 ns in a sixth of the time.
+* decision 30 ns after the second evaluating edge. The cal lines start settled at the operating
+* point, and reading after the eighth edge gave the same flip points in ten samples at three
+* times the run time. Ten halvings of 32 mV leave a bracket of 0.031 mV, and the flip point is
+* its middle. A 2 ns step limit gives the same flip points as 0.2 ns in a sixth of the time.
 let i0 = 31.25e-6
 let amps_per_mv = 1e-7
 let range_mv = 16
 let steps = 10
-let tstop = 8*160e-9 + 30e-9
+let tstop = 2*160e-9 + 30e-9
 let half = 0
 let qend = 0
 let above = 0

@@ -20,14 +20,14 @@ def supply(waves):
 
 def main():
     parser = argparse.ArgumentParser(description="Figures of the rank bench's pair test")
-    parser.add_argument("--straight-ns", type=post.nanoseconds, nargs=2, default=(1500e-9, 1530e-9),
+    parser.add_argument("--straight-ns", type=post.nanoseconds, nargs=2, default=(1300e-9, 1330e-9),
                         metavar=("START", "STOP"),
                         help="cal window with cell a on calA, also the selected output window")
-    parser.add_argument("--swapped-ns", type=post.nanoseconds, nargs=2, default=(2820e-9, 2850e-9),
+    parser.add_argument("--swapped-ns", type=post.nanoseconds, nargs=2, default=(2620e-9, 2650e-9),
                         metavar=("START", "STOP"), help="cal window with cell a on calB")
-    parser.add_argument("--idle-ns", type=post.nanoseconds, nargs=2, default=(240e-9, 250e-9),
+    parser.add_argument("--idle-ns", type=post.nanoseconds, nargs=2, default=(40e-9, 50e-9),
                         metavar=("START", "STOP"), help="output window before the select")
-    parser.add_argument("--decision-ns", type=post.nanoseconds, default=2915e-9,
+    parser.add_argument("--decision-ns", type=post.nanoseconds, default=2715e-9,
                         help="time at which test_first, test_second and test_done are read")
     parser.add_argument("--units", type=float, default=63.75,
                         help="units on the outputs before the select")

@@ -1,5 +1,5 @@
 rank, one pair test of cells 5 and 9 with cell 5 made 0.5% larger by a sink on d5
-.param tdelay=0.3n go_at=252n pair_a=5 pair_b=9 sink_frac=0.005
+.param tdelay=0.3n go_at=52n pair_a=5 pair_b=9 sink_frac=0.005
 .include cells/driver_bank.spice
 .include cells/comparator.spice
 .include cells/dac_top.spice
@@ -38,13 +38,14 @@ rsink sink_ref 0 100meg
 xsinkd sink_ref sink_ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkm xdut.d5 sink_ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* test_go rises at 252 ns, so the select edge S is 265 ns, the kept decisions are at S + 128 and
-* S + 260 cycles (1545 ns and 2865 ns) and test_done rises at S + 264 (2905 ns).
+* test_go rises at 52 ns, after the reset and the first codes, so the select edge S is 65 ns, the
+* kept decisions are at S + 128 and S + 260 cycles (1345 ns and 2665 ns) and test_done rises at
+* S + 264 (2705 ns).
 * Device bypass is off because it left the cell currents up to 0.03% stale. chgtol relaxes the
 * step control on every capacitance holding less than 1 pC, all but the pads and the bias
 * decoupling, and moved no figure of this bench by more than its resolution (doc/run_time.md).
 .options reltol=1e-4 klu bypass=0 chgtol=1e-12
-.tran 1n 2920n
+.tran 1n 2720n
 
 .control
 set wr_singlescale

@@ -65,7 +65,7 @@ The plan was reviewed before any circuit existed, by reading and arithmetic only
    * - 11
      - high
      - Run time. The first version's runs added up to about 200 CPU minutes, and the plan still adds the extracted core, the model bench, the calibration bench and the flow, past CI's two hours on two cores.
-     - Solver settings of the whole-circuit decks chosen by measurement (doc/run_time.md), rank_tie_without_sink and step_edge_delay_sweep moved to `make records` (extra/records.toml, results in doc/recorded_runs.md).
+     - Solver settings of the whole-circuit decks chosen by measurement (doc/run_time.md), rank's select 200 ns earlier and deadzone's decision after the second evaluating edge, each with figures unchanged, rank_tie_without_sink and step_edge_delay_sweep moved to `make records` (extra/records.toml, results in doc/recorded_runs.md).
      - The README's run-time table, from the logs of the whole run.
    * - 12
      - high

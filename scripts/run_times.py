@@ -10,14 +10,21 @@ class RunTimeError(RuntimeError):
     pass
 
 
+# A deck run writes run.sp at launch and run.log as it goes; a command run writes command.log.cmd
+# at launch and command.log as it goes.
+KINDS = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+
+
 def run_seconds(folder):
-    """Seconds from the deck's setup (run.sp is written at launch) to the last file the run wrote."""
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise RunTimeError(f"{folder}: no run.sp, so the start of the run is unknown")
-    if not (folder / "run.log").is_file():
-        raise RunTimeError(f"{folder}: no run.log, so the run did not finish")
-    start = deck.stat().st_mtime
+    """Seconds from the run's launch file to the last file the run wrote."""
+    for launch, log in KINDS:
+        if (folder / launch).is_file():
+            break
+    else:
+        raise RunTimeError(f"{folder}: no run.sp or command.log.cmd, so the start of the run is unknown")
+    if not (folder / log).is_file():
+        raise RunTimeError(f"{folder}: no {log}, so the run did not finish")
+    start = (folder / launch).stat().st_mtime
     end = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
     return end - start
 

@@ -14,14 +14,14 @@ CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 UNIT = 31.25e-6
 OUT_LOAD = 50.0
-SELECT = 265e-9
-SWAP = 1600e-9                  # cell a moves from calA to calB between the two cal windows
-DONE = 2905e-9
-STOP = 2920e-9
-STRAIGHT = (1500e-9, 1530e-9)
-SWAPPED = (2820e-9, 2850e-9)
-IDLE = (240e-9, 250e-9)
-KICK = (1545e-9, 1550e-9, 1555e-9)       # comparator kickback on the cal lines, outside the windows
+SELECT = 65e-9
+SWAP = 1400e-9                  # cell a moves from calA to calB between the two cal windows
+DONE = 2705e-9
+STOP = 2720e-9
+STRAIGHT = (1300e-9, 1330e-9)
+SWAPPED = (2620e-9, 2650e-9)
+IDLE = (40e-9, 50e-9)
+KICK = (1345e-9, 1350e-9, 1355e-9)       # comparator kickback on the cal lines, outside the windows
 
 
 # RANK RECORDS
@@ -200,8 +200,8 @@ def test_post_rank_sink_outside_band(tmp_path):
 
 def test_post_rank_windows(tmp_path):
     write_rank(tmp_path)
-    result, figures = records.run_post("post_rank.py", tmp_path, "--straight-ns", 2820, 2850,
-                               "--swapped-ns", 1500, 1530)
+    result, figures = records.run_post("post_rank.py", tmp_path, "--straight-ns", 2620, 2650,
+                               "--swapped-ns", 1300, 1330)
     assert result.returncode == 0, result.stderr
     assert figures["sink_diff_pct"] == pytest.approx(100 * (1 / 1.005 - 1), abs=1e-5)
     assert figures["ranked_ok"] == 0
@@ -209,7 +209,7 @@ def test_post_rank_windows(tmp_path):
 
 def test_post_rank_not_done(tmp_path):
     write_rank(tmp_path)
-    result, figures = records.run_post("post_rank.py", tmp_path, "--decision-ns", 2900)
+    result, figures = records.run_post("post_rank.py", tmp_path, "--decision-ns", 2700)
     assert result.returncode == 0, result.stderr
     assert figures["done"] == 0 and figures["ranked_ok"] == 0
 

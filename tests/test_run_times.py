@@ -11,9 +11,9 @@ run_times = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run_times)
 
 
-def make_run(folder, start, end, post=None):
+def make_run(folder, start, end, post=None, launch="run.sp", log="run.log"):
     folder.mkdir(parents=True)
-    for name, moment in (("run.sp", start), ("run.log", end), ("post.log", post)):
+    for name, moment in ((launch, start), (log, end), ("post.log", post)):
         if moment is not None:
             path = folder / name
             path.write_text(name)
@@ -37,7 +37,18 @@ def test_unfinished_run_fails(tmp_path):
 
 def test_run_without_deck_fails(tmp_path):
     make_run(tmp_path / "spec/rank/tt", None, 2000.0)
-    with pytest.raises(run_times.RunTimeError, match="no run.sp"):
+    with pytest.raises(run_times.RunTimeError, match="no run.sp or command.log.cmd"):
+        run_times.bench_times(tmp_path / "spec")
+
+
+def test_command_run(tmp_path):
+    make_run(tmp_path / "spec/logic/tt", 300.0, 306.0, launch="command.log.cmd", log="command.log")
+    assert run_times.bench_times(tmp_path / "spec") == {"logic": [pytest.approx(6.0)]}
+
+
+def test_unfinished_command_fails(tmp_path):
+    make_run(tmp_path / "spec/logic/tt", 300.0, None, launch="command.log.cmd", log="command.log")
+    with pytest.raises(run_times.RunTimeError, match="no command.log,"):
         run_times.bench_times(tmp_path / "spec")
 
 

@@ -18,42 +18,46 @@ dac_top (cells/dac_top.spice) holds exactly five blocks: bias_gen, array_core, d
 
 ## Results
 
-All figures below come from the schematic (transistors with junction areas and estimated wiring, no layout) in the run of `make test` on this version, that is `signoff run signoff/verso_steer.toml` with 8 jobs on 8 cores. The model and the layout are not built, so no figure comes from either.
+Every figure below comes from one run of `.ci/run` on a clean clone of this version (`make test`: `signoff run` on signoff/array_core.toml, then on signoff/verso_steer.toml, 8 jobs on 8 cores). array_core is simulated from its extraction (wiring capacitance of the drawn layout) in every bench that holds it: sine, step, rank, unit_mismatch and core_settle. The other blocks are transistor schematics with junction areas and estimated wiring. The model, the calibration logic and the logic's flow are not built, so no figure comes from them.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sfdr, 10.9375 MHz at 100 MS/s, 0 dBFS (dBc) | at least 45 | 55.86 | 55.84 | 55.86 |
-| sfdr_typical (dBc) | at least 45, tt | 55.86 | | |
-| sfdr_stretch (dBc) | at least 52, tt, stretch | 55.86 | | |
-| power, full-scale sine (mW) | at most 11, tt | 4.67 (4.14 analog, 0.53 logic estimate) | 4.42 | 4.95 |
-| settle, full-scale step to 0.39 mV (ns) | at most 5, extracted array | 1.36 (schematic) | 1.57 (schematic) | 1.25 (schematic) |
+| sfdr, 10.9375 MHz at 100 MS/s, 0 dBFS (dBc) | at least 45 | 55.92 | 55.78 | 55.98 |
+| sfdr_typical (dBc) | at least 45, tt | 55.92 | | |
+| sfdr_stretch (dBc) | at least 52, tt, stretch | 55.92 | | |
+| power, full-scale sine (mW) | at most 11, tt | 4.68 (4.15 analog, 0.53 logic estimate) | 4.43 | 4.96 |
+| settle, full-scale step to 0.39 mV (ns) | at most 5, extracted array | 1.430 | 1.657 | 1.295 |
 | dead_zone, sigma of the half-width over 50 samples (mV) | at most 3.1, tt | 0.836 | | |
 | comparator_noise, .noise estimate (uV rms) | reported | 81.9 | 65.7 | 100.1 |
 | rank, cells 0.5% apart in both orders | 1 | 1 | 1 | 1 |
-| bias_stability, vbn overshoot on a 10% iref step (%) | at most 10 | 0 | 0 | 0 |
+| bias_stability, vbn overshoot on a 10% iref step (%) | at most 10 | 0.0001 | 0.0003 | 0.00001 |
 | logic_reset, unknown outputs after reset | 0 | 0 | | |
 | inl_calibrated, inl_uncalibrated, model_agreement | model | not built | | |
 | logic_bench (against the model's vectors) | 0 | not built | | |
 | flow_setup, flow_hold, flow_violations | flow | not built | | |
 
+The sine's SFDR sits on the quantization limit of its 64 codes (55.83 dBc), so the row cannot show the analog part; the residual row below does. The sine runs with chgtol 1e-12, which reads SFDR and the residual about 0.7 dB higher than the default setting at tt; that difference stands in signoff/pending as sine-solver (doc/run_time.md).
+
 The project adds rows of its own for the design review's cases and the blocks' budgets:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| step_edge_delay_sweep, output midpoint after the launching edge (ns) | 0 to 1.5, logic delay 0.05 ns and 4 ns | 0.600, 0.600 | | |
-| drain_headroom, lowest switching drain (V) | at least 0.55 | 1.558 | 1.363 | 1.671 |
-| driver_crossing, out-switch gate crossing (V) | at most 0.9 | 0.386 | 0.429 | 0.387 |
-| rank_sink_difference (%) | 0.45 to 0.55 | 0.495 | 0.473 | 0.496 |
-| rank_tie_without_sink | 1, tt | 1 | | |
-| rank_out_drop, selected pair leaving the outputs (units) | 1.98 to 2.02 | 1.9795 (missed, pending) | 2.0045 | 1.9925 |
-| unit_current_sigma, three fixed-seed samples (%) | at most 2.5, tt | 2.17, 2.15, 1.92 | | |
+| residual, largest bin of the output less the ideal zero-order hold (dBc) | at least 60 | 68.40 | 66.32 | 68.21 |
+| residual_rms_lsb (reported) | | 0.042 | 0.062 | 0.039 |
+| drain_headroom, lowest switching drain (V) | at least 0.55 | 1.558 | 1.418 | 1.675 |
+| driver_crossing, out-switch gate crossing (V) | at most 0.9 | 0.354 | 0.374 | 0.371 |
+| clock_gate_pulse, shortest ck pulse or gap (ns) | at least 4 | 4.968 | 4.923 | 4.980 |
+| clock_gate_faults, ck periods that differ from the latched clk_en | 0 | 0 | 0 | 0 |
+| rank_sink_difference (%) | 0.45 to 0.55 | 0.491 | 0.468 | 0.495 |
+| rank_out_drop, selected pair leaving the outputs (units) | 1.98 to 2.02 | 2.004 | 2.004 | 2.000 |
+| unit_current_sigma, three fixed-seed samples (%) | at most 2.5, tt | 1.94, 1.79, 1.85 | | |
 | comparator_resolve, q after the evaluating edge at 0.1 mV (ns) | at most 30 | 1.77 | 2.00 | 1.54 |
 | comparator_decisions, both signs at 0.1 mV | 1 | 1 | 1 | 1 |
 | preamp_gain | at least 8 | 10.3 | 12.1 | 8.5 |
 | cosim_code, cosim_pair_selects | 90, 1 | 90, 1 | | |
+| core_settle, array_core alone into the board load (ns), signoff/array_core.toml | at most 1.5 | 0.832 | 0.862 | 0.815 |
 
-
-Figures marked "schematic" come from the transistor schematics with junction areas and estimated wiring, not from a drawn layout. Nothing is drawn yet, so the settling row, which the specification states on the extracted array, is met on the schematic only. Rows not yet built or not yet met are listed in signoff/pending with their reasons, and `signoff run` prints them.
+In signoff/array_core.toml the drawn core passes DRC (KLayout and Magic), LVS (593 devices, 329 ports) and extraction (2,207 fF of wiring, 10,483 um2), and the planted layout fault is caught by LVS (doc/layout.md). Two rows with whole-circuit runs of their own, rank_tie_without_sink and step_edge_delay_sweep, run outside CI with `make records`; doc/recorded_runs.md keeps their results, a miss of rank_tie_without_sink included. The crossed corners are in doc/crossed_corners.md. Rows not yet built or not yet met are listed in signoff/pending with their reasons; `make test` prints the list before the sign-off runs, and `signoff run` prints each failing item with its pending reason.
 
 ## Running it
 
@@ -73,7 +77,7 @@ Other targets, outside CI:
 | `make records` | the whole-circuit rows kept out of CI for run time (doc/recorded_runs.md) |
 | `make crossed` | the short block benches at the crossed corners of supply, temperature and process (doc/crossed_corners.md) |
 
-`.ci/run` calls `make test`. The last line of each configuration's run is the verdict of signoff: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list.
+`.ci/run` calls `make test`, which prints the open items of signoff/pending first. The last line of each configuration's run is the verdict of signoff: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Tools
 

@@ -93,7 +93,7 @@ The noise, comp_preamp and comp_resolve decks write their waveforms and values t
 
 ### Dead-zone search
 
-The trim dI shifts the two cal currents to I0 + dI/2 and I0 - dI/2 and is given in mV at the cal inputs (dI times 10 kohm). The first decision puts I0 + dI/2 on cala, and the swapped decision puts it on calb. The deck bisects each decision's flip point over 16 mV either side of zero in ten steps, which leaves a bracket of 0.031 mV, and reports the middle of the bracket. Each step restarts the transient from the operating point with the new trim and reads q 30 ns after the eighth evaluating edge (1.31 us). An end of the range that the bisection never moved is decided once more, and a flip point outside the range prints an error, so the run fails.
+The trim dI shifts the two cal currents to I0 + dI/2 and I0 - dI/2 and is given in mV at the cal inputs (dI times 10 kohm). The first decision puts I0 + dI/2 on cala, and the swapped decision puts it on calb. The deck bisects each decision's flip point over 16 mV either side of zero in ten steps, which leaves a bracket of 0.031 mV, and reports the middle of the bracket. Each step restarts the transient from the operating point with the new trim and reads q 30 ns after the second evaluating edge (0.35 us). The logic keeps the eighth edge's decision so that the cal lines settle after a select, but the bench starts with the lines settled at the operating point, and reading after the eighth edge gave the same flip points in samples 1 to 10 at tt in three times the run time (doc/run_time.md). An end of the range that the bisection never moved is decided once more, and a flip point outside the range prints an error, so the run fails.
 
 The deck writes the two flip points to deadzone.txt in its run folder and benches/post_deadzone.py reads them and prints halfwidth_mv = (swapped - first) / 2. A run takes 20 decisions and about 12 s on one core. A step limit of 2 ns gives the same flip points as 0.2 ns (checked on two samples). The search is tested in tests/test_deadzone_search.py on a stand-in comparator with a known offset of 0.7 mV and of -2.3 mV, and with offsets that must fail (20 mV, and a comparator stuck low).
 

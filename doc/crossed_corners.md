@@ -1,6 +1,6 @@
 # Crossed corners
 
-The specification's rows hold from 1.71 V to 1.89 V and from -40 C to 85 C. The three locked corners pair slow silicon with low supply and cold, and fast silicon with high supply and heat. We also run each block's short bench at the crossings of those ranges, so that a block that fails only at a mixed corner is seen. extra/crossed.toml holds these corners, the same cells as signoff/verso_steer.toml, the short benches and the rows that bear on them. It includes nothing locked, and CI, which runs only the configurations in signoff/, does not run it. `make crossed` runs it with `signoff run -j 3` and copies the table to build/crossed_table.md.
+The specification's rows hold from 1.71 V to 1.89 V and from -40 C to 85 C. The three locked corners pair slow silicon with low supply and cold, and fast silicon with high supply and heat. Each block's short bench also runs at the crossings of those ranges, so that a block that fails only at a mixed corner is seen. extra/crossed.toml holds these corners, the same cells as signoff/verso_steer.toml, the short benches and the rows that bear on them. It includes nothing locked, and CI, which runs only the configurations in signoff/, does not run it. `make crossed` runs it with `signoff run -j 3` and copies the table to build/crossed_table.md.
 
 ## Corners
 

@@ -64,6 +64,14 @@ Each output line carries about 25 fF to the 65 drains and 15 fF to each neighbou
 
 ## Sign-off runs
 
-`signoff run signoff/array_core.toml --only drc,lvs,pex` passed with DRC in 12.8 s (KLayout deck and Magic's full rules, no violation), LVS in 10.4 s (593 devices and 329 ports match, the dummies dropped) and extraction in 10.3 s, 14 s of wall time in all since the three run side by side. It reported 2,207 fF of wiring in the block. The settle row (core_settle.settle_ns, at most 1.5 ns at every corner) fails, and stands open in signoff/pending, until its bench, benches/core_settle.sp, is in the project, so a whole `signoff run signoff/array_core.toml` ends OPEN.
+In the run of `make test` on this version (`.ci/run` on a clean clone, 8 jobs on 8 cores), `signoff run signoff/array_core.toml` ended SIGNOFF PASS. DRC took 12.5 s (KLayout deck and Magic's full rules, no violation), LVS 10.2 s (593 devices and 329 ports match, the dummies dropped) and extraction 10.2 s, which reported 2,207 fF of wiring in the block and an area of 10,483 um2.
 
-The planted layout fault, tests/faults/array_core_drain_open.patch, stops the drain track of cell 17 below its switch quad. The whole run plants it in a copy, rebuilds with `make layout` and catches it by LVS in 10 s (port d17 lacks four pfet source/drain terminals). Applied by hand to a copy of the project, it fails `signoff extract` the same way.
+The configuration's one row, core_settle (benches/core_settle.sp on the extracted core: every gate driven from two bench sources with a real source impedance, code 0 to 255 and back, 50 ohm and 2 pF a side), read, in ns:
+
+| Corner | settle_up_ns | settle_down_ns | settle_ns (at most 1.5) |
+|---|---|---|---|
+| tt | 0.802 | 0.832 | 0.832 |
+| ss_cold | 0.846 | 0.862 | 0.862 |
+| ff_hot | 0.754 | 0.815 | 0.815 |
+
+The planted layout fault, tests/faults/array_core_drain_open.patch, stops the drain track of cell 17 below its switch quad. The same run plants it in a copy, rebuilds with `make layout` and catches it by LVS in 11 s (port d17 lacks four pfet source/drain terminals). Applied by hand to a copy of the project, it fails `signoff extract` the same way.

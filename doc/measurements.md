@@ -20,7 +20,7 @@ Tests: `test_falling_edges_only`, `test_rising_edges_only`, `test_crossings_by_d
 
 ## SFDR
 
-We take v = v(outp) - v(outn) over exactly 64 clock periods. The record starts at the launching edge plus an optional offset, and T is the mean spacing of the 65 falling edges that bound it. The record is resampled by linear interpolation at 16 points a period (1024 points) and transformed with no window, since 7 cycles in 64 periods is coherent. The carrier is bin 7. SFDR is the carrier over the largest other bin from bin 1 to bin 32 (fs/2 = 50 MHz), in dBc. The measurement fails when the largest bin in that range is not the carrier bin, which catches a record with the wrong number of cycles.
+The measurement takes v = v(outp) - v(outn) over exactly 64 clock periods. The record starts at the launching edge plus an optional offset, and T is the mean spacing of the 65 falling edges that bound it. The record is resampled by linear interpolation at 16 points a period (1024 points) and transformed with no window, since 7 cycles in 64 periods is coherent. The carrier is bin 7. SFDR is the carrier over the largest other bin from bin 1 to bin 32 (fs/2 = 50 MHz), in dBc. The measurement fails when the largest bin in that range is not the carrier bin, which catches a record with the wrong number of cycles.
 
 | Figure | Meaning |
 |---|---|
@@ -68,7 +68,7 @@ Tests: `test_power_constant_currents` (vdda, vddd and viref at known constant cu
 
 ## Settling
 
-We take v = v(outp) - v(outn) and measure the up step and the down step from their own launching edges. T is the mean spacing of the five edges from the launch to the fourth following launch. The final value is the mean of v from launch + 4T - 1 ns to launch + 4T. The settling time runs from the launching edge's 50% point to the last exit of v from the final value +/- 0.39 mV within the period from launch to launch + T. A disturbance later in that period (at the rising edge, for example) therefore restarts the count.
+The measurement takes v = v(outp) - v(outn) and measures the up step and the down step from their own launching edges. T is the mean spacing of the five edges from the launch to the fourth following launch. The final value is the mean of v from launch + 4T - 1 ns to launch + 4T. The settling time runs from the launching edge's 50% point to the last exit of v from the final value +/- 0.39 mV within the period from launch to launch + T. A disturbance later in that period (at the rising edge, for example) therefore restarts the count.
 
 - When v stays inside the band from the launch on, the settling time is 0 and a note says so.
 - When v is still outside the band at launch + T, the figure is T and a note says that it is the period or more.
@@ -208,22 +208,22 @@ Tests: `test_deadzone_halfwidth_signed` (both signs), `test_deadzone_bad_file`, 
 
 The rank bench runs one pair test of cells 5 and 9 with a trim sink on d5 that makes cell 5 0.5% larger. The deck writes rank.txt with v(cala), v(calb), v(outp), v(outn), v(vdda), v(test_first), v(test_second) and v(test_done). The supply V is v(vdda) from the record. A record without that column falls back to SIGNOFF_VDD, and a note says so.
 
-Cell a is on calA in the straight window (1500 ns to 1530 ns) and on calB in the swapped window (2820 ns to 2850 ns). Each window ends 15 ns before a kept decision (1545 ns and 2865 ns). We take the mean drop of each cal line below V in each window (dA1, dB1 straight, dA2, dB2 swapped) and get the current ratio as
+Cell a is on calA in the straight window (1300 ns to 1330 ns) and on calB in the swapped window (2620 ns to 2650 ns). Each window ends 15 ns before a kept decision (1345 ns and 2665 ns). The measurement takes the mean drop of each cal line below V in each window (dA1, dB1 straight, dA2, dB2 swapped) and gets the current ratio as
 
     Ia / Ib = sqrt((dA1 * dB2) / (dB1 * dA2))
 
 in which both load resistances cancel. A drop below 10 mV means that no cell is on that line in that window, and the measurement fails.
 
-The output drop compares the total drop of both outputs, 2V - v(outp) - v(outn), before the select (240 ns to 250 ns) with the straight window. Code 0 holds every cell on outn before the select, 63.75 units, so a pair that leaves both outputs completely gives 2 units.
+The output drop compares the total drop of both outputs, 2V - v(outp) - v(outn), before the select (40 ns to 50 ns) with the straight window. Code 0 holds every cell on outn before the select, 63.75 units, so a pair that leaves both outputs completely gives 2 units.
 
-The decisions test_first, test_second and test_done are read at 2915 ns, 10 ns after test_done rises. A level above V/2 is 1 and one below is 0. A level between 30% and 70% of V (the bridge's undefined level is V/2) is undecided and fails the post script. The analog figures are printed before the decisions are read, so they stay in run.log when a decision fails.
+The decisions test_first, test_second and test_done are read at 2715 ns, 10 ns after test_done rises. A level above V/2 is 1 and one below is 0. A level between 30% and 70% of V (the bridge's undefined level is V/2) is undecided and fails the post script. The analog figures are printed before the decisions are read, so they stay in run.log when a decision fails.
 
 | Figure | Meaning |
 |---|---|
 | sink_diff_pct | 100 * (Ia / Ib - 1), % |
 | cal_drop_mv | V less calB in the straight window, mV |
 | out_drop_units | 63.75 * (total before - total selected) / total before, units |
-| first, second, done | decisions at 2915 ns, 0 or 1 |
+| first, second, done | decisions at 2715 ns, 0 or 1 |
 | tied | 1 when first equals second |
 | ranked_ok | 1 when done = 1, first = 1, second = 0 and 0.45 <= sink_diff_pct <= 0.55 |
 
@@ -267,7 +267,7 @@ Tests: `test_ungated_clock_pulse_shorter_than_gap` (pulses of 4.8 ns and gaps of
 
 ## Core settling
 
-The core_settle bench drives every gate of array_core from two bench sources, steps the code from 0 to 255 and back, and writes core_settle.txt with v(outp), v(outn), v(gp0) and v(gn0). We take v = v(outp) - v(outn). The up step is launched at the 50% point of the one falling edge of v(gp0) and the down step at that of the one falling edge of v(gn0), each found as the clock edges above. The measurement fails when either gate falls other than exactly once, or when the down step does not come after the up step.
+The core_settle bench drives every gate of array_core from two bench sources, steps the code from 0 to 255 and back, and writes core_settle.txt with v(outp), v(outn), v(gp0) and v(gn0). The measurement takes v = v(outp) - v(outn). The up step is launched at the 50% point of the one falling edge of v(gp0) and the down step at that of the one falling edge of v(gn0), each found as the clock edges above. The measurement fails when either gate falls other than exactly once, or when the down step does not come after the up step.
 
 Each code is held 40 ns. The final value of a step is the mean of v over the last ns before its launch + 40 ns, and its initial value the mean over the last ns before its launch. The settling time runs from the launch to the last exit of v from the final value +/- 0.39 mV within 10 ns of the launch, by the same function and with the same notes as the step bench's settling above (0 when v stays inside the band, 10 ns and a note when v is still outside it at the end of the window). settle_ns is the worse of the two steps, and on equal times an unsettled step counts as the worse.
 

@@ -2,7 +2,7 @@
 
 At every corner the sine's SFDR sits on the quantization floor of its 64 codes (55.83 dBc for an ideal zero-order hold), so it cannot tell how much the analog part adds. The sine bench therefore also prints the residual: the differential output less the ideal zero-order hold of the same codes, matched in gain and delay at the carrier (doc/measurements.md). Its largest bin below fs/2 is the figure of the project row residual, at least 60 dBc at every corner.
 
-In every run we made the largest bin is the third harmonic (bin 21, 32.8 MHz), 13 dB or more above every other bin, so one mechanism dominates.
+In every run listed here the largest bin is the third harmonic (bin 21, 32.8 MHz), 13 dB or more above every other bin, so one mechanism dominates.
 
 ## Mechanism
 
@@ -24,7 +24,7 @@ Sine at tt on the extracted core, one run each, with bypass off and chgtol 1e-12
 
 - The output pole does not matter: doubling the pad load moved the residual by 0.1 dB.
 - More drain capacitance moved it the other way from the bias path, by 1.4 dB. The drain charge and the bias kick reach the output with opposite signs at tt, and the bias kick is the larger.
-- The bench capacitors of 100 pF hold the lines, but they also slow the bias so much (vbc settles with 2 us) that it is still drifting during the record. That run's spectrum is not clean, and we read it only as a direction.
+- The bench capacitors of 100 pF hold the lines, but they also slow the bias so much (vbc settles with 2 us) that it is still drifting during the record. That run's spectrum is not clean, and it is read only as a direction.
 - The decoupling that bias_gen was meant to have from the start, 2.1 pF on each line instead of the 0.21 pF that a 10 um square of MIM gives, raised the residual by 7.1 dB and halved its rms. doc/design_notes.md keeps that failure.
 
-Extraction made the bias path stronger. The drawn core couples every cascode drain to vbc (14.8 fF over the 65 drains) and every source node to vbc and vbn (11.5 fF and 23.5 fF), in build/extracted/array_core.spice, so the kick reaches the bias lines directly as well as through the devices. We take that to be why the residual of the first version fell from 68.7 dBc on the schematic to 63.6 dBc on the extracted core (both with bypass on and chgtol at its default), before the decoupling was mended. The two runs also differ in the line wiring (0.3 pF estimated on the schematic, about 0.13 pF extracted and estimated), which the pad experiment above shows to matter little, and no run separated the two causes further.
+Extraction made the bias path stronger. The drawn core couples every cascode drain to vbc (14.8 fF over the 65 drains) and every source node to vbc and vbn (11.5 fF and 23.5 fF), in build/extracted/array_core.spice, so the kick reaches the bias lines directly as well as through the devices. That is the likely reason why the residual of the first version fell from 68.7 dBc on the schematic to 63.6 dBc on the extracted core (both with bypass on and chgtol at its default), before the decoupling was mended. The two runs also differ in the line wiring (0.3 pF estimated on the schematic, about 0.13 pF extracted and estimated), which the pad experiment above shows to matter little, and no run separated the two causes further.

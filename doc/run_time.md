@@ -1,6 +1,6 @@
 # Run time of the whole-circuit benches
 
-The sine, step and rank benches hold the whole DAC: about 3,100 BSIM4 devices (2,340 of them in the 65 latch drivers), the extracted array_core with 5,600 wiring capacitors, and the logic and the code source in d_cosim behind their bridges. They take nearly all of the CPU time of a `signoff run`. We measured where that time goes with ngspice's `rusage all`, which the decks print at the end of every run, and chose the solver settings from those measurements. A setting was kept only where every figure of the bench moved by less than its tests' resolution: 0.1 dB for SFDR and the residual, 0.05 ns for a settling time and 0.01% for rank's cal-line difference.
+The sine, step and rank benches hold the whole DAC: about 3,100 BSIM4 devices (2,340 of them in the 65 latch drivers), the extracted array_core with 5,600 wiring capacitors, and the logic and the code source in d_cosim behind their bridges. They take nearly all of the CPU time of a `signoff run`. Where that time goes was measured with ngspice's `rusage all`, which the decks print at the end of every run, and the solver settings were chosen from those measurements. A setting was kept only where every figure of the bench moved by less than its tests' resolution: 0.1 dB for SFDR and the residual, 0.05 ns for a settling time and 0.01% for rank's cal-line difference.
 
 Run times below are elapsed seconds of single-threaded ngspice runs on this machine with 4 to 10 other runs beside them, so they scatter by some 30%. Iterations and timepoints do not depend on the load, and the comparisons rest on them.
 
@@ -48,13 +48,14 @@ step on the schematic core, 151 ns, first settings otherwise:
 | 100 ps limit | 15,715 | 1.331 | 1.368 | 1.368 |
 | 200 ps limit | 14,090 | 1.359 | 1.350 | 1.359 |
 
-rank at tt, extracted core, 2,920 ns:
+rank at tt, extracted core, 2,920 ns unless named:
 
 | Setting | Iterations | sink_diff_pct | cal_drop_mv | out_drop_units | first, second |
 |---|---|---|---|---|---|
 | first settings | 94,946 | 0.4927 | 313.04 | 1.9833 | 1, 0 |
 | chgtol 1e-12 | 36,895 | 0.4912 | 313.01 | 1.9974 | 1, 0 |
 | bypass off, chgtol 1e-12 | 36,931 | 0.4914 | 313.02 | 2.0034 | 1, 0 |
+| bypass off, chgtol 1e-12, code 0 from the tester, select at 65 ns in place of 265 ns, 2,720 ns (chosen) | 39,506 | 0.4914 | 313.02 | 2.0044 | 1, 0 |
 
 Also tried and not kept:
 
@@ -92,13 +93,24 @@ deadzone at tt, four fixed-seed samples:
 | chgtol default (kept) | 74 | -0.266, 1.141, 0.984, 1.172 |
 | chgtol 1e-12 | 49 | -0.547, 1.266, 0.516, 0.734 |
 
-The trim search's flip points moved by up to 0.47 mV, against a search resolution of 0.03 mV, so deadzone keeps its settings.
+The trim search's flip points moved by up to 0.47 mV, against a search resolution of 0.03 mV, so deadzone keeps its solver settings.
+
+Each trim step of deadzone restarts the transient from the operating point, where the cal lines already sit at their settled levels, so the decision need not wait for the eighth evaluating edge that the logic keeps. Reading q after an earlier edge, samples 1 to 10 at tt (samples 1 to 4 for the fourth edge):
+
+| Decision read after | Elapsed a sample (s) | halfwidth_mv of samples 1 to 10 |
+|---|---|---|
+| eighth edge, 1.31 us (first settings, CI run) | 20.7 on average over 50 | -0.266, 1.141, 0.984, 1.172, -0.922, 0.578, 0.453, -0.047, 1.516, -0.047 |
+| fourth edge, 0.67 us | 11.4 | the same for samples 1 to 4 |
+| second edge, 0.35 us (chosen) | 6.3 | the same for all ten |
+
+Every flip point of the ten samples stayed on the same 0.031 mV bracket.
 
 ## Chosen settings
 
 - step: bypass off, chgtol 1e-12, 100 ps step limit. Every figure moved by 0.03 ns or less (settle_up_ns by 0.027 ns), in 39% of the iterations. The 200 ps limit moved settle_up_ns by 0.054 ns and is out.
-- rank: bypass off, chgtol 1e-12. sink_diff_pct moved by 0.0013% and the decisions did not change, in 39% of the iterations. out_drop_units moved from 1.983 to 2.003, because bypass no longer biases it. The tester also holds code 0 until the select, so the first 265 ns no longer switch the array (the full-scale steps there had 6.3 timepoints a ns against 3.1 in the quiet pair test).
+- rank: bypass off, chgtol 1e-12. sink_diff_pct moved by 0.0013% and the decisions did not change, in 39% of the iterations. out_drop_units moved from 1.983 to 2.003, because bypass no longer biases it. The tester also holds code 0 until the select, so the first 265 ns no longer switch the array (the full-scale steps there had 6.3 timepoints a ns against 3.1 in the quiet pair test). With the array quiet before the select, test_go rises at 52 ns in place of 252 ns, and every window of the measurement moved 200 ns earlier with it. On the same settings the CI run at tt took 45,276 iterations and read sink_diff_pct 0.491447, cal_drop_mv 313.022 and out_drop_units 2.00442 with the select at 265 ns; with the select at 65 ns it took 39,506 iterations and read the same three figures to every digit printed.
 - sine: bypass off, chgtol 1e-12 and the 100 ps step limit. This breaks the rule above: at tt it reads sfdr_dbc 0.72 dB and residual_dbc 0.73 dB higher than the default. With the default the sine takes about 86,000 iterations, and in a whole CI run of this version the three sine runs were still going when signoff stopped them at the 40-minute limit (the machine then showed about 30% of its CPU time stolen by the host, `top`). With chgtol 1e-12 a run takes 40,500 iterations. The difference stands in signoff/pending as sine-solver, so every run prints it, and a later speed-up of the whole circuit should bring the default back.
 - core_settle: KLU and a 50 ps step limit, which moved settle_ns by 0.005 ns in an eighth of the time.
+- deadzone: solver settings unchanged; the decision is read after the second evaluating edge, which moved no flip point in ten samples, in a third of the time.
 
 rank_tie_without_sink and step_edge_delay_sweep add whole-circuit runs of their own (one rank and two step runs) and moved to `make records` (extra/records.toml). doc/recorded_runs.md keeps their results.

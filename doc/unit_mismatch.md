@@ -28,24 +28,26 @@ The formulas are tested in tests/test_blocks.py on written current lists: 31 cel
 
 The row unit_current_sigma holds sigma_pct at 2.5% or less in each of three fixed-seed samples at the typical corner. In a sampled run the kit's switch MC_MM_SWITCH is 1, and every source half, cascode and bias device draws its own offset (the array uses separate instances, never `m`). The bias devices shift the whole array from run to run, so the mean moves by a few percent while sigma and spread come from the cells alone. Note that the post script reads MC_MM_SWITCH and, when it is 1 while the unary currents are all equal, fails without printing sigma_pct. The row then fails on a missing figure instead of passing on a zero.
 
-Schematic, from the row unit_current_sigma in `signoff run signoff/verso_steer.toml` (the run of `make test`):
+Extracted core, from the row unit_current_sigma in the run of `make test` on this version (`.ci/run` on a clean clone; signoff/verso_steer.toml simulates the extraction of array_core):
 
 | Sample (seed) | sigma_pct | mean_ua | spread_pct | lsb1_units | lsb2_units |
 |---|---|---|---|---|---|
-| 1 | 2.169 | 32.46 | 8.84 | 0.254 | 0.503 |
-| 2 | 2.154 | 31.24 | 10.62 | 0.249 | 0.500 |
-| 3 | 1.917 | 31.73 | 10.25 | 0.247 | 0.496 |
+| 1 | 1.945 | 32.44 | 9.89 | 0.240 | 0.510 |
+| 2 | 1.786 | 31.21 | 8.65 | 0.249 | 0.517 |
+| 3 | 1.850 | 31.75 | 7.77 | 0.258 | 0.514 |
 
-The three sigmas lie around the expected 2.1%. With 63 cells a single sample's sigma scatters by about 9% of its value, so three samples confirm the sizing but pin their mean down only to about 5% of its value. Each run's deck was read for MC_MM_SWITCH = 1 and the seed differs, and in sample 1 that all 63 unary currents differ (30.77 uA to 33.64 uA) and that the two halves of a cell draw different offsets.
+The three sigmas lie a little below the expected 2.1%. With 63 cells a single sample's sigma scatters by about 9% of its value, so three samples confirm the sizing but pin their mean down only to about 5% of its value. Each run's deck sets MC_MM_SWITCH to 1 and its own seed (1, 2 and 3), and in sample 1 the 63 unary currents all differ (30.66 uA to 33.86 uA).
+
+The same seeds gave 2.169%, 2.154% and 1.917% on the schematic core in an earlier run of this bench. The draws differ, because the extracted netlist lists the devices in another order and the kit draws an offset per instance in the order that ngspice meets them, so the two sets are different samples of the same spread, not the same dies.
 
 ## Corners without mismatch
 
-Schematic, `signoff sim signoff/verso_steer.toml unit_mismatch --corner CORNER --samples 0`:
+Extracted core, `signoff sim signoff/verso_steer.toml unit_mismatch --corner tt,ss_cold,ff_hot --samples 0` on this version (the schematic core gave the same figures to the digits shown, but 31.42 uA at ff_hot):
 
 | Corner | mean_ua | lsb1_units | lsb2_units |
 |---|---|---|---|
 | tt | 31.37 | 0.251 | 0.499 |
 | ss_cold | 31.33 | 0.254 | 0.499 |
-| ff_hot | 31.42 | 0.248 | 0.499 |
+| ff_hot | 31.41 | 0.248 | 0.499 |
 
 The unary mean stays within 0.6% of the reference at every corner, and the 2-LSB cell is half a unit to 0.3%. The 1-LSB cell is two series sources of W 2.17 um and L 0.7 um. A single source of W 1 um carried only 0.91 LSB at tt, 0.82 LSB at ss_cold and 0.98 LSB at ff_hot, because the kit's narrow-width terms and its larger size factor (which also scales the corner's Vt shift) lower the current of a narrow device. Calibration ranks only the unary cells, and no row judges lsb1_units yet.
