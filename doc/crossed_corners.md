@@ -17,7 +17,7 @@ The benches are driver, bias, comp_preamp, comp_resolve, noise, deadzone, unit_m
 
 ## Results
 
-The figures of core_settle and unit_mismatch come from the extracted array_core and the rest from the schematic, in one run of `make crossed` on this version: 54 runs, 1,162 s of wall time on 3 jobs. That run still used core_settle's first step limit of 5 ps, which moves settle_ns by less than 0.01 ns against the 50 ps limit of doc/run_time.md. Every judged row was met at every crossing, and the run ended in SIGNOFF PASS.
+The figures of core_settle and unit_mismatch come from the extracted array_core and the rest from the schematic, in one run of `make crossed` on this version: 54 runs, 1,162 s of wall time on 3 jobs. That run still used core_settle's first step limit of 5 ps, which moves settle_ns by less than 0.01 ns against the 50 ps limit of doc/run_time.md, and deadzone still read its decision after the eighth evaluating edge, where it now reads after the second with the same flip points in the samples compared (doc/run_time.md). Every judged row was met at every crossing, and the run ended in SIGNOFF PASS.
 
 | Bench | Figure | Row | ss_hot | ss_cold_1v89 | ff_hot_1v71 | ff_cold | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|
