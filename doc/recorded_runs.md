@@ -5,14 +5,20 @@ Two project rows add whole-circuit runs of their own, one rank run and two step 
 | Row | Limit | Result | Verdict |
 |---|---|---|---|
 | step_edge_delay_sweep, output midpoint after the launching edge (ns) | 0 to 1.5 at logic delays of 0.05 ns and 4 ns | 0.6144 and 0.6144 | met |
-| rank_tie_without_sink, two equal cells come out as a tie | tied = 1 | tied = 0, decisions (0, 1) | missed |
+| rank_tie_without_sink, two equal cells come out as a tie | tied = 1 | tied = 1, decisions (1, 1) | met |
 
-Both come from one run of `make records` on this version (1,299 s of wall time for the three runs on three jobs). The step runs read settle_ns 1.429 ns and 1.432 ns, as the CI run at the bench's own delay of 0.3 ns.
+Both come from one run of `make records` on this version, in a clean clone after its `.ci/run` (SIGNOFF PASS records, 1,182 s of wall time for the three runs on 8 jobs). The step runs read settle_ns 1.429 ns and 1.432 ns, as the CI run at the bench's own delay of 0.3 ns (1.430 ns). The rank run read sink_diff_pct 9.5e-6 and out_drop_units 1.9996.
 
-## The tie that was not
+## The tie is decided by microvolts
 
-With the sink removed, cells 5 and 9 differ by 0.00001% on the cal lines (sink_diff_pct = 9.6e-6), and yet the comparator gave 0 with cell 5 on calA and 1 with cell 9 on calA, which ranks cell 9 above cell 5 in both orders. An offset of the comparator or of the cal lines cannot do that, since it would give the same decision twice. The decisions follow the cells, so the two lines saw a difference that moved with the swap and that the static cal-line levels do not show.
+The row was missed once, on the version before this one, and met in two other runs:
 
-The first version, on the schematic with symmetric estimated wiring and chgtol at its default, tied (1, 1). This run differs in two ways: the extracted core loads cala and calb unequally (79.1 fF and 71.1 fF of wiring, and 1.43 fF against 0.15 fF of coupling to vbc), and rank now runs with chgtol 1e-12. Without mismatch the dead zone is close to zero, so the tie rests on the two lines being equal to a few microvolts at the decision, and either difference can decide it. TIE_DIAGNOSIS
+| Run | rank deck | chgtol | sink_diff_pct | Decisions | tied |
+|---|---|---|---|---|---|
+| `make records`, version before | select at 265 ns | 1e-12 | 9.6e-6 | (0, 1) | 0, missed |
+| `signoff sim extra/records.toml rank --corner tt --at sink_frac=0`, same deck, chgtol edited in a copy | select at 265 ns | default, 1e-14 | 9.6e-6 | (1, 1) | 1 |
+| `make records`, this version | select at 65 ns | 1e-12 | 9.5e-6 | (1, 1) | 1 |
+
+All three ran on the extracted core at tt. With the sink removed, cells 5 and 9 differ by 0.00001% on the cal lines, about 0.03 uV of the 313 mV drop, and with no mismatch the comparator's dead zone came out as one trim step (0.016 mV) at every crossed corner (doc/crossed_corners.md). A decision then rests on microvolts on the two lines at the evaluating edge, where the extracted core loads cala and calb unequally (79.1 fF and 71.1 fF of wiring, and 1.43 fF against 0.15 fF of coupling to vbc). The miss gave 0 with cell 5 on calA and 1 with cell 9 on calA, so the lines saw a difference that moved with the swap, which an offset of the comparator cannot do, and the static levels do not show it. The solver's charge tolerance and the time of the select both moved that difference across zero, so the row shows that the logic's tie rule holds when the comparator sees two equal lines, but no run here shows a margin. A real die has a dead zone of 0.84 mV sigma (row dead_zone) and 82 uV rms of noise, against which such a difference is nothing; the tie rule is also tested in the logic's own benches.
 
 The rank row itself, with the sink's 0.5%, is met at every corner in CI.

@@ -113,4 +113,4 @@ Every flip point of the ten samples stayed on the same 0.031 mV bracket.
 - core_settle: KLU and a 50 ps step limit, which moved settle_ns by 0.005 ns in an eighth of the time.
 - deadzone: solver settings unchanged; the decision is read after the second evaluating edge, which moved no flip point in ten samples, in a third of the time.
 
-rank_tie_without_sink and step_edge_delay_sweep add whole-circuit runs of their own (one rank and two step runs) and moved to `make records` (extra/records.toml). doc/recorded_runs.md keeps their results.
+rank_tie_without_sink and step_edge_delay_sweep add whole-circuit runs of their own (one rank and two step runs) and moved to `make records` (extra/records.toml). doc/recorded_runs.md keeps their results. In rank_tie_without_sink the two cal lines differ by microvolts, and there chgtol 1e-12 turned the tie into a ranking in one run of the version before this one, where the default kept the tie; on this version the row is met with chgtol 1e-12 (doc/recorded_runs.md). No row that CI judges rests on so small a difference.
