@@ -57,7 +57,7 @@ The project adds rows of its own for the design review's cases and the blocks' b
 | cosim_code, cosim_pair_selects | 90, 1 | 90, 1 | | |
 | core_settle, array_core alone into the board load (ns), signoff/array_core.toml | at most 1.5 | 0.832 | 0.862 | 0.815 |
 
-In signoff/array_core.toml the drawn core passes DRC (KLayout and Magic), LVS (593 devices, 329 ports) and extraction (2,207 fF of wiring, 10,483 um2), and the planted layout fault is caught by LVS (doc/layout.md). Two rows with whole-circuit runs of their own, rank_tie_without_sink and step_edge_delay_sweep, run outside CI with `make records`; doc/recorded_runs.md keeps their results: both met on this version, and an earlier miss of rank_tie_without_sink with its diagnosis. The crossed corners are in doc/crossed_corners.md. Rows not yet built or not yet met are listed in signoff/pending with their reasons; `make test` prints the list before the sign-off runs, and `signoff run` prints each failing item with its pending reason.
+In signoff/array_core.toml the drawn core passes DRC (KLayout and Magic), LVS (593 devices, 329 ports) and extraction (2,207 fF of wiring, 10,483 um2), and the planted layout fault is caught by LVS (doc/layout.md). In signoff/verso_steer.toml the planted clock-gate fault (the enable latch on the wrong clock phase) fails clock_gate_pulse at every corner, with pulses of 0.24 ns to 0.29 ns. Two rows with whole-circuit runs of their own, rank_tie_without_sink and step_edge_delay_sweep, run outside CI with `make records`; doc/recorded_runs.md keeps their results: both met on this version, and an earlier miss of rank_tie_without_sink with its diagnosis. The crossed corners are in doc/crossed_corners.md. Rows not yet built or not yet met are listed in signoff/pending with their reasons; `make test` prints the list before the sign-off runs, and `signoff run` prints each failing item with its pending reason.
 
 ## Running it
 
