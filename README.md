@@ -94,23 +94,23 @@ Other targets, outside CI:
 
 ## Run times
 
-Elapsed time of every run in the `.ci/run` of the Results section, from the files that each run left in build/signoff/ (`python3 scripts/run_times.py build/signoff/array_core build/signoff/verso_steer`: a run lasts from its deck or command line to the last file it wrote, and the checks other than spec are taken from report.json). Each ngspice run is single-threaded, and signoff ran 8 at a time on 8 cores, so these times are close to CPU time. The host took 1.8% of the CPU time as steal during the run (/proc/stat), and one unrelated ngspice run at the lowest priority shared the machine.
+Elapsed time of every run in the `.ci/run` of the Results section, from the files that each run left in build/signoff/ (`python3 scripts/run_times.py build/signoff/array_core build/signoff/verso_steer`: a run lasts from its deck or command line to the last file it wrote, and the checks other than spec are taken from report.json). Each ngspice run is single-threaded, and signoff ran 8 at a time on 8 cores, so these times are close to CPU time. The host took 1.5% of the CPU time as steal during the run (/proc/stat), and nothing else ran on the machine.
 
 | Configuration | Bench or check | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|---|
-| array_core | core_settle | 3 | 41 | 117 |
-| array_core | drc, lvs, pex, faults | 4 | 16 | 54 |
-| verso_steer | rank | 3 | 1337 | 3732 |
-| verso_steer | sine | 3 | 1326 | 3881 |
-| verso_steer | step | 3 | 299 | 889 |
-| verso_steer | deadzone | 50 | 9 | 342 |
-| verso_steer | clock_gate | 3 | 40 | 116 |
-| verso_steer | driver, comp_resolve, comp_preamp, bias, noise, unit_mismatch | 18 | 15 | 103 |
-| verso_steer | logic, logic_pair, logic_smoke | 3 | 12 | 25 |
-| verso_steer | faults | 1 | 39 | 39 |
-| all | | 91 | 1337 (22.3 min) | 9,298 (155.0 min) |
+| array_core | core_settle | 3 | 36 | 105 |
+| array_core | drc, lvs, pex, faults | 4 | 13 | 46 |
+| verso_steer | rank | 3 | 1321 | 3734 |
+| verso_steer | sine | 3 | 1299 | 3766 |
+| verso_steer | step | 3 | 253 | 749 |
+| verso_steer | deadzone | 50 | 7 | 276 |
+| verso_steer | clock_gate | 3 | 38 | 110 |
+| verso_steer | driver, comp_resolve, comp_preamp, bias, noise, unit_mismatch | 18 | 14 | 98 |
+| verso_steer | logic, logic_pair, logic_smoke | 3 | 15 | 27 |
+| verso_steer | faults | 1 | 40 | 40 |
+| all | | 91 | 1321 (22.0 min) | 8,951 (149.2 min) |
 
-The runs add up to 155 minutes, under the budget of 170, and the longest is 22 minutes, under 40. The whole `.ci/run` took 30 minutes of wall time on 8 cores; the Python tests before the sign-off took 110 s of it (pytest's own count), and the Icarus tests and builds were not timed. On a machine with 2 cores signoff runs 2 at a time (`JOBS` is the core count), so the sign-off would take about 155 / 2 = 78 minutes plus the tests, within CI's two hours, if each run costs what it cost here. A Newton iteration of the whole circuit cost about 30 ms in this run and about 23 ms in the earlier runs of doc/run_time.md on the same machine, so the figures above carry that spread.
+The runs add up to 149 minutes, under the budget of 170, and the longest is 22 minutes, under 40. The whole `.ci/run` took 28 minutes of wall time on 8 cores; the Python tests before the sign-off took 88 s of it (pytest's own count), and the Icarus tests and builds were not timed. On a machine with 2 cores signoff runs 2 at a time (`JOBS` is the core count), so the sign-off would take about 149 / 2 = 75 minutes plus the tests, within CI's two hours, if each run costs what it cost here. A Newton iteration of the whole circuit cost about 30 ms in this run and about 23 ms in the earlier runs of doc/run_time.md on the same machine, so the figures above carry that spread.
 
 rank and sine dominate. Each holds the 65 latch drivers, the extracted core and the co-simulated logic, about 3,100 BSIM4 devices, and the clock edges and bridges set the time step. doc/run_time.md gives where the time goes and the settings chosen by measurement; one of them, the sine's chgtol, moves the sine's figures by more than their resolution and stands in signoff/pending.
 
