@@ -40,7 +40,8 @@ xsinkm xdut.d5 sink_ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2
 
 * test_go rises at 52 ns, after the reset and the first codes, so the select edge S is 65 ns, the
 * kept decisions are at S + 128 and S + 260 cycles (1345 ns and 2665 ns) and test_done rises at
-* S + 264 (2705 ns).
+* S + 264 (2705 ns). post_rank.py places its windows from S, which it takes as 65 ns unless
+* --select-ns says otherwise.
 * Device bypass is off because it left the cell currents up to 0.03% stale. chgtol relaxes the
 * step control on every capacitance holding less than 1 pC, all but the pads and the bias
 * decoupling, and moved no figure of this bench by more than its resolution (doc/run_time.md).

@@ -26,16 +26,18 @@ KICK = (1345e-9, 1350e-9, 1355e-9)       # comparator kickback on the cal lines,
 
 # RANK RECORDS
 def rank_columns(cell_a=1.005 * UNIT, cell_b=UNIT, load_a=9.6e3, load_b=11.3e3, first=1,
-                 second=0, done=1, reversed_phase=False, second_level=None):
-    """One pair test: cells a and b leave the outputs at the select, a on calA then on calB."""
+                 second=0, done=1, reversed_phase=False, second_level=None, shift=0.0):
+    """One pair test: cells a and b leave the outputs at the select, a on calA then on calB.
+    shift moves the whole pair test later, as a later go_at in the deck would."""
     edges = [SELECT, SWAP, DONE - 40e-9, DONE]
     breakpoints = sorted([*edges, *[edge + 2e-9 for edge in edges], *KICK])
-    time = records.grid(STOP, 0.1e-9, 2e-9, breakpoints)
-    selected = np.interp(time, [SELECT, SELECT + 2e-9], [0.0, 1.0])
-    swapped = np.interp(time, [SWAP, SWAP + 2e-9], [0.0, 1.0])
+    time = records.grid(STOP + shift, 0.1e-9, 2e-9, [point + shift for point in breakpoints])
+    local = time - shift
+    selected = np.interp(local, [SELECT, SELECT + 2e-9], [0.0, 1.0])
+    swapped = np.interp(local, [SWAP, SWAP + 2e-9], [0.0, 1.0])
     if reversed_phase:
         swapped = 1 - swapped
-    kick = np.interp(time, KICK, [0.0, 0.05, 0.0])
+    kick = np.interp(local, KICK, [0.0, 0.05, 0.0])
 
     on_a = selected * (cell_a * (1 - swapped) + cell_b * swapped)
     on_b = selected * (cell_b * (1 - swapped) + cell_a * swapped)
@@ -44,7 +46,7 @@ def rank_columns(cell_a=1.005 * UNIT, cell_b=UNIT, load_a=9.6e3, load_b=11.3e3, 
 
     def decision(bit, rise, level=None):
         high = VDD if level is None else level
-        return np.interp(time, [rise, rise + 0.2e-9], [0.0, high * bit])
+        return np.interp(local, [rise, rise + 0.2e-9], [0.0, high * bit])
 
     return {
         "time": time,
@@ -205,6 +207,30 @@ def test_post_rank_windows(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["sink_diff_pct"] == pytest.approx(100 * (1 / 1.005 - 1), abs=1e-5)
     assert figures["ranked_ok"] == 0
+
+
+# A record 1300 ns late puts the deck's own straight window before its select.
+@pytest.mark.parametrize("shift_ns", [200, 1300])
+def test_post_rank_windows_follow_the_select(tmp_path, shift_ns):
+    for name in ("base", "late"):
+        (tmp_path / name).mkdir()
+    write_rank(tmp_path / "base")
+    expected = records.run_post("post_rank.py", tmp_path / "base")[1]
+    write_rank(tmp_path / "late", shift=shift_ns * 1e-9)
+    result, figures = records.run_post("post_rank.py", tmp_path / "late", "--select-ns",
+                                       SELECT * 1e9 + shift_ns)
+    assert result.returncode == 0, result.stderr
+    assert figures == pytest.approx(expected, abs=1e-6)
+    assert figures["ranked_ok"] == 1
+    # Read at the deck's own select, the late record misses test_done (200 ns) or finds no cell on
+    # calA in the straight window (1300 ns); either way it does not pass.
+    result, figures = records.run_post("post_rank.py", tmp_path / "late")
+    if shift_ns < 1000:
+        assert result.returncode == 0, result.stderr
+        assert figures["done"] == 0 and figures["ranked_ok"] == 0
+    else:
+        assert result.returncode == 1
+        assert "no cell is on it" in result.stderr
 
 
 def test_post_rank_not_done(tmp_path):

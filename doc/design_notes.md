@@ -32,6 +32,8 @@ Failures met while bringing up the bias, the array and the drivers, with their c
 - **Pair drop short of two units at tt.** While cells 5 and 9 sat on the cal lines, the outputs lost 1.9795 units at tt against the 1.98 to 2.02 that rank_out_drop allows. An operating point of array_core and bias_gen alone gives 1.9997 units for the same pair (62.715 uA of 1,999.43 uA), so the circuit was not short. In 600 ns runs of rank at tt on the extracted core, the total output current at code 0 wandered by 0.8 uA between 10 ns windows with ngspice's device bypass on (1,998.77 uA to 1,999.26 uA between 200 ns and 260 ns) and stayed within 0.13 uA with it off, 1,999.44 uA to 1,999.57 uA against 1,999.59 uA from the operating point with the sink. Bypass skips a device whose terminal voltages moved by less than the tolerance, so every cell's current can be stale by about 0.03%, and the two windows that the row compares differed by that much. The whole-circuit decks now run with bypass=0, and rank at tt reads 2.0044 units (2.005 expected with the sink) in the run of this version.
 
 - **Bias decoupling a tenth of its size.** bias_gen's two MIM capacitors on vbn and vbc were drawn 10 um by 10 um and commented as about 2 pF, but cap_mim_m3_1 gives 2 fF/um2, so each was 0.21 pF (an ac run of the device alone). The vbc filter then had a time constant of 4 ns instead of 44 ns, and the switching cells kicked both bias lines freely. The capacitors are now 32 um by 32 um (2.1 pF each), and the residual of the sine at tt rose from 61.3 dBc to 68.4 dBc (doc/residual.md). bias_stability stayed at 0% overshoot at every corner.
+- **CI over its run-time budget.** The first whole CI run with the extracted core in sine, step and rank and the solver settings of doc/run_time.md added up to 171.3 minutes of runs, against the budget of 170. Two benches spent time that their figures did not need: rank left the array idle for its first 265 ns, a start kept from the first version whose tester switched codes there, and deadzone waited for the eighth evaluating edge in every step of its trim search, although each step starts from an operating point where the cal lines are settled. rank now selects at 65 ns and deadzone reads the second edge. rank read the same three figures to every digit printed and deadzone the same flip points in ten samples, and the next CI run added up to 149.2 minutes with the same figures.
+- **Tie of two equal cells missed.** With the sink removed, rank_tie_without_sink read decisions (0, 1) instead of a tie on the extracted core with chgtol 1e-12. The two cells differ by 0.03 uV on the cal lines, so the decision rests on microvolts that the solver's charge tolerance and the time of the select both move: the default chgtol tied on the same deck, and this version ties with the earlier select. The row stays in `make records`, and doc/recorded_runs.md keeps the three runs; no row that CI judges rests on so small a difference.
 
 ## clock_buffer
 

@@ -208,15 +208,15 @@ Tests: `test_deadzone_halfwidth_signed` (both signs), `test_deadzone_bad_file`, 
 
 The rank bench runs one pair test of cells 5 and 9 with a trim sink on d5 that makes cell 5 0.5% larger. The deck writes rank.txt with v(cala), v(calb), v(outp), v(outn), v(vdda), v(test_first), v(test_second) and v(test_done). The supply V is v(vdda) from the record. A record without that column falls back to SIGNOFF_VDD, and a note says so.
 
-Cell a is on calA in the straight window (1300 ns to 1330 ns) and on calB in the swapped window (2620 ns to 2650 ns). Each window ends 15 ns before a kept decision (1345 ns and 2665 ns). The measurement takes the mean drop of each cal line below V in each window (dA1, dB1 straight, dA2, dB2 swapped) and gets the current ratio as
+Every window follows the select edge S (`--select-ns`, 65 ns for the deck's go_at of 52 ns) and the clk period (10 ns), since the logic keeps its decisions at S + 128 and S + 260 cycles and raises test_done at S + 264. Cell a is on calA in the straight window and on calB in the swapped window, each the 30 ns that end 15 ns before a kept decision (1300 ns to 1330 ns and 2620 ns to 2650 ns for S = 65 ns). The measurement takes the mean drop of each cal line below V in each window (dA1, dB1 straight, dA2, dB2 swapped) and gets the current ratio as
 
     Ia / Ib = sqrt((dA1 * dB2) / (dB1 * dA2))
 
 in which both load resistances cancel. A drop below 10 mV means that no cell is on that line in that window, and the measurement fails.
 
-The output drop compares the total drop of both outputs, 2V - v(outp) - v(outn), before the select (40 ns to 50 ns) with the straight window. Code 0 holds every cell on outn before the select, 63.75 units, so a pair that leaves both outputs completely gives 2 units.
+The output drop compares the total drop of both outputs, 2V - v(outp) - v(outn), before the select (S - 25 ns to S - 15 ns, 40 ns to 50 ns) with the straight window. Code 0 holds every cell on outn before the select, 63.75 units, so a pair that leaves both outputs completely gives 2 units.
 
-The decisions test_first, test_second and test_done are read at 2715 ns, 10 ns after test_done rises. A level above V/2 is 1 and one below is 0. A level between 30% and 70% of V (the bridge's undefined level is V/2) is undecided and fails the post script. The analog figures are printed before the decisions are read, so they stay in run.log when a decision fails.
+The decisions test_first, test_second and test_done are read 10 ns after test_done rises, at S + 2650 ns (2715 ns). A level above V/2 is 1 and one below is 0. A level between 30% and 70% of V (the bridge's undefined level is V/2) is undecided and fails the post script. The analog figures are printed before the decisions are read, so they stay in run.log when a decision fails.
 
 | Figure | Meaning |
 |---|---|
@@ -227,7 +227,7 @@ The decisions test_first, test_second and test_done are read at 2715 ns, 10 ns a
 | tied | 1 when first equals second |
 | ranked_ok | 1 when done = 1, first = 1, second = 0 and 0.45 <= sink_diff_pct <= 0.55 |
 
-Tests: `test_sink_difference_unequal_loads` (cells 0.5% apart in both orders and 1% apart, with loads of 9.6 kohm and 11.3 kohm in both orders, within 1e-6 %), `test_sink_difference_reversed_phase`, `test_sink_difference_windows_exchanged` (both give -0.4975%), `test_sink_difference_before_select_fails`, `test_sink_difference_window_outside_record`, `test_sink_difference_window_on_kickback`, `test_output_drop_units` (1, 2 and 2.005 units), `test_output_drop_without_current`, `test_logic_level`, `test_logic_level_undecided`, `test_logic_level_outside_record`, `test_pair_verdicts`, `test_pair_verdicts_need_bits`, `test_post_rank` (first and second at (1, 0), (0, 1), (1, 1) and (0, 0)), `test_post_rank_sink_outside_band`, `test_post_rank_windows`, `test_post_rank_not_done`, `test_post_rank_undecided`, `test_post_rank_supply_from_signoff`, `test_post_rank_missing_column`, `test_post_rank_missing_file`, `test_post_rank_garbled`.
+Tests: `test_sink_difference_unequal_loads` (cells 0.5% apart in both orders and 1% apart, with loads of 9.6 kohm and 11.3 kohm in both orders, within 1e-6 %), `test_sink_difference_reversed_phase`, `test_sink_difference_windows_exchanged` (both give -0.4975%), `test_sink_difference_before_select_fails`, `test_sink_difference_window_outside_record`, `test_sink_difference_window_on_kickback`, `test_output_drop_units` (1, 2 and 2.005 units), `test_output_drop_without_current`, `test_logic_level`, `test_logic_level_undecided`, `test_logic_level_outside_record`, `test_pair_verdicts`, `test_pair_verdicts_need_bits`, `test_post_rank` (first and second at (1, 0), (0, 1), (1, 1) and (0, 0)), `test_post_rank_sink_outside_band`, `test_post_rank_windows`, `test_post_rank_windows_follow_the_select` (records 200 ns and 1300 ns later read with --select-ns give the same figures, and read at the default select they do not pass), `test_post_rank_not_done`, `test_post_rank_undecided`, `test_post_rank_supply_from_signoff`, `test_post_rank_missing_column`, `test_post_rank_missing_file`, `test_post_rank_garbled`.
 
 ## Bias overshoot
 
