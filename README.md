@@ -18,7 +18,7 @@ dac_top (cells/dac_top.spice) holds exactly five blocks: bias_gen, array_core, d
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this version (`make test`: `signoff run` on signoff/array_core.toml, then on signoff/verso_steer.toml, 8 jobs on 8 cores). array_core is simulated from its extraction (wiring capacitance of the drawn layout) in every bench that holds it: sine, step, rank, unit_mismatch and core_settle. The other blocks are transistor schematics with junction areas and estimated wiring. The model, the calibration logic and the logic's flow are not built, so no figure comes from them.
+Every figure below comes from one run of `.ci/run` on a clean clone of this version with an empty HOME and the locked limits beside it, whose lock check passed (`make test`: `signoff run` on signoff/array_core.toml, then on signoff/verso_steer.toml, 8 jobs on 8 cores). A clone with nothing beside it also passed, with the lock check not applicable, and gave the same figures. array_core is simulated from its extraction (wiring capacitance of the drawn layout) in every bench that holds it: sine, step, rank, unit_mismatch and core_settle. The other blocks are transistor schematics with junction areas and estimated wiring. The model, the calibration logic and the logic's flow are not built, so no figure comes from them.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -94,23 +94,23 @@ Other targets, outside CI:
 
 ## Run times
 
-Elapsed time of every run in the `.ci/run` of the Results section, from the files that each run left in build/signoff/ (`python3 scripts/run_times.py build/signoff/array_core build/signoff/verso_steer`: a run lasts from its deck or command line to the last file it wrote, and the checks other than spec are taken from report.json). Each ngspice run is single-threaded, and signoff ran 8 at a time on 8 cores, so these times are close to CPU time. The host took 1.5% of the CPU time as steal during the run (/proc/stat), and nothing else ran on the machine.
+Elapsed time of every run in the `.ci/run` of the Results section, from the files that each run left in build/signoff/ (`python3 scripts/run_times.py build/signoff/array_core build/signoff/verso_steer`: a run lasts from its deck or command line to the last file it wrote, and the checks other than spec are taken from report.json). Each ngspice run is single-threaded, and signoff ran 8 at a time on 8 cores, so these times are close to CPU time. The host took 0.9% of the CPU time as steal during the run (/proc/stat), and nothing else ran on the machine.
 
 | Configuration | Bench or check | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|---|
-| array_core | core_settle | 3 | 36 | 105 |
-| array_core | drc, lvs, pex, faults | 4 | 13 | 46 |
-| verso_steer | rank | 3 | 1321 | 3734 |
-| verso_steer | sine | 3 | 1299 | 3766 |
-| verso_steer | step | 3 | 253 | 749 |
-| verso_steer | deadzone | 50 | 7 | 276 |
-| verso_steer | clock_gate | 3 | 38 | 110 |
-| verso_steer | driver, comp_resolve, comp_preamp, bias, noise, unit_mismatch | 18 | 14 | 98 |
-| verso_steer | logic, logic_pair, logic_smoke | 3 | 15 | 27 |
-| verso_steer | faults | 1 | 40 | 40 |
-| all | | 91 | 1321 (22.0 min) | 8,951 (149.2 min) |
+| array_core | core_settle | 3 | 36 | 101 |
+| array_core | drc, lvs, pex, faults | 4 | 12 | 42 |
+| verso_steer | rank | 3 | 1344 | 3774 |
+| verso_steer | sine | 3 | 1310 | 3798 |
+| verso_steer | step | 3 | 250 | 747 |
+| verso_steer | deadzone | 50 | 6 | 247 |
+| verso_steer | clock_gate | 3 | 36 | 99 |
+| verso_steer | driver, comp_resolve, comp_preamp, bias, noise, unit_mismatch | 18 | 14 | 90 |
+| verso_steer | logic, logic_pair, logic_smoke | 3 | 13 | 23 |
+| verso_steer | faults | 1 | 41 | 41 |
+| all | | 91 | 1344 (22.4 min) | 8,962 (149.4 min) |
 
-The runs add up to 149 minutes, under the budget of 170, and the longest is 22 minutes, under 40. The whole `.ci/run` took 28 minutes of wall time on 8 cores; the Python tests before the sign-off took 88 s of it (pytest's own count), and the Icarus tests and builds were not timed. On a machine with 2 cores signoff runs 2 at a time (`JOBS` is the core count), so the sign-off would take about 149 / 2 = 75 minutes plus the tests, within CI's two hours, if each run costs what it cost here. A Newton iteration of the whole circuit cost about 30 ms in this run and about 23 ms in the earlier runs of doc/run_time.md on the same machine, so the figures above carry that spread.
+The runs add up to 149 minutes, under the budget of 170, and the longest is 22 minutes, under 40. The whole `.ci/run` took 28 minutes of wall time on 8 cores; the Python tests before the sign-off took 86 s of it (pytest's own count), and the Icarus tests and builds were not timed. On a machine with 2 cores signoff runs 2 at a time (`JOBS` is the core count), so the sign-off would take about 149 / 2 = 75 minutes plus the tests, within CI's two hours, if each run costs what it cost here. A Newton iteration of the whole circuit cost about 30 ms in this run and about 23 ms in the earlier runs of doc/run_time.md on the same machine, so the figures above carry that spread.
 
 rank and sine dominate. Each holds the 65 latch drivers, the extracted core and the co-simulated logic, about 3,100 BSIM4 devices, and the clock edges and bridges set the time step. doc/run_time.md gives where the time goes and the settings chosen by measurement; one of them, the sine's chgtol, moves the sine's figures by more than their resolution and stands in signoff/pending.
 
