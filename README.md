@@ -18,7 +18,7 @@ dac_top (cells/dac_top.spice) holds exactly five blocks: bias_gen, array_core, d
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this version with an empty HOME and the locked limits beside it, whose lock check passed (`make test`: `signoff run` on signoff/array_core.toml, then on signoff/verso_steer.toml, 8 jobs on 8 cores). A clone with nothing beside it also passed, with the lock check not applicable, and gave the same figures. array_core is simulated from its extraction (wiring capacitance of the drawn layout) in every bench that holds it: sine, step, rank, unit_mismatch and core_settle. The other blocks are transistor schematics with junction areas and estimated wiring. The model, the calibration logic and the logic's flow are not built, so no figure comes from them.
+Every figure below comes from one run of `.ci/run` on a clean clone of this version with an empty HOME and the locked limits beside it, whose lock check passed (`make test`: `signoff run` on signoff/array_core.toml, then on signoff/verso_steer.toml, 8 jobs on 8 cores). A clone of the version before (the same decks, with the rank windows still written out in the measurement), with nothing beside it, also passed with the lock check not applicable, and gave the same figures. array_core is simulated from its extraction (wiring capacitance of the drawn layout) in every bench that holds it: sine, step, rank, unit_mismatch and core_settle. The other blocks are transistor schematics with junction areas and estimated wiring. The model, the calibration logic and the logic's flow are not built, so no figure comes from them.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
