@@ -8,12 +8,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from verso import measure, model, post
-from verso.spice_run import SpiceError, run_deck
+from verso import codes, measure, model, model_deck, post
+from verso.spice_run import SpiceRunError, run_deck
 from verso.waves import WaveformError, read_wrdata
 
 LSB_V = 0.78125e-3
 LOAD_OHMS = 50.0
+REFERENCE_V = 1.75              # cala level of the cell-current operating points
+LEVEL_LIMIT_LSB = 0.1
+SETTLED_SPAN = 1e-9
 CHARGE_UNITS = 31.75            # cells 32 to 64 of the charge and kick steps, in units
 HELD_UNITS = 32.0               # cells 0 to 31, on outp throughout the kick step
 FULL_UNITS = 63.75
@@ -73,6 +76,22 @@ def charge_parameters(folder, vdd, swing):
     return model.DrainCharge(near, far)
 
 
+# TRANSISTOR RECORD
+def settled(time, signal, edges, edge):
+    """Mean over the last ns before the edge after the one that launched the level."""
+    return measure.window_mean(time, signal, edges[edge + 1] - SETTLED_SPAN, edges[edge + 1])
+
+
+def record_codes(count):
+    """The code that the drivers take at each falling edge of the model's sine run, from edge 0."""
+    launched = [0] * count
+    for code, edge in model_deck.BINARY_EDGES.items():
+        launched[edge] = code
+    first = model_deck.SAMPLE_EDGE - model_deck.LEAD_IN
+    launched[first:] = codes.sine_codes(-model_deck.LEAD_IN, count - first)
+    return launched
+
+
 def main():
     parser = argparse.ArgumentParser(description="The model against the transistors on the cut-down sine")
     parser.add_argument("--swing", type=float, default=0.1, help="drain jump of the charge runs, V")
@@ -80,14 +99,44 @@ def main():
 
     folder = post.run_dir()
     vdd = post.supply_volts()
+    header, netlist = model_deck.signoff_files()
 
     # BLOCK RUNS
-    run_deck(ROOT / "benches/core_kick.sp", folder / "core_kick", outputs=["core_kick.txt", "core_kick_final.txt"])
-    run_deck(ROOT / "benches/core_charge.sp", folder / "core_charge",
-             outputs=["core_charge_plus.txt", "core_charge_minus.txt"])
+    run_deck(ROOT / "benches/core_kick.sp", folder / "core_kick", header, netlist,
+             outputs=("core_kick.txt", "core_kick_final.txt"))
+    run_deck(ROOT / "benches/core_charge.sp", folder / "core_charge", header, netlist,
+             outputs=("core_charge_plus.txt", "core_charge_minus.txt"))
     tau, kick = kick_parameters(folder / "core_kick", vdd)
     charge = charge_parameters(folder / "core_charge", vdd, args.swing)
-    post.figure("tau_ns", tau * 1e9)
+
+    # TRANSISTOR SINE
+    model_deck.simulate(folder, header, netlist)
+    cells = model_deck.read_cell_currents(folder / model_deck.CURRENTS)
+    waves = read_wrdata(folder / model_deck.WAVES)
+    time = waves.time
+    signal = waves.column("v(outp)") - waves.column("v(outn)")
+    edges = measure.falling_edges(time, waves.column("v(clk)"), vdd)
+    first = model_deck.SAMPLE_EDGE
+    last = first + model_deck.SAMPLES
+    if len(edges) < last + 1:
+        raise post.PostError(f"the record holds {len(edges)} falling clk edges, {last + 1} are needed")
+    launched = record_codes(last + 1)
+    start, period = measure.record_window(edges, first, 0.0, model_deck.SAMPLES)
+
+    # PARAMETERS
+    unary = np.array(cells.unary)
+    level = {code: settled(time, signal, edges, edge) for code, edge in model_deck.BINARY_EDGES.items()}
+    binary = np.array([level[0] - level[1], level[0] - level[2]]) / (2 * LOAD_OHMS)
+    mean_all = 0.5 * (cells.all_low + cells.all_high)
+    g_rel = cells.conductance / mean_all
+    output = model.Output(r_load=LOAD_OHMS, vdda=vdd, v_ref=REFERENCE_V, g_rel=g_rel, tau=tau)
+
+    post.figure("unit_ua", np.mean(unary) * 1e6)
+    post.figure("unit_sigma_pct", np.std(unary, ddof=1) / np.mean(unary) * 100)
+    post.figure("lsb1_units", binary[0] / np.mean(unary))
+    post.figure("lsb2_units", binary[1] / np.mean(unary))
+    post.figure("g_out_pct_per_v", g_rel * 100)
+    post.figure("tau_ns", output.tau * 1e9)
     post.figure("kick_slow_ppm", kick.k_slow * 1e6)
     post.figure("kick_slow_ns", kick.tau_slow * 1e9)
     post.figure("kick_fast_ppm", kick.k_fast * 1e6)
@@ -95,10 +144,37 @@ def main():
     post.figure("charge_near_ff", charge.near * 1e15)
     post.figure("charge_far_ff", charge.far * 1e15)
 
+    # MODEL
+    model_time, model_signal = model.held_output(launched, edges[:last + 1], unary, binary, output, kick, charge)
+    pairs = [(settled(model_time, model_signal, edges, edge), settled(time, signal, edges, edge))
+             for edge in range(first, last)]
+    worst = max(abs(a - b) for a, b in pairs) / LSB_V
+    post.figure("level_error_lsb", worst)
+    if worst > LEVEL_LIMIT_LSB:
+        raise post.PostError(
+            f"the model's settled levels differ from the record's by up to {worst:.3g} LSB, more than "
+            f"{LEVEL_LIMIT_LSB:g} LSB, so the two do not hold the same array"
+        )
+
+    # SPECTRA
+    held = launched[first:]
+    figures = {}
+    for name, (t, v) in (("transistor", (time, signal)), ("model", (model_time, model_signal))):
+        spectrum = measure.sfdr(t, v, start, period)
+        left = measure.residual(t, v, edges[first:last + 1], held, start, period)
+        figures[name] = spectrum.sfdr_db, left.largest_db
+        post.figure(f"sfdr_{name}_dbc", spectrum.sfdr_db)
+        post.figure(f"residual_{name}_dbc", left.largest_db)
+        post.figure(f"residual_{name}_bin", left.largest_bin)
+        post.figure(f"residual_{name}_rms_lsb", left.rms / LSB_V)
+    post.figure("sfdr_gap_db", abs(figures["model"][0] - figures["transistor"][0]))
+    post.figure("residual_gap_db", abs(figures["model"][1] - figures["transistor"][1]))
+    post.note("sfdr_gap_db compares figures that sit on the quantization floor of the 64 codes at tt")
+
 
 if __name__ == "__main__":
     try:
         post.run(main)
-    except (SpiceError, model.ModelError, WaveformError, measure.MeasurementError) as error:
+    except (SpiceRunError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
