@@ -2,6 +2,7 @@
 package verso_steer_pkg;
 
   localparam int UNARY_CELLS = 63;
+  localparam int STACK_DEPTH = 6;     // ranges waiting in the calibration sort
 
   typedef enum logic [1:0] {
     RANK_TIE   = 2'b00,

@@ -23,15 +23,24 @@
 
   verso_steer_ctrl dut (.*);
 
-  // Rising edges at 5, 15, 25 ns and so on.
-  always #5 clk = !clk;
+  // Rising edges at 5, 15, 25 ns and so on. Constants rather than !clk spare
+  // Icarus a variable read at each edge of long runs.
+  initial
+    forever begin
+      #5 clk = 1'b1;
+      #5 clk = 1'b0;
+    end
 
   initial $timeformat(-9, 1, " ns", 0);
 
   // A sequence that never finishes fails instead of hanging the run.
+`ifndef WATCHDOG_NS
+`define WATCHDOG_NS 200000
+`endif
+
   initial begin
-    #200000;
-    check(1'b0, "watchdog expired after 200 us");
+    #(`WATCHDOG_NS);
+    check(1'b0, $sformatf("watchdog expired after %0d ns", `WATCHDOG_NS));
     finish_test();
   end
 

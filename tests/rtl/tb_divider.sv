@@ -46,7 +46,7 @@ module tb_divider;
 
   // Records the free-running divider count that each start edge interrupts.
   always @(posedge clk)
-    if (dut.start)
+    if (dut.pair_start)
       phase_seen[dut.tick[3:0]] = 1'b1;
 
   initial begin

@@ -79,12 +79,16 @@ module tb_pair;
     offset = -0.003 * unit;
     pair_case(6'd21, 6'd20, 1'b0, 1'b0, RANK_TIE);
 
-    // CAL_START STARTS NOTHING
-    @(negedge clk);
+    // CAL_START DURING A PAIR IS IGNORED
+    pulse_test_go(6'd5, 6'd9);
+    wait (cal_busy === 1'b1);
+    repeat (10) @(negedge clk);
     cal_start = 1'b1;
+    wait (test_done === 1'b1);
+    check(test_first === 1'b1 && test_second === 1'b0, "pair disturbed by cal_start");
     repeat (40) begin
       @(negedge clk);
-      check(cal_busy === 1'b0 && comp_clk === 1'b0 && sel_a === '0, "cal_start started a sequence");
+      check(cal_busy === 1'b0 && comp_clk === 1'b0 && sel_a === '0, "cal_start during a pair started a sequence");
     end
     cal_start = 1'b0;
     finish_test();

@@ -1,6 +1,8 @@
 // Reset test: no controller output may be unknown during or after reset.
 `timescale 1ns / 1ps
 
+`define WATCHDOG_NS 1000000
+
 module tb_reset;
   `include "harness.svh"
 
@@ -9,11 +11,17 @@ module tb_reset;
 
   assign outputs = {on, sel_a, sel_b, clk_en, comp_clk, cal_busy, test_done, test_first, test_second};
 
+  // Cells rank in four levels of 16 by index, so the sort after reset ties,
+  // splits, stacks a range and pops it. Most of its registers have no reset.
+  always @(posedge comp_clk)
+    q <= #8 ($clog2(sel_a) / 16 > $clog2(sel_b) / 16);
+
   task automatic count_unknowns(input string when);
     int bad = 0;
-    for (int i = 0; i < $bits(outputs); i++)
-      if ($isunknown(outputs[i]))
-        bad++;
+    if ($isunknown(outputs))
+      for (int i = 0; i < $bits(outputs); i++)
+        if ($isunknown(outputs[i]))
+          bad++;
     unknowns += bad;
     check(bad == 0, $sformatf("%0d unknown output bits %s", bad, when));
   endtask
@@ -52,6 +60,22 @@ module tb_reset;
         count_unknowns("after reset release");
       end
     join
+
+    // CALIBRATION AFTER RESET
+    @(negedge clk);
+    cal_start = 1'b1;
+    repeat (3) @(negedge clk);
+    cal_start = 1'b0;
+    check(cal_busy === 1'b1, "calibration did not start");
+    while (cal_busy !== 1'b0) begin
+      @(negedge clk);
+      count_unknowns("during a calibration");
+    end
+    for (int m = 0; m < 64; m++) begin
+      code = {6'(m), 2'b11};
+      @(negedge clk);
+      count_unknowns("reading the new map");
+    end
     $display("reset_unknowns = %0d", unknowns);
     finish_test();
   end
