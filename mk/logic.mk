@@ -3,7 +3,7 @@ LOGIC_KIT_MODELS := -l $(LOGIC_KIT_VERILOG)/primitives.v -l $(LOGIC_KIT_VERILOG)
 LOGIC_RTL := rtl/verso_steer_pkg.sv rtl/verso_steer_ctrl.sv
 LOGIC_BUILD := build/rtl
 
-.PHONY: rtl synth test-rtl
+.PHONY: rtl synth test-rtl cal-vectors
 
 rtl: $(LOGIC_BUILD)/verso_steer_cosim.vvp $(LOGIC_BUILD)/code_source.so benches/logic_cosim.spice
 
@@ -24,6 +24,10 @@ benches/stim/code_patterns.vh: scripts/logic/make_code_patterns.py
 
 benches/logic_cosim.spice: scripts/logic/make_cosim_spice.py rtl/verso_steer_cosim.sv
 	python3 $< --output $@
+
+# Committed, and remade only on request: the logic bench compares the RTL with this file.
+cal-vectors:
+	python3 scripts/logic/make_cal_vectors.py --output tests/cases/cal_vectors.txt
 
 synth: $(LOGIC_BUILD)/verso_steer_ctrl.syn.v
 

@@ -1,8 +1,8 @@
 # Controller logic
 
-verso_steer_ctrl (rtl/verso_steer_ctrl.sv) holds the input register, the code decoder, the thermometer-to-cell map and the pair-comparison sequencer. Everything runs on the rising edge of the bench clock clk, and every output comes straight from a flop, so the outputs move only just after a rising edge. The latch drivers capture on[] at the following falling edge, which gives the logic half a period (5 ns) of setup and of hold.
+verso_steer_ctrl (rtl/verso_steer_ctrl.sv) holds the input register, the code decoder, the thermometer-to-cell map, the pair-comparison sequencer and the calibration, a quick-sort of the 63 unary cells followed by 1F1D into the map. Everything runs on the rising edge of the bench clock clk, and every output comes straight from a flop, so the outputs move only just after a rising edge. The latch drivers capture on[] at the following falling edge, which gives the logic half a period (5 ns) of setup and of hold.
 
-In this first version the test pins drive the sequencer and nothing writes the map but reset. The quick-sort and 1F1D will write pos[] and start comparisons from cal_start. The tie rule that they will use is already in the package verso_steer_pkg as `pair_rank(first, second)`.
+The test pins and the calibration share the pair sequencer. The tie rule of both is `pair_rank(first, second)` in the package verso_steer_pkg, which also holds the cell count and the depth of the sort's range stack.
 
 ## Ports
 
@@ -11,16 +11,16 @@ In this first version the test pins drive the sequencer and nothing writes the m
 | clk | 1 | in | bench clock, 100 MHz |
 | rst_n | 1 | in | asynchronous reset, low active |
 | code | 8 | in | DAC code, registered at every rising edge |
-| cal_start | 1 | in | reserved for the calibration sequence, starts nothing yet |
+| cal_start | 1 | in | a rise, sampled on clk, starts a calibration |
 | test_go | 1 | in | a rise, sampled on clk, starts one pair comparison |
 | test_a, test_b | 6 | in | the pair to compare, cells 0 to 62 |
 | q | 1 | in | comparator RS latch output, high when the calA cell carries more current |
 | on | 65 | out | on[62:0] unary cells, on[63] the 1-LSB cell (code[0]), on[64] the 2-LSB cell (code[1]) |
 | sel_a, sel_b | 63 | out | one-hot selects of the cells on calA and calB |
-| clk_en | 1 | out | low while a comparison runs, so the array is quiet |
-| comp_clk | 1 | out | clk/16 for the comparator, low while idle |
-| cal_busy | 1 | out | high while a comparison runs |
-| test_done | 1 | out | high from the end of a comparison until the next start |
+| clk_en | 1 | out | low while a pair test or a calibration runs, so the array is quiet |
+| comp_clk | 1 | out | clk/16 for the comparator during a comparison, low otherwise |
+| cal_busy | 1 | out | high while a pair test or a calibration runs |
+| test_done | 1 | out | high from the end of a pair test until the next start |
 | test_first, test_second | 1 | out | q with test_a on calA, and q after the swap |
 
 All outputs are known from the first nanosecond of reset, with on, sel_a, sel_b, comp_clk, cal_busy and the test results low and clk_en high.
@@ -29,11 +29,13 @@ All outputs are known from the first nanosecond of reset, with on, sel_a, sel_b,
 
 A code sampled at rising edge k is decoded at edge k + 1. Unary cell c is on when pos[c] < code[7:2], and the two binary bits pass through the same two flops, so all 65 bits change together just after edge k + 1. The latch drivers launch them into the analog output at the falling edge after that.
 
-The map pos[] resets to pos[c] = c, so the decoder is a plain thermometer decoder until a calibration writes the map. The map and the select registers run on a kit clock gate (sky130_fd_sc_hd__dlclkp_1) whose enable is the start condition or cal_busy. In mission mode it stays closed, and the flops that toggle are the input register, on[], the free-running divider and a few control flops.
+The map pos[] resets to pos[c] = c, so the decoder is a plain thermometer decoder until a calibration writes the map.
+
+Only the input register with its two edge-detect flops, the free-running divider, comp_clk and on[] are clocked at every edge (99 flops). All other registers, the map, the sort, the selects and the sequencer's state among them, run on a kit clock gate (sky130_fd_sc_hd__dlclkp_1). Its enable is high only before the edges at which those registers change: a start of a pair test or of a calibration, the swap and the release of a pair, and every step of the sort except the wait for the comparator. It stays closed in mission mode, and during a comparison it opens for three edges of 265. The closed gate also keeps Icarus fast, because a clocked block whose clock stands still costs it nothing.
 
 ## Pair comparison
 
-The edges below are rising clk edges, counted from the select edge S. test_go is sampled by the input register at S - 1, and a sampled rise starts a comparison at S. A rising test_go during a comparison is ignored.
+The edges below are rising clk edges, counted from the select edge S. test_go is sampled by the input register at S - 1, and a sampled rise starts a comparison at S if cal_busy is low. A rise of test_go or of cal_start during a comparison is ignored.
 
 | Edge | Action |
 |---|---|
@@ -50,15 +52,49 @@ The comparator evaluates on the rising comp_clk edge and its RS latch holds q. T
 
 The pair rule is: first and second decisions (1, 0) rank test_a above test_b, (0, 1) below, and (1, 1) or (0, 0) are a tie.
 
+## Calibration
+
+A rise of cal_start is sampled by the input register like test_go, and starts a calibration at the next edge C if cal_busy is low. cal_busy goes high and clk_en low at C, and both stay so until the new map is written, so the array is quiet throughout. While cal_busy is high the test pins are ignored: a test_go rise starts nothing, and neither does a test_go that is still high when the calibration ends. A second cal_start rise is ignored too. If rises of cal_start and test_go are sampled at the same edge, the calibration starts and the test does not. The calibration leaves test_done, test_first and test_second as they were.
+
+Every calibration sorts from the list of cells 0 to 62 in index order, so a second cal_start redoes the whole sort and rewrites the map, whatever map it replaces.
+
+| Step | Edges | Action |
+|---|---|---|
+| fill | C + 1 to C + 63 | list[k] = k |
+| setup | 1 | the pivot is the cell at the middle position (low + high) / 2 of the range [low, high] |
+| compare | 265 for each other entry of the range, 1 at the pivot | each entry in list order is compared with the pivot as one pair: its cell on calA and the pivot's on calB, then swapped, with the timing of a pair test, and pair_rank gives below, tie or above |
+| copy back | 1 for each tied or greater entry | the tied entries, then the greater ones, go back into the list behind the lesser ones |
+| next | 1 | the next range is chosen, or one is taken from the stack |
+| map | 63 | 1F1D: thermometer position k takes list entry k / 2 for even k and 62 - (k - 1) / 2 for odd k, so pos[list[entry]] = k |
+| finish | 1 | cal_busy low and clk_en high, with on[] already showing the new map |
+
+A select follows the release of the previous pair by one edge, so the comparisons of a range start 265 cycles apart, 266 across the pivot. The first select comes at C + 65.
+
+The partition keeps order within each class. Entries below the pivot go straight back into the list at the front of the range, because every position they fill has already been compared. Tied entries, the pivot among them at its own place in list order, are parked in a second array from the front of the range, and greater entries from its back. After the last comparison the tied run, and then the greater run read backwards, are copied back behind the lesser entries. The range then holds the lesser cells, the tied cells and the greater cells, each in its earlier list order, so tied cells stay in index order.
+
+The lower part of the range is [low, low + nless - 1] and the upper part [high - ngreater + 1, high]. A part of fewer than two entries is finished. If both parts have two or more, the larger is pushed on the range stack and the smaller is sorted next, the lower one when they are equal in size. If only one has, it is sorted next. Otherwise the top of the stack is popped, and an empty stack ends the sort. A range sorted next is at most half of its parent, so a 63-cell sort never stacks more than four of the six entries.
+
+A calibration takes 265 cycles for each comparison and about 130 more for the fill and the map, besides a few cycles for each range and one for each copied entry: 16,624 cycles (166 us) when every pair ties (62 comparisons), 0.69 ms for a sorted array (258 comparisons), about 0.93 ms for a typical array (350) and 5.2 ms at most (1953).
+
+| Register | Bits | Reset |
+|---|---|---|
+| pos[0:62], the map | 63 x 6 | pos[c] = c |
+| list[0:62], cells in sort order | 63 x 6 | none, filled at every start |
+| copy[0:62], parked tied and greater cells | 63 x 6 | none |
+| range stack, {low, high} | 6 x 12 | none, its depth cleared at every start |
+| low, high, pivot, three parking pointers, copy-back pointer | 7 x 6 | none, set before use |
+| sort state, entry index, first decision | 4 + 6 + 1 | idle |
+
 ## Size
 
 Yosys maps the controller onto sky130_fd_sc_hd at tt (`make synth`, build/rtl/verso_steer_ctrl.syn.v).
 
 | Version | Cells | Flops | Clock gates |
 |---|---|---|---|
-| decoder, map and pair sequencer | 825 | 230 | 1 |
+| decoder, constant map and pair sequencer | 825 | 230 | 1 |
+| with the calibration, this version | 4613 | 1494 | 1 |
 
-The architecture's bound is 6000 cells. In this version pos[] is constant, so Yosys folds the map into the decoder and the 378 map flops are not counted yet.
+The architecture's bound is 6000 cells. Of the 1494 flops, 873 are enable flops (sky130_fd_sc_hd__edfxtp_1) holding the list, the copy, the stack and the sort pointers, and 621 have a reset, 378 of them the map. Each of the list, the copy and the map has a single write port, so it needs one address decoder. An earlier form that wrote the list from each step of the sort separately took 7852 cells.
 
 ## Co-simulation in ngspice
 
@@ -102,16 +138,69 @@ The clock in the OpenSTA script is virtual, so the flops' clock pins take their 
 
 ## Tests
 
-`make test-rtl` compiles and runs the Icarus testbenches in tests/rtl/ and prints `N passed, M failed` for each and in total. Each bench also fails on a 200 us watchdog.
+`make test-rtl` compiles and runs the Icarus testbenches in tests/rtl/ and prints `N passed, M failed` and the run time for each, and the total. Each bench also fails on a watchdog (200 us, 1 ms for tb_reset, 2 s for tb_calibrate).
 
 | Bench | Checks |
 |---|---|
-| tb_reset | no unknown output during reset with unknown inputs, reset values, no unknown output over 400 cycles with a pair comparison after reset |
+| tb_calibrate | 200 calibrations against the model's vectors, described below |
+| tb_reset | no unknown output during reset with unknown inputs, reset values, no unknown output over 400 cycles with a pair comparison after reset, nor through a calibration after it (121 comparisons that tie, split, stack a range and pop it) and the read-back of its map |
 | tb_divider | comparisons started at all 16 phases of the free-running divider; each comp_clk edge at 16k cycles after its select, eight edges a decision, both kept decisions from the edge 128 cycles after the select, comp_clk low while idle |
 | tb_decoder | every code 0 to 255 decoded with the identity map two edges after it is set, and on[] moving only just after a rising edge |
-| tb_pair | a comparator model with made-up cell currents and offset: cells 5 and 9 in both orders, ties of both signs inside the dead zone, the selects and clk_en during each decision, the pair rule, cal_start starting nothing |
+| tb_pair | a comparator model with made-up cell currents and offset: cells 5 and 9 in both orders, ties of both signs inside the dead zone, the selects and clk_en during each decision, the pair rule, a cal_start rise during a pair starting nothing |
 
-tb_reset, tb_decoder and tb_pair also run on the synthesised netlist. tb_divider reads internal registers and runs on the RTL only. `run_rtl_tests.py --figures` also prints `own_failures` and `reset_unknowns` for the logic bench of signoff. The count is named so because these benches check against their own reference functions, while the `logic_bench` row wants the model's vectors, which do not exist yet.
+tb_reset, tb_decoder, tb_pair and tb_calibrate also run on the synthesised netlist, tb_calibrate on its first two vectors only. tb_divider reads internal registers and runs on the RTL only.
+
+### Calibration bench
+
+tests/cases/cal_vectors.txt is written by scripts/logic/make_cal_vectors.py (`make cal-vectors`, seed 63) and committed with it. For each of its 200 vectors it holds 63 integer cell values, a signed integer offset, and the map pos[0:62], the comparison count and the stack depth that the quick-sort and 1F1D of verso/model.py give with `Comparator(r_cal=1, offset_v=offset)`. The bench's comparator answers q = (value[calA cell] - value[calB cell] + offset > 0), the same decision, so a positive offset ties differences of less than the offset and a negative one ties differences up to its size.
+
+| Vectors | Content |
+|---|---|
+| 0 to 9 | every cell equal, a sorted and a reversed array of distinct values, a dead zone wider than every difference at a positive and at a negative offset, two values only, steps of 3 at offsets 3 and -3, two drawn arrays at offsets 4 and -4 |
+| 10 to 79 | 1000 (1 + 0.022 z) rounded, offsets -12 to 12 |
+| 80 to 189 | 2, 4, 8 or 16 values, so many exact duplicates, offsets -1 to 1 |
+| 190 to 199 | twice a permutation of 0 to 62, no ties, offsets -1 to 1 |
+
+The set holds 65 positive, 92 negative and 43 zero offsets, 12 vectors in which every pair ties, 32,554 comparisons, and stacks up to four deep.
+
+For every vector tb_calibrate pulses cal_start and checks:
+- cal_busy high and clk_en low from the second edge after cal_start until the end, and clk_en the inverse of cal_busy at every change
+- every pair inside the calibration, with two different cells one-hot on sel_a and sel_b, swapped 1320 ns and eight comp_clk edges after the select and released 1320 ns and eight edges after the swap
+- the number of comparisons against the model's
+- test_done, test_first and test_second unchanged
+- the map, read through the ports: codes 0 to 63 with varying low bits must turn on exactly the cells whose model position is below code[7:2], and the binary cells must follow code[1:0]
+
+The comparator model answers the inverse of the true decision at the first seven comp_clk edges after a select, as an unsettled cal line could, and the true one at the eighth. q moves 8 ns after each edge and holds between edges, 22 ns before the logic samples it. The DUT is reset before vectors 0, 16, 32 and so on, so the other vectors start from the previous map. In vectors 1, 8, 15 and so on a test_go pulse comes about 700 cycles into the calibration, a second cal_start rise and a test_go rise follow 300 cycles later, and test_go is held high past the end. None of them may start a pair.
+
+A vector that fails any check counts once in `map_failures`. A missing, garbled or short vector file counts in `file_failures`, and the bench prints both with `vectors`, `comparisons` and `cycles`.
+
+### Figures for signoff
+
+`run_rtl_tests.py --figures` prints:
+- `failures` for the logic_bench row, the sum of map_failures and file_failures of the calibration runs on the RTL and the netlist. A run that did not finish or printed no counts adds one, and so does a calibration run that ran another number of vectors than it was given or failed a check outside its counts. The script also reads the vector file itself and adds one for a garbled file or one of fewer than 200 vectors.
+- `reset_unknowns` for the logic_reset row, the most unknown output bits that tb_reset counted on the RTL or the netlist, or 1 for a run that printed no count
+- `own_failures`, the failed checks of the other benches, which check against their own reference functions
+- `calibration_vectors`, `calibration_comparisons`, `calibration_cycles` and `calibration_seconds` of the RTL calibration run
+
+The command exits non-zero on any failed check.
+
+The run of `python3 scripts/logic/run_rtl_tests.py --figures --netlist build/rtl/verso_steer_ctrl.syn.v` on this version, on a shared 8-core machine:
+
+| Run | Checks | Simulated | Wall time |
+|---|---|---|---|
+| tb_calibrate, RTL | 1632 passed, 0 failed | 200 vectors, 32,554 comparisons, 8,697,229 cycles | 49.2 s |
+| tb_calibrate, netlist | 20 passed, 0 failed | 2 vectors, 320 comparisons, 85,566 cycles | 11.0 s |
+| tb_reset, RTL and netlist | 32788 passed each | 32,788 cycles | 0.9 s and 5.5 s |
+| the other benches, RTL and netlist | all passed | | 4.6 s |
+| all | 73603 passed, 0 failed | | 72 s |
+
+It printed failures = 0, reset_unknowns = 0 and own_failures = 0. Icarus spends about 5.7 us a cycle on the RTL and about 130 us on the netlist, start-up included. The RTL keeps that low: the per-cell comparators of the decoder are continuous assignments, the pins are registered as one word, and the gated registers cost nothing between the steps of the sort. Most of the rest is Icarus reading variables in the one block that runs at every edge, and the clock itself.
+
+tests/faults/tie_order.patch is a planted fault for signoff: it copies the tied cells back in reverse list order. On a scratch copy with the patch applied the same command printed failures = 188, one for every vector but the twelve in which no cell ties with a pivot, and without it failures = 0.
+
+### Python tests
+
+tests/test_cal_vectors.py checks the committed vectors against their generator, known answers of the model through the generator (every cell equal and the sorted array give the identity order, the sorted and reversed arrays 258 comparisons and a stack of four, and the tie edge of an offset of either sign), that the reader refuses eight kinds of garbled file, the failure count of a run (missing, garbled and short counts are failures), and tb_calibrate itself on one-vector files: a right file passes, a map with two cells exchanged or a comparison count one short gives one failure, and a garbled, empty, headless, unterminated or missing file fails.
 
 tests/test_code_patterns.py checks the tables against their formulas, the committed include against its generator, and what code_source puts out over 200 edges of each pattern in Icarus. tests/test_logic_cosim_spice.py checks the committed subcircuits against their generator, the bit order of the d_cosim vectors, and that a port wider than 32 bits or a missing port is refused.
 
@@ -119,11 +208,11 @@ tests/test_logic_power.py checks the power script: a missing VCD, three garbled 
 
 ## Benches
 
-The figures below come from `signoff sim signoff/verso_steer.toml logic_smoke logic_pair --corner tt`. The rows cosim_code and cosim_pair_selects hold two of them in every signoff run. The tdelay sweep and the CPU times were measured on plain ngspice copies of the smoke deck.
+The figures below come from `signoff sim signoff/verso_steer.toml logic_smoke logic_pair --corner tt`, run again on this version with the same results. The rows cosim_code and cosim_pair_selects hold two of them in every signoff run. The tdelay sweep and the CPU times were measured on plain ngspice copies of the smoke deck with the version before the calibration and were not run again.
 
 | Deck | Content | Figures at tt |
 |---|---|---|
 | benches/logic_smoke.sp | sine codes from code_source into the logic, 170 ns | logic_smoke_on_count = 23, logic_smoke_code = 90 and logic_smoke_top_cell = 21 at the launch of sample 5 (160.05 ns), logic_smoke_delay_ns = 0.406 from the clk edge to on22 |
 | benches/logic_pair.sp | test_a = 5, test_b = 9, q high through the first decision and low through the second | logic_pair_first = 1, logic_pair_second = 0, logic_pair_done_ns = 2705.5, logic_pair_decide_first_ns and logic_pair_decide_second_ns = 1280, logic_pair_selects_ok = 1 |
 
-With tdelay set to 0.05 ns and 4 ns the smoke deck gives a delay of 0.156 ns and 4.106 ns and the same code. Run by ngspice on one thread from the deck that signoff writes, the smoke deck takes about 3 s of CPU time (2.4 s to 3.1 s user and 0.35 s system over three runs, 0.36 s of it start-up) and the pair deck about 6 s. Most of it is the 10 ps and 100 ps step limits with 225 bridges, so a bench should not set a smaller step than its analog part needs. The logic power estimate is 0.53 mW for the smoke run over 40 ns to 160 ns (mission mode) and 1.05 mW for the pair run over 70 ns to 2700 ns (clock gate open).
+With tdelay set to 0.05 ns and 4 ns the smoke deck gives a delay of 0.156 ns and 4.106 ns and the same code. Run by ngspice on one thread from the deck that signoff writes, the smoke deck takes about 3 s of CPU time (2.4 s to 3.1 s user and 0.35 s system over three runs, 0.36 s of it start-up) and the pair deck about 6 s. Most of it is the 10 ps and 100 ps step limits with 225 bridges, so a bench should not set a smaller step than its analog part needs. The logic power estimate on this version's netlist is 0.78 mW for the smoke run over 40 ns to 160 ns (mission mode) and 0.47 mW for the pair run over 70 ns to 2700 ns. The netlist before the calibration gave 0.53 mW and 1.05 mW for the same two VCDs. Mission mode costs more because the decoder now compares every code with a map held in flops, where the constant map had folded it into a thermometer decoder. The pair costs less because the clock gate now opens for three edges of the pair, not for all of them.
