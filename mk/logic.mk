@@ -5,7 +5,8 @@ LOGIC_BUILD := build/rtl
 
 .PHONY: rtl synth test-rtl
 
-rtl: $(LOGIC_BUILD)/verso_steer_cosim.vvp $(LOGIC_BUILD)/code_source.so benches/logic_cosim.spice
+rtl: $(LOGIC_BUILD)/verso_steer_cosim.vvp $(LOGIC_BUILD)/code_source.so $(LOGIC_BUILD)/on_source.so \
+	benches/logic_cosim.spice
 
 $(LOGIC_BUILD)/verso_steer_cosim.vvp: $(LOGIC_RTL) rtl/verso_steer_cosim.sv
 	mkdir -p $(@D)
@@ -18,6 +19,13 @@ $(LOGIC_BUILD)/code_source.so: benches/stim/code_source.v benches/stim/code_patt
 	cd $(LOGIC_BUILD) && ngspice -b vlnggen -- -I$(CURDIR)/benches/stim $(CURDIR)/benches/stim/code_source.v \
 		> vlnggen.log 2>&1
 	test -f $@ || { cat $(LOGIC_BUILD)/vlnggen.log; false; }
+
+$(LOGIC_BUILD)/on_source.so: benches/stim/on_source.v benches/stim/code_patterns.vh
+	mkdir -p $(@D)
+	rm -rf $@ $(LOGIC_BUILD)/on_source_obj_dir
+	cd $(LOGIC_BUILD) && ngspice -b vlnggen -- -I$(CURDIR)/benches/stim $(CURDIR)/benches/stim/on_source.v \
+		> on_source.vlnggen.log 2>&1
+	test -f $@ || { cat $(LOGIC_BUILD)/on_source.vlnggen.log; false; }
 
 benches/stim/code_patterns.vh: scripts/logic/make_code_patterns.py
 	python3 $< --output $@
