@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from verso import model, post
-from verso.spice_run import SpiceError, run_deck
+from verso.spice_run import SpiceRunError, run_deck, signoff_files
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", re.MULTILINE)
 
@@ -29,9 +29,10 @@ RUNS = (
 CAL_OHMS = 10e3
 
 
-def block_figures(name, deck, output, post_command, folder):
+def block_figures(name, deck, output, post_command, folder, header, netlist):
     run_folder = folder / name
-    run_deck(ROOT / deck, run_folder, outputs=[output])
+    run_folder.mkdir(exist_ok=True)
+    run_deck(ROOT / deck, run_folder, header, netlist, outputs=[output], name=name)
     environment = dict(os.environ, SIGNOFF_DIR=str(run_folder))
     command = [sys.executable] + [str(ROOT / part) if part.endswith(".py") else part for part in post_command.split()]
     done = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT)
@@ -61,7 +62,9 @@ def main():
     args = parser.parse_args()
 
     folder = post.run_dir()
-    figures = {name: block_figures(name, deck, output, command, folder) for name, deck, output, command in RUNS}
+    header, netlist = signoff_files()
+    figures = {name: block_figures(name, deck, output, command, folder, header, netlist)
+               for name, deck, output, command in RUNS}
 
     # PARAMETERS
     sigma_pct = need(figures["unit_mismatch"], "unit_mismatch", "sigma_pct")
@@ -92,6 +95,6 @@ def main():
 if __name__ == "__main__":
     try:
         post.run(main)
-    except (SpiceError, model.ModelError) as error:
+    except (SpiceRunError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

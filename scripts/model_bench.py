@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from verso import codes, measure, model, model_deck, post
-from verso.spice_run import SpiceRunError, run_deck
+from verso.spice_run import SpiceRunError, run_deck, signoff_files
 from verso.waves import WaveformError, read_wrdata
 
 LSB_V = 0.78125e-3
@@ -99,13 +99,13 @@ def main():
 
     folder = post.run_dir()
     vdd = post.supply_volts()
-    header, netlist = model_deck.signoff_files()
+    header, netlist = signoff_files()
 
     # BLOCK RUNS
-    run_deck(ROOT / "benches/core_kick.sp", folder / "core_kick", header, netlist,
-             outputs=("core_kick.txt", "core_kick_final.txt"))
-    run_deck(ROOT / "benches/core_charge.sp", folder / "core_charge", header, netlist,
-             outputs=("core_charge_plus.txt", "core_charge_minus.txt"))
+    for name, outputs in (("core_kick", ("core_kick.txt", "core_kick_final.txt")),
+                          ("core_charge", ("core_charge_plus.txt", "core_charge_minus.txt"))):
+        (folder / name).mkdir(exist_ok=True)
+        run_deck(ROOT / "benches" / f"{name}.sp", folder / name, header, netlist, outputs=outputs, name=name)
     tau, kick = kick_parameters(folder / "core_kick", vdd)
     charge = charge_parameters(folder / "core_charge", vdd, args.swing)
 
