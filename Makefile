@@ -10,6 +10,7 @@ all: deps netlists rtl synth layout
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # SET-UP
 deps: build/.deps
