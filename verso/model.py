@@ -401,7 +401,8 @@ def held_output(codes, launches, unary, binary, output, kick=NO_KICK, charge=NO_
         if move != 0.0:
             delta += move * kick.response(elapsed)
         if area != 0.0:
-            pulses += np.where(elapsed >= 0, area / output.tau * np.exp(-np.maximum(elapsed, 0) / output.tau), 0.0)
+            after = np.maximum(elapsed, 0.0)
+            pulses += area * after / output.tau ** 2 * np.exp(-after / output.tau)
     held = levels[np.clip(np.searchsorted(launches, time, side="right") - 1, 0, len(levels) - 1)]
     return time, signal + held * delta + pulses
 
