@@ -44,22 +44,27 @@ def read_print(path, names):
 
 
 # SETTLING AND KICK
-def kick_parameters(folder, vdd):
-    waves = read_wrdata(folder / "core_kick.txt")
-    time = waves.time
+def kick_run(folder, held, vdd):
+    waves = read_wrdata(folder / f"core_kick_{held}.txt")
+    final = read_print(folder / f"core_kick_final_{held}.txt", ("v(outp)", "v(outn)"))
     outp, outn = waves.column("v(outp)"), waves.column("v(outn)")
-    signal = outp - outn
-    final = read_print(folder / "core_kick_final.txt", ("v(outp)", "v(outn)"))
-    # The kick is fitted up to 2 ns before the gates step back.
-    launch = measure.falling_edges(time, waves.column("v(gp32)"), vdd)[0]
-    release = measure.rising_edges(time, waves.column("v(gp32)"), vdd)[0] - 2e-9
-    before = (time > launch - 2e-9) & (time < launch - 0.1e-9)
-    initial_p, initial_n = np.mean(outp[before]), np.mean(outn[before])
-    final_p, final_n = final["v(outp)"], final["v(outn)"]
+    launch = measure.falling_edges(waves.time, waves.column("v(gp32)"), vdd)[0]
+    initial_p = measure.window_mean(waves.time, outp, launch - 2e-9, launch - 0.1e-9)
+    initial_n = measure.window_mean(waves.time, outn, launch - 2e-9, launch - 0.1e-9)
+    return waves.time, outp - outn, launch, (initial_p, initial_n), (final["v(outp)"], final["v(outn)"])
 
-    tau = model.fit_settling(time, signal, launch, initial_p - initial_n, final_p - final_n)
+
+def kick_parameters(folder, vdd):
+    """tau from the step from code 0 to 128, which ends where a common change of the cell currents
+    leaves no trace, and the kick from the step from 128 to 255 less that step's own settling."""
+    time, signal, launch, initial, final = kick_run(folder, 0, vdd)
+    tau = model.fit_settling(time, signal, launch, initial[0] - initial[1], final[0] - final[1])
+    settling = signal - (final[0] - final[1])
+
+    kick_time, kick_signal, kick_launch, (initial_p, initial_n), (final_p, final_n) = kick_run(folder, 1, vdd)
+    own = np.interp(kick_time - kick_launch + launch, time, settling, left=settling[0], right=0.0)
     move = FULL_UNITS * final_p - (HELD_UNITS * initial_p + CHARGE_UNITS * initial_n)
-    kick = model.fit_kick(time, signal, launch, final_p - final_n, move, stop=release)
+    kick = model.fit_kick(kick_time, kick_signal - own, kick_launch, final_p - final_n, move)
     return tau, kick
 
 
@@ -102,7 +107,8 @@ def main():
     header, netlist = signoff_files()
 
     # BLOCK RUNS
-    for name, outputs in (("core_kick", ("core_kick.txt", "core_kick_final.txt")),
+    for name, outputs in (("core_kick", ("core_kick_1.txt", "core_kick_final_1.txt", "core_kick_0.txt",
+                                         "core_kick_final_0.txt")),
                           ("core_charge", ("core_charge_plus.txt", "core_charge_minus.txt"))):
         (folder / name).mkdir(exist_ok=True)
         run_deck(ROOT / "benches" / f"{name}.sp", folder / name, header, netlist, outputs=outputs, name=name)
