@@ -290,14 +290,30 @@ module verso_steer_ctrl
     endcase
 
   // CELL MAP
+  // Each entry is written one cycle after its read of the list, so the list's read multiplexer and
+  // the map's write decoder fall in separate cycles. The last entry is written as cal_busy falls.
   logic [UNARY_CELLS-1:0][5:0] pos;
+  logic                        map_write;
+  logic [5:0]                  map_cell;
+  logic [5:0]                  map_position;
+
+  always_ff @(posedge cal_clk or negedge rst_n)
+    if (!rst_n) begin
+      map_write    <= 1'b0;
+      map_cell     <= '0;
+      map_position <= '0;
+    end else begin
+      map_write    <= cal_state == CAL_MAP;
+      map_cell     <= list_cell;
+      map_position <= index;
+    end
 
   always_ff @(posedge cal_clk or negedge rst_n)
     if (!rst_n)
       for (int c = 0; c < UNARY_CELLS; c++)
         pos[c] <= 6'(c);
-    else if (cal_state == CAL_MAP)
-      pos[list_cell] <= index;
+    else if (map_write)
+      pos[map_cell] <= map_position;
 
   // DECODER
   // One comparator per cell as a continuous assignment, so a simulator
