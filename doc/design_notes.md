@@ -51,3 +51,12 @@ Failures met while drawing array_core, with their cause and fix. Figures are fro
 - **Dummy ring off point symmetry.** The top dummy row sat at 11.7 um against the 11.8 um that mirrors the bottom row about the source centre, so the dummies were 0.05 um off the symmetry of the halves. The top dummy row and its rail are now placed as mirrors of the bottom ones, and everything above them moved up by 0.23 um.
 - **Magic log of 2 MB.** Every `box` call printed the box, which made the build log too large to read. The script uses `box values`.
 - **Driver bench on the whole core.** With array_core in place of the single switch quad, the driver bench held about 600 devices and took 3 min 50 s at tt against 8 s. It now holds core_slice, one cell of the core written by the same generator from the same sizes, and takes 11 s with the same crossing (0.354 V) and drain (1.553 V).
+
+## Model
+
+Failures met while bringing the model of verso/model.py up against the transistors, with their cause and fix. Figures are from the model bench (scripts/model_bench.py) at tt on the nominal circuit, and from scratch runs of its block decks with the same header, where the text says so.
+
+- **Residual of a first-order model far below the transistors.** A model of the zero-order hold with first-order settling and the cells' output conductance left a residual of about 120 dBc, while the transistor sine reads 67 to 68 dBc at bin 21. Output conductance compresses both outputs alike and cancels in the difference, and a linear settling only filters the hold. The bias kick of doc/residual.md was added as an equation: every drain move changes all cell currents through the bias lines by delta(t) = q h(t), with h fitted from a step of the core into the board load (benches/core_kick.sp). The settled levels of the 64 codes then follow the transistors with a correlation of 0.997 and a slope of 0.96 (cut-down record at tt), so the kick itself is right.
+- **Kick and drain charge cancelling in the model.** The drain charge of the switching cells (benches/core_charge.sp, outputs held by sources) opposes the kick at bin 21. With both, the model's largest residual bin sits 8 to 10 dB below the transistors'. A second estimate of the drain charge from the areas of two core steps under the board load agrees with the held-output one (15.1 fF against 14.6 fF a unit, near less far share), so a third mechanism of about 4e-4 of the carrier at bin 21 is still missing from the model. residual_gap stays in signoff/pending with the attempts in doc/model.md.
+- **Pulse edge smeared into the settled window.** The drain-charge pulse first jumped at the launch instant. The model's waveform is piecewise linear, so the jump leaked into the last 25 ps of the period before, and the settled levels of the model moved by up to 66 uV. The pulse now rises from zero through the settling pole (area t / tau^2 exp(-t / tau)), and the settled levels no longer see it.
+- **Kick step mixing settling and kick.** A single step from code 128 to 255 cannot tell a slow linear settling tail from the kick. The kick deck now also steps from code 0 to 128, the same output step ending where a common change of the cell currents leaves no trace, and the kick is fitted on the difference of the two. The 0-to-128 step has no tail beyond 3 uV after 2 ns.
