@@ -1,13 +1,26 @@
 # Recorded runs
 
-Two project rows add whole-circuit runs of their own, one rank run and two step runs, and are kept out of CI for run time. `make records` runs them through extra/records.toml at tt on the extracted core, and this note keeps each result, misses included. The decks and post scripts are those of CI.
+Four project rows add whole-circuit runs of their own, one rank run, two step runs and two runs of the model bench on mismatch samples, and are kept out of CI for run time. `make records` runs them through extra/records.toml at tt on the extracted core, and this note keeps each result, misses included. The decks and post scripts are those of CI.
 
 | Row | Limit | Result | Verdict |
 |---|---|---|---|
 | step_edge_delay_sweep, output midpoint after the launching edge (ns) | 0 to 1.5 at logic delays of 0.05 ns and 4 ns | 0.6144 and 0.6144 | met |
 | rank_tie_without_sink, two equal cells come out as a tie | tied = 1 | tied = 1, decisions (1, 1) | met |
+| residual_gap_mismatch, largest residual bin of the model against the transistors' (dB) | at most 3 on fixed-seed samples 1 and 2 | 0.447 and 0.478 | met |
+| model_levels_mismatch, settled levels of the 64 codes, model against transistors (LSB) | at most 0.1 on the same samples | 0.070 and 0.091 | met |
 
 Both come from one run of `make records` on this version, in a clean clone after its `.ci/run` (SIGNOFF PASS records, 1,182 s of wall time for the three runs on 8 jobs). The step runs read settle_ns 1.429 ns and 1.432 ns, as the CI run at the bench's own delay of 0.3 ns (1.430 ns). The rank run read sink_diff_pct 9.5e-6 and out_drop_units 1.9996.
+
+## The model on mismatch samples
+
+The two model rows come from one run of `signoff sim extra/records.toml model --corner tt --samples 2` on this version (extracted core, two runs side by side, 24 minutes each). On a die with mismatch the static errors of the identity map dominate the residual, and its largest bin is the second harmonic (bin 14) in both model and transistors:
+
+| Sample | unit sigma (%) | Transistor SFDR (dBc) | Model SFDR (dBc) | Transistor residual (dBc) | Model residual (dBc) |
+|---|---|---|---|---|---|
+| 1 | 1.94 | 51.82 | 54.07 | 54.70 | 55.15 |
+| 2 | 1.79 | 53.82 | 52.54 | 52.23 | 51.75 |
+
+The model is fed the sample's own 63 cell currents from the operating points of the same deck, and its settled levels lie within 0.09 LSB of the transistors', so both compare the same array. On the nominal circuit at tt, where only the dynamic mechanisms are left, the residual row is not met (doc/model.md).
 
 ## The tie is decided by microvolts
 
