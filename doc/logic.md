@@ -65,8 +65,8 @@ Every calibration sorts from the list of cells 0 to 62 in index order, so a seco
 | compare | 265 for each other entry of the range, 1 at the pivot | each entry in list order is compared with the pivot as one pair: its cell on calA and the pivot's on calB, then swapped, with the timing of a pair test, and pair_rank gives below, tie or above |
 | copy back | 1 for each tied or greater entry | the tied entries, then the greater ones, go back into the list behind the lesser ones |
 | next | 1 | the next range is chosen, or one is taken from the stack |
-| map | 63 | 1F1D: thermometer position k takes list entry k / 2 for even k and 62 - (k - 1) / 2 for odd k, so pos[list[entry]] = k |
-| finish | 1 | cal_busy low and clk_en high, with on[] already showing the new map |
+| map | 63 | 1F1D: thermometer position k takes list entry k / 2 for even k and 62 - (k - 1) / 2 for odd k, so pos[list[entry]] = k, each written one edge after its list entry is read |
+| finish | 1 | the last map entry written, cal_busy low and clk_en high; on[] shows the new map from the next edge |
 
 A select follows the release of the previous pair by one edge, so the comparisons of a range start 265 cycles apart, 266 across the pivot. The first select comes at C + 65.
 
@@ -92,9 +92,10 @@ Yosys maps the controller onto sky130_fd_sc_hd at tt (`make synth`, build/rtl/ve
 | Version | Cells | Flops | Clock gates |
 |---|---|---|---|
 | decoder, constant map and pair sequencer | 825 | 230 | 1 |
-| with the calibration, this version | 4613 | 1494 | 1 |
+| with the calibration, map written as in the first form | 4613 | 1494 | 1 |
+| with the map written one edge after its read, this version | 4589 | 1507 | 1 |
 
-The architecture's bound is 6000 cells. Of the 1494 flops, 873 are enable flops (sky130_fd_sc_hd__edfxtp_1) holding the list, the copy, the stack and the sort pointers, and 621 have a reset, 378 of them the map. Each of the list, the copy and the map has a single write port, so it needs one address decoder. An earlier form that wrote the list from each step of the sort separately took 7852 cells.
+The architecture's bound is 6000 cells. Of the 1507 flops, 873 are enable flops (sky130_fd_sc_hd__edfxtp_1) holding the list, the copy, the stack and the sort pointers, and 634 have a reset, 378 of them the map. Each of the list, the copy and the map has a single write port, so it needs one address decoder. An earlier form that wrote the list from each step of the sort separately took 7852 cells. In the first form the map was written in the same cycle as its read of the list, and the routed flow met setup at the slow corner by 0.13 ns after repairing 810 endpoints; the read and the write now sit in separate cycles (doc/flow.md).
 
 ## Co-simulation in ngspice
 
@@ -184,7 +185,7 @@ A vector that fails any check counts once in `map_failures`. A missing, garbled 
 
 The command exits non-zero on any failed check.
 
-The run of `python3 scripts/logic/run_rtl_tests.py --figures --netlist build/rtl/verso_steer_ctrl.syn.v` on this version, on a shared 8-core machine:
+The run of `python3 scripts/logic/run_rtl_tests.py --figures --netlist build/rtl/verso_steer_ctrl.syn.v` on the first form of the calibration (map written in the cycle of its read), on a shared 8-core machine:
 
 | Run | Checks | Simulated | Wall time |
 |---|---|---|---|
@@ -194,7 +195,7 @@ The run of `python3 scripts/logic/run_rtl_tests.py --figures --netlist build/rtl
 | the other benches, RTL and netlist | all passed | | 4.6 s |
 | all | 73603 passed, 0 failed | | 72 s |
 
-It printed failures = 0, reset_unknowns = 0 and own_failures = 0. Icarus spends about 5.7 us a cycle on the RTL and about 130 us on the netlist, start-up included. The RTL keeps that low: the per-cell comparators of the decoder are continuous assignments, the pins are registered as one word, and the gated registers cost nothing between the steps of the sort. Most of the rest is Icarus reading variables in the one block that runs at every edge, and the clock itself.
+It printed failures = 0, reset_unknowns = 0 and own_failures = 0, and so did the same command on this version (tb_calibrate 40.1 s on the RTL and 8.7 s on the netlist, 64 s in all). Icarus spends about 5.7 us a cycle on the RTL and about 130 us on the netlist, start-up included. The RTL keeps that low: the per-cell comparators of the decoder are continuous assignments, the pins are registered as one word, and the gated registers cost nothing between the steps of the sort. Most of the rest is Icarus reading variables in the one block that runs at every edge, and the clock itself.
 
 tests/faults/tie_order.patch is a planted fault for signoff: it copies the tied cells back in reverse list order. On a scratch copy with the patch applied the same command printed failures = 188, one for every vector but the twelve in which no cell ties with a pivot, and without it failures = 0.
 
@@ -208,7 +209,7 @@ tests/test_logic_power.py checks the power script: a missing VCD, three garbled 
 
 ## Benches
 
-The figures below come from `signoff sim signoff/verso_steer.toml logic_smoke logic_pair --corner tt`, run again on this version with the same results. The rows cosim_code and cosim_pair_selects hold two of them in every signoff run. The tdelay sweep and the CPU times were measured on plain ngspice copies of the smoke deck with the version before the calibration and were not run again.
+The figures below come from `signoff sim signoff/verso_steer.toml logic_smoke logic_pair --corner tt`, run again on the first form of the calibration with the same results. The rows cosim_code and cosim_pair_selects hold two of them in every signoff run. The tdelay sweep and the CPU times were measured on plain ngspice copies of the smoke deck with the version before the calibration and were not run again.
 
 | Deck | Content | Figures at tt |
 |---|---|---|
