@@ -360,6 +360,27 @@ rout_on63 x_on63 on63 200
 rout_on64 x_on64 on64 200
 .ends on_source
 
+* LATCH START
+* The drivers' masters hold their state while clk is low, so the operating point could leave
+* any cell on outp under mismatch. They start at 0, as on[] does.
+.nodeset v(xdrivers.xdrv0.m)=0 v(xdrivers.xdrv1.m)=0 v(xdrivers.xdrv2.m)=0 v(xdrivers.xdrv3.m)=0
++ v(xdrivers.xdrv4.m)=0 v(xdrivers.xdrv5.m)=0 v(xdrivers.xdrv6.m)=0 v(xdrivers.xdrv7.m)=0
++ v(xdrivers.xdrv8.m)=0 v(xdrivers.xdrv9.m)=0 v(xdrivers.xdrv10.m)=0 v(xdrivers.xdrv11.m)=0
++ v(xdrivers.xdrv12.m)=0 v(xdrivers.xdrv13.m)=0 v(xdrivers.xdrv14.m)=0 v(xdrivers.xdrv15.m)=0
++ v(xdrivers.xdrv16.m)=0 v(xdrivers.xdrv17.m)=0 v(xdrivers.xdrv18.m)=0 v(xdrivers.xdrv19.m)=0
++ v(xdrivers.xdrv20.m)=0 v(xdrivers.xdrv21.m)=0 v(xdrivers.xdrv22.m)=0 v(xdrivers.xdrv23.m)=0
++ v(xdrivers.xdrv24.m)=0 v(xdrivers.xdrv25.m)=0 v(xdrivers.xdrv26.m)=0 v(xdrivers.xdrv27.m)=0
++ v(xdrivers.xdrv28.m)=0 v(xdrivers.xdrv29.m)=0 v(xdrivers.xdrv30.m)=0 v(xdrivers.xdrv31.m)=0
++ v(xdrivers.xdrv32.m)=0 v(xdrivers.xdrv33.m)=0 v(xdrivers.xdrv34.m)=0 v(xdrivers.xdrv35.m)=0
++ v(xdrivers.xdrv36.m)=0 v(xdrivers.xdrv37.m)=0 v(xdrivers.xdrv38.m)=0 v(xdrivers.xdrv39.m)=0
++ v(xdrivers.xdrv40.m)=0 v(xdrivers.xdrv41.m)=0 v(xdrivers.xdrv42.m)=0 v(xdrivers.xdrv43.m)=0
++ v(xdrivers.xdrv44.m)=0 v(xdrivers.xdrv45.m)=0 v(xdrivers.xdrv46.m)=0 v(xdrivers.xdrv47.m)=0
++ v(xdrivers.xdrv48.m)=0 v(xdrivers.xdrv49.m)=0 v(xdrivers.xdrv50.m)=0 v(xdrivers.xdrv51.m)=0
++ v(xdrivers.xdrv52.m)=0 v(xdrivers.xdrv53.m)=0 v(xdrivers.xdrv54.m)=0 v(xdrivers.xdrv55.m)=0
++ v(xdrivers.xdrv56.m)=0 v(xdrivers.xdrv57.m)=0 v(xdrivers.xdrv58.m)=0 v(xdrivers.xdrv59.m)=0
++ v(xdrivers.xdrv60.m)=0 v(xdrivers.xdrv61.m)=0 v(xdrivers.xdrv62.m)=0 v(xdrivers.xdrv63.m)=0
++ v(xdrivers.xdrv64.m)=0
+
 * Entry m of on_source reaches the drivers at falling edge F_(m+1). Codes 0 to 3 are taken at
 * F_1 to F_4, samples -2 and -1 of the sine at F_5 and F_6, and samples 0 to 63 at F_7 (80.05 ns)
 * to F_70, so the record ends at 720.05 ns. The solver settings are the sine bench's.
