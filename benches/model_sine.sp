@@ -361,9 +361,10 @@ rout_on64 x_on64 on64 200
 .ends on_source
 
 * LATCH START
-* The drivers' masters hold their state while clk is low, so the operating point could leave
-* any cell on outp under mismatch. They start at 0, as on[] does.
-.nodeset v(xdrivers.xdrv0.m)=0 v(xdrivers.xdrv1.m)=0 v(xdrivers.xdrv2.m)=0 v(xdrivers.xdrv3.m)=0
+* The drivers' masters hold their state while clk is low, so the transient's operating point
+* could leave any cell on outp under mismatch. They start at 0, as on[] does. A nodeset would do
+* the same but made each of the control section's operating points five times slower.
+.ic v(xdrivers.xdrv0.m)=0 v(xdrivers.xdrv1.m)=0 v(xdrivers.xdrv2.m)=0 v(xdrivers.xdrv3.m)=0
 + v(xdrivers.xdrv4.m)=0 v(xdrivers.xdrv5.m)=0 v(xdrivers.xdrv6.m)=0 v(xdrivers.xdrv7.m)=0
 + v(xdrivers.xdrv8.m)=0 v(xdrivers.xdrv9.m)=0 v(xdrivers.xdrv10.m)=0 v(xdrivers.xdrv11.m)=0
 + v(xdrivers.xdrv12.m)=0 v(xdrivers.xdrv13.m)=0 v(xdrivers.xdrv14.m)=0 v(xdrivers.xdrv15.m)=0

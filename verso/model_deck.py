@@ -21,8 +21,8 @@ LEAD_IN = 2
 SAMPLE_EDGE = 5 + LEAD_IN
 SAMPLES = 64
 
-# About four times the accepted timepoints of a run at tt.
-MAX_POINTS = 100_000
+# About four times the timepoints of a run at tt.
+MAX_POINTS = 40_000
 
 
 def simulate(folder, header, netlist):
