@@ -113,4 +113,16 @@ Every flip point of the ten samples stayed on the same 0.031 mV bracket.
 - core_settle: KLU and a 50 ps step limit, which moved settle_ns by 0.005 ns in an eighth of the time.
 - deadzone: solver settings unchanged; the decision is read after the second evaluating edge, which moved no flip point in ten samples, in a third of the time.
 
+## The model bench's transistor record
+
+benches/model_sine.sp runs the cut-down circuit (array_core extracted, driver_bank, clock_buffer, bias_gen and the on[] source in d_cosim) with the sine bench's settings. At tt one run took 1,242 s through signoff with other jobs on the machine: 24 s to read the deck, 127 s for the 65 operating points of the cell currents (ngspice starts every operating point afresh, 39 iterations each) and 1,089 s for the transient (38,700 iterations, 9,654 accepted and 869 rejected timepoints, 4.0 iterations a timepoint). Loading the devices took 74% of the transient and factoring 11%. A clock period holds 134 timepoints, 25 in the ns after a falling edge, 23 after a rising edge and 85 at the 100 ps step limit, so the cut-down circuit costs as many iterations a ns as the whole sine; only its shorter record (two lead-in samples in place of eight) saves time.
+
+| Setting, tt | Transient iterations | residual_dbc | residual_rms_lsb | Settled levels |
+|---|---|---|---|---|
+| 100 ps step limit (kept) | 38,700 | 67.314 | 0.0447 | |
+| 200 ps step limit | 29,984 | 0.134 dB lower | 0.0010 higher | within 0.0001 LSB |
+| `set xtrtol=7` | 33,023 | 2.74 dB lower | 0.0165 higher | within 0.0002 LSB |
+
+Neither change is kept. XSPICE sets trtol to 1 in every deck that holds A devices (sine, step and rank too), and `set xtrtol` restores it, but not with the accuracy that the residual needs. With eight lead-in samples the 200 ps limit moved the residual by 0.06 dB to 0.075 dB; with two it moves by 0.13 dB.
+
 rank_tie_without_sink and step_edge_delay_sweep add whole-circuit runs of their own (one rank and two step runs) and moved to `make records` (extra/records.toml). doc/recorded_runs.md keeps their results. In rank_tie_without_sink the two cal lines differ by microvolts, and there chgtol 1e-12 turned the tie into a ranking in one run of the version before this one, where the default kept the tie; on this version the row is met with chgtol 1e-12 (doc/recorded_runs.md). No row that CI judges rests on so small a difference.
