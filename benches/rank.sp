@@ -48,7 +48,10 @@ xsinkm xdut.d5 sink_ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2
 .options reltol=1e-4 klu bypass=0 chgtol=1e-12
 .tran 1n 2720n
 
+* XSPICE sets trtol to 1 in every deck with A devices, and xtrtol gives this deck the default of 7
+* back. No figure of this bench moved by more than its resolution (doc/run_time.md).
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(xdut.cala) v(xdut.calb) v(outp) v(outn) v(vdda) v(test_first) v(test_second) v(test_done)

@@ -21,5 +21,11 @@ export HOLD_SLACK_MARGIN = 0.1
 # FLOORPLAN
 export CORE_UTILIZATION = 40
 
+# PLACEMENT
+# Padding spreads the wide read multiplexers of the list, the copy and the map, where detailed
+# routing started from about 3,200 violations without it.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(VERSO_ROOT)/flow/closure_report.tcl

@@ -17,6 +17,7 @@ LOAD_OHMS = 50.0
 REFERENCE_V = 1.75              # cala level of the cell-current operating points
 LEVEL_LIMIT_LSB = 0.1
 SETTLED_SPAN = 1e-9
+HALF_PERIOD = 5e-9               # settling point of the step row
 CHARGE_UNITS = 31.75            # cells 32 to 64 of the charge and kick steps, in units
 HELD_UNITS = 32.0               # cells 0 to 31, on outp throughout the kick step
 FULL_UNITS = 63.75
@@ -85,6 +86,12 @@ def charge_parameters(folder, vdd, swing):
 def settled(time, signal, edges, edge):
     """Mean over the last ns before the edge after the one that launched the level."""
     return measure.window_mean(time, signal, edges[edge + 1] - SETTLED_SPAN, edges[edge + 1])
+
+
+def half_period(time, signal, edges, edge):
+    """Mean over the ns centred half a period after the launching edge."""
+    middle = edges[edge] + HALF_PERIOD
+    return measure.window_mean(time, signal, middle - SETTLED_SPAN / 2, middle + SETTLED_SPAN / 2)
 
 
 def record_codes(count):
@@ -156,11 +163,9 @@ def main():
              for edge in range(first, last)]
     worst = max(abs(a - b) for a, b in pairs) / LSB_V
     post.figure("level_error_lsb", worst)
-    if worst > LEVEL_LIMIT_LSB:
-        raise post.PostError(
-            f"the model's settled levels differ from the record's by up to {worst:.3g} LSB, more than "
-            f"{LEVEL_LIMIT_LSB:g} LSB, so the two do not hold the same array"
-        )
+    midway = max(abs(half_period(model_time, model_signal, edges, edge) - half_period(time, signal, edges, edge))
+                 for edge in range(first, last)) / LSB_V
+    post.figure("half_period_error_lsb", midway)
 
     # SPECTRA
     held = launched[first:]
@@ -176,6 +181,13 @@ def main():
     post.figure("sfdr_gap_db", abs(figures["model"][0] - figures["transistor"][0]))
     post.figure("residual_gap_db", abs(figures["model"][1] - figures["transistor"][1]))
     post.note("sfdr_gap_db compares figures that sit on the quantization floor of the 64 codes at tt")
+
+    # The spectra are printed first, so a failed level check still shows both records' figures.
+    if worst > LEVEL_LIMIT_LSB:
+        raise post.PostError(
+            f"the model's settled levels differ from the record's by up to {worst:.3g} LSB, more than "
+            f"{LEVEL_LIMIT_LSB:g} LSB, so the two do not hold the same array"
+        )
 
 
 if __name__ == "__main__":

@@ -58,15 +58,29 @@ def step_plot(run, vdd, output):
     time = waves.time
     signal = waves.column("v(outp)") - waves.column("v(outn)")
     edges = measure.falling_edges(time, waves.column("v(clk)"), vdd)
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    launch = edges[6]
+    figure, (axis, zoom) = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=100)
     window = (time > edges[4]) & (time < edges[14])
-    axis.plot((time[window] - edges[6]) * 1e9, signal[window] * 1e3, color="tab:blue")
+    axis.plot((time[window] - launch) * 1e9, signal[window] * 1e3, color="tab:blue")
     for edge in edges[5:14]:
-        axis.axvline((edge - edges[6]) * 1e9, color="0.8", linewidth=0.5)
+        axis.axvline((edge - launch) * 1e9, color="0.8", linewidth=0.5)
     axis.set_xlabel("time from the launching clk edge (ns)")
     axis.set_ylabel("v(outp) - v(outn) (mV)")
-    axis.set_title("full-scale step, code 0 to 255 and back, tt, extracted core", fontsize=9)
+    axis.set_title("code 0 to 255 and back", fontsize=9)
     axis.grid(alpha=0.3)
+
+    # Settled level from the last 10 ns before the step back
+    settled = measure.window_mean(time, signal, edges[9], edges[10])
+    near = (time > launch - 1e-9) & (time < launch + 8e-9)
+    zoom.plot((time[near] - launch) * 1e9, (signal[near] - settled) * 1e3, color="tab:blue")
+    for band in (-0.5, 0.5):
+        zoom.axhline(band * LSB_V * 1e3, color="tab:red", linewidth=0.8)
+    zoom.set_ylim(-2, 2)
+    zoom.set_xlabel("time from the launching clk edge (ns)")
+    zoom.set_ylabel("error from the settled level (mV)")
+    zoom.set_title("code 0 to 255, 0.5 LSB band", fontsize=9)
+    zoom.grid(alpha=0.3)
+    figure.suptitle("full-scale step, tt, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)

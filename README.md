@@ -74,8 +74,11 @@ Other targets, outside CI:
 |---|---|
 | `make layout` | draws array_core with Magic into build/gds/array_core.gds |
 | `make layout-png` | draws doc/array_core_layout.png from that GDS |
-| `make records` | the whole-circuit rows kept out of CI for run time (doc/recorded_runs.md) |
+| `make flow` | the controller through the stock OpenROAD flow into build/flow (doc/flow.md) |
+| `make records` | the whole-circuit rows kept out of CI for run time, the model on two mismatch samples among them (doc/recorded_runs.md) |
 | `make crossed` | the short block benches at the crossed corners of supply, temperature and process (doc/crossed_corners.md) |
+| `make cal-vectors` | rewrites the logic bench's vectors from the model into tests/cases/cal_vectors.txt |
+| `python3 scripts/plot_datasheet.py` | the datasheet's plots from a signoff run's outputs |
 
 `.ci/run` calls `make test`, which prints the open items of signoff/pending first. The last line of each configuration's run is the verdict of signoff: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -87,10 +90,12 @@ Other targets, outside CI:
 | Icarus Verilog | the controller in co-simulation, its tests, the gate-level activity for power |
 | Verilator | the bench's code source inside ngspice |
 | Yosys | synthesis of the controller to sky130_fd_sc_hd |
+| OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME) | the controller's stock flow for sky130hd, placed, routed and timed at the slow and fast corners |
 | OpenSTA | the controller's power estimate |
 | Magic | drawing array_core from the kit's device generators |
 | signoff | the project's sign-off: it runs the benches at the corners and judges every row, and for array_core runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction |
-| Python 3 with numpy, scipy, matplotlib, pytest | measurements and tests (installed by pip from requirements.txt); $PYTHON_EXE with klayout for the layout picture |
+| Python 3 with numpy, scipy, matplotlib, pytest | the model, measurements, plots and tests (installed by pip from requirements.txt) |
+| KLayout ($PYTHON_EXE with the klayout module) | the layout picture |
 
 ## Run times
 
@@ -129,3 +134,6 @@ rank and sine dominate. Each holds the 65 latch drivers, the extracted core and 
 | doc/recorded_runs.md | results of the rows kept out of CI (`make records`) |
 | doc/crossed_corners.md | the short benches at the crossed corners, with the run's figures |
 | doc/unit_mismatch.md | unit current spread under the kit's mismatch |
+| doc/model.md | the behavioural model's equations, its calibration and model benches, and the residual attempts |
+| doc/flow.md | the controller's stock flow, its constraints and results |
+| doc/datasheet.md | the IP's pins, operating conditions, figures at every corner, INL, power, calibration time and area |

@@ -48,4 +48,15 @@ What the runs show:
 - The drain charge is right to about 4%. The held-output runs give 14.6 fF a unit (near less far), and the difference of the two kick steps under the board load gives 15.1 fF.
 - Bin 29 of the residual agrees within 2 dB, but bin 21 is 4.3e-4 of the carrier in the transistors and 1.3e-4 in the model, at phases 126 and 168 degrees. The kick and the drain charge nearly cancel there, so a third mechanism of about 3e-4 of the carrier at the third harmonic is missing from the model. Code-dependent settling (tau 0.134 ns on the 0-to-128 step and 0.140 ns on 128-to-255) accounts for about 1e-4 by estimate and was not added.
 
-The model fault of the specification's plan (tau ten times too long) needs a residual row that passes without it, so it waits for this row and stands in signoff/pending under faults.
+## Settling check and the model fault
+
+The residual matches the output to the ideal hold in gain and delay at the carrier, so a linear settling pole that is too slow hardly shows in it. We recomputed the model on the record of one `signoff sim signoff/verso_steer.toml model --corner tt` run of this version with tau at 0.134 ns and at ten times that:
+
+| Model tau (ns) | Largest residual bin, model (dBc) | residual_gap_db | level_error_lsb | half_period_error_lsb |
+|---|---|---|---|---|
+| 0.134 (fitted) | 77.20 | 9.89 | 0.006 | 0.007 |
+| 1.337 (ten times) | 79.88 | 12.56 | 0.074 | 2.10 |
+
+On a mismatch sample the static errors of the identity map set the largest bin, and the pole moves it even less. The model bench therefore also prints half_period_error_lsb, the largest difference between model and transistors of the mean level over the ns centred 5 ns after each launching edge, where the step row asks for 0.5 LSB. The project rows model_settling (CI, tt) and model_settling_mismatch (`make records`, samples 1 and 2) hold it to 0.5 LSB.
+
+The model fault (tests/faults/model_tau_long.patch, tau ten times too long) is planted in extra/records.toml against model_settling_mismatch. It is not in CI because its own model runs would add about 22 minutes to a run-time sum that is already over the budget (doc/run_time.md).

@@ -105,10 +105,25 @@ Each trim step of deadzone restarts the transient from the operating point, wher
 
 Every flip point of the ten samples stayed on the same 0.031 mV bracket.
 
+## XSPICE's transient tolerance
+
+XSPICE sets trtol to 1 in every deck that holds A devices, against ngspice's default of 7, and `set xtrtol=7` gives the default back. Runs at tt on this version with `signoff sim`, four to seven other runs beside them:
+
+| Bench | Setting | Iterations | Elapsed (s) | Figures |
+|---|---|---|---|---|
+| rank | trtol 1 (XSPICE) | 39,506 | 1,168 | sink_diff_pct 0.49145, cal_drop_mv 313.02, out_drop_units 2.0044, decisions (1, 0) |
+| rank | xtrtol 7 (chosen) | 34,077 | 995 | sink_diff_pct 0.49146, cal_drop_mv 313.02, out_drop_units 2.0044, decisions (1, 0) |
+| step | trtol 1 (XSPICE, kept) | 7,594 | 220 | settle_up_ns 1.408, settle_down_ns 1.430, edge_ns 0.6143, drain_min_v 1.5584 |
+| step | xtrtol 7 | 6,426 | 195 | settle_up_ns 1.461, settle_down_ns 1.453, edge_ns 0.6364, drain_min_v 1.5668 |
+| sine | 100 ps step limit (kept) | 40,507 | 1,147 | sfdr_dbc 55.923, residual_dbc 68.397 |
+| sine | 200 ps step limit | 30,878 | 890 | sfdr_dbc 55.373, residual_dbc 67.405 |
+
+rank keeps xtrtol 7. In step it moved settle_up_ns by 0.053 ns, more than the 0.05 ns resolution, and the sine keeps its trtol and step limit, since the 200 ps limit moved both figures by more than 0.5 dB on this version too.
+
 ## Chosen settings
 
 - step: bypass off, chgtol 1e-12, 100 ps step limit. Every figure moved by 0.03 ns or less (settle_up_ns by 0.027 ns), in 39% of the iterations. The 200 ps limit moved settle_up_ns by 0.054 ns and is out.
-- rank: bypass off, chgtol 1e-12. sink_diff_pct moved by 0.0013% and the decisions did not change, in 39% of the iterations. out_drop_units moved from 1.983 to 2.003, because bypass no longer biases it. The tester also holds code 0 until the select, so the first 265 ns no longer switch the array (the full-scale steps there had 6.3 timepoints a ns against 3.1 in the quiet pair test). With the array quiet before the select, test_go rises at 52 ns in place of 252 ns, and every window of the measurement moved 200 ns earlier with it. On the same settings the CI run at tt took 45,276 iterations and read sink_diff_pct 0.491447, cal_drop_mv 313.022 and out_drop_units 2.00442 with the select at 265 ns; with the select at 65 ns it took 39,506 iterations and read the same three figures to every digit printed.
+- rank: bypass off, chgtol 1e-12, xtrtol 7. sink_diff_pct moved by 0.0013% and the decisions did not change, in 39% of the iterations. out_drop_units moved from 1.983 to 2.003, because bypass no longer biases it. The tester also holds code 0 until the select, so the first 265 ns no longer switch the array (the full-scale steps there had 6.3 timepoints a ns against 3.1 in the quiet pair test). With the array quiet before the select, test_go rises at 52 ns in place of 252 ns, and every window of the measurement moved 200 ns earlier with it. On the same settings the CI run at tt took 45,276 iterations and read sink_diff_pct 0.491447, cal_drop_mv 313.022 and out_drop_units 2.00442 with the select at 265 ns; with the select at 65 ns it took 39,506 iterations and read the same three figures to every digit printed.
 - sine: bypass off, chgtol 1e-12 and the 100 ps step limit. This breaks the rule above: at tt it reads sfdr_dbc 0.72 dB and residual_dbc 0.73 dB higher than the default. With the default the sine takes about 86,000 iterations, and in a whole CI run of this version the three sine runs were still going when signoff stopped them at the 40-minute limit (the machine then showed about 30% of its CPU time stolen by the host, `top`). With chgtol 1e-12 a run takes 40,500 iterations. The difference stands in signoff/pending as sine-solver, so every run prints it, and a later speed-up of the whole circuit should bring the default back.
 - core_settle: KLU and a 50 ps step limit, which moved settle_ns by 0.005 ns in an eighth of the time.
 - deadzone: solver settings unchanged; the decision is read after the second evaluating edge, which moved no flip point in ten samples, in a third of the time.
