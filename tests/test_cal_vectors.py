@@ -134,6 +134,23 @@ def test_short_run_and_stray_failures_count():
     assert run_rtl_tests.calibrate_failures(good_log(), 2, 200) == 1
 
 
+# EXIT STATUS
+
+def test_figures_run_leaves_judged_failures_to_the_rows():
+    assert run_rtl_tests.exit_status(True, 188, 0) == 0
+    assert run_rtl_tests.exit_status(True, 0, 0) == 0
+
+
+def test_unjudged_failure_stops_a_figures_run():
+    assert run_rtl_tests.exit_status(True, 189, 1) == 1
+    assert run_rtl_tests.exit_status(True, 1, 1) == 1
+
+
+def test_plain_run_fails_on_any_check():
+    assert run_rtl_tests.exit_status(False, 188, 0) == 1
+    assert run_rtl_tests.exit_status(False, 0, 0) == 0
+
+
 # THE BENCH ON SMALL FILES
 # The first vector (every cell equal, 62 comparisons) takes about 0.3 s of Icarus.
 

@@ -128,6 +128,7 @@ def main():
         runs += [(f"{bench.stem}_netlist", bench, design, True) for bench in benches if bench.stem in NETLIST_BENCHES]
 
     own_failed = total_passed = total_failed = 0
+    unjudged = 0
     reset_unknowns = []
     failures = []
     calibration = {}
@@ -155,6 +156,11 @@ def main():
             print(log.rstrip())
         print(f"{name}: {passed} passed, {failed} failed, {seconds:.1f} s")
 
+        if not reported:
+            unjudged += 1
+        elif not calibrating and bench.stem != "tb_reset":
+            unjudged += failed
+
         if bench.stem == "tb_reset":
             # A reset run that printed no count is counted as unknown outputs.
             unknowns = figure(log, "reset_unknowns")
@@ -175,6 +181,7 @@ def main():
         print(vector_error)
         failures.append(1)
         total_failed += 1
+        unjudged += 1
 
     if args.figures:
         if not reset_unknowns:
@@ -191,7 +198,15 @@ def main():
             if value is not None:
                 print(f"calibration_{name} = {value}")
     print(f"{total_passed} passed, {total_failed} failed")
-    sys.exit(1 if total_failed else 0)
+    sys.exit(exit_status(args.figures, total_failed, unjudged))
+
+
+def exit_status(figures, failed, unjudged):
+    """1 on any failed check, except that a figures run leaves to its rows the failed vectors and
+    unknown reset outputs that it printed as figures."""
+    if figures:
+        return 1 if unjudged else 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -60,3 +60,4 @@ Failures met while bringing the model of verso/model.py up against the transisto
 - **Kick and drain charge cancelling in the model.** The drain charge of the switching cells (benches/core_charge.sp, outputs held by sources) opposes the kick at bin 21. With both, the model's largest residual bin sits 8 to 10 dB below the transistors'. A second estimate of the drain charge from the areas of two core steps under the board load agrees with the held-output one (15.1 fF against 14.6 fF a unit, near less far share), so a third mechanism of about 4e-4 of the carrier at bin 21 is still missing from the model. residual_gap stays in signoff/pending with the attempts in doc/model.md.
 - **Pulse edge smeared into the settled window.** The drain-charge pulse first jumped at the launch instant. The model's waveform is piecewise linear, so the jump leaked into the last 25 ps of the period before, and the settled levels of the model moved by up to 66 uV. The pulse now rises from zero through the settling pole (area t / tau^2 exp(-t / tau)), and the settled levels no longer see it.
 - **Kick step mixing settling and kick.** A single step from code 128 to 255 cannot tell a slow linear settling tail from the kick. The kick deck now also steps from code 0 to 128, the same output step ending where a common change of the cell currents leaves no trace, and the kick is fitted on the difference of the two. The 0-to-128 step has no tail beyond 3 uV after 2 ns.
+- **Slow settling pole not seen by the residual.** With tau ten times too long the model's largest residual bin moved by 2.7 dB and its settled levels by 0.07 LSB on the record at tt (doc/model.md), so neither residual_gap nor model_levels would catch a wrong pole. The residual matches gain and delay at the carrier, and a linear pole at 1.3 ns shifts the harmonics of 11 MHz by little more. The model bench now also compares the levels 5 ns after each launch, which moved from 0.007 LSB to 2.1 LSB with the slow pole.
