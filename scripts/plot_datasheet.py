@@ -108,22 +108,35 @@ def inl_plot(sigma, offset_v, noise_v, seed, output):
     plt.close(figure)
 
 
+def calibration_figures(log):
+    """sigma_pct, offset_mv and noise_uv as the calibration bench printed them."""
+    names = ("sigma_pct", "offset_mv", "noise_uv")
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name in names:
+            found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"{log}: no {missing[0]}")
+    return found["sigma_pct"], found["offset_mv"], found["noise_uv"]
+
+
 def main():
     parser = argparse.ArgumentParser(description="The datasheet's plots from a signoff run's own outputs")
     parser.add_argument("--runs", type=Path, default=ROOT / "build/signoff/verso_steer/spec")
     parser.add_argument("--output", type=Path, default=ROOT / "doc")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--launch", type=int, default=10, help="falling clk edge of the sine's sample 0")
-    parser.add_argument("--sigma-pct", type=float, required=True)
-    parser.add_argument("--offset-mv", type=float, required=True)
-    parser.add_argument("--noise-uv", type=float, required=True)
+    parser.add_argument("--sample", type=int, default=1, help="calibration sample whose figures the INL plot takes")
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args()
 
     spectrum_plot(args.runs / "sine" / "tt", args.vdd, args.launch, args.output / "sine_spectrum.png")
     step_plot(args.runs / "step" / "tt", args.vdd, args.output / "full_scale_step.png")
-    inl_plot(args.sigma_pct / 100, args.offset_mv * 1e-3, args.noise_uv * 1e-6, args.seed,
-             args.output / "inl_calibration.png")
+    sigma_pct, offset_mv, noise_uv = calibration_figures(
+        args.runs / "calibration" / f"tt_sample_{args.sample}" / "command.log")
+    inl_plot(sigma_pct / 100, offset_mv * 1e-3, noise_uv * 1e-6, args.seed, args.output / "inl_calibration.png")
 
 
 if __name__ == "__main__":

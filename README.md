@@ -18,23 +18,30 @@ dac_top (cells/dac_top.spice) holds exactly five blocks: bias_gen, array_core, d
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this version with an empty HOME and the locked limits beside it, whose lock check passed (`make test`: `signoff run` on signoff/array_core.toml, then on signoff/verso_steer.toml, 8 jobs on 8 cores). A clone of the version before (the same decks, with the rank windows still written out in the measurement), with nothing beside it, also passed with the lock check not applicable, and gave the same figures. array_core is simulated from its extraction (wiring capacitance of the drawn layout) in every bench that holds it: sine, step, rank, unit_mismatch and core_settle. The other blocks are transistor schematics with junction areas and estimated wiring. The model, the calibration logic and the logic's flow are not built, so no figure comes from them.
+Every figure below comes from one run of `.ci/run` on a clean clone of this version with an empty HOME and the locked limits beside it, whose lock check passed (`make test`: `signoff run` on signoff/array_core.toml, then on signoff/verso_steer.toml, 8 jobs on 8 cores). array_core is simulated from its extraction (wiring capacitance of the drawn layout) in every bench that holds it: sine, step, rank, unit_mismatch, calibration, model and core_settle. The other blocks are transistor schematics with junction areas and estimated wiring. The INL rows come from the model (verso/model.py) at the unit sigma, dead zone and noise that the calibration bench simulates at each of three fixed-seed mismatch samples, and the model rows compare the model with a transistor sine of the cut-down circuit (doc/model.md). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow. doc/datasheet.md gathers the figures with power, calibration time and area.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | sfdr, 10.9375 MHz at 100 MS/s, 0 dBFS (dBc) | at least 45 | 55.92 | 55.78 | 55.98 |
 | sfdr_typical (dBc) | at least 45, tt | 55.92 | | |
 | sfdr_stretch (dBc) | at least 52, tt, stretch | 55.92 | | |
-| power, full-scale sine (mW) | at most 11, tt | 4.68 (4.15 analog, 0.53 logic estimate) | 4.43 | 4.96 |
+| power, full-scale sine (mW) | at most 11, tt | 4.94 (4.15 analog, 0.79 logic estimate) | 4.69 | 5.23 |
 | settle, full-scale step to 0.39 mV (ns) | at most 5, extracted array | 1.430 | 1.657 | 1.295 |
 | dead_zone, sigma of the half-width over 50 samples (mV) | at most 3.1, tt | 0.836 | | |
 | comparator_noise, .noise estimate (uV rms) | reported | 81.9 | 65.7 | 100.1 |
 | rank, cells 0.5% apart in both orders | 1 | 1 | 1 | 1 |
 | bias_stability, vbn overshoot on a 10% iref step (%) | at most 10 | 0.0001 | 0.0003 | 0.00001 |
 | logic_reset, unknown outputs after reset | 0 | 0 | | |
-| inl_calibrated, inl_uncalibrated, model_agreement | model | not built | | |
-| logic_bench (against the model's vectors) | 0 | not built | | |
-| flow_setup, flow_hold, flow_violations | flow | not built | | |
+| inl_calibrated, mean max \|INL\| of 100 model arrays after calibration, three samples (LSB) | at most 0.5, tt | 0.265, 0.235, 0.242 | | |
+| inl_calibrated_stretch (LSB) | at most 0.3, tt, stretch | 0.265, 0.235, 0.242 | | |
+| inl_uncalibrated, the same before calibration (LSB) | reported | 0.554, 0.505, 0.530 | | |
+| model_agreement, model SFDR against the cut-down transistor sine (dB) | at most 3, tt | 0.47 | | |
+| logic_bench, maps that differ from the model's over 200 arrays | 0 | 0 | | |
+| flow_setup, worst of ss_100C_1v60 and ff_n40C_1v95 with 5% derate (ns) | at least 0 | 0.355 | | |
+| flow_hold (ns) | at least 0 | 0.159 | | |
+| flow_violations, routing, antenna and open nets | 0 | 0 | | |
+
+residual_gap is the one row that is missed: the model's largest residual bin reads 77.20 dBc against 67.31 dBc in the transistors at tt, and four attempts with the mechanisms that the model lacked are in doc/model.md. At tt the transistor SFDR of the cut-down sine (55.42 dBc) and the model's (55.89 dBc) both sit on the quantization floor of the 64 codes, so model_agreement cannot tell a right model from a wrong one, and the residual and level rows compare the two instead.
 
 The sine's SFDR sits on the quantization limit of its 64 codes (55.83 dBc), so the row cannot show the analog part; the residual row below does. The sine runs with chgtol 1e-12, which reads SFDR and the residual about 0.7 dB higher than the default setting at tt; that difference stands in signoff/pending as sine-solver (doc/run_time.md).
 
@@ -56,8 +63,11 @@ The project adds rows of its own for the design review's cases and the blocks' b
 | preamp_gain | at least 8 | 10.3 | 12.1 | 8.5 |
 | cosim_code, cosim_pair_selects | 90, 1 | 90, 1 | | |
 | core_settle, array_core alone into the board load (ns), signoff/array_core.toml | at most 1.5 | 0.832 | 0.862 | 0.815 |
+| model_levels, settled levels of the 64 codes, model against transistors (LSB) | at most 0.1, tt | 0.0063 | | |
+| model_settling, levels 5 ns after each launch, model against transistors (LSB) | at most 0.5, tt | 0.0071 | | |
+| residual_gap, largest residual bin of the model against the transistors' (dB) | at most 3, tt | 9.89, missed | | |
 
-In signoff/array_core.toml the drawn core passes DRC (KLayout and Magic), LVS (593 devices, 329 ports) and extraction (2,207 fF of wiring, 10,483 um2), and the planted layout fault is caught by LVS (doc/layout.md). In signoff/verso_steer.toml the planted clock-gate fault (the enable latch on the wrong clock phase) fails clock_gate_pulse at every corner, with pulses of 0.24 ns to 0.29 ns. Two rows with whole-circuit runs of their own, rank_tie_without_sink and step_edge_delay_sweep, run outside CI with `make records`; doc/recorded_runs.md keeps their results: both met on this version, and an earlier miss of rank_tie_without_sink with its diagnosis. The crossed corners are in doc/crossed_corners.md. Rows not yet built or not yet met are listed in signoff/pending with their reasons; `make test` prints the list before the sign-off runs, and `signoff run` prints each failing item with its pending reason.
+In signoff/array_core.toml the drawn core passes DRC (KLayout and Magic), LVS (593 devices, 329 ports) and extraction (2,207 fF of wiring, 10,483 um2), and the planted layout fault is caught by LVS (doc/layout.md). In signoff/verso_steer.toml three planted faults are caught, each a patch in tests/faults/ applied to a copy: the enable latch of the clock gate on the wrong clock phase fails clock_gate_pulse at every corner (pulses of 0.24 ns to 0.29 ns), a preamp load drawn 140 um long against 160 um for its pair fails inl_calibrated (comparator offsets of 6.3 mV to 7.8 mV and calibrated INL of 0.55 to 0.67 LSB over the three samples), and ties broken against index order in the sort fail logic_bench (188 maps of 200 differ from the model's). The model fault (the settling time constant ten times too long) is planted in extra/records.toml against model_settling_mismatch and runs with `make records`, outside CI (doc/model.md). Whole-circuit rows with runs of their own, rank_tie_without_sink, step_edge_delay_sweep and the model on two mismatch samples, run with `make records`, and doc/recorded_runs.md keeps their results, misses too. The crossed corners are in doc/crossed_corners.md. Rows not yet built or not yet met are listed in signoff/pending with their reasons; `make test` prints the list before the sign-off runs, and `signoff run` prints each failing item with its pending reason.
 
 ## Running it
 
@@ -99,25 +109,28 @@ Other targets, outside CI:
 
 ## Run times
 
-Elapsed time of every run in the `.ci/run` of the Results section, from the files that each run left in build/signoff/ (`python3 scripts/run_times.py build/signoff/array_core build/signoff/verso_steer`: a run lasts from its deck or command line to the last file it wrote, and the checks other than spec are taken from report.json). Each ngspice run is single-threaded, and signoff ran 8 at a time on 8 cores, so these times are close to CPU time. The host took 0.9% of the CPU time as steal during the run (/proc/stat), and nothing else ran on the machine.
+Elapsed time of every run in the `.ci/run` of the Results section, from the files that each run left in build/signoff/ (`python3 scripts/run_times.py build/signoff/array_core build/signoff/verso_steer`: a run lasts from its deck or command line to the last file it wrote, and the checks other than spec are taken from report.json). Each ngspice run is single-threaded, and signoff ran 8 at a time on 8 cores, beside the flow, which ran on 8 threads of its own. From the boot of the machine to the end of the run the host took 1.2% of the CPU time as steal (/proc/stat).
 
 | Configuration | Bench or check | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|---|
-| array_core | core_settle | 3 | 36 | 101 |
-| array_core | drc, lvs, pex, faults | 4 | 12 | 42 |
-| verso_steer | rank | 3 | 1344 | 3774 |
-| verso_steer | sine | 3 | 1310 | 3798 |
-| verso_steer | step | 3 | 250 | 747 |
-| verso_steer | deadzone | 50 | 6 | 247 |
-| verso_steer | clock_gate | 3 | 36 | 99 |
-| verso_steer | driver, comp_resolve, comp_preamp, bias, noise, unit_mismatch | 18 | 14 | 90 |
-| verso_steer | logic, logic_pair, logic_smoke | 3 | 13 | 23 |
-| verso_steer | faults | 1 | 41 | 41 |
-| all | | 91 | 1344 (22.4 min) | 8,962 (149.4 min) |
+| array_core | core_settle | 3 | 43 | 122 |
+| array_core | drc, lvs, pex, faults | 4 | 16 | 54 |
+| verso_steer | sine | 3 | 1598 | 4679 |
+| verso_steer | rank | 3 | 1439 | 4101 |
+| verso_steer | model | 1 | 1701 | 1701 |
+| verso_steer | flow | 1 | 1236 | 1236 |
+| verso_steer | step | 3 | 279 | 821 |
+| verso_steer | deadzone | 50 | 8 | 307 |
+| verso_steer | clock_gate | 3 | 41 | 104 |
+| verso_steer | calibration | 3 | 12 | 35 |
+| verso_steer | driver, comp_resolve, comp_preamp, bias, noise, unit_mismatch | 18 | 20 | 110 |
+| verso_steer | logic, logic_pair, logic_smoke | 3 | 72 | 96 |
+| verso_steer | faults | 1 | 59 | 59 |
+| all | | 96 | 1701 (28.4 min) | 13,425 (223.8 min) |
 
-The runs add up to 149 minutes, under the budget of 170, and the longest is 22 minutes, under 40. The whole `.ci/run` took 28 minutes of wall time on 8 cores; the Python tests before the sign-off took 86 s of it (pytest's own count), and the Icarus tests and builds were not timed. On a machine with 2 cores signoff runs 2 at a time (`JOBS` is the core count), so the sign-off would take about 149 / 2 = 75 minutes plus the tests, within CI's two hours, if each run costs what it cost here. A Newton iteration of the whole circuit cost about 30 ms in this run and about 23 ms in the earlier runs of doc/run_time.md on the same machine, so the figures above carry that spread.
+The longest run is 28 minutes, under the limit of 40, but the runs add up to 224 minutes, over the budget of 170, and the overrun stands in signoff/pending as run-time. Two earlier `.ci/run`s of the same decks on this machine added up to 197 and 205 minutes. The same runs take less time on a quieter machine: the sine at tt took 40,507 iterations in 1,541 s here and 1,147 s beside five other runs (doc/run_time.md), so a third of each whole-circuit run in CI is the load of 8 ngspice runs and the flow's threads on 8 cores. The model bench and the flow, which came with the model and the calibration logic, add about 49 minutes. The whole `.ci/run` took 43 minutes of wall time, 1 min 46 s of it in the Python tests (pytest's own count). On a machine with 2 cores signoff runs 2 at a time (`JOBS` is the core count), and at the quieter times the sign-off would take about 90 to 110 minutes with the tests, near CI's two hours; this estimate has not been run.
 
-rank and sine dominate. Each holds the 65 latch drivers, the extracted core and the co-simulated logic, about 3,100 BSIM4 devices, and the clock edges and bridges set the time step. doc/run_time.md gives where the time goes and the settings chosen by measurement; one of them, the sine's chgtol, moves the sine's figures by more than their resolution and stands in signoff/pending.
+rank and sine dominate. Each holds the 65 latch drivers, the extracted core and the co-simulated logic, about 3,100 BSIM4 devices, and the clock edges and bridges set the time step. The model bench's transistor record is the same circuit without the comparator and the controller, and costs as much a ns. doc/run_time.md gives where the time goes and the settings chosen by measurement; one of them, the sine's chgtol, moves the sine's figures by more than their resolution and stands in signoff/pending.
 
 ## Documents
 

@@ -31,8 +31,9 @@ flow/closure_report.tcl runs at the end of the finish stage on the routed design
 | `run_flow.py`, NUM_CORES=3 | calibration, map written in the cycle of its read | 0.127 / 1.740 | 0.651 / 0.143 | 0 | 5,892 | 172,115 | 84,313 | 2,012 s |
 | `run_flow.py`, NUM_CORES=3 | map written one edge after its read, no placement padding | 0.218 / 1.767 | 0.641 / 0.162 | 0 | 5,757 | 174,013 | 82,754 | 1,592 s |
 | `run_flow.py`, NUM_CORES=3 | this version, with the placement padding | 0.355 / 1.763 | 0.635 / 0.159 | 0 | 5,837 | 174,013 | 83,496 | 1,220 s |
+| flow bench of the README's `.ci/run`, 8 threads beside 8 ngspice runs | this version | 0.355 / 1.763 | 0.635 / 0.159 | 0 | 5,837 | 174,013 | 83,496 | 1,236 s |
 
-All three ran on this 8-core machine beside other jobs. In the second run the repair step worked on 810 failing endpoints at the slow corner, and the critical path ran from the range bound high through the middle-position adder, the list's 63-way read multiplexer and the map's write decoder into pos[]. Writing the map one cycle after its read (doc/logic.md) cut the global route's repair from 253 s to 20 s and the global route from 8.5 minutes to 4.7.
+All four ran on this 8-core machine beside other jobs. In the second run the repair step worked on 810 failing endpoints at the slow corner, and the critical path ran from the range bound high through the middle-position adder, the list's 63-way read multiplexer and the map's write decoder into pos[]. Writing the map one cycle after its read (doc/logic.md) cut the global route's repair from 253 s to 20 s and the global route from 8.5 minutes to 4.7.
 
 Detailed routing takes most of the time. Without padding it took 17.5 minutes, mostly in its first iterations, which started from about 3,200 violations around the wide read multiplexers of the list, the copy and the map. With two sites of padding in global placement and one in detailed placement the first iteration leaves 2,325 violations, the route is clean after eight iterations, and it took 13.7 minutes, with 2.5 minutes of global route. Each of the first iterations costs about two minutes on three threads whatever its violation count, so the rest is the size of the design. A lower placement density (PLACE_DENSITY 0.35) was tried on the second RTL and made the global route slower (18 minutes), so it was dropped.
 

@@ -1,0 +1,112 @@
+# Verso-steer datasheet
+
+Verso-steer is an 8-bit, 100 MS/s current-steering transmit DAC for SKY130 (sky130A). Its differential current output drives 2 mA full scale into 50 ohm per side to the analog supply. A foreground self-calibration ranks the 63 unary cells on one comparator and writes a thermometer-to-cell map that spreads their errors along the code, so the integral nonlinearity drops to about half of its uncalibrated value.
+
+The IP is two parts. dac_top (cells/dac_top.spice) holds the analog blocks: bias_gen, array_core, driver_bank, clock_buffer and the comparator. verso_steer_ctrl (rtl/verso_steer_ctrl.sv) is the controller in sky130_fd_sc_hd: the input register, the thermometer decoder with its map, the pair sequencer and the calibration. The two connect through on[64:0], the cal-line selects, clk_en, comp_clk and q (doc/logic.md).
+
+## Pins
+
+| Pin | Part | Direction | Function |
+|---|---|---|---|
+| outp, outn | dac_top | out | differential current output, each loaded by 50 ohm to vdda and 2 pF |
+| iref | dac_top | in | reference current, 31.25 uA into the pin |
+| vdda | dac_top | supply | array, bias and comparator |
+| vddd | dac_top, verso_steer_ctrl | supply | latch drivers, clock buffer and controller |
+| vss | dac_top | ground | |
+| clk | both | in | sample clock, 100 MHz |
+| rst_n | verso_steer_ctrl | in | asynchronous reset, low active; the map resets to identity |
+| code[7:0] | verso_steer_ctrl | in | offset-binary code, registered at every rising clk edge |
+| cal_start | verso_steer_ctrl | in | a rise starts a calibration |
+| cal_busy | verso_steer_ctrl | out | high while a calibration or a pair test runs |
+| test_go, test_a[5:0], test_b[5:0] | verso_steer_ctrl | in | a rise of test_go compares cells test_a and test_b; ignored while cal_busy is high |
+| test_done, test_first, test_second | verso_steer_ctrl | out | the two decisions of the last pair test |
+
+A code sampled at rising edge k reaches the output after the falling edge that follows edge k + 1, so the latency is 1.5 clock periods to the launch and about 0.6 ns more to the output's crossing.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdda, vddd | 1.71 | 1.8 | 1.89 | V |
+| temperature | -40 | 27 | 85 | C |
+| clk | | 100 | | MHz |
+| iref | | 31.25 | | uA |
+| load per side | | 50 ohm to vdda, 2 pF | | |
+
+The corners of every bench are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.89 V, 85 C, low resistors and capacitors).
+
+## Performance
+
+Every figure below comes from the `.ci/run` of the README's Results section, one run of `signoff run signoff/verso_steer.toml` on a clean clone of this version. Transistor figures hold array_core as extracted from its layout (wiring capacitance) and the other blocks as schematics with junction areas and estimated wiring. Model figures come from verso/model.py with parameters from block runs of the same command.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| SFDR, 10.9375 MHz at 100 MS/s, 0 dBFS (dBc) | at least 45, stretch 52 at tt | 55.92 | 55.78 | 55.98 | transistors, extracted array, sine bench |
+| largest residual bin, output less the ideal hold (dBc) | at least 60 (project) | 68.40 | 66.32 | 68.21 | transistors, extracted array, sine bench |
+| full-scale step settled to 0.5 LSB (ns) | at most 5 | 1.430 | 1.657 | 1.295 | transistors, extracted array, step bench |
+| power, full-scale sine (mW) | at most 11 at tt | 4.94 | 4.69 | 5.23 | transistors, and an OpenSTA estimate for the controller |
+| dead-zone half-width, sigma of 50 fixed-seed samples (mV) | at most 3.1 | 0.836 | | | transistors, deadzone bench |
+| comparator input noise, rms (uV) | reported | 81.9 | 65.7 | 100.1 | .noise of the comparator, an estimate |
+| two cells 0.5% apart ranked in both orders | ranked | ranked | ranked | ranked | transistors, extracted array, rank bench |
+| bias overshoot on a 10% iref step (%) | at most 10 | 0.0001 | 0.0003 | 0.00001 | transistors, bias bench |
+| unit current sigma, three fixed-seed samples (%) | at most 2.5 (project) | 1.94, 1.79, 1.85 | | | transistors, extracted array |
+| model SFDR against transistors (dB) | at most 3 | 0.47 | | | model against the cut-down transistor sine |
+| largest residual bin, model against transistors (dB) | at most 3 (project) | 9.89, missed | | | model against the cut-down transistor sine |
+| controller maps that differ from the model's, 200 arrays | 0 | 0 | | | Icarus, RTL and synthesised netlist |
+| controller outputs unknown after reset | 0 | 0 | | | Icarus, RTL and synthesised netlist |
+| controller setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.355 | | | stock OpenROAD flow, routed |
+| controller hold slack (ns) | at least 0 | 0.159 | | | stock OpenROAD flow, routed |
+| routing, antenna and open-net violations | 0 | 0 | | | stock OpenROAD flow, routed |
+
+The sine's 64 codes set a quantization floor of 55.83 dBc, so SFDR at every corner sits on that floor and the residual row shows the analog part. The model's largest residual bin lies 9.89 dB below the transistors', so the model leaves out a mechanism of about 3e-4 of the carrier at the third harmonic (doc/model.md). The sine runs with a charge tolerance that reads both figures about 0.7 dB higher than ngspice's default at tt (doc/run_time.md).
+
+## Linearity and calibration
+
+INL is given against the endpoint line, in LSB of the mean step, from the model. At each of three fixed-seed mismatch samples at tt the calibration bench simulates the unit currents, the comparator's dead zone and its noise, and the model then draws and calibrates 100 arrays at those figures (doc/model.md).
+
+| Sample | Unit sigma (%) | Comparator offset (mV) | Noise (uV rms) | Mean max \|INL\| before (LSB) | Mean max \|INL\| after (LSB) | Mean comparisons |
+|---|---|---|---|---|---|---|
+| 1 | 1.94 | -0.27 | 82.7 | 0.554 | 0.265 | 285 |
+| 2 | 1.79 | 1.14 | 81.4 | 0.505 | 0.235 | 193 |
+| 3 | 1.85 | 0.98 | 81.8 | 0.530 | 0.242 | 204 |
+
+The limit is 0.5 LSB after calibration, with a stretch goal of 0.3 LSB, and both are met. A dead zone makes ties, and tied cells are not sorted further, so a die with a wider dead zone takes fewer comparisons.
+
+A comparison takes 265 clock cycles, so a calibration takes about 0.5 ms to 0.8 ms at 100 MHz on these dies. The bounds are 0.17 ms when every pair ties and 5.2 ms for the worst order of the sort (doc/logic.md). Over the 200 arrays of the logic bench, which include those extremes, the controller took 32,554 comparisons and 8,697,229 cycles, 0.43 ms an array on average, and wrote the model's map in every case.
+
+![INL before and after calibration](inl_calibration.png)
+
+## Dynamic performance
+
+The plots are drawn by scripts/plot_datasheet.py from that run's own records: the sine and the step at tt, and for the INL plot one model array (seed 1) at the figures of calibration sample 1. The layout picture is drawn by scripts/plot_layout.py from the GDS (`make layout-png`).
+
+![Sine spectrum and residual](sine_spectrum.png)
+
+![Full-scale step](full_scale_step.png)
+
+## Power
+
+| Supply (mW) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vdda | 3.76 | 3.56 | 3.96 |
+| vddd, latch drivers and clock buffer | 0.33 | 0.29 | 0.41 |
+| iref | 0.06 | 0.05 | 0.06 |
+| controller, estimate | 0.79 | 0.79 | 0.79 |
+| total | 4.94 | 4.69 | 5.23 |
+
+The analog figures are the mean supply power of the sine bench. The controller's figure is an OpenSTA estimate on the synthesised netlist with the activity of the tt run and the tt_025C_1v80 Liberty, so it is the same at every corner. During a calibration the array is idle and the controller's clock gate opens for three edges of each comparison.
+
+## Area
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| array_core | 10,483 | drawn, bounding box from the extraction of signoff/array_core.toml |
+| verso_steer_ctrl | 174,013 core, 83,496 in cells | routed by the stock flow, 5,837 cells (doc/flow.md) |
+| driver_bank | 6,693 | estimate: device area from the netlist, doubled for wiring |
+| comparator | 5,787 | estimate, as above |
+| bias_gen | 4,899 | estimate, as above |
+| clock_buffer | 137 | estimate, as above |
+
+The estimates come from scripts/area_estimate.py, which sums the drawn area of every device in the schematic and doubles it. The controller's core area is that of the flow's floorplan at 40% utilization. Its 1,507 flops (synthesis, doc/logic.md) hold the map, the sort's list and its copy, the range stack and the sequencer.
+
+![Layout of array_core](array_core_layout.png)
