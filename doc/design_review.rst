@@ -66,17 +66,17 @@ The plan was reviewed before any circuit existed, by reading and arithmetic only
      - high
      - Run time. The first version's runs added up to about 200 CPU minutes, and the plan still adds the extracted core, the model bench, the calibration bench and the flow, past CI's two hours on two cores.
      - Solver settings of the whole-circuit decks chosen by measurement (doc/run_time.md), rank's select 200 ns earlier and deadzone's decision after the second evaluating edge, each with figures unchanged, rank_tie_without_sink and step_edge_delay_sweep moved to `make records` (extra/records.toml, results in doc/recorded_runs.md).
-     - The README's run-time table, from the logs of the whole run.
+     - The README's run-time table, from the logs of the whole run. With the model bench and the flow the runs add up to 224 minutes in the README's run, over the 170 of the budget, and run-time stands in signoff/pending (doc/run_time.md).
    * - 12
      - high
      - Model agreement at tt is set by quantization, so a wrong model passes sfdr_gap_db.
-     - A residual row compares model and transistors, with a planted model fault.
-     - Not built yet. The model stands in signoff/pending.
+     - A residual row compares model and transistors, with a planted model fault. The residual matches gain and delay at the carrier and hardly sees a slow settling pole, so a row on the levels half a period after each launch was added to catch the fault (doc/model.md).
+     - Rows residual_gap (missed at tt, 9.89 dB, in signoff/pending), model_levels and model_settling at tt in CI. The model fault tests/faults/model_tau_long.patch fails model_settling_mismatch in `make records` (doc/recorded_runs.md).
    * - 13
      - medium
      - A model drawn from sigma alone compares a different array from the transistors'.
-     - The model takes the cell currents of the same netlist and sample as its transistor record.
-     - Not built yet. The model stands in signoff/pending.
+     - The model takes the cell currents of the same netlist and sample as its transistor record, from operating points in the same deck.
+     - Row model_levels at tt, and model_levels_mismatch and residual_gap_mismatch on samples 1 and 2 in `make records`.
    * - 14
      - medium
      - sfdr sits on the quantization floor at every corner, so it cannot show what the analog part adds or what extraction costs.

@@ -59,4 +59,4 @@ The residual matches the output to the ideal hold in gain and delay at the carri
 
 On a mismatch sample the static errors of the identity map set the largest bin, and the pole moves it even less. The model bench therefore also prints half_period_error_lsb, the largest difference between model and transistors of the mean level over the ns centred 5 ns after each launching edge, where the step row asks for 0.5 LSB. The project rows model_settling (CI, tt) and model_settling_mismatch (`make records`, samples 1 and 2) hold it to 0.5 LSB.
 
-The model fault (tests/faults/model_tau_long.patch, tau ten times too long) is planted in extra/records.toml against model_settling_mismatch. It is not in CI because its own model runs would add about 22 minutes to a run-time sum that is already over the budget (doc/run_time.md).
+The model fault (tests/faults/model_tau_long.patch, tau ten times too long) is planted in extra/records.toml against model_settling_mismatch. It is not in CI, because there it would need a model run of its own, about 25 minutes, on a run-time sum that is already over the budget (doc/run_time.md). In the `make records` run of this version it failed model_settling_mismatch on both samples, with 2.13 and 2.09 LSB (doc/recorded_runs.md).

@@ -1,26 +1,38 @@
 # Recorded runs
 
-Four project rows add whole-circuit runs of their own, one rank run, two step runs and two runs of the model bench on mismatch samples, and are kept out of CI for run time. `make records` runs them through extra/records.toml at tt on the extracted core, and this note keeps each result, misses included. The decks and post scripts are those of CI.
+Five project rows add whole-circuit runs of their own, one rank run, two step runs and two runs of the model bench on mismatch samples, and are kept out of CI for run time. The planted model fault runs there too. `make records` runs them through extra/records.toml at tt on the extracted core, and this note keeps each result, misses included. The decks and post scripts are those of CI.
 
 | Row | Limit | Result | Verdict |
 |---|---|---|---|
 | step_edge_delay_sweep, output midpoint after the launching edge (ns) | 0 to 1.5 at logic delays of 0.05 ns and 4 ns | 0.6144 and 0.6144 | met |
-| rank_tie_without_sink, two equal cells come out as a tie | tied = 1 | tied = 1, decisions (1, 1) | met |
-| residual_gap_mismatch, largest residual bin of the model against the transistors' (dB) | at most 3 on fixed-seed samples 1 and 2 | 0.447 and 0.478 | met |
-| model_levels_mismatch, settled levels of the 64 codes, model against transistors (LSB) | at most 0.1 on the same samples | 0.070 and 0.091 | met |
+| rank_tie_without_sink, two equal cells come out as a tie | tied = 1 | tied = 1 | met |
+| residual_gap_mismatch, largest residual bin of the model against the transistors' (dB) | at most 3 on fixed-seed samples 1 and 2 | 0.422 and 0.457 | met |
+| model_levels_mismatch, settled levels of the 64 codes, model against transistors (LSB) | at most 0.1 on the same samples | 0.0065 and 0.0066 | met |
+| model_settling_mismatch, levels 5 ns after each launching edge, model against transistors (LSB) | at most 0.5 on the same samples | 0.0084 and 0.0077 | met |
 
-Both come from one run of `make records` on this version, in a clean clone after its `.ci/run` (SIGNOFF PASS records, 1,182 s of wall time for the three runs on 8 jobs). The step runs read settle_ns 1.429 ns and 1.432 ns, as the CI run at the bench's own delay of 0.3 ns (1.430 ns). The rank run read sink_diff_pct 9.5e-6 and out_drop_units 1.9996.
+All come from one run of `make records` on this version, in the clean clone of the README's `.ci/run`, after it. The step runs read settle_ns 1.429 ns and 1.432 ns, as the CI run at the bench's own delay of 0.3 ns (1.430 ns). The rank run read sink_diff_pct 1.0e-5 and out_drop_units 1.9996.
 
 ## The model on mismatch samples
 
-The two model rows come from one run of `signoff sim extra/records.toml model --corner tt --samples 2` on this version (extracted core, two runs side by side, 24 minutes each). On a die with mismatch the static errors of the identity map dominate the residual, and its largest bin is the second harmonic (bin 14) in both model and transistors:
+On a die with mismatch the static errors of the identity map dominate the residual, and its largest bin is the second harmonic (bin 14) in both model and transistors:
 
 | Sample | unit sigma (%) | Transistor SFDR (dBc) | Model SFDR (dBc) | Transistor residual (dBc) | Model residual (dBc) |
 |---|---|---|---|---|---|
-| 1 | 1.94 | 51.82 | 54.07 | 54.70 | 55.15 |
-| 2 | 1.79 | 53.82 | 52.54 | 52.23 | 51.75 |
+| 1 | 1.94 | 51.84 | 54.09 | 54.75 | 55.17 |
+| 2 | 1.79 | 53.77 | 52.52 | 52.19 | 51.73 |
 
-The model is fed the sample's own 63 cell currents from the operating points of the same deck, and its settled levels lie within 0.09 LSB of the transistors', so both compare the same array. On the nominal circuit at tt, where only the dynamic mechanisms are left, the residual row is not met (doc/model.md).
+The model is fed the sample's own 63 cell currents from the operating points of the same deck, and its settled levels lie within 0.007 LSB of the transistors', so both compare the same array. An earlier version of the model bench read level differences of 0.070 and 0.091 LSB on these samples, and residual gaps of 0.447 and 0.478 dB. On the nominal circuit at tt, where only the dynamic mechanisms are left, the residual row is not met (doc/model.md).
+
+## The model fault
+
+tests/faults/model_tau_long.patch makes the model take the settling time constant ten times too long. In the same `make records` run, with the patch applied to a copy, model_settling_mismatch failed on both samples, so the fault was caught (SIGNOFF PASS records, faults 1 of 1):
+
+| Sample | Model tau (ns) | half_period_error_lsb | level_error_lsb | residual_gap_db |
+|---|---|---|---|---|
+| 1 | 1.332 | 2.13 | 0.074 | 0.54 |
+| 2 | 1.336 | 2.09 | 0.074 | 0.36 |
+
+The levels at the end of each period and the residual stay within their rows under the fault, as the recomputation in doc/model.md foresaw, so only the half-period row catches it.
 
 ## The tie is decided by microvolts
 
