@@ -131,7 +131,7 @@ Four `.ci/run`s of this version's decks on clean clones, 8 jobs on 8 cores, with
 | third, the README's | 223.8 | 28.4 | 4,679 | 4,101 | 1,701 | 1,236 |
 | fourth, documents changed since the third | 220.8 | 27.9 | 4,596 | 4,030 | 1,673 | 1,236 |
 
-Every figure of the four runs was the same. The sine at tt takes 40,507 iterations in each, and took 1,541 s in the third run against 1,147 s beside five other runs, so the load of the CI run itself costs about a third of each whole-circuit run, and it grew from run to run. The budget of 170 minutes is missed by 27 to 54 minutes, and run-time stands in signoff/pending. Attempts on this version, besides the earlier settings above:
+Every figure of the four runs was the same. The sine at tt takes 40,507 iterations in each, and took 1,541 s in the third run against 1,147 s beside five other runs, so the load of the CI run itself costs about a third of each whole-circuit run, and the sum moved between 197 and 224 minutes from run to run. The budget of 170 minutes is missed by 27 to 54 minutes, and run-time stands in signoff/pending. Attempts on this version, besides the earlier settings above:
 
 - rank with xtrtol 7 is kept, 14% fewer iterations.
 - The flow's placement padding is kept, 1,592 s down to 1,220 s with three threads (doc/flow.md).
