@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT))
 from verso import codes, measure, model
 from verso.waves import read_wrdata
 
+sys.path.insert(0, str(ROOT / "scripts"))
+from model_bench import read_print  # noqa: E402
+
 PERIODS = 64
 LSB_V = 0.78125e-3
 
@@ -108,20 +111,6 @@ def inl_plot(sigma, offset_v, noise_v, seed, output):
     plt.close(figure)
 
 
-def calibration_figures(log):
-    """sigma_pct, offset_mv and noise_uv as the calibration bench printed them."""
-    names = ("sigma_pct", "offset_mv", "noise_uv")
-    found = {}
-    for line in Path(log).read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name in names:
-            found[name] = float(value)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SystemExit(f"{log}: no {missing[0]}")
-    return found["sigma_pct"], found["offset_mv"], found["noise_uv"]
-
-
 def main():
     parser = argparse.ArgumentParser(description="The datasheet's plots from a signoff run's own outputs")
     parser.add_argument("--runs", type=Path, default=ROOT / "build/signoff/verso_steer/spec")
@@ -134,9 +123,10 @@ def main():
 
     spectrum_plot(args.runs / "sine" / "tt", args.vdd, args.launch, args.output / "sine_spectrum.png")
     step_plot(args.runs / "step" / "tt", args.vdd, args.output / "full_scale_step.png")
-    sigma_pct, offset_mv, noise_uv = calibration_figures(
-        args.runs / "calibration" / f"tt_sample_{args.sample}" / "command.log")
-    inl_plot(sigma_pct / 100, offset_mv * 1e-3, noise_uv * 1e-6, args.seed, args.output / "inl_calibration.png")
+    die = read_print(args.runs / "calibration" / f"tt_sample_{args.sample}" / "command.log",
+                     ("sigma_pct", "offset_mv", "noise_uv"))
+    inl_plot(die["sigma_pct"] / 100, die["offset_mv"] * 1e-3, die["noise_uv"] * 1e-6, args.seed,
+             args.output / "inl_calibration.png")
 
 
 if __name__ == "__main__":
