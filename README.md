@@ -18,7 +18,7 @@ dac_top (cells/dac_top.spice) holds exactly five blocks: bias_gen, array_core, d
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this version with an empty HOME and the locked limits beside it, whose lock check passed (`make test`: `signoff run` on signoff/array_core.toml, then on signoff/verso_steer.toml, 8 jobs on 8 cores). array_core is simulated from its extraction (wiring capacitance of the drawn layout) in every bench that holds it: sine, step, rank, unit_mismatch, calibration, model and core_settle. The other blocks are transistor schematics with junction areas and estimated wiring. The INL rows come from the model (verso/model.py) at the unit sigma, dead zone and noise that the calibration bench simulates at each of three fixed-seed mismatch samples, and the model rows compare the model with a transistor sine of the cut-down circuit (doc/model.md). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow. doc/datasheet.md gathers the figures with power, calibration time and area.
+Every figure below comes from the third `.ci/run` of doc/run_time.md, on a clean clone of this version with an empty HOME and the locked limits beside it, whose lock check passed; the fourth, on the version with these documents, gave the same spec/values.csv (`make test`: `signoff run` on signoff/array_core.toml, then on signoff/verso_steer.toml, 8 jobs on 8 cores). array_core is simulated from its extraction (wiring capacitance of the drawn layout) in every bench that holds it: sine, step, rank, unit_mismatch, calibration, model and core_settle. The other blocks are transistor schematics with junction areas and estimated wiring. The INL rows come from the model (verso/model.py) at the unit sigma, dead zone and noise that the calibration bench simulates at each of three fixed-seed mismatch samples, and the model rows compare the model with a transistor sine of the cut-down circuit (doc/model.md). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow. doc/datasheet.md gathers the figures with power, calibration time and area.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -109,26 +109,26 @@ Other targets, outside CI:
 
 ## Run times
 
-Elapsed time of every run in the `.ci/run` of the Results section, from the files that each run left in build/signoff/ (`python3 scripts/run_times.py build/signoff/array_core build/signoff/verso_steer`: a run lasts from its deck or command line to the last file it wrote, and the checks other than spec are taken from report.json). Each ngspice run is single-threaded, and signoff ran 8 at a time on 8 cores, beside the flow, which ran on 8 threads of its own. From the boot of the machine to the end of the run the host took 1.2% of the CPU time as steal (/proc/stat).
+Elapsed time of every run in the last `.ci/run` on a clean clone (the fourth of doc/run_time.md, with the same figures as the Results section's), from the files that each run left in build/signoff/ (`python3 scripts/run_times.py build/signoff/array_core build/signoff/verso_steer`: a run lasts from its deck or command line to the last file it wrote, and the checks other than spec are taken from report.json). Each ngspice run is single-threaded, and signoff ran 8 at a time on 8 cores, beside the flow, which ran on 8 threads of its own. From the boot of the machine to the end of the run the host took 0.8% of the CPU time as steal (/proc/stat).
 
 | Configuration | Bench or check | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|---|
-| array_core | core_settle | 3 | 43 | 122 |
-| array_core | drc, lvs, pex, faults | 4 | 16 | 54 |
-| verso_steer | sine | 3 | 1598 | 4679 |
-| verso_steer | rank | 3 | 1439 | 4101 |
-| verso_steer | model | 1 | 1701 | 1701 |
+| array_core | core_settle | 3 | 39 | 116 |
+| array_core | drc, lvs, pex, faults | 4 | 18 | 52 |
+| verso_steer | sine | 3 | 1582 | 4596 |
+| verso_steer | rank | 3 | 1405 | 4030 |
+| verso_steer | model | 1 | 1673 | 1673 |
 | verso_steer | flow | 1 | 1236 | 1236 |
-| verso_steer | step | 3 | 279 | 821 |
-| verso_steer | deadzone | 50 | 8 | 307 |
-| verso_steer | clock_gate | 3 | 41 | 104 |
-| verso_steer | calibration | 3 | 12 | 35 |
-| verso_steer | driver, comp_resolve, comp_preamp, bias, noise, unit_mismatch | 18 | 20 | 110 |
-| verso_steer | logic, logic_pair, logic_smoke | 3 | 72 | 96 |
-| verso_steer | faults | 1 | 59 | 59 |
-| all | | 96 | 1701 (28.4 min) | 13,425 (223.8 min) |
+| verso_steer | step | 3 | 268 | 781 |
+| verso_steer | deadzone | 50 | 7 | 275 |
+| verso_steer | clock_gate | 3 | 48 | 130 |
+| verso_steer | calibration | 3 | 15 | 43 |
+| verso_steer | driver, comp_resolve, comp_preamp, bias, noise, unit_mismatch | 18 | 27 | 131 |
+| verso_steer | logic, logic_pair, logic_smoke | 3 | 83 | 103 |
+| verso_steer | faults | 1 | 79 | 79 |
+| all | | 96 | 1673 (27.9 min) | 13,245 (220.8 min) |
 
-The longest run is 28 minutes, under the limit of 40, but the runs add up to 224 minutes, over the budget of 170, and the overrun stands in signoff/pending as run-time. Two earlier `.ci/run`s of the same decks on this machine added up to 197 and 205 minutes. The same runs take less time on a quieter machine: the sine at tt took 40,507 iterations in 1,541 s here and 1,147 s beside five other runs (doc/run_time.md), so a third of each whole-circuit run in CI is the load of 8 ngspice runs and the flow's threads on 8 cores. The model bench and the flow, which came with the model and the calibration logic, add about 49 minutes. The whole `.ci/run` took 43 minutes of wall time, 1 min 46 s of it in the Python tests (pytest's own count). On a machine with 2 cores signoff runs 2 at a time (`JOBS` is the core count), and at the quieter times the sign-off would take about 90 to 110 minutes with the tests, near CI's two hours; this estimate has not been run.
+The longest run is 28 minutes, under the limit of 40, but the runs add up to 221 minutes, over the budget of 170, and the overrun stands in signoff/pending as run-time. Three earlier `.ci/run`s of the same decks on this machine added up to 197, 205 and 224 minutes. The same runs take less time on a quieter machine: the sine at tt took 40,507 iterations in 1,541 s in the third run and 1,147 s beside five other runs (doc/run_time.md), so a third of each whole-circuit run in CI is the load of 8 ngspice runs and the flow's threads on 8 cores. The model bench and the flow, which came with the model and the calibration logic, add about 48 minutes. The whole `.ci/run` took 39 minutes of wall time, 1 min 40 s of it in the Python tests (pytest's own count). On a machine with 2 cores signoff runs 2 at a time (`JOBS` is the core count), and the sign-off alone would take 220.8 / 2 = 110 minutes at this run's cost, or about 85 minutes at the quieter cost, so CI's two hours are not assured; no run on 2 cores was made.
 
 rank and sine dominate. Each holds the 65 latch drivers, the extracted core and the co-simulated logic, about 3,100 BSIM4 devices, and the clock edges and bridges set the time step. The model bench's transistor record is the same circuit without the comparator and the controller, and costs as much a ns. doc/run_time.md gives where the time goes and the settings chosen by measurement; one of them, the sine's chgtol, moves the sine's figures by more than their resolution and stands in signoff/pending.
 

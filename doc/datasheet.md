@@ -37,7 +37,7 @@ The corners of every bench are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, hig
 
 ## Performance
 
-Every figure below comes from the `.ci/run` of the README's Results section, one run of `signoff run signoff/verso_steer.toml` on a clean clone of this version. Transistor figures hold array_core as extracted from its layout (wiring capacitance) and the other blocks as schematics with junction areas and estimated wiring. Model figures come from verso/model.py with parameters from block runs of the same command.
+Every figure below comes from the `.ci/run` of the README's Results section, the third of doc/run_time.md, through `signoff run signoff/verso_steer.toml` on a clean clone. The fourth run gave the same figures. Transistor figures hold array_core as extracted from its layout (wiring capacitance) and the other blocks as schematics with junction areas and estimated wiring. Model figures come from verso/model.py with parameters from block runs of the same command.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ A comparison takes 265 clock cycles, so a calibration takes about 0.5 ms to 0.8 
 
 ## Dynamic performance
 
-The plots are drawn by scripts/plot_datasheet.py from that run's own records: the sine and the step at tt, and for the INL plot one model array (seed 1) at the figures of calibration sample 1. The layout picture is drawn by scripts/plot_layout.py from the GDS (`make layout-png`).
+The plots are drawn by scripts/plot_datasheet.py from the third run's own records: the sine and the step at tt, and for the INL plot one model array (seed 1) at the figures of calibration sample 1. The layout picture is drawn by scripts/plot_layout.py from the GDS (`make layout-png`).
 
 ![Sine spectrum and residual](sine_spectrum.png)
 

@@ -61,3 +61,4 @@ Failures met while bringing the model of verso/model.py up against the transisto
 - **Pulse edge smeared into the settled window.** The drain-charge pulse first jumped at the launch instant. The model's waveform is piecewise linear, so the jump leaked into the last 25 ps of the period before, and the settled levels of the model moved by up to 66 uV. The pulse now rises from zero through the settling pole (area t / tau^2 exp(-t / tau)), and the settled levels no longer see it.
 - **Kick step mixing settling and kick.** A single step from code 128 to 255 cannot tell a slow linear settling tail from the kick. The kick deck now also steps from code 0 to 128, the same output step ending where a common change of the cell currents leaves no trace, and the kick is fitted on the difference of the two. The 0-to-128 step has no tail beyond 3 uV after 2 ns.
 - **Slow settling pole not seen by the residual.** With tau ten times too long the model's largest residual bin moved by 2.7 dB and its settled levels by 0.07 LSB on the record at tt (doc/model.md), so neither residual_gap nor model_levels would catch a wrong pole. The residual matches gain and delay at the carrier, and a linear pole at 1.3 ns shifts the harmonics of 11 MHz by little more. The model bench now also compares the levels 5 ns after each launch, which moved from 0.007 LSB to 2.1 LSB with the slow pole.
+- **Logic fault not caught by signoff.** In two whole CI runs the planted tie-order fault gave 188 wrong maps of 200, yet signoff reported that logic_bench never went from pass to fail. run_rtl_tests.py exited 1 on any failed check, so the fault run gave no value, and once that was fixed the echoed Icarus log still held its FATAL line, which voids a run. With --figures the script now leaves the failed maps and unknown reset outputs to the two rows, exits 1 only on what no row reads, and keeps failing logs in files (doc/logic.md). The third CI run caught the fault.
