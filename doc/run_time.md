@@ -128,8 +128,8 @@ Four `.ci/run`s of this version's decks on clean clones, 8 jobs on 8 cores, with
 |---|---|---|---|---|---|---|
 | first, logic fault not caught | 197.2 | 25.5 | 4,117 | 3,574 | 1,533 | 1,087 |
 | second, logic fault not caught | 204.9 | 27.2 | 4,388 | 3,562 | 1,629 | 1,057 |
-| third, the README's | 223.8 | 28.4 | 4,679 | 4,101 | 1,701 | 1,236 |
-| fourth, documents changed since the third | 220.8 | 27.9 | 4,596 | 4,030 | 1,673 | 1,236 |
+| third, the README's figures | 223.8 | 28.4 | 4,679 | 4,101 | 1,701 | 1,236 |
+| fourth, documents changed since the third, the README's run-time table | 220.8 | 27.9 | 4,596 | 4,030 | 1,673 | 1,236 |
 
 Every figure of the four runs was the same. The sine at tt takes 40,507 iterations in each, and took 1,541 s in the third run against 1,147 s beside five other runs, so the load of the CI run itself costs about a third of each whole-circuit run, and the sum moved between 197 and 224 minutes from run to run. The budget of 170 minutes is missed by 27 to 54 minutes, and run-time stands in signoff/pending. Attempts on this version, besides the earlier settings above:
 
