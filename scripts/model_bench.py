@@ -82,6 +82,17 @@ def charge_parameters(folder, vdd, swing):
     return model.DrainCharge(near, far)
 
 
+def block_parameters(folder, header, netlist, vdd, swing):
+    """tau, the kick and the drain charge from the core's kick and charge runs in folder."""
+    for name, outputs in (("core_kick", ("core_kick_1.txt", "core_kick_final_1.txt", "core_kick_0.txt",
+                                         "core_kick_final_0.txt")),
+                          ("core_charge", ("core_charge_plus.txt", "core_charge_minus.txt"))):
+        (folder / name).mkdir(exist_ok=True)
+        run_deck(ROOT / "benches" / f"{name}.sp", folder / name, header, netlist, outputs=outputs, name=name)
+    tau, kick = kick_parameters(folder / "core_kick", vdd)
+    return tau, kick, charge_parameters(folder / "core_charge", vdd, swing)
+
+
 # TRANSISTOR RECORD
 def settled(time, signal, edges, edge):
     """Mean over the last ns before the edge after the one that launched the level."""
@@ -114,13 +125,7 @@ def main():
     header, netlist = signoff_files()
 
     # BLOCK RUNS
-    for name, outputs in (("core_kick", ("core_kick_1.txt", "core_kick_final_1.txt", "core_kick_0.txt",
-                                         "core_kick_final_0.txt")),
-                          ("core_charge", ("core_charge_plus.txt", "core_charge_minus.txt"))):
-        (folder / name).mkdir(exist_ok=True)
-        run_deck(ROOT / "benches" / f"{name}.sp", folder / name, header, netlist, outputs=outputs, name=name)
-    tau, kick = kick_parameters(folder / "core_kick", vdd)
-    charge = charge_parameters(folder / "core_charge", vdd, args.swing)
+    tau, kick, charge = block_parameters(folder, header, netlist, vdd, args.swing)
 
     # TRANSISTOR SINE
     model_deck.simulate(folder, header, netlist)

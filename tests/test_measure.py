@@ -430,3 +430,41 @@ def test_fourier_bins_exact_on_coarse_points():
     triangle = np.interp(time, [0, span / 2, span], [0, 1, 0])
     bins = measure.fourier_bins(time, triangle, 0.0, span, [1, 2, 3])
     assert bins == pytest.approx([-2 / np.pi ** 2, 0, -2 / (9 * np.pi ** 2)], abs=1e-12)
+
+
+# LEVEL DIFFERENCES
+def _step_record(tau, launches, levels, stop=90e-9, step=10e-12):
+    time = np.arange(0.0, stop + step / 2, step)
+    signal = np.full_like(time, levels[0])
+    for launch, old, new in zip(launches, levels[:-1], levels[1:]):
+        after = time >= launch
+        signal[after] = new + (old - new) * np.exp(-(time[after] - launch) / tau)
+    return time, signal
+
+
+def test_level_differences_known_tau():
+    launches, levels = (10e-9, 50e-9), (0.1, -0.1, 0.1)
+    fast = _step_record(0.2e-9, launches, levels)
+    slow = _step_record(2e-9, launches, levels)
+    differences = measure.level_differences(slow, fast, launches, 5e-9)
+    # the mean of 0.2 exp(-t / 2 ns) over 4.5 ns to 5.5 ns, with the sign of each step
+    remaining = 0.2 * 2e-9 * (math.exp(-4.5 / 2) - math.exp(-5.5 / 2)) / 1e-9
+    assert differences == pytest.approx([remaining, -remaining], rel=1e-3)
+    assert measure.level_differences(fast, slow, launches, 5e-9) == pytest.approx([-remaining, remaining], rel=1e-3)
+
+
+def test_level_differences_tau_doubled_is_seen():
+    launches, levels = (10e-9, 50e-9), (0.1, -0.1, 0.1)
+    one = measure.level_differences(_step_record(1e-9, launches, levels), _step_record(0.1e-9, launches, levels),
+                                    launches, 5e-9)
+    two = measure.level_differences(_step_record(2e-9, launches, levels), _step_record(0.1e-9, launches, levels),
+                                    launches, 5e-9)
+    assert abs(two[0]) > 5 * abs(one[0])
+
+
+def test_level_differences_window_outside_record():
+    record = _step_record(0.2e-9, (10e-9, 50e-9), (0.1, -0.1, 0.1))
+    with pytest.raises(MeasurementError, match="not inside the record"):
+        measure.level_differences(record, record, (10e-9, 88e-9), 5e-9)
+    with pytest.raises(MeasurementError, match="no launches"):
+        measure.level_differences(record, record, (), 5e-9)

@@ -445,6 +445,18 @@ def worst_settling(*results):
     return max(results, key=lambda result: (result.time, not result.settled))
 
 
+def level_differences(first, second, launches, after, span=1e-9):
+    """first less second, each a (time, signal) pair, as the mean over span centred after each launch."""
+    differences = []
+    for launch in launches:
+        middle = launch + after
+        means = [window_mean(time, signal, middle - span / 2, middle + span / 2) for time, signal in (first, second)]
+        differences.append(means[0] - means[1])
+    if not differences:
+        raise MeasurementError("no launches to compare the two records at")
+    return differences
+
+
 # VALUE FILES
 _VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
