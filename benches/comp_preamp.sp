@@ -33,6 +33,7 @@ set numdgt=12
 * OPERATING POINT
 op
 print v(cala) v(calb) v(xcomp.prep) v(xcomp.pren) v(xcomp.xpre.tail) @m.xcomp.xpre.xm3.msky130_fd_pr__nfet_01v8[id] > preamp_op.txt
+print @m.xbias.xmir_a.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmir_a.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmir_b.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmir_b.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmirc.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmirc.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xpd.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbias.xpd.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbias.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbias.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbias.xtail.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xtail.msky130_fd_pr__nfet_01v8[vdsat] > tail_branch_op.txt
 
 * GAIN AND BANDWIDTH
 ac dec 20 1k 1g

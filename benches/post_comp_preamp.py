@@ -11,6 +11,8 @@ from verso.waves import read_wrdata
 TAIL_CURRENT = "@m.xcomp.xpre.xm3.msky130_fd_pr__nfet_01v8[id]"
 OPERATING_POINT = ("v(cala)", "v(calb)", "v(xcomp.prep)", "v(xcomp.pren)", "v(xcomp.xpre.tail)",
                    TAIL_CURRENT)
+TAIL_BRANCH = {"xmir_a": "nfet_01v8", "xmir_b": "nfet_01v8", "xmirc": "nfet_01v8", "xpd": "pfet_01v8_lvt",
+               "xpo": "pfet_01v8_lvt", "xtail": "nfet_01v8"}
 
 
 def phasor(waves, node):
@@ -27,6 +29,8 @@ def main():
     parser.add_argument("--tolerance", type=float, default=1e-4,
                         help="settling band as a fraction of the step")
     parser.add_argument("--op", default="preamp_op.txt", help="operating point in the run folder")
+    parser.add_argument("--branch", default="tail_branch_op.txt",
+                        help="operating point of bias_gen's tail branch in the run folder")
     parser.add_argument("--ac", default="preamp_ac.txt", help="ac sweep in the run folder")
     parser.add_argument("--tran", default="preamp_tran.txt", help="trim step in the run folder")
     args = parser.parse_args()
@@ -39,6 +43,15 @@ def main():
     post.figure("pair_vds_v", common - point["v(xcomp.xpre.tail)"])
     post.figure("tail_vds_v", point["v(xcomp.xpre.tail)"])
     post.figure("tail_ua", point[TAIL_CURRENT] * 1e6)
+
+    # TAIL BRANCH
+    inner = {name: f"@m.xbias.{name}.msky130_fd_pr__{kind}" for name, kind in TAIL_BRANCH.items()}
+    keys = [f"{device}[{value}]" for device in inner.values() for value in ("vds", "vdsat")]
+    branch = measure.read_values(post.run_file(args.branch), keys, "tail branch operating point")
+    margin, device = blocks.saturation_margin(
+        {name: (branch[f"{device}[vds]"], branch[f"{device}[vdsat]"]) for name, device in inner.items()})
+    post.figure("tail_margin_mv", margin * 1e3)
+    post.note(f"the smallest margin of the tail branch is that of {device}")
 
     # GAIN AND BANDWIDTH
     # The input is the difference of the cal lines, so the bandwidth of the lines themselves

@@ -120,6 +120,19 @@ OPERATING_POINT = {
     "v(cala)": 1.4865, "v(calb)": 1.4865, "v(xcomp.prep)": 1.2626, "v(xcomp.pren)": 1.2426,
     "v(xcomp.xpre.tail)": 0.7329, "@m.xcomp.xpre.xm3.msky130_fd_pr__nfet_01v8[id]": 29.491e-6,
 }
+TAIL_BRANCH = {                         # name: (model, vds, vdsat); xmirc has the least margin
+    "xmir_a": ("nfet_01v8", 0.331, 0.187), "xmir_b": ("nfet_01v8", 0.331, 0.187),
+    "xmirc": ("nfet_01v8", 0.270, 0.157), "xpd": ("pfet_01v8_lvt", 0.832, 0.324),
+    "xpo": ("pfet_01v8_lvt", 0.851, 0.324), "xtail": ("nfet_01v8", 0.945, 0.291),
+}
+
+
+def tail_branch_point(branch=TAIL_BRANCH):
+    values = {}
+    for name, (model, vds, vdsat) in branch.items():
+        values[f"@m.xbias.{name}.msky130_fd_pr__{model}[vds]"] = vds
+        values[f"@m.xbias.{name}.msky130_fd_pr__{model}[vdsat]"] = vdsat
+    return values
 
 
 def write_values(path, values):
@@ -160,8 +173,9 @@ def write_tran(path, out_tau=20e-9, cal_tau=16e-9, out_size=20e-3, cal_size=2e-3
     }, digits=12)
 
 
-def preamp_run(folder, op=OPERATING_POINT, **ac):
+def preamp_run(folder, op=OPERATING_POINT, branch=TAIL_BRANCH, **ac):
     write_values(folder / "preamp_op.txt", op)
+    write_values(folder / "tail_branch_op.txt", tail_branch_point(branch))
     write_ac(folder / "preamp_ac.txt", **{"gain": 10.3, "out_pole": 10e6, "line_pole": 14.5e6, **ac})
     write_tran(folder / "preamp_tran.txt")
 
@@ -177,6 +191,7 @@ def test_post_comp_preamp(tmp_path, out_pole, line_pole):
     assert figures["pair_vds_v"] == pytest.approx(0.5197)
     assert figures["tail_vds_v"] == pytest.approx(0.7329)
     assert figures["tail_ua"] == pytest.approx(29.491)
+    assert figures["tail_margin_mv"] == pytest.approx(113.0)
     assert figures["gain"] == pytest.approx(10.3, rel=1e-6)
     assert figures["bw_hz"] == pytest.approx(out_pole, rel=5e-3)
     assert figures["cal_bw_hz"] == pytest.approx(line_pole, rel=5e-3)
@@ -248,6 +263,62 @@ def test_post_comp_preamp_missing_sweep(tmp_path):
     assert result.returncode == 1
     assert "no such waveform file" in result.stderr
     assert "gain" not in figures and "tail_ua" in figures
+
+
+@pytest.mark.parametrize("mirror_vds, worst, margin", [(0.20, "xmir_b", 13.0), (0.35, "xmirc", 113.0)])
+def test_post_comp_preamp_tail_margin(tmp_path, mirror_vds, worst, margin):
+    branch = {**TAIL_BRANCH, "xmir_b": ("nfet_01v8", mirror_vds, 0.187)}
+    preamp_run(tmp_path, branch=branch)
+    result, figures = records.run_post("post_comp_preamp.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["tail_margin_mv"] == pytest.approx(margin)
+    assert f"that of {worst}" in result.stdout
+
+
+def test_post_comp_preamp_tail_branch_missing(tmp_path):
+    preamp_run(tmp_path)
+    (tmp_path / "tail_branch_op.txt").unlink()
+    result, figures = records.run_post("post_comp_preamp.py", tmp_path)
+    assert result.returncode == 1
+    assert "no such tail branch operating point file" in result.stderr
+    assert "tail_margin_mv" not in figures
+
+
+def test_post_comp_preamp_tail_branch_garbled(tmp_path):
+    preamp_run(tmp_path)
+    path = tmp_path / "tail_branch_op.txt"
+    path.write_text(path.read_text().replace("xpd.msky130_fd_pr__pfet_01v8_lvt[vdsat] =", "xpd vdsat"))
+    result, figures = records.run_post("post_comp_preamp.py", tmp_path)
+    assert result.returncode == 1
+    assert "not a 'name = number' line" in result.stderr
+    assert "tail_margin_mv" not in figures
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_saturation_margin_picks_the_least(order):
+    points = {"a": (0.40, 0.20), "b": (0.30, 0.22)}
+    margin, device = blocks.saturation_margin({name: points[name] for name in order})
+    assert (margin, device) == (pytest.approx(0.08), "b")
+
+
+def test_saturation_margin_either_sign():
+    margin, device = blocks.saturation_margin({"n": (0.50, 0.20), "p": (-0.30, -0.25)})
+    assert (margin, device) == (pytest.approx(0.05), "p")
+
+
+def test_saturation_margin_triode_is_negative():
+    margin, _ = blocks.saturation_margin({"xmirc": (0.068, 0.219)})
+    assert margin == pytest.approx(-0.151)
+
+
+@pytest.mark.parametrize("points, message", [
+    ({}, "no devices"),
+    ({"x": (0.3, -0.2)}, "conducts backwards"),
+    ({"x": (float("nan"), 0.2)}, "not both numbers"),
+])
+def test_saturation_margin_bad_input(points, message):
+    with pytest.raises(MeasurementError, match=message):
+        blocks.saturation_margin(points)
 
 
 # COMPARATOR RECORDS

@@ -53,6 +53,26 @@ def corner_frequency(frequency, magnitude):
     return float(found[0])
 
 
+# OPERATING POINT
+def saturation_margin(points):
+    """Smallest Vds less Vdsat over the devices of points (name: (vds, vdsat)), and its device.
+
+    Both are taken by magnitude, since the kit reports a pfet's either way. A device whose
+    Vds and Vdsat differ in sign conducts backwards and fails.
+    """
+    if not points:
+        raise MeasurementError("no devices to judge")
+    margins = {}
+    for name, (vds, vdsat) in points.items():
+        if not (math.isfinite(vds) and math.isfinite(vdsat)):
+            raise MeasurementError(f"{name}: Vds {vds} and Vdsat {vdsat} are not both numbers")
+        if vds * vdsat < 0:
+            raise MeasurementError(f"{name}: Vds {vds:.4g} V against Vdsat {vdsat:.4g} V, so it conducts backwards")
+        margins[name] = abs(vds) - abs(vdsat)
+    worst = min(margins, key=margins.get)
+    return margins[worst], worst
+
+
 # RELATIVE SETTLING
 def relative_settling(time, values, step, before, final, tolerance=1e-4, least_step=1e-4):
     """Time from step to the last entry of values into final +/- tolerance of the step size.
