@@ -1,8 +1,11 @@
 * SUPPLIES AND REFERENCE
-vdda vdda 0 {vdd}
+* vdd is the logic's supply and vdda_v the analog one. A corner with split supplies sets
+* vdda_v, and the bench's logic-side sources follow vddd.
+.param vdda_v={vdd}
+vdda vdda 0 {vdda_v}
 vddd vddd 0 {vdd}
 * The reference has a supply of its own, so its power is not counted twice.
-viref iref_top 0 {vdd}
+viref iref_top 0 {vdda_v}
 iref iref_top iref 31.25u
 rref iref_top iref 10meg
 

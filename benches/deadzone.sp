@@ -2,6 +2,8 @@ comparator dead zone, trim search on the cal-line currents
 .include cells/comparator.spice
 
 .param period=160n
+* vdda_v is the analog supply, set apart from vdd by a corner with split supplies.
+.param vdda_v={vdd}
 
 * BIAS
 xbias iref vbn vbc vtail vdda 0 bias_gen
@@ -21,13 +23,14 @@ cla cala 0 0.5p
 clb calb 0 0.5p
 
 * CLOCK
+* comp_clk comes from the logic, so it swings to vdd, the logic's supply.
 * Rising edges, the evaluating ones, cross mid-supply at every multiple of the period.
 vclk clkd 0 pulse(0 {vdd} {period-0.1n} 0.2n 0.2n {period/2-0.2n} {period})
 rclk clkd clk 200
 
 * DUT
 xcomp cala calb clk q vtail vdda 0 comparator
-vdda vdda 0 {vdd}
+vdda vdda 0 {vdda_v}
 cq q 0 10f $ logic input and wire
 
 .ic v(q)=0

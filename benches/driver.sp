@@ -8,7 +8,9 @@ xdrv on ck 0 0 gp0 gn0 ga0 gb0 vddd 0 latch_driver
 xcell vbn vbc gp0 gn0 ga0 gb0 d0 outp outn cala calb vdda 0 core_slice
 
 * SUPPLIES AND REFERENCE
-vdda vdda 0 {vdd}
+* vdd is the drivers' supply, and a corner with split supplies sets vdda_v apart.
+.param vdda_v={vdd}
+vdda vdda 0 {vdda_v}
 vddd vddd 0 {vdd}
 iref vdda iref 31.25u
 rref vdda iref 10meg
@@ -41,8 +43,8 @@ ron onsrc on 200
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clkin) v(gp0) v(gn0) v(d0)
+save v(clkin) v(gp0) v(gn0) v(d0) v(cala) v(vdda)
 run
-wrdata driver.txt v(clkin) v(gp0) v(gn0) v(d0)
+wrdata driver.txt v(clkin) v(gp0) v(gn0) v(d0) v(cala) v(vdda)
 .endc
 .end

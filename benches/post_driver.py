@@ -18,6 +18,7 @@ def main():
                         help="window of the gate crossings and the drain, after start-up")
     parser.add_argument("--crossings", type=int, default=2, help="gate crossings in the window")
     parser.add_argument("--waves", default="driver.txt", help="wrdata file in the run folder")
+    parser.add_argument("--cal-load-kohm", type=float, default=10, help="the deck's load on cala")
     args = parser.parse_args()
 
     volts = post.supply_volts()
@@ -44,6 +45,13 @@ def main():
     levels = blocks.gate_crossings(time, gate_p, gate_n, start, args.crossings)
     post.figure("crossing_v", max(levels))
     post.figure("drain_min_v", measure.window_min(time, waves.column("v(d0)"), start, stop))
+
+    # CAL SWITCH LEAKAGE
+    # The cell's cal switches stay off, so the mean drop across the load on cala is the leakage
+    # of one off cal switch.
+    drop = waves.column("v(vdda)") - waves.column("v(cala)")
+    leakage = measure.window_mean(time, drop, start, stop) / (args.cal_load_kohm * 1e3)
+    post.figure("cal_leak_na", leakage * 1e9)
 
 
 if __name__ == "__main__":

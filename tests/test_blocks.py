@@ -28,7 +28,8 @@ def gates(time, gp_fall, gn_rise, gn_fall, gp_rise):
     return gp, gn
 
 
-def write_driver(folder, first=0.36, second=0.21, delay=0.5e-9, dips=(), drop=(), early=None):
+def write_driver(folder, first=0.36, second=0.21, delay=0.5e-9, dips=(), drop=(), early=None,
+                 leakage=21.6e-9, kicks=()):
     """Driver record whose gates cross at first and second (as a fraction 0.9 * (1 - lag / RAMP))."""
     gp_fall = (LAUNCH if early is None else early) + delay - RAMP / 2
     first_lag = (1 - first / 0.9) * RAMP
@@ -48,6 +49,8 @@ def write_driver(folder, first=0.36, second=0.21, delay=0.5e-9, dips=(), drop=()
         "v(gp0)": gp,
         "v(gn0)": gn,
         "v(d0)": 1.6 - records.triangles(time, dips),
+        "v(cala)": VDD - leakage * 10e3 - records.triangles(time, kicks),
+        "v(vdda)": np.full_like(time, VDD),
     }
     for name in drop:
         del columns[name]
@@ -94,7 +97,15 @@ def test_post_driver_one_crossing(tmp_path):
     assert "crossing_v" not in figures
 
 
-@pytest.mark.parametrize("column", ["v(clkin)", "v(gn0)", "v(d0)"])
+@pytest.mark.parametrize("leakage", [21.6e-9, 2.7e-9])
+def test_post_driver_cal_leakage(tmp_path, leakage):
+    write_driver(tmp_path, leakage=leakage, kicks=[(10e-9, 0.5e-9, 0.1)])
+    result, figures = records.run_post("post_driver.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["cal_leak_na"] == pytest.approx(leakage * 1e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("column", ["v(clkin)", "v(gn0)", "v(d0)", "v(cala)", "v(vdda)"])
 def test_post_driver_missing_column(tmp_path, column):
     write_driver(tmp_path, drop=[column])
     result, _ = records.run_post("post_driver.py", tmp_path)

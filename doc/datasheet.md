@@ -35,6 +35,8 @@ A code sampled at rising edge k reaches the output after the falling edge that f
 
 The corners of every bench are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.89 V, 85 C, low resistors and capacitors).
 
+vdda and vddd are independent within 1.71 V to 1.89 V. With one at 1.71 V and the other at 1.89 V, at ff_hot and at ss_cold, the full-scale step settles in 1.29 ns to 1.65 ns, the lowest switching drain stays at 1.40 V or above, the out-switch gates cross at 0.41 V or below and the comparator decides within one search step (doc/crossed_corners.md, `signoff sim` of this version, with the extracted array_core in the step and schematics elsewhere). The switch gates swing to vddd while the switches' n-well sits at vdda, so an off cal switch leaks 11.7 nA at ff_hot with vddd at 1.71 V and vdda at 1.89 V, against 0.93 nA with both at 1.89 V (driver bench, schematic). The design review (round three, case 3) worked 21.6 nA for that split, against 2.7 nA with equal supplies, from an operating point of one switch. Either figure is under 0.07% of a unit and nearly the same for every cell.
+
 ## Performance
 
 Every figure below comes from the `.ci/run` of the README's Results section, the third of doc/run_time.md, through `signoff run signoff/verso_steer.toml` on a clean clone. The fourth run gave the same figures. Transistor figures hold array_core as extracted from its layout (wiring capacitance) and the other blocks as schematics with junction areas and estimated wiring. Model figures come from verso/model.py with parameters from block runs of the same command.
