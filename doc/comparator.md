@@ -19,7 +19,7 @@ The StrongARM evaluates on the rising edge of comp_clk and resets while comp_clk
 
 The preamp bandwidth is limited to about 10 MHz by a MIM capacitor on each output. This keeps the noise bandwidth small and filters the StrongARM kickback before the next decision.
 
-The tail of the preamp is a 1:1 copy (W 2 um, L 1 um) of the diode in bias_gen that carries one unit current. bias_gen delivers 29.5 uA into it at tt, 26.7 uA at ss_cold and 30.7 uA at ff_hot.
+The tail of the preamp is a 1:1 copy (W 2 um, L 1 um) of the diode in bias_gen that carries one unit current. bias_gen delivers 31.3 uA into it at tt, 30.4 uA at ss_cold and 32.0 uA at ff_hot, and every device of its tail branch keeps at least 90 mV above Vdsat (comp_preamp, `signoff sim` on the schematic; the design review, round three, case 1).
 
 ## Sizes
 
@@ -44,7 +44,7 @@ The StrongARM output buffers keep the NAND latch off the regenerating nodes. A N
 
 ## Results
 
-Schematic, from `signoff run signoff/verso_steer.toml` (the run of `make test`), which runs comp_preamp, comp_resolve and noise at every corner. The dead-zone flip points at each corner are from `signoff sim signoff/verso_steer.toml deadzone --corner CORNER --samples 0`, the plain deck with no mismatch.
+Schematic, from `signoff run signoff/verso_steer.toml` (the run of `make test`), which runs comp_preamp, comp_resolve and noise at every corner. bias_gen's tail branch changed after that run. comp_preamp now reads a gain of 10.76 at tt, 13.24 at ss_cold and 8.74 at ff_hot, noise 81.0 uV at tt (`signoff sim`, schematic), and the other figures of the table were not rerun. The dead-zone flip points at each corner are from `signoff sim signoff/verso_steer.toml deadzone --corner CORNER --samples 0`, the plain deck with no mismatch.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
