@@ -311,6 +311,32 @@ def test_deadzone_bad_file(name, message):
         measure.deadzone_halfwidth(CASES / name)
 
 
+def test_pair_signal_known_answer():
+    assert measure.pair_signal_mv(0.5, 31.25, 10) == pytest.approx(1.5625)
+    assert measure.pair_signal_mv(1.0, 31.25, 10) == pytest.approx(3.125)
+
+
+@pytest.mark.parametrize("difference, unit, load", [(0, 31.25, 10), (0.5, -31.25, 10), (0.5, 31.25, math.nan)])
+def test_pair_signal_bad_input(difference, unit, load):
+    with pytest.raises(MeasurementError, match="not a positive number"):
+        measure.pair_signal_mv(difference, unit, load)
+
+
+@pytest.mark.parametrize("halfwidth, ties", [(1.6, 1), (-1.6, 1), (1.5, 0), (-1.5, 0), (0.0, 0)])
+def test_ties_pair_both_signs(halfwidth, ties):
+    assert measure.ties_pair(halfwidth, 1.5625) == ties
+
+
+@pytest.mark.parametrize("halfwidth, pair, message", [
+    (math.nan, 1.5625, "half-width is nan"),
+    (1.0, 0.0, "pair's signal is 0.0 mV"),
+    (1.0, math.inf, "pair's signal is inf mV"),
+])
+def test_ties_pair_bad_input(halfwidth, pair, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.ties_pair(halfwidth, pair)
+
+
 # OUTPUT EDGE
 def test_output_edge_after_launch(tmp_path):
     delay, tau = 0.3e-9, 0.2e-9

@@ -162,15 +162,36 @@ def test_post_step_missing_file(tmp_path):
 
 
 # DEAD ZONE
-@pytest.mark.parametrize("name, halfwidth", [
-    ("deadzone_good.txt", 2.0),
-    ("deadzone_negative.txt", -2.0),
+# A 0.5% pair of 31.25 uA cells on 10 kohm loads is 1.5625 mV apart. The good and negative cases
+# (2 mV either sign) lie above it and the wide and narrow ones (1.55 mV, -1.5 mV) just below it,
+# so a pair twice or half as large, or a signed comparison, fails.
+@pytest.mark.parametrize("name, halfwidth, ties", [
+    ("deadzone_good.txt", 2.0, 1),
+    ("deadzone_negative.txt", -2.0, 1),
+    ("deadzone_wide.txt", 1.55, 0),
+    ("deadzone_narrow.txt", -1.5, 0),
 ])
-def test_post_deadzone(tmp_path, name, halfwidth):
+def test_post_deadzone(tmp_path, name, halfwidth, ties):
     shutil.copy(CASES / name, tmp_path / "deadzone.txt")
     result, figures = records.run_post("post_deadzone.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures == {"halfwidth_mv": halfwidth}
+    assert figures == {"halfwidth_mv": pytest.approx(halfwidth), "ties_half_percent": ties}
+
+
+@pytest.mark.parametrize("first, swapped, ties", [(-0.8, 0.8, 1), (0.8, -0.8, 1), (-0.7, 0.7, 0)])
+def test_post_deadzone_other_pair(tmp_path, first, swapped, ties):
+    (tmp_path / "deadzone.txt").write_text(f"first_flip_mv = {first}\nswapped_flip_mv = {swapped}\n")
+    result, figures = records.run_post("post_deadzone.py", tmp_path, "--pair-pct", "0.25")
+    assert result.returncode == 0, result.stderr
+    assert figures["ties_half_percent"] == ties
+
+
+def test_post_deadzone_bad_pair(tmp_path):
+    shutil.copy(CASES / "deadzone_good.txt", tmp_path / "deadzone.txt")
+    result, figures = records.run_post("post_deadzone.py", tmp_path, "--cal-load-kohm", "0")
+    assert result.returncode == 1
+    assert "the cal load is 0.0, not a positive number" in result.stderr
+    assert "ties_half_percent" not in figures
 
 
 def test_post_deadzone_garbled(tmp_path):

@@ -502,6 +502,27 @@ def deadzone_halfwidth(path):
     return 0.5 * (values["swapped_flip_mv"] - values["first_flip_mv"])
 
 
+def pair_signal_mv(difference_pct, unit_ua, load_kohm):
+    """Difference of the cal-line levels, in mV, for two cells difference_pct apart on the loads."""
+    for name, value in (("difference", difference_pct), ("unit current", unit_ua), ("cal load", load_kohm)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"the {name} is {value}, not a positive number")
+    return difference_pct / 100 * unit_ua * load_kohm
+
+
+def ties_pair(halfwidth_mv, pair_mv):
+    """1 when a dead zone of this half-width ties a pair of pair_mv on the cal lines, else 0.
+
+    The comparator's offset leaves both decisions alike for any input within |half-width|,
+    whichever sign it has.
+    """
+    if not math.isfinite(halfwidth_mv):
+        raise MeasurementError(f"the half-width is {halfwidth_mv}, not a number")
+    if not (math.isfinite(pair_mv) and pair_mv > 0):
+        raise MeasurementError(f"the pair's signal is {pair_mv} mV, not a positive number")
+    return int(abs(halfwidth_mv) > pair_mv)
+
+
 # PAIR TEST
 def logic_level(time, values, at, vdd, name="the level"):
     """1 above vdd/2 and 0 below it at the given time; from 30% to 70% of vdd it is undecided."""

@@ -74,6 +74,8 @@ INL is given against the endpoint line, in LSB of the mean step, from the model.
 
 The limit is 0.5 LSB after calibration, with a stretch goal of 0.3 LSB, and both are met. A dead zone makes ties, and tied cells are not sorted further, so a die with a wider dead zone takes fewer comparisons.
 
+The comparator's offset leaves a dead zone in which a pair ties, whichever order the cells take on the cal lines. Two cells 0.5% apart differ by 1.5625 mV on the cal lines (0.5% of 31.25 uA on the nominal 10 kohm loads), so a die whose dead-zone half-width exceeds that ties them, in a calibration and in a pair test on the test pins alike. In 50 fixed-seed mismatch samples at tt, 5 dies (10%) tie a 0.5% pair (row deadzone_pair_ties, reported). The dead-zone sigma of the same run is 0.854 mV, so 99% of dies rank a pair that differs by 2.576 sigma or more, 2.20 mV on the cal lines or 0.70% of a unit. The run is `signoff sim signoff/verso_steer.toml deadzone --corner tt --samples 50` on the schematic of this version (115 CPU seconds), whose bias_gen differs from that of the CI run above, where the sigma read 0.836 mV. A tie is the design's rule and not an error: the sort keeps tied cells in index order, and the calibrated INL above already includes the dead zone of each sample.
+
 A comparison takes 265 clock cycles, so a calibration takes about 0.5 ms to 0.8 ms at 100 MHz on these dies. The bounds are 0.17 ms when every pair ties and 5.2 ms for the worst order of the sort (doc/logic.md). Over the 200 arrays of the logic bench, which include those extremes, the controller took 32,554 comparisons and 8,697,229 cycles, 0.43 ms an array on average, and wrote the model's map in every case.
 
 ![INL before and after calibration](inl_calibration.png)

@@ -98,11 +98,12 @@ Tests: `test_post_step_lower_drain` (dips to 1.2 V and 1.3 V, in both orders, wi
 
 ## Driver
 
-The driver deck writes driver.txt with v(clkin), v(gp0), v(gn0) and v(d0), for one cell driven by a code that rises before falling clkin edge 1 and falls before edge 3.
+The driver deck writes driver.txt with v(clkin), v(gp0), v(gn0), v(d0), v(cala) and v(vdda), for one cell driven by a code that rises before falling clkin edge 1 and falls before edge 3.
 
 - driver_delay_ns runs from falling clkin edge 1 to the first vdd/2 fall of gp0, searched from the rising clkin edge before it. A gate that moves on the rising edge therefore gives 5 ns more, and one that moves half a period early gives a negative delay.
 - The gates cross twice from 14 ns on, once for each code change. The crossing is where gp0 - gn0 changes sign, by linear interpolation, and the level is gp0 there. crossing_v is the higher of the two.
 - drain_min_v is the lowest of v(d0) from 14 ns to 40 ns.
+- cal_leak_na is the mean of v(vdda) - v(cala) from 14 ns to 40 ns over the deck's 10 kohm load on cala (`--cal-load-kohm`). The cell's cal switches stay off, so this is the leakage of one off cal switch, with the gate kicks averaged out over the window.
 
 The window can be moved with `--window-ns`. Fewer than two crossings in it fails.
 
@@ -111,8 +112,9 @@ The window can be moved with `--window-ns`. Fewer than two crossings in it fails
 | driver_delay_ns | falling clkin edge to the gp0 fall, ns |
 | crossing_v | higher of the two gate crossings, V |
 | drain_min_v | lowest drain of the driven cell, V |
+| cal_leak_na | leakage of one off cal switch into cala, nA |
 
-Tests: `test_post_driver_higher_crossing` (0.36 V and 0.21 V in both orders), `test_gate_crossings_both_directions`, `test_post_driver_lowest_drain_in_window`, `test_post_driver_early_gate_is_negative`, `test_post_driver_rising_edge_launch`, `test_post_driver_one_crossing`, `test_post_driver_missing_column`, `test_post_driver_missing_file`.
+Tests: `test_post_driver_higher_crossing` (0.36 V and 0.21 V in both orders), `test_gate_crossings_both_directions`, `test_post_driver_lowest_drain_in_window`, `test_post_driver_early_gate_is_negative`, `test_post_driver_rising_edge_launch`, `test_post_driver_one_crossing`, `test_post_driver_cal_leakage` (21.6 nA and 2.7 nA with a kick before the window), `test_post_driver_missing_column`, `test_post_driver_missing_file`.
 
 ## Preamp
 
@@ -124,6 +126,8 @@ The comp_preamp deck writes three files. preamp_op.txt holds the operating point
 
 A step smaller than 0.1 mV, or a signal still outside the band at the end of the record, fails.
 
+The deck also writes tail_branch_op.txt, the [vds] and [vdsat] of the inner kit model of each device of bias_gen's preamp tail branch (xmir_a, xmir_b, xmirc, xpd, xpo, xtail). tail_margin_mv is the least of |vds| - |vdsat| over them, and a note names the device. A device whose two values differ in sign conducts backwards and fails, as does a missing or garbled value.
+
 | Figure | Meaning |
 |---|---|
 | cal_v | v(cala) at the operating point, V |
@@ -131,11 +135,12 @@ A step smaller than 0.1 mV, or a signal still outside the band at the end of the
 | pair_vds_v | pre_cm_v less the tail node, V |
 | tail_vds_v | tail node, V |
 | tail_ua | tail current, uA |
+| tail_margin_mv | least Vds above Vdsat in bias_gen's tail branch, mV |
 | gain | low-frequency gain from the cal lines to the preamp outputs |
 | bw_hz, cal_bw_hz | 3 dB frequency of the preamp and of the cal lines, Hz |
 | settle_ns, cal_settle_ns | settling to 1e-4 of the trim step, ns |
 
-Tests: `test_post_comp_preamp` (a gain of 10.3, poles at 10 MHz and 14.5 MHz in both orders, settling with tau of 20 ns and 16 ns against tau ln 1e4), `test_corner_frequency_linear_in_frequency`, `test_corner_frequency_missing`, `test_relative_settling_known_tau`, `test_relative_settling_counts_the_last_entry`, `test_relative_settling_no_step`, `test_relative_settling_not_settled_at_end`, `test_post_comp_preamp_missing_operating_point`, `test_post_comp_preamp_garbled_operating_point`, `test_post_comp_preamp_missing_sweep`.
+Tests: `test_post_comp_preamp` (a gain of 10.3, poles at 10 MHz and 14.5 MHz in both orders, settling with tau of 20 ns and 16 ns against tau ln 1e4), `test_corner_frequency_linear_in_frequency`, `test_corner_frequency_missing`, `test_relative_settling_known_tau`, `test_relative_settling_counts_the_last_entry`, `test_relative_settling_no_step`, `test_relative_settling_not_settled_at_end`, `test_post_comp_preamp_missing_operating_point`, `test_post_comp_preamp_garbled_operating_point`, `test_post_comp_preamp_missing_sweep`, `test_post_comp_preamp_tail_margin` (the least margin on either device), `test_post_comp_preamp_tail_branch_missing`, `test_post_comp_preamp_tail_branch_garbled`, `test_saturation_margin_picks_the_least` (both orders), `test_saturation_margin_either_sign`, `test_saturation_margin_triode_is_negative`, `test_saturation_margin_bad_input`.
 
 ## Comparator decisions
 
@@ -200,9 +205,14 @@ The deadzone bench writes deadzone.txt in the run folder with exactly two lines,
 
 | Figure | Meaning |
 |---|---|
-| halfwidth_mv | dead-zone half-width at the cal inputs, signed, mV |
+ties_half_percent is 1 when |half-width| exceeds the cal-line difference of a pair 0.5% apart and 0 otherwise, since such a die ties that pair. The difference is 0.5% of the unit current times the nominal cal load, 0.005 x 31.25 uA x 10 kohm = 1.5625 mV (`--pair-pct`, `--unit-ua`, `--cal-load-kohm`). Its mean over the samples is the fraction of dies that tie a 0.5% pair.
 
-Tests: `test_deadzone_halfwidth_signed` (both signs), `test_deadzone_bad_file`, `test_post_deadzone`, `test_post_deadzone_garbled`.
+| Figure | Meaning |
+|---|---|
+| halfwidth_mv | dead-zone half-width at the cal inputs, signed, mV |
+| ties_half_percent | 1 when the dead zone ties a 0.5% pair, else 0 |
+
+Tests: `test_deadzone_halfwidth_signed` (both signs), `test_deadzone_bad_file`, `test_post_deadzone` (half-widths of 2 mV and -2 mV above 1.5625 mV, 1.55 mV and -1.5 mV below it), `test_post_deadzone_other_pair`, `test_post_deadzone_bad_pair`, `test_post_deadzone_garbled`, `test_pair_signal_known_answer`, `test_pair_signal_bad_input`, `test_ties_pair_both_signs`, `test_ties_pair_bad_input`.
 
 ## Pair rank
 
