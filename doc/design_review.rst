@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and arithmetic only, with concrete cases worked through headroom, timing, budgets and the logic's sequences. The table keeps each fault that held, its fix in the design and the test or run that now covers it. A second reading of the plan and the specification added case 10. A second round, held after the whole DAC first ran on transistors, read the netlists, benches, logic and one whole CI run against the specification and added cases 11 to 16.
+The plan was reviewed before any circuit existed, by reading and arithmetic only, with concrete cases worked through headroom, timing, budgets and the logic's sequences. The table keeps each fault that held, its fix in the design and the test or run that now covers it. A second reading of the plan and the specification added case 10. A second round, held after the whole DAC first ran on transistors, read the netlists, benches, logic and one whole CI run against the specification and added cases 11 to 16. A third round, held when every row of the specification had been built, read a clean-clone CI run and worked cases with operating points of single blocks. Its cases carry their number in that round (3.1 and so on).
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,18 @@ The plan was reviewed before any circuit existed, by reading and arithmetic only
      - A selected pair left the outputs by 1.9795 units at tt, outside 1.98 to 2.02, with 0.64 uA unexplained.
      - The gap was ngspice's device bypass, which leaves device currents stale within the tolerance. The whole-circuit decks run with bypass=0 (doc/design_notes.md).
      - rank at every corner, row rank_out_drop.
+   * - 3.1
+     - high
+     - bias_gen's preamp tail branch ran out of headroom. Its pfet mirror (W 4 um, L 1 um) needed 1.46 V of source-gate voltage at tt, which put the cascode xmirc in triode at every corner and left the tail current set by the supply: 29.5 uA at tt and 26.7 uA at ss_cold, 16% short. preamp_gain still passed, so no row saw it.
+     - The mirror is a low-Vt pfet (pfet_01v8_lvt, W 16 um, L 2 um) and the cascode stays, so every device of the branch keeps at least 91 mV above Vdsat at every locked and crossed corner and the tail carries 30.4 uA to 32.0 uA (doc/design_notes.md).
+     - comp_preamp prints tail_ua and tail_margin_mv, and the project rows preamp_tail_current (within 5% of 31.25 uA) and preamp_tail_margin (at least 50 mV) hold them at every corner, in signoff/verso_steer.toml and at the crossings of extra/crossed.toml (doc/crossed_corners.md).
+   * - 3.3
+     - medium
+     - Every deck tied vdda and vddd to one supply, so no row saw them apart. The pfet switch gates swing to vddd while their n-well sits at vdda, and at ff_hot with vddd at 1.71 V and vdda at 1.89 V an off cal switch leaks far more than with equal supplies.
+     - The decks of driver, deadzone and step and the whole-circuit harness take vdda from the parameter vdda_v. Four corners of extra/crossed.toml set vdda and vddd 0.18 V apart both ways at ff_hot and ss_cold. No row moved, so the design is unchanged and the datasheet states the supplies as independent within 1.71 V to 1.89 V, with the leakage (11.7 nA in the driver bench against 0.93 nA with equal supplies).
+     - driver, deadzone and step at the four split corners in `make crossed` (rows driver_crossing, settle, drain_headroom, and cal_switch_leakage reported), recorded in doc/crossed_corners.md.
+   * - 3.4
+     - low
+     - A 0.5% pair is 1.56 mV on the cal lines, within the dead zone of a few percent of dies, so such dies tie the pair. The rank row runs with a nominal comparator and cannot show it.
+     - deadzone prints ties_half_percent for each sample, 1 when the half-width exceeds 0.5% of a unit on the nominal cal load. The datasheet states the share that ties (10% of 50 samples at tt) and the pair that 99% of dies rank (2.576 sigma, 2.20 mV or 0.70% of a unit).
+     - deadzone's reported row deadzone_pair_ties, the mean over the 50 samples of the dead-zone row, and the tests of ties_pair and pair_signal_mv.
