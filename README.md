@@ -86,7 +86,7 @@ Other targets, outside CI:
 | `make layout-png` | draws doc/array_core_layout.png from that GDS |
 | `make flow` | the controller through the stock OpenROAD flow into build/flow (doc/flow.md) |
 | `make records` | the whole-circuit rows kept out of CI for run time, the model on two mismatch samples and the planted model fault among them (doc/recorded_runs.md) |
-| `make crossed` | the short block benches at the crossed corners of supply, temperature and process (doc/crossed_corners.md) |
+| `make crossed` | the short block benches at the crossed corners of supply, temperature and process, and driver, deadzone and step with vdda and vddd apart (doc/crossed_corners.md) |
 | `make cal-vectors` | rewrites the logic bench's vectors from the model into tests/cases/cal_vectors.txt |
 | `python3 scripts/plot_datasheet.py` | the datasheet's plots from a signoff run's outputs |
 

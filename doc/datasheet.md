@@ -108,7 +108,7 @@ The analog figures are the mean supply power of the sine bench. The controller's
 | verso_steer_ctrl | 174,013 core, 83,496 in cells | routed by the stock flow, 5,837 cells (doc/flow.md) |
 | driver_bank | 6,693 | estimate: device area from the netlist, doubled for wiring |
 | comparator | 5,787 | estimate, as above |
-| bias_gen | 4,899 | estimate, as above |
+| bias_gen | 5,063 | estimate, as above |
 | clock_buffer | 137 | estimate, as above |
 
 The estimates come from scripts/area_estimate.py, which sums the drawn area of every device in the schematic and doubles it. The controller's core area is that of the flow's floorplan at 40% utilization. Its 1,507 flops (synthesis, doc/logic.md) hold the map, the sort's list and its copy, the range stack and the sequencer.
