@@ -11,8 +11,8 @@ xsrc_b nsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.7 ad=0.58 as=0.58 pd=4.5
 xmir_a nmir vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit of current into the pmos mirror
 xmir_b nmir vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirc npd vbc nmir vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascoded like the array so the copy tracks it
-xpd npd npd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt so npd stays high enough for xmirc at ss_cold, 1.71 V; long for a flat copy
-xpo vtail npd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16.25 l=2 ad=4.71 as=4.71 pd=33.08 ps=33.08 $ 1.6% wider: the preamp tail sits 0.1 V to 0.4 V lower than xtail and loses that much
+xpd npd npd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt leaves xmirc its headroom at ss_cold and 1.71 V, long for a flat copy
+xpo vtail npd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16.25 l=2 ad=4.71 as=4.71 pd=33.08 ps=33.08 $ 1.6% wider, as the preamp tail's drain sits 0.1 V to 0.4 V below xtail's
 xtail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode the preamp tail scales from
 
 * DECOUPLING
