@@ -35,6 +35,8 @@ A code sampled at rising edge k reaches the output after the falling edge that f
 
 The corners of every bench are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.89 V, 85 C, low resistors and capacitors).
 
+vdda and vddd are independent within 1.71 V to 1.89 V. With one at 1.71 V and the other at 1.89 V, at ff_hot and at ss_cold, the full-scale step settles in 1.29 ns to 1.65 ns, the lowest switching drain stays at 1.40 V or above, the out-switch gates cross at 0.41 V or below and the comparator decides within one search step (doc/crossed_corners.md, `signoff sim` of this version, with the extracted array_core in the step and schematics elsewhere). The switch gates swing to vddd while the switches' n-well sits at vdda, so an off cal switch leaks 11.7 nA at ff_hot with vddd at 1.71 V and vdda at 1.89 V, against 0.93 nA with both at 1.89 V (driver bench, schematic). The design review (round three, case 3) worked 21.6 nA for that split, against 2.7 nA with equal supplies, from an operating point of one switch. Either figure is under 0.07% of a unit and nearly the same for every cell.
+
 ## Performance
 
 Every figure below comes from the `.ci/run` of the README's Results section, the third of doc/run_time.md, through `signoff run signoff/verso_steer.toml` on a clean clone. The fourth run gave the same figures. Transistor figures hold array_core as extracted from its layout (wiring capacitance) and the other blocks as schematics with junction areas and estimated wiring. Model figures come from verso/model.py with parameters from block runs of the same command.
@@ -72,6 +74,8 @@ INL is given against the endpoint line, in LSB of the mean step, from the model.
 
 The limit is 0.5 LSB after calibration, with a stretch goal of 0.3 LSB, and both are met. A dead zone makes ties, and tied cells are not sorted further, so a die with a wider dead zone takes fewer comparisons.
 
+The comparator's offset leaves a dead zone in which a pair ties, whichever order the cells take on the cal lines. Two cells 0.5% apart differ by 1.5625 mV on the cal lines (0.5% of 31.25 uA on the nominal 10 kohm loads), so a die whose dead-zone half-width exceeds that ties them, in a calibration and in a pair test on the test pins alike. In 50 fixed-seed mismatch samples at tt, 5 dies (10%) tie a 0.5% pair (row deadzone_pair_ties, reported). The dead-zone sigma of the same run is 0.854 mV, so 99% of dies rank a pair that differs by 2.576 sigma or more, 2.20 mV on the cal lines or 0.70% of a unit. The run is `signoff sim signoff/verso_steer.toml deadzone --corner tt --samples 50` on the schematic of this version (115 CPU seconds), whose bias_gen differs from that of the CI run above, where the sigma read 0.836 mV. A tie is the design's rule and not an error: the sort keeps tied cells in index order, and the calibrated INL above already includes the dead zone of each sample.
+
 A comparison takes 265 clock cycles, so a calibration takes about 0.5 ms to 0.8 ms at 100 MHz on these dies. The bounds are 0.17 ms when every pair ties and 5.2 ms for the worst order of the sort (doc/logic.md). Over the 200 arrays of the logic bench, which include those extremes, the controller took 32,554 comparisons and 8,697,229 cycles, 0.43 ms an array on average, and wrote the model's map in every case.
 
 ![INL before and after calibration](inl_calibration.png)
@@ -104,7 +108,7 @@ The analog figures are the mean supply power of the sine bench. The controller's
 | verso_steer_ctrl | 174,013 core, 83,496 in cells | routed by the stock flow, 5,837 cells (doc/flow.md) |
 | driver_bank | 6,693 | estimate: device area from the netlist, doubled for wiring |
 | comparator | 5,787 | estimate, as above |
-| bias_gen | 4,899 | estimate, as above |
+| bias_gen | 5,063 | estimate, as above |
 | clock_buffer | 137 | estimate, as above |
 
 The estimates come from scripts/area_estimate.py, which sums the drawn area of every device in the schematic and doubles it. The controller's core area is that of the flow's floorplan at 40% utilization. Its 1,507 flops (synthesis, doc/logic.md) hold the map, the sort's list and its copy, the range stack and the sequencer.
