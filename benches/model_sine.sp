@@ -385,7 +385,7 @@ rout_on64 x_on64 on64 200
 * Entry m of on_source reaches the drivers at falling edge F_(m+1). Codes 0 to 3 are taken at
 * F_1 to F_4, samples -2 and -1 of the sine at F_5 and F_6, and samples 0 to 63 at F_7 (80.05 ns)
 * to F_70, so the record ends at 720.05 ns. The solver settings are the sine bench's.
-.options reltol=1e-4 klu bypass=0 chgtol=1e-12
+.options reltol=1e-4 klu bypass=0 chgtol=1e-13
 .tran 100p 722n
 
 .control

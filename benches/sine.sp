@@ -22,10 +22,10 @@ xdut iref clk clk_en comp_clk on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 
 + sb60 sb61 sb62 outp outn q vdda vddd 0 dac_top
 
 * Samples 0 to 63 launch at F_10 (110.05 ns) to F_73, so the record ends at 750.05 ns.
-* Device bypass is off, since it moved the residual by 0.7 dB. chgtol=1e-12 halves the run and
-* reads sfdr_dbc and residual_dbc about 0.7 dB higher than the default at tt. The default runs past
-* the 40-minute limit, so the difference stands in signoff/pending (doc/run_time.md).
-.options reltol=1e-4 klu bypass=0 chgtol=1e-12
+* Device bypass is off, since it moved the residual by 0.7 dB. chgtol=1e-13 reads sfdr_dbc and
+* residual_dbc within 0.3 dB of a reltol=1e-5 reference at tt and ss_cold in two thirds of the
+* default's iterations. chgtol=1e-12 read them 0.8 dB off at tt (doc/run_time.md).
+.options reltol=1e-4 klu bypass=0 chgtol=1e-13
 .tran 100p 752n
 
 .control
