@@ -107,3 +107,13 @@ The plan was reviewed before any circuit existed, by reading and arithmetic only
      - A 0.5% pair is 1.56 mV on the cal lines, within the dead zone of a few percent of dies, so such dies tie the pair. The rank row runs with a nominal comparator and cannot show it.
      - deadzone prints ties_half_percent for each sample, 1 when the half-width exceeds 0.5% of a unit on the nominal cal load. The datasheet states the share that ties (10% of 50 samples at tt) and the pair that 99% of dies rank (2.576 sigma, 2.20 mV or 0.70% of a unit).
      - deadzone's reported row deadzone_pair_ties, the mean over the 50 samples of the dead-zone row, and the tests of ties_pair and pair_signal_mv.
+   * - 3.5
+     - medium
+     - The run-time budget was judged on the sum of elapsed times, which on 8 busy cores counts the wait of 8 ngspice runs and the flow's threads as well as their work. rank held all 65 latch drivers although the clock gate holds 63 of them still during a pair test.
+     - The budget is counted in CPU time, user plus system, of the whole `.ci/run` (printed at its end) and of each run (scripts/cpu_sampler.py beside the run), and the wall time is measured once on two cores. rank runs on the comparator path with bench sources holding the idle gates, and the whole-circuit pair test moved to `make records`. The sine and the model's transistor sine run at chgtol 1e-13, within 0.3 dB of a reltol-1e-5 reference at tt and ss_cold (doc/run_time.md).
+     - The README's run-time table and the two-core wall time of one `.ci/run`.
+   * - 3.6
+     - low
+     - The planted model fault (tau ten times too long) ran only in `make records`, since its row needed the 25-minute model sine.
+     - model_step predicts a full-scale step from 0 to 255 and back, which the model was not fitted on, from the kick and charge runs of the core, and compares its levels 5 ns after each launch with the transistor step of array_core and bias_gen into the board load.
+     - Project row model_step (at most 0.5 LSB, tt), and tests/faults/model_tau_long.patch as a fault of signoff/verso_steer.toml against it: 0.0016 LSB without the fault, 6.2 LSB with it (`signoff sim` at tt).
