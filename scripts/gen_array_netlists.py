@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes cells/array_core.spice, cells/core_slice.spice, cells/driver_bank.spice and cells/dac_top.spice from one set of device sizes."""
+"""Writes cells/array_core.spice, cells/core_slice.spice, cells/driver_bank.spice, cells/dac_top.spice and rank's comparator path, benches/rank_path.spice, from one set of device sizes."""
 from pathlib import Path
 
 UNARY = 63
@@ -22,6 +22,21 @@ DUMMY = SOURCE_HALF
 # position of the lower row that no cell half takes. layout/array_core.tcl draws the same count.
 SOURCE_COLUMNS = SLICES
 DUMMIES = 2 * (SOURCE_COLUMNS + 2) + 2 * 2 + 1
+
+# ESTIMATED WIRING
+GATE_WIRE = "1f"
+CLOCK_WIRE = "0.2p"
+TOP_WIRING = [("cwvbn", "vbn", "50f"), ("cwvbc", "vbc", "50f"), ("cwop", "outp", "50f"),
+              ("cwon", "outn", "50f"), ("cwca", "cala", "20f"), ("cwcb", "calb", "20f")]
+
+# RANK'S COMPARATOR PATH
+# Output resistance of a latch driver holding code 0 with ck stopped, and its ck input charge over
+# vdd, from an operating point and a ck edge of latch_driver alone at tt.
+RANK_PAIR = (5, 9)
+HOLD_HIGH_GP = "14.6k"   # weak pull-up, 0.42/0.35 pfet
+HOLD_LOW_GN = "1.33k"    # two series 1/0.15 nfets
+HOLD_HIGH_CAL = "7.56k"  # 0.42/0.15 pfet
+DRIVER_CK_FF = 3.7
 
 
 def device(kind, name, drain, gate, source, bulk, size, note=""):
@@ -114,15 +129,21 @@ def driver_bank():
         lines.append(f"xdrv{k} on{k} ck {sa} {sb} gp{k} gn{k} {ga} {gb} vddd vss latch_driver")
 
     lines += ["", "* ESTIMATED WIRING", "* gate nets up to the edge of array_core, and the clock net"]
-    lines.append("cwck ck vss 0.2p")
-    for k in range(SLICES):
-        lines.append(f"cwgp{k} gp{k} vss 1f")
-        lines.append(f"cwgn{k} gn{k} vss 1f")
-    for k in range(UNARY):
-        lines.append(f"cwga{k} ga{k} vss 1f")
-        lines.append(f"cwgb{k} gb{k} vss 1f")
+    lines.append(f"cwck ck vss {CLOCK_WIRE}")
+    lines += gate_wiring(range(SLICES), range(UNARY))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def gate_wiring(cells, unary_cells):
+    lines = []
+    for k in cells:
+        lines.append(f"cwgp{k} gp{k} vss {GATE_WIRE}")
+        lines.append(f"cwgn{k} gn{k} vss {GATE_WIRE}")
+    for k in unary_cells:
+        lines.append(f"cwga{k} ga{k} vss {GATE_WIRE}")
+        lines.append(f"cwgb{k} gb{k} vss {GATE_WIRE}")
+    return lines
 
 
 def dac_top():
@@ -137,14 +158,64 @@ def dac_top():
         "",
         "* ESTIMATED WIRING",
         "* routes outside the drawn core, from bias_gen to its straps, from its edge to the pads and to the comparator",
-        "cwvbn vbn vss 50f",
-        "cwvbc vbc vss 50f",
-        "cwop outp vss 50f",
-        "cwon outn vss 50f",
-        "cwca cala vss 20f",
-        "cwcb calb vss 20f",
+        *top_wiring(),
         ".ends",
     ]) + "\n"
+
+
+def top_wiring():
+    return [f"{name} {net} vss {value}" for name, net, value in TOP_WIRING]
+
+
+def rank_path_ports():
+    pair = [f"on{k}" for k in RANK_PAIR] + [f"s{side}{k}" for k in RANK_PAIR for side in "ab"]
+    return " ".join(["iref clk clk_en comp_clk", *pair, "outp outn q vdda vddd vss"])
+
+
+def rank_path():
+    held = [k for k in range(SLICES) if k not in RANK_PAIR]
+    lines = [HEADER + f".subckt rank_path {rank_path_ports()}",
+             "xbias iref vbn vbc vtail vdda vss bias_gen",
+             f"xcore {array_core_ports()} array_core",
+             "xcomp cala calb comp_clk q vtail vdda vss comparator",
+             "", "* DRIVERS OF THE PAIR",
+             "* clock_buffer stays, because the drivers must capture code 0 on running ck edges before the select,",
+             "* and only the logic's clk_en through the gate's latch says when ck stops low.",
+             "xclock clk clk_en ck vddd vss clock_buffer"]
+    for k in RANK_PAIR:
+        lines.append(f"xdrv{k} on{k} ck sa{k} sb{k} gp{k} gn{k} ga{k} gb{k} vddd vss latch_driver")
+
+    lines += ["", "* HELD CELLS",
+              "* With ck stopped at code 0 every other cell sits on outn: gp, ga and gb high, gn low."]
+    for k in held:
+        if k < UNARY:
+            lines.append(f"xhold{k} gp{k} gn{k} ga{k} gb{k} vddd vss held_unary")
+        else:
+            lines.append(f"xhold{k} gp{k} gn{k} vddd vss held_binary")
+
+    idle_ck = len(held) * DRIVER_CK_FF * 1e-3
+    lines += ["", "* ESTIMATED WIRING",
+              "* routes outside the drawn core, from bias_gen to its straps, from its edge to the pads and to the comparator",
+              *top_wiring(),
+              "* gate nets of the pair up to the edge of array_core, and the clock net",
+              f"cwck ck vss {CLOCK_WIRE}",
+              *gate_wiring(RANK_PAIR, RANK_PAIR),
+              f"* ck inputs of the {len(held)} drivers left out, {DRIVER_CK_FF:g} fF each",
+              f"cidleck ck vss {idle_ck:.3g}p",
+              ".ends", ""]
+
+    lines += [".subckt held_unary gp gn ga gb vddd vss",
+              "* each line through the output resistance of a latch driver holding it, from an operating point at tt",
+              f"rgp vddd gp {HOLD_HIGH_GP}", f"rgn gn vss {HOLD_LOW_GN}",
+              f"rga vddd ga {HOLD_HIGH_CAL}", f"rgb vddd gb {HOLD_HIGH_CAL}",
+              f"cwgp gp vss {GATE_WIRE}", f"cwgn gn vss {GATE_WIRE}",
+              f"cwga ga vss {GATE_WIRE}", f"cwgb gb vss {GATE_WIRE}",
+              ".ends", "",
+              ".subckt held_binary gp gn vddd vss",
+              f"rgp vddd gp {HOLD_HIGH_GP}", f"rgn gn vss {HOLD_LOW_GN}",
+              f"cwgp gp vss {GATE_WIRE}", f"cwgn gn vss {GATE_WIRE}",
+              ".ends"]
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -152,6 +223,7 @@ def main():
     (ROOT / "cells/core_slice.spice").write_text(core_slice())
     (ROOT / "cells/driver_bank.spice").write_text(driver_bank())
     (ROOT / "cells/dac_top.spice").write_text(dac_top())
+    (ROOT / "benches/rank_path.spice").write_text(rank_path())
 
 
 if __name__ == "__main__":

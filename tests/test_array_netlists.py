@@ -20,6 +20,7 @@ def test_committed_netlists_match_generator():
     assert (ROOT / "cells/core_slice.spice").read_text() == generator.core_slice()
     assert (ROOT / "cells/driver_bank.spice").read_text() == generator.driver_bank()
     assert (ROOT / "cells/dac_top.spice").read_text() == generator.dac_top()
+    assert (ROOT / "benches/rank_path.spice").read_text() == generator.rank_path()
 
 
 def test_array_counts():
@@ -48,3 +49,63 @@ def test_bias_replica_matches_the_unit():
         assert sizes(bias, name) == generator.SOURCE_HALF
     for name in ("xcas", "xmirc"):
         assert sizes(bias, name) == generator.CASCODE
+
+
+# RANK'S COMPARATOR PATH
+def subckt(text, name):
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    end = next(k for k in range(start, len(lines)) if lines[k] == ".ends")
+    return lines[start:end]
+
+
+def elements(lines, prefix):
+    return {line.split()[0]: line.split()[1:] for line in lines if line.startswith(prefix)}
+
+
+def test_rank_path_drives_the_pair_and_holds_every_other_cell():
+    path = subckt(generator.rank_path(), "rank_path")
+    drivers = elements(path, "xdrv")
+    assert sorted(drivers) == ["xdrv5", "xdrv9"]
+    for k in (5, 9):
+        assert drivers[f"xdrv{k}"] == [f"on{k}", "ck", f"sa{k}", f"sb{k}", f"gp{k}", f"gn{k}", f"ga{k}", f"gb{k}",
+                                       "vddd", "vss", "latch_driver"]
+
+    held = elements(path, "xhold")
+    assert len(held) == 63
+    for k in range(65):
+        if k in (5, 9):
+            assert f"xhold{k}" not in held
+        elif k < 63:
+            assert held[f"xhold{k}"] == [f"gp{k}", f"gn{k}", f"ga{k}", f"gb{k}", "vddd", "vss", "held_unary"]
+        else:
+            assert held[f"xhold{k}"] == [f"gp{k}", f"gn{k}", "vddd", "vss", "held_binary"]
+
+
+def test_rank_path_holds_code_zero_levels():
+    text = generator.rank_path()
+    unary = elements(subckt(text, "held_unary"), "r")
+    assert unary["rgp"][:2] == ["vddd", "gp"] and unary["rga"][:2] == ["vddd", "ga"]
+    assert unary["rgb"][:2] == ["vddd", "gb"] and unary["rgn"][:2] == ["gn", "vss"]
+    binary = elements(subckt(text, "held_binary"), "r")
+    assert binary["rgp"][:2] == ["vddd", "gp"] and binary["rgn"][:2] == ["gn", "vss"]
+
+
+def test_rank_path_keeps_dac_top_wiring():
+    path = subckt(generator.rank_path(), "rank_path")
+    top = subckt(generator.dac_top(), "dac_top")
+    bank = subckt(generator.driver_bank(), "driver_bank")
+    kept = {name: nets for name, nets in elements(top + bank, "cw").items()
+            if not name.startswith(("cwgp", "cwgn", "cwga", "cwgb")) or name[4:] in ("5", "9")}
+    assert elements(path, "cw") == kept
+    for name in ("xbias", "xcore", "xcomp", "xclock"):
+        assert elements(path, name) == elements(top, name)
+
+
+def test_rank_deck_pair_matches_the_path():
+    deck = (ROOT / "benches/rank.sp").read_text()
+    params = dict(item.split("=") for item in deck.splitlines()[1].split()[1:])
+    assert (int(params["pair_a"]), int(params["pair_b"])) == generator.RANK_PAIR
+    assert f"xsinkm xdut.d{generator.RANK_PAIR[0]} " in (ROOT / "benches/rank_pair.inc").read_text()
+    for name in ("rank.sp", "rank_whole.sp"):
+        assert ".include benches/rank_pair.inc" in (ROOT / "benches" / name).read_text()
