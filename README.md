@@ -67,7 +67,7 @@ The project adds rows of its own for the design review's cases and the blocks' b
 | model_settling, levels 5 ns after each launch, model against transistors (LSB) | at most 0.5, tt | 0.0071 | | |
 | residual_gap, largest residual bin of the model against the transistors' (dB) | at most 3, tt | 9.89, missed | | |
 
-In signoff/array_core.toml the drawn core passes DRC (KLayout and Magic), LVS (593 devices, 329 ports) and extraction (2,207 fF of wiring, 10,483 um2), and the planted layout fault is caught by LVS (doc/layout.md). In signoff/verso_steer.toml three planted faults are caught, each a patch in tests/faults/ applied to a copy: the enable latch of the clock gate on the wrong clock phase fails clock_gate_pulse at every corner (pulses of 0.24 ns to 0.29 ns), a preamp load drawn 140 um long against 160 um for its pair fails inl_calibrated (comparator offsets of 6.3 mV to 7.8 mV and calibrated INL of 0.55 to 0.67 LSB over the three samples), and ties broken against index order in the sort fail logic_bench (188 maps of 200 differ from the model's). The model fault (the settling time constant ten times too long) is planted in extra/records.toml against model_settling_mismatch and runs with `make records`, outside CI, where it failed that row on both samples (2.13 and 2.09 LSB against 0.5, doc/recorded_runs.md). Whole-circuit rows with runs of their own, rank_tie_without_sink, step_edge_delay_sweep and the model on two mismatch samples, run with `make records`, and doc/recorded_runs.md keeps their results, misses too. The crossed corners are in doc/crossed_corners.md. Rows not yet built or not yet met are listed in signoff/pending with their reasons; `make test` prints the list before the sign-off runs, and `signoff run` prints each failing item with its pending reason.
+In signoff/array_core.toml the drawn core passes DRC (KLayout and Magic), LVS (593 devices, 329 ports) and extraction (2,207 fF of wiring, 10,483 um2), and the planted layout fault is caught by LVS (doc/layout.md). In signoff/verso_steer.toml three planted faults are caught, each a patch in tests/faults/ applied to a copy: the enable latch of the clock gate on the wrong clock phase fails clock_gate_pulse at every corner (pulses of 0.24 ns to 0.29 ns), a preamp load drawn 140 um long against 160 um for its pair fails inl_calibrated (comparator offsets of 6.3 mV to 7.8 mV and calibrated INL of 0.55 to 0.67 LSB over the three samples), and ties broken against index order in the sort fail logic_bench (188 maps of 200 differ from the model's). The model fault (the settling time constant ten times too long) is planted in extra/records.toml against model_settling_mismatch and runs with `make records`, outside CI, where it failed that row on both samples (2.13 and 2.09 LSB against 0.5, doc/recorded_runs.md). Whole-circuit rows with runs of their own, the pair test on the whole circuit (rank_whole, rank_whole_sink_difference and rank_tie_without_sink), step_edge_delay_sweep and the model on two mismatch samples, run with `make records`, and doc/recorded_runs.md keeps their results, misses too. The crossed corners are in doc/crossed_corners.md. Rows not yet built or not yet met are listed in signoff/pending with their reasons; `make test` prints the list before the sign-off runs, and `signoff run` prints each failing item with its pending reason.
 
 ## Running it
 
@@ -130,7 +130,7 @@ Elapsed time of every run in the last `.ci/run` on a clean clone (the fourth of 
 
 The longest run is 28 minutes, under the limit of 40, but the runs add up to 221 minutes, over the budget of 170, and the overrun stands in signoff/pending as run-time. Three earlier `.ci/run`s of the same decks on this machine added up to 197, 205 and 224 minutes. The same runs take less time on a quieter machine: the sine at tt took 40,507 iterations in 1,541 s in the third run and 1,147 s beside five other runs (doc/run_time.md), so a third of each whole-circuit run in CI is the load of 8 ngspice runs and the flow's threads on 8 cores. The model bench and the flow, which came with the model and the calibration logic, add about 48 minutes. The whole `.ci/run` took 39 minutes of wall time, 1 min 40 s of it in the Python tests (pytest's own count). On a machine with 2 cores signoff runs 2 at a time (`JOBS` is the core count), and the sign-off alone would take 220.8 / 2 = 110 minutes at this run's cost, or about 85 minutes at the quieter cost, so CI's two hours are not assured; no run on 2 cores was made.
 
-rank and sine dominate. Each holds the 65 latch drivers, the extracted core and the co-simulated logic, about 3,100 BSIM4 devices, and the clock edges and bridges set the time step. The model bench's transistor record is the same circuit without the comparator and the controller, and costs as much a ns. doc/run_time.md gives where the time goes and the settings chosen by measurement; one of them, the sine's chgtol, moves the sine's figures by more than their resolution and stands in signoff/pending.
+rank and sine dominated this run. Each held the 65 latch drivers, the extracted core and the co-simulated logic, about 3,100 BSIM4 devices, and the clock edges and bridges set the time step. rank has since moved to the comparator path (744 devices), which took a third to three eighths of the whole circuit's CPU time at tt for the same figures (doc/run_time.md). The model bench's transistor record is the same circuit without the comparator and the controller, and costs as much a ns. doc/run_time.md gives where the time goes and the settings chosen by measurement; one of them, the sine's chgtol, moves the sine's figures by more than their resolution and stands in signoff/pending.
 
 ## Documents
 

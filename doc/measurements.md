@@ -206,7 +206,7 @@ Tests: `test_deadzone_halfwidth_signed` (both signs), `test_deadzone_bad_file`, 
 
 ## Pair rank
 
-The rank bench runs one pair test of cells 5 and 9 with a trim sink on d5 that makes cell 5 0.5% larger. The deck writes rank.txt with v(cala), v(calb), v(outp), v(outn), v(vdda), v(test_first), v(test_second) and v(test_done). The supply V is v(vdda) from the record. A record without that column falls back to SIGNOFF_VDD, and a note says so.
+The rank bench runs one pair test of cells 5 and 9 with a trim sink on d5 that makes cell 5 0.5% larger, on the comparator path in CI and on the whole circuit (rank_whole) in `make records`, with the same post script. The deck writes rank.txt with v(cala), v(calb), v(outp), v(outn), v(vdda), v(test_first), v(test_second) and v(test_done). The supply V is v(vdda) from the record. A record without that column falls back to SIGNOFF_VDD, and a note says so.
 
 Every window follows the select edge S (`--select-ns`, 65 ns for the deck's go_at of 52 ns) and the clk period (10 ns), since the logic keeps its decisions at S + 128 and S + 260 cycles and raises test_done at S + 264. Cell a is on calA in the straight window and on calB in the swapped window, each the 30 ns that end 15 ns before a kept decision (1300 ns to 1330 ns and 2620 ns to 2650 ns for S = 65 ns). The measurement takes the mean drop of each cal line below V in each window (dA1, dB1 straight, dA2, dB2 swapped) and gets the current ratio as
 

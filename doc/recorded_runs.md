@@ -1,16 +1,33 @@
 # Recorded runs
 
-Five project rows add whole-circuit runs of their own, one rank run, two step runs and two runs of the model bench on mismatch samples, and are kept out of CI for run time. The planted model fault runs there too. `make records` runs them through extra/records.toml at tt on the extracted core, and this note keeps each result, misses included. The decks and post scripts are those of CI.
+Seven project rows add whole-circuit runs of their own, two rank runs, two step runs and two runs of the model bench on mismatch samples, and are kept out of CI for run time. The planted model fault runs there too. `make records` runs them through extra/records.toml at tt on the extracted core, and this note keeps each result, misses included. The decks and post scripts are those of CI.
 
 | Row | Limit | Result | Verdict |
 |---|---|---|---|
+| rank_whole, two cells 0.5% apart ranked in both orders on the whole circuit | ranked_ok = 1 | 1, decisions (1, 0) | met, not yet in `make records` |
+| rank_whole_sink_difference, difference that the trim sink makes, whole circuit (%) | 0.45 to 0.55 | 0.49146 | met, not yet in `make records` |
 | step_edge_delay_sweep, output midpoint after the launching edge (ns) | 0 to 1.5 at logic delays of 0.05 ns and 4 ns | 0.6144 and 0.6144 | met |
 | rank_tie_without_sink, two equal cells come out as a tie | tied = 1 | tied = 1 | met |
 | residual_gap_mismatch, largest residual bin of the model against the transistors' (dB) | at most 3 on fixed-seed samples 1 and 2 | 0.422 and 0.457 | met |
 | model_levels_mismatch, settled levels of the 64 codes, model against transistors (LSB) | at most 0.1 on the same samples | 0.0065 and 0.0066 | met |
 | model_settling_mismatch, levels 5 ns after each launching edge, model against transistors (LSB) | at most 0.5 on the same samples | 0.0084 and 0.0077 | met |
 
-All come from one run of `make records` on this version, in the clean clone of the README's `.ci/run`, after it. The step runs read settle_ns 1.429 ns and 1.432 ns, as the CI run at the bench's own delay of 0.3 ns (1.430 ns). The rank run read sink_diff_pct 1.0e-5 and out_drop_units 1.9996.
+The first two rows come from the runs in The whole-circuit pair test below. The others come from one run of `make records` on this version, in the clean clone of the README's `.ci/run`, after it. The step runs read settle_ns 1.429 ns and 1.432 ns, as the CI run at the bench's own delay of 0.3 ns (1.430 ns). The rank run read sink_diff_pct 1.0e-5 and out_drop_units 1.9996.
+
+## The whole-circuit pair test
+
+Until this version rank ran on the whole circuit in CI, with the rows rank and rank_sink_difference at every corner. CI's rank now runs on the comparator path (doc/run_time.md), and the whole-circuit deck, benches/rank_whole.sp, runs in `make records` as rank_whole, with the same post script, the same two limits at tt, and rank_tie_without_sink at sink_frac 0. `make records` has not run it yet. Its last results on the whole circuit, all on the extracted core:
+
+| Run | Corner | sink_diff_pct | cal_drop_mv | out_drop_units | Decisions |
+|---|---|---|---|---|---|
+| the third and fourth `.ci/run` of doc/run_time.md, the README's figures | tt | 0.491 | | 2.004 | ranked |
+| the same | ss_cold | 0.468 | | 2.004 | ranked |
+| the same | ff_hot | 0.495 | | 2.000 | ranked |
+| `signoff sim signoff/verso_steer.toml rank --corner tt`, xtrtol 7 (doc/run_time.md, 34,077 iterations) | tt | 0.49146 | 313.02 | 2.0044 | (1, 0) |
+| `signoff sim extra/records.toml rank_whole --corner tt`, benches/rank_whole.sp | tt | 0.49146 | 313.02 | 2.0044 | (1, 0) |
+| the same, sink_frac 0 (rank_tie_without_sink) | tt | 1.01e-5 | 313.02 | 1.9996 | (1, 1), tied |
+
+The last two ran the deck that `make records` runs. With the sink the figures repeat the earlier whole-circuit ones to every digit printed. Without it the lines differ by 1.01e-5% against 9.5e-6% in the last `make records` run, a few hundredths of a microvolt (see The tie is decided by microvolts below), with the same decisions.
 
 ## The model on mismatch samples
 
@@ -46,4 +63,4 @@ The row was missed once, on the version before this one, and met in two other ru
 
 All three ran on the extracted core at tt. With the sink removed, cells 5 and 9 differ by 0.00001% on the cal lines, about 0.03 uV of the 313 mV drop, and with no mismatch the comparator's dead zone came out as one trim step (0.016 mV) at every crossed corner (doc/crossed_corners.md). A decision then rests on microvolts on the two lines at the evaluating edge, where the extracted core loads cala and calb unequally (79.1 fF and 71.1 fF of wiring, and 1.43 fF against 0.15 fF of coupling to vbc). The miss gave 0 with cell 5 on calA and 1 with cell 9 on calA, so the lines saw a difference that moved with the swap, which an offset of the comparator cannot do, and the static levels do not show it. The solver's charge tolerance and the time of the select both moved that difference across zero, so the row shows that the logic's tie rule holds when the comparator sees two equal lines, but no run here shows a margin. A real die has a dead zone of 0.84 mV sigma (row dead_zone) and 82 uV rms of noise, against which such a difference is nothing; the tie rule is also tested in the logic's own benches.
 
-The rank row itself, with the sink's 0.5%, is met at every corner in CI.
+The rank row itself, with the sink's 0.5%, was met at every corner in the last CI run, on the whole circuit.

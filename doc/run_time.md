@@ -1,6 +1,6 @@
 # Run time of the whole-circuit benches
 
-The sine, step and rank benches hold the whole DAC: about 3,100 BSIM4 devices (2,340 of them in the 65 latch drivers), the extracted array_core with 5,600 wiring capacitors, and the logic and the code source in d_cosim behind their bridges. They take nearly all of the CPU time of a `signoff run`. Where that time goes was measured with ngspice's `rusage all`, which the decks print at the end of every run, and the solver settings were chosen from those measurements. A setting was kept only where every figure of the bench moved by less than its tests' resolution: 0.1 dB for SFDR and the residual, 0.05 ns for a settling time and 0.01% for rank's cal-line difference.
+The sine and step benches hold the whole DAC: about 3,100 BSIM4 devices (2,340 of them in the 65 latch drivers), the extracted array_core with 5,600 wiring capacitors, and the logic and the code source in d_cosim behind their bridges. rank held it too until it moved to the comparator path (last section), and every rank figure before that section is of the whole-circuit deck, now benches/rank_whole.sp. These benches take nearly all of the CPU time of a `signoff run`. Where that time goes was measured with ngspice's `rusage all`, which the decks print at the end of every run, and the solver settings were chosen from those measurements. A setting was kept only where every figure of the bench moved by less than its tests' resolution: 0.1 dB for SFDR and the residual, 0.05 ns for a settling time and 0.01% for rank's cal-line difference.
 
 Run times below are elapsed seconds of single-threaded ngspice runs on this machine with 4 to 10 other runs beside them, so they scatter by some 30%. Iterations and timepoints do not depend on the load, and the comparisons rest on them.
 
@@ -161,3 +161,29 @@ benches/model_sine.sp runs the cut-down circuit (array_core extracted, driver_ba
 Neither change is kept. XSPICE sets trtol to 1 in every deck that holds A devices (sine, step and rank too), and `set xtrtol` restores it, but not with the accuracy that the residual needs. With eight lead-in samples the 200 ps limit moved the residual by 0.06 dB to 0.075 dB; with two it moves by 0.13 dB.
 
 rank_tie_without_sink and step_edge_delay_sweep add whole-circuit runs of their own (one rank and two step runs) and moved to `make records` (extra/records.toml). doc/recorded_runs.md keeps their results. In rank_tie_without_sink the two cal lines differ by microvolts, and there chgtol 1e-12 turned the tie into a ranking in one run of the version before this one, where the default kept the tie; on this version the row is met with chgtol 1e-12 (doc/recorded_runs.md). No row that CI judges rests on so small a difference.
+
+## Rank on the comparator path
+
+In a pair test the clock gate holds ck low, so 63 of the 65 latch drivers only hold their gate lines where code 0 left them. rank therefore runs on the comparator path (benches/rank.sp with benches/rank_path.spice, written by scripts/gen_array_netlists.py): bias_gen, the extracted array_core, the comparator, clock_buffer, the latch drivers of cells 5 and 9 and the logic in d_cosim. clock_buffer stays because the two drivers must capture code 0 on running ck edges before the select, and only the logic's clk_en through the gate's latch decides when ck stops low. Every other cell sits on outn, so its gp, ga and gb are held at vddd and its gn at vss, each through the output resistance of a latch driver in that state. Those resistances come from an operating point of latch_driver alone at tt with 1 uA drawn from each output:
+
+| Line | Held at | Driver's output stage | Resistance |
+|---|---|---|---|
+| gp | vddd | 0.42/0.35 pfet pull-up | 14.6 kohm |
+| gn | vss | two series 1/0.15 nfets | 1.33 kohm |
+| ga, gb | vddd | 0.42/0.15 pfet | 7.56 kohm |
+
+A ck edge into the same driver moved 6.7 fC, so the ck inputs of the 63 drivers left out are a 0.233 pF capacitor beside the 0.2 pF of ck wiring. The estimated wiring of dac_top and driver_bank stays on every net that the path keeps, held gate lines included. The whole-circuit deck is now benches/rank_whole.sp and runs in `make records`. Both decks include benches/rank_pair.inc, so the code, the trim sink, the timeline, the solver settings and the record are the same.
+
+Runs at tt on this version with the extracted core, one thread each:
+
+| Run | Deck | BSIM4 devices | Circuit equations | Iterations | Accepted, rejected timepoints | CPU (s) | ngspice analysis time (s) |
+|---|---|---|---|---|---|---|---|
+| `signoff sim extra/records.toml rank_whole --corner tt` | whole circuit | 3,012 | 16,884 | 34,077 | 8,046, 101 | 535 | 533.4 |
+| `signoff sim signoff/verso_steer.toml rank --corner tt`, first run | comparator path | 744 | 4,784 | 34,133 | 8,047, 107 | not read | 199.7 |
+| the same, second run | comparator path | 744 | 4,784 | 34,133 | 8,047, 107 | 175 | 177.7 |
+
+CPU time is user plus system time of the ngspice process, read from /proc every 2 s until it ended, because ngspice's `rusage all` on this machine prints elapsed time and no CPU time. The whole-circuit run and the first run of the path ran at the same time, with a load average near 7.5 on the 8 cores. The second run of the path ran at a load average near 3.5.
+
+Both decks read sink_diff_pct 0.49146 (0.491462 in the row), cal_drop_mv 313.02, out_drop_units 2.0044 (2.00442) and decisions (1, 0), so they agree to every digit printed and well within the 0.01% and 0.02 units that the rows resolve. The whole-circuit run repeated the figures and the 34,077 iterations of the xtrtol 7 run above. The figures agree because a gate draws no DC current, so a held line sits at exactly vddd or vss in both decks, and the cell currents and cal-line levels come from the same devices. The held lines differ only in how a kick through a switch's gate-drain capacitance settles, and the windows lie far from any edge.
+
+The iterations differ by 56 (0.16%), since the time step is set by the clk edges and the bridges in both decks, and only the ck edges before the select move fewer driver nodes here. The saving is in the cost of an iteration. In the two runs made side by side the matrix load took 134 s against 378 s and factoring 28 s against 58 s, and the analysis 5.9 ms an iteration against 15.7 ms. A rank run at tt now takes a third to three eighths of the CPU time of the whole-circuit deck. The whole-circuit deck took 995 s of elapsed time for the same 34,077 iterations in the table of XSPICE's transient tolerance, beside four to seven other runs, so the cost of an iteration depends on what else the machine runs, and decks are best compared side by side, as here.
