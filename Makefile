@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/verso_steer.toml
-CONFIGS := signoff/array_core.toml $(CONFIG)
+CONFIGS := signoff/array_core.toml signoff/comparator.toml $(CONFIG)
 JOBS ?= $(shell nproc)
 
 .PHONY: all deps netlists sine test test-python signoff records crossed clean
@@ -37,8 +37,8 @@ test-python: deps
 
 test: all test-python test-rtl signoff
 
-# The open items are printed first, then both configurations run whole, the drawn core first,
-# and the target fails if either fails.
+# The open items are printed first, then every configuration runs whole, the drawn blocks first,
+# and the target fails if any fails.
 signoff: all
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status

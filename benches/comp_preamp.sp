@@ -1,5 +1,4 @@
 comparator front end, operating point, gain, bandwidth and settling
-.include cells/comparator.spice
 
 * BIAS
 xbias iref vbn vbc vtail vdda 0 bias_gen
@@ -24,6 +23,13 @@ vclk clkd 0 0
 rclk clkd clk 200
 cq q 0 10f
 
+* ESTIMATED WIRING
+* Inside the comparator, until its extraction replaces it.
+cwcp xcomp.prep 0 10f
+cwcn xcomp.pren 0 10f
+cwclp xcomp.latp 0 3f
+cwcln xcomp.latn 0 3f
+
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 .control
 set wr_singlescale
@@ -32,7 +38,7 @@ set numdgt=12
 
 * OPERATING POINT
 op
-print v(cala) v(calb) v(xcomp.prep) v(xcomp.pren) v(xcomp.xpre.tail) @m.xcomp.xpre.xm3.msky130_fd_pr__nfet_01v8[id] > preamp_op.txt
+print v(cala) v(calb) v(xcomp.prep) v(xcomp.pren) v(xcomp.ptail) @m.xcomp.xpm3.msky130_fd_pr__nfet_01v8[id] > preamp_op.txt
 
 * GAIN AND BANDWIDTH
 ac dec 20 1k 1g

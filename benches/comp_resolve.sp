@@ -1,5 +1,4 @@
 comparator decision time at 0.1 mV input
-.include cells/comparator.spice
 
 .param period=160n
 .param trim=10n
@@ -34,6 +33,13 @@ vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 cq q 0 10f
 
+* ESTIMATED WIRING
+* Inside the comparator, until its extraction replaces it.
+cwcp xcomp.prep 0 10f
+cwcn xcomp.pren 0 10f
+cwclp xcomp.latp 0 3f
+cwcln xcomp.latn 0 3f
+
 .ic v(q)=0
 .options reltol=1e-4
 .tran 0.1n {6*period+60n}
@@ -41,8 +47,8 @@ cq q 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-save vdda clk q cala calb vddc#branch xcomp.xlatch.xp xcomp.xlatch.xn
+save vdda clk q cala calb vddc#branch xcomp.xp xcomp.xn
 run
-wrdata resolve.txt v(vdda) v(clk) v(q) v(cala) v(calb) i(vddc) v(xcomp.xlatch.xp) v(xcomp.xlatch.xn)
+wrdata resolve.txt v(vdda) v(clk) v(q) v(cala) v(calb) i(vddc) v(xcomp.xp) v(xcomp.xn)
 .endc
 .end

@@ -1,5 +1,4 @@
 comparator input noise, .noise estimate
-.include cells/comparator.spice
 
 * BIAS
 xbias iref vbn vbc vtail vdda 0 bias_gen
@@ -23,6 +22,13 @@ rclk clkd clk 200
 xcomp cala calb clk q vtail vdda 0 comparator
 vdda vdda 0 {vdd}
 cq q 0 10f
+
+* ESTIMATED WIRING
+* Inside the comparator, until its extraction replaces it.
+cwcp xcomp.prep 0 10f
+cwcn xcomp.pren 0 10f
+cwclp xcomp.latp 0 3f
+cwcln xcomp.latn 0 3f
 
 .options sparse
 

@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from verso import blocks, measure, post
 from verso.waves import read_wrdata
 
-TAIL_CURRENT = "@m.xcomp.xpre.xm3.msky130_fd_pr__nfet_01v8[id]"
-OPERATING_POINT = ("v(cala)", "v(calb)", "v(xcomp.prep)", "v(xcomp.pren)", "v(xcomp.xpre.tail)",
+TAIL_CURRENT = "@m.xcomp.xpm3.msky130_fd_pr__nfet_01v8[id]"
+OPERATING_POINT = ("v(cala)", "v(calb)", "v(xcomp.prep)", "v(xcomp.pren)", "v(xcomp.ptail)",
                    TAIL_CURRENT)
 
 
@@ -36,8 +36,8 @@ def main():
     common = (point["v(xcomp.prep)"] + point["v(xcomp.pren)"]) / 2
     post.figure("cal_v", point["v(cala)"])
     post.figure("pre_cm_v", common)
-    post.figure("pair_vds_v", common - point["v(xcomp.xpre.tail)"])
-    post.figure("tail_vds_v", point["v(xcomp.xpre.tail)"])
+    post.figure("pair_vds_v", common - point["v(xcomp.ptail)"])
+    post.figure("tail_vds_v", point["v(xcomp.ptail)"])
     post.figure("tail_ua", point[TAIL_CURRENT] * 1e6)
 
     # GAIN AND BANDWIDTH

@@ -50,7 +50,7 @@ def main():
     post.figure("decisions_ok", decisions.ok)
 
     # The winning node dips before it recovers, and must stay above the output buffer threshold.
-    winner = np.maximum(waves.column("v(xcomp.xlatch.xp)"), waves.column("v(xcomp.xlatch.xn)"))
+    winner = np.maximum(waves.column("v(xcomp.xp)"), waves.column("v(xcomp.xn)"))
     post.figure("winner_dip_v", measure.window_min(time, winner, *args.dip_ns))
 
     # DELAYS

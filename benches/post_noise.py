@@ -9,9 +9,9 @@ from verso import blocks, measure, post
 from verso.waves import read_wrdata
 
 TOTAL = "onoise_total"
-CAL_LOAD = ("onoise_total_r.xcomp.xload.xra.x0.rbody", "onoise_total_r.xcomp.xload.xrb.x0.rbody")
-PAIR = ("onoise_total.m.xcomp.xpre.xm1.msky130_fd_pr__nfet_01v8",
-        "onoise_total.m.xcomp.xpre.xm2.msky130_fd_pr__nfet_01v8")
+CAL_LOAD = ("onoise_total_r.xcomp.xra.x0.rbody", "onoise_total_r.xcomp.xrb.x0.rbody")
+PAIR = ("onoise_total.m.xcomp.xpm1.msky130_fd_pr__nfet_01v8",
+        "onoise_total.m.xcomp.xpm2.msky130_fd_pr__nfet_01v8")
 
 
 def phasor(waves, node):

@@ -4,16 +4,16 @@ LAYOUT_BUILD := build/gds
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT_BUILD)/array_core.gds
+layout: $(LAYOUT_BUILD)/array_core.gds $(LAYOUT_BUILD)/comparator.gds
 
 # Magic goes on after an error in the script, so the GDS that the script writes last is the check.
-$(LAYOUT_BUILD)/array_core.gds: layout/array_core.tcl
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl
 	mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/array_core.tcl < /dev/null > $(@D)/array_core.log 2>&1
-	test -s $@ || { cat $(@D)/array_core.log; false; }
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > $(@D)/$*.log 2>&1
+	test -s $@ || { cat $(@D)/$*.log; false; }
 
-layout-png: doc/array_core_layout.png
+layout-png: doc/array_core_layout.png doc/comparator_layout.png
 
-doc/array_core_layout.png: $(LAYOUT_BUILD)/array_core.gds scripts/plot_layout.py
+doc/%_layout.png: $(LAYOUT_BUILD)/%.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py --gds $< --output $@

@@ -54,7 +54,6 @@ def main():
         "bias_gen": ("bias_gen", 1),
         "driver_bank": ("latch_driver", 65),
         "clock_buffer": ("clock_buffer", 1),
-        "comparator": (("cal_load", "preamp", "strongarm", "rs_latch"), 1),
     }
     for name, (cells, count) in blocks.items():
         cells = (cells,) if isinstance(cells, str) else cells

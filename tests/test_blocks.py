@@ -118,7 +118,7 @@ def test_gate_crossings_both_directions():
 # PREAMP RECORDS
 OPERATING_POINT = {
     "v(cala)": 1.4865, "v(calb)": 1.4865, "v(xcomp.prep)": 1.2626, "v(xcomp.pren)": 1.2426,
-    "v(xcomp.xpre.tail)": 0.7329, "@m.xcomp.xpre.xm3.msky130_fd_pr__nfet_01v8[id]": 29.491e-6,
+    "v(xcomp.ptail)": 0.7329, "@m.xcomp.xpm3.msky130_fd_pr__nfet_01v8[id]": 29.491e-6,
 }
 
 
@@ -225,11 +225,11 @@ def test_relative_settling_not_settled_at_end():
 
 def test_post_comp_preamp_missing_operating_point(tmp_path):
     op = dict(OPERATING_POINT)
-    del op["v(xcomp.xpre.tail)"]
+    del op["v(xcomp.ptail)"]
     preamp_run(tmp_path, op=op)
     result, figures = records.run_post("post_comp_preamp.py", tmp_path)
     assert result.returncode == 1
-    assert "missing v(xcomp.xpre.tail)" in result.stderr and not figures
+    assert "missing v(xcomp.ptail)" in result.stderr and not figures
 
 
 def test_post_comp_preamp_garbled_operating_point(tmp_path):
@@ -288,10 +288,10 @@ def write_resolve(folder, fall=1.8e-9, rise=1.7e-9, first=1.5e-9, glitch=None, l
     period = np.searchsorted(rises, time, side="right") - 1
     started = period >= 0
     decided = np.array(EXPECT)[period.clip(0)] == 1
-    winner = {"v(xcomp.xlatch.xp)": np.where(started & ~decided, 0.0, VDD),
-              "v(xcomp.xlatch.xn)": np.where(started & decided, 0.0, VDD)}
+    winner = {"v(xcomp.xp)": np.where(started & ~decided, 0.0, VDD),
+              "v(xcomp.xn)": np.where(started & decided, 0.0, VDD)}
     for (number, _), dip in zip(winner_dips, dips):
-        node = "v(xcomp.xlatch.xp)" if EXPECT[number - 1] else "v(xcomp.xlatch.xn)"
+        node = "v(xcomp.xp)" if EXPECT[number - 1] else "v(xcomp.xn)"
         winner[node] = winner[node] - records.triangles(time, [dip])
     columns = {
         "time": time, "v(vdda)": np.full_like(time, VDD), "v(clk)": clock, "v(q)": q,
@@ -362,7 +362,7 @@ def test_post_comp_resolve_q_never_falls(tmp_path):
     assert figures["decisions_ok"] == 0
 
 
-@pytest.mark.parametrize("column", ["v(clk)", "i(vddc)", "v(xcomp.xlatch.xn)"])
+@pytest.mark.parametrize("column", ["v(clk)", "i(vddc)", "v(xcomp.xn)"])
 def test_post_comp_resolve_missing_column(tmp_path, column):
     write_resolve(tmp_path, drop=[column])
     result, _ = records.run_post("post_comp_resolve.py", tmp_path)
@@ -379,11 +379,11 @@ def test_comparator_decisions_too_few_edges():
 # NOISE RECORDS
 NOISE_TOTALS = {
     "onoise_total": 844.0e-6,
-    "onoise_total_r.xcomp.xload.xra.x0.rbody": 400.0e-6,
-    "onoise_total_r.xcomp.xload.xrb.x0.rbody": 300.0e-6,
-    "onoise_total.m.xcomp.xpre.xm1.msky130_fd_pr__nfet_01v8": 432.0e-6,
-    "onoise_total.m.xcomp.xpre.xm2.msky130_fd_pr__nfet_01v8": 0.0,
-    "onoise_total_r.xcomp.xpre.xr1.x0.rbody": 100.0e-6,
+    "onoise_total_r.xcomp.xra.x0.rbody": 400.0e-6,
+    "onoise_total_r.xcomp.xrb.x0.rbody": 300.0e-6,
+    "onoise_total.m.xcomp.xpm1.msky130_fd_pr__nfet_01v8": 432.0e-6,
+    "onoise_total.m.xcomp.xpm2.msky130_fd_pr__nfet_01v8": 0.0,
+    "onoise_total_r.xcomp.xpr1.x0.rbody": 100.0e-6,
 }
 
 
@@ -408,8 +408,8 @@ def test_post_noise(tmp_path):
 
 def test_post_noise_silent_cal_load(tmp_path):
     totals = dict(NOISE_TOTALS)
-    totals["onoise_total_r.xcomp.xload.xra.x0.rbody"] = 0.0
-    totals["onoise_total_r.xcomp.xload.xrb.x0.rbody"] = 80e-6
+    totals["onoise_total_r.xcomp.xra.x0.rbody"] = 0.0
+    totals["onoise_total_r.xcomp.xrb.x0.rbody"] = 80e-6
     noise_run(tmp_path, totals)
     result, figures = records.run_post("post_noise.py", tmp_path)
     assert result.returncode == 1
@@ -420,11 +420,11 @@ def test_post_noise_silent_cal_load(tmp_path):
 
 def test_post_noise_missing_total(tmp_path):
     totals = dict(NOISE_TOTALS)
-    del totals["onoise_total_r.xcomp.xload.xrb.x0.rbody"]
+    del totals["onoise_total_r.xcomp.xrb.x0.rbody"]
     noise_run(tmp_path, totals)
     result, figures = records.run_post("post_noise.py", tmp_path)
     assert result.returncode == 1
-    assert "missing onoise_total_r.xcomp.xload.xrb.x0.rbody" in result.stderr
+    assert "missing onoise_total_r.xcomp.xrb.x0.rbody" in result.stderr
     assert "input_uv" not in figures
 
 

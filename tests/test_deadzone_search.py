@@ -21,11 +21,11 @@ def run_search(tmp_path, offset_mv=0.0, stuck=False):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not installed"
     text = DECK.read_text()
-    include = ".include cells/comparator.spice\n"
-    assert include in text, "benches/deadzone.sp no longer includes the comparator level"
+    search = ".include benches/deadzone_search.inc\n"
+    assert search in text, "benches/deadzone.sp no longer includes the shared search"
     title, body = text.split("\n", 1)
-    body = body.replace(include, f".include {STUB}\n.param vdd=1.8\n"
-                                 f".param stub_offset={offset_mv * 1e-3} stub_stuck={int(stuck)}\n")
+    body = (f".include {STUB}\n.param vdd=1.8\n.param stub_offset={offset_mv * 1e-3} stub_stuck={int(stuck)}\n"
+            + body.replace(search, f".include {ROOT / 'benches' / 'deadzone_search.inc'}\n"))
     (tmp_path / "run.sp").write_text(f"{title}\n{body}")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,

@@ -2,16 +2,16 @@
 
 The comparator ranks two unary cells by the voltages their currents develop across a matched pair of 10 kohm loads. A resistively loaded NMOS preamplifier with a gain near 10 drives a StrongARM latch, and a NAND latch holds each decision for the logic. q is high when the cell on calA carries more current, that is when V(cala) < V(calb).
 
-The comparator is a level (cells/comparator.spice) and is pulled into the decks with `.include`. It contains four leaf cells:
+The comparator is one flat leaf, cells/comparator.spice, drawn by layout/comparator.tcl (doc/layout.md). The leaf holds four groups of devices and the wiring between them:
 
-| Instance | Cell | Connections |
+| Group | Devices | Connections |
 |---|---|---|
-| xload | cal_load | cala, calb to vdda |
-| xpre | preamp | inp = calb, inn = cala, outputs prep and pren, tail gate vtail |
-| xlatch | strongarm | inp = prep, inn = pren, clk = comp_clk, outputs latp and latn |
-| xhold | rs_latch | s = latn, r = latp, output q |
+| cal loads | xra, xrb | cala, calb to vdda |
+| preamp | xpm1, xpm2 (pair), xpm3 (tail), xpr1, xpr2 (loads), xpc1, xpc2 (band limit) | inputs calb (xpm1) and cala (xpm2), outputs prep and pren, tail gate vtail |
+| StrongARM | xci1, xci2 (clock buffer), xsm0 to xsm10, xsb1 to xsb4 (output buffers) | inputs prep and pren, clock comp_clk, outputs latp and latn |
+| NAND latch | xhp1 to xhp4, xhn1 to xhn4 | set by latn, reset by latp, output q |
 
-The preamp sees calb on its positive input, so a lower V(cala) drives prep up, the StrongARM pulls latn low and the NAND latch sets q. The level also carries the estimated wiring (10 fF on each preamp output, 3 fF on each latch output). The 0.5 pF of switch drains and wiring on each cal line belongs to the array and is placed in the testbenches.
+The preamp sees calb on its positive input, so a lower V(cala) drives prep up, the StrongARM pulls latn low and the NAND latch sets q. The 0.5 pF of switch drains and wiring on each cal line belongs to the array and is placed in the testbenches. Where a bench simulates the schematic, it also carries the estimated wiring inside the comparator (10 fF on each preamp output, 3 fF on each latch output), since LVS refuses ideal elements inside the leaf.
 
 ## Operation
 
@@ -23,22 +23,22 @@ The tail of the preamp is a 1:1 copy (W 2 um, L 1 um) of the diode in bias_gen t
 
 ## Sizes
 
-| Cell | Device | W / L (um) | Reason |
+| Group | Device | W / L (um) | Reason |
 |---|---|---|---|
-| cal_load | xra, xrb | res_high_po_2p85, L 86.4 | 10 kohm, 246 um2 gives 0.14% sigma each, 0.6 mV of dead zone |
-| preamp | xm1, xm2 | 48 / 2, 8 fingers | 96 um2 gives 0.48 mV pair sigma, gm/Id near 20 |
-| preamp | xm3 (tail) | 2 / 1 | 1:1 copy of the bias diode |
-| preamp | xr1, xr2 | res_high_po_1p41, L 160 | 37 kohm, gain above 8 at ff_hot |
-| preamp | xc1, xc2 | MIM 14 x 14 | 0.4 pF, output pole 8 to 13 MHz |
-| strongarm | xi1, xi2 | 0.42 / 0.15 n, 0.84 / 0.15 p; 1 / 0.15 n, 2 / 0.15 p | two-stage clock buffer |
-| strongarm | xm0 (tail) | 1 / 0.5 | weak, slows the common-mode fall |
-| strongarm | xm1, xm2 | 8 / 0.5, 4 fingers | 2.7 mV sigma, 0.3 mV at the cal inputs |
-| strongarm | xm3, xm4 | 2 / 0.5 nfet | regeneration, longer than minimum for matching |
-| strongarm | xm5, xm6 | 4 / 0.5 pfet | pull the winning node back early |
-| strongarm | xm7 to xm10 | 1 / 0.15 pfet | reset of both outputs and both pair drains |
-| strongarm | xb1, xb3 | 1 / 0.15 n, 0.42 / 0.5 p | low-threshold first buffer (0.67 V to 0.69 V) |
-| strongarm | xb2, xb4 | 0.42 / 0.15 n, 0.84 / 0.15 p | restore the polarity, drive the NAND inputs |
-| rs_latch | xp1 to xp4, xn1 to xn4 | 1 / 0.15 | NAND pair, drives the logic input |
+| cal loads | xra, xrb | res_high_po_2p85, L 86.4 | 10 kohm, 246 um2 gives 0.14% sigma each, 0.6 mV of dead zone |
+| preamp | xpm1, xpm2 | 48 / 2, 8 fingers | 96 um2 gives 0.48 mV pair sigma, gm/Id near 20 |
+| preamp | xpm3 (tail) | 2 / 1 | 1:1 copy of the bias diode |
+| preamp | xpr1, xpr2 | res_high_po_1p41, L 160 | 37 kohm, gain above 8 at ff_hot |
+| preamp | xpc1, xpc2 | MIM 14 x 14 | 0.4 pF, output pole 8 to 13 MHz |
+| StrongARM | xci1, xci2 | 0.42 / 0.15 n, 0.84 / 0.15 p; 1 / 0.15 n, 2 / 0.15 p | two-stage clock buffer |
+| StrongARM | xsm0 (tail) | 1 / 0.5 | weak, slows the common-mode fall |
+| StrongARM | xsm1, xsm2 | 8 / 0.5, 4 fingers | 2.7 mV sigma, 0.3 mV at the cal inputs |
+| StrongARM | xsm3, xsm4 | 2 / 0.5 nfet | regeneration, longer than minimum for matching |
+| StrongARM | xsm5, xsm6 | 4 / 0.5 pfet | pull the winning node back early |
+| StrongARM | xsm7 to xsm10 | 1 / 0.15 pfet | reset of both outputs and both pair drains |
+| StrongARM | xsb1, xsb3 | 1 / 0.15 n, 0.42 / 0.5 p | low-threshold first buffer (0.67 V to 0.69 V) |
+| StrongARM | xsb2, xsb4 | 0.42 / 0.15 n, 0.84 / 0.15 p | restore the polarity, drive the NAND inputs |
+| NAND latch | xhp1 to xhp4, xhn1 to xhn4 | 1 / 0.15 | NAND pair, drives the logic input |
 
 The StrongARM output buffers keep the NAND latch off the regenerating nodes. A NAND input loads its driver by an amount that depends on the latch state, and without the buffers the previous decision outweighed 1 mV at the latch input (0.1 mV at the cal inputs). The winning node dips to 0.89 V to 0.94 V before it recovers, so the first buffer inverter is skewed to switch near 0.68 V and q shows no glitch when a decision repeats.
 
@@ -64,7 +64,9 @@ Schematic, from `signoff run signoff/verso_steer.toml` (the run of `make test`),
 | Half-width, no mismatch (mV) | -0.016 | -0.016 | -0.016 | deadzone |
 | Input noise, .noise estimate (uV rms) | 82 | 66 | 100 | noise |
 
-The flip points without mismatch lie within one search step (0.031 mV) of zero, so the comparator has no systematic offset to speak of.
+The flip points without mismatch lie within one search step (0.031 mV) of zero, so the schematic has no systematic offset to speak of.
+
+When the four cells became one flat leaf, one `signoff sim` run at tt of each of comp_preamp, comp_resolve, noise and deadzone (50 samples) gave every figure of the table and the dead-zone sigma unchanged to the digits shown.
 
 The dead-zone row, schematic, from the same `signoff run`: sigma 0.836 mV over 50 fixed-seed samples (the specification's limit is 3.1 mV), with half-widths from -1.67 mV to 1.77 mV. In every sample the swapped flip point is the negative of the first, as expected for a static offset with no memory. Ten samples each at ss_cold and ff_hot, run once with `signoff sim` on a working copy of the configuration for information, gave 0.73 mV and 0.83 mV.
 
@@ -72,7 +74,7 @@ The sigma agrees with an estimate from the kit's mismatch coefficients:
 
 | Source | Estimate at the cal inputs (mV) |
 |---|---|
-| cal_load pair | 0.61 |
+| cal load pair | 0.61 |
 | preamp pair | 0.48 |
 | preamp loads (0.2% over gm/Id of 20) | 0.10 |
 | StrongARM (3 mV to 5 mV over a gain of 10) | 0.3 to 0.5 |
@@ -80,11 +82,29 @@ The sigma agrees with an estimate from the kit's mismatch coefficients:
 
 The cal-line settling exceeds the 110 ns line of the architecture's budget. The input pair and its Miller capacitance add about 0.6 pF to each line, and the 10 MHz output pole adds a second time constant of 16 ns. The worst case (221 ns at ss_cold) is still a sixth of the 1.28 us before the decision.
 
+## Layout and extraction
+
+The floorplan and the matching are in doc/layout.md. signoff/comparator.toml signs the drawn block off on its own: DRC (KLayout and Magic), LVS against cells/comparator.spice, C extraction, and one row, comparator_offset, the signed dead-zone half-width of the extracted comparator with no mismatch, at most 0.3 mV in magnitude at every corner. Its bench, comp_offset, holds only the extracted comparator. The tail takes its bias from a kit nfet of the bias diode's size fed by a bench reference of 31.25 uA with 10 Mohm in parallel, and the cal lines have the same sources and 0.5 pF loads as the deadzone bench.
+
+`signoff run signoff/comparator.toml -j 2` on this version ended SIGNOFF PASS:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| comparator_offset, extracted (mV) | 0.109 | 0.047 | 0.172 |
+| First flip point, extracted (mV) | -0.109 | -0.047 | -0.172 |
+| comp_offset on the schematic (mV) | | | 0.016 |
+| ngspice analysis time of the 20 decisions (s) | 2.5 | 2.6 | 2.2 |
+
+The schematic figure is one `signoff sim signoff/comparator.toml comp_offset --corner ff_hot --schematic` run, and the analysis times are from ngspice's `rusage all` in `signoff sim` runs of comp_offset at each corner. Both flip points move by the same amount with opposite signs, so the extracted offset is static.
+
+The first drawn version read -1.20 mV at tt. Its clock line ran beside xn and not beside xp (1.82 fF against 0.17 fF), its rows of devices were offset from the axis by 0.25 um, and the preamp outputs ran next to the latch's regenerating nodes. The fix is in the layout note: vss shields on both sides of the xp and xn rows, rows placed symmetric about the axis, and clock and NAND-latch rows that span the same width on both sides. xp and xn now carry 17.35 fF and 17.31 fF of wiring, dp and dn 11.29 fF and 11.28 fF.
+
 ## Testbenches
 
 | Bench | Contents | Figures |
 |---|---|---|
 | deadzone | bias_gen and comparator, trim search | first_flip_mv, swapped_flip_mv, decisions, and halfwidth_mv from benches/post_deadzone.py |
+| comp_offset (signoff/comparator.toml) | the extracted comparator alone, its tail from a bench diode, the same trim search | as deadzone |
 | noise | bias_gen and comparator, StrongARM in reset, .noise | input_uv, gain, output_uv, bw_hz, cal_load_pct, pair_pct from benches/post_noise.py |
 | comp_preamp | bias_gen and comparator, operating point, .ac and a 2 mV trim step | gain, bw_hz, cal_bw_hz, settle_ns, cal_settle_ns and the bias levels from benches/post_comp_preamp.py |
 | comp_resolve | bias_gen and comparator, trim of 0.1 mV changing sign every two decisions | decisions_ok, q_rise_ns, q_fall_ns, resolve_ns, winner_dip_v, power_uw from benches/post_comp_resolve.py |
@@ -95,10 +115,10 @@ The noise, comp_preamp and comp_resolve decks write their waveforms and values t
 
 The trim dI shifts the two cal currents to I0 + dI/2 and I0 - dI/2 and is given in mV at the cal inputs (dI times 10 kohm). The first decision puts I0 + dI/2 on cala, and the swapped decision puts it on calb. The deck bisects each decision's flip point over 16 mV either side of zero in ten steps, which leaves a bracket of 0.031 mV, and reports the middle of the bracket. Each step restarts the transient from the operating point with the new trim and reads q 30 ns after the second evaluating edge (0.35 us). The logic keeps the eighth edge's decision so that the cal lines settle after a select, but the bench starts with the lines settled at the operating point, and reading after the eighth edge gave the same flip points in samples 1 to 10 at tt in three times the run time (doc/run_time.md). An end of the range that the bisection never moved is decided once more, and a flip point outside the range prints an error, so the run fails.
 
-The deck writes the two flip points to deadzone.txt in its run folder and benches/post_deadzone.py reads them and prints halfwidth_mv = (swapped - first) / 2. A run takes 20 decisions and about 12 s on one core. A step limit of 2 ns gives the same flip points as 0.2 ns (checked on two samples). The search is tested in tests/test_deadzone_search.py on a stand-in comparator with a known offset of 0.7 mV and of -2.3 mV, and with offsets that must fail (20 mV, and a comparator stuck low).
+The search is benches/deadzone_search.inc, which the deadzone and comp_offset decks include. ngspice reads a word that starts with a dollar sign after a blank as a comment in an included file, so the search passes vectors to its commands by name and prints its results with `print`. The deck writes the two flip points to deadzone.txt in its run folder and benches/post_deadzone.py reads them and prints halfwidth_mv = (swapped - first) / 2. A run takes 20 decisions and about 12 s on one core. A step limit of 2 ns gives the same flip points as 0.2 ns (checked on two samples). The search is tested in tests/test_deadzone_search.py on a stand-in comparator with a known offset of 0.7 mV and of -2.3 mV, and with offsets that must fail (20 mV, and a comparator stuck low).
 
 ### Noise
 
 .noise runs from 1 Hz to 1 GHz with the output across the preamp outputs and the StrongARM held in reset as its load. The StrongARM decides within 2 ns, so it samples the whole output noise, and input_uv is the integrated output noise over the low-frequency gain. For a single pole this equals the input density over the noise bandwidth (pi/2 times the 3 dB bandwidth). Above 1 GHz less than 1% of the noise power remains.
 
-The post script checks that the cal_load resistors appear as noise sources (45% of the output noise power at tt, the input pair most of the rest) and fails otherwise. Devices are silent in transient and ngspice has no periodic noise analysis, so the figure is a .noise estimate and a note says so. It leaves out the StrongARM's own noise during regeneration.
+The post script checks that the cal-load resistors appear as noise sources (45% of the output noise power at tt, the input pair most of the rest) and fails otherwise. Devices are silent in transient and ngspice has no periodic noise analysis, so the figure is a .noise estimate and a note says so. It leaves out the StrongARM's own noise during regeneration.

@@ -101,9 +101,9 @@ The analog figures are the mean supply power of the sine bench. The controller's
 | Block | Area (um2) | Source |
 |---|---|---|
 | array_core | 10,483 | drawn, bounding box from the extraction of signoff/array_core.toml |
+| comparator | 11,278 | drawn, bounding box from the extraction of signoff/comparator.toml |
 | verso_steer_ctrl | 174,013 core, 83,496 in cells | routed by the stock flow, 5,837 cells (doc/flow.md) |
 | driver_bank | 6,693 | estimate: device area from the netlist, doubled for wiring |
-| comparator | 5,787 | estimate, as above |
 | bias_gen | 4,899 | estimate, as above |
 | clock_buffer | 137 | estimate, as above |
 

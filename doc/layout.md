@@ -75,3 +75,63 @@ The configuration's one row, core_settle (benches/core_settle.sp on the extracte
 | ff_hot | 0.754 | 0.815 | 0.815 |
 
 The planted layout fault, tests/faults/array_core_drain_open.patch, stops the drain track of cell 17 below its switch quad. The same run plants it in a copy, rebuilds with `make layout` and catches it by LVS in 11 s (port d17 lacks four pfet source/drain terminals). Applied by hand to a copy of the project, it fails `signoff extract` the same way.
+
+# comparator layout
+
+The comparator is drawn by layout/comparator.tcl, a second short Magic script from the kit's device generators, with no router: every transistor is one finger from the nfet_01v8 or pfet_01v8 generator, and the resistors and capacitors come from the res_high_po and cap_mim_m3_1 generators. `make layout` writes build/gds/comparator.gds, and signoff/comparator.toml signs it off (doc/comparator.md has its row and figures). `make layout-png` draws the figure below.
+
+![comparator layout](comparator_layout.png)
+
+## Floorplan
+
+The block is 73.0 um wide and 154.5 um high, and it is mirror-symmetric about its vertical axis (x = 0 in the script) except for the clock buffer at the left end of the latch rows and the NAND latch at their right end. From the bottom up:
+
+| Band | y (um) | Contents |
+|---|---|---|
+| latch | 0 to 32.9 | vdda and vss rings, one row of nfets and one of pfets (in one n-well), each with a channel of metal2 rows below it for sources and drains and one above it for gates |
+| preamp pair | 32.9 to 44.3 | one row of 16 pair fingers, the tail, two dummy fingers and four ptaps, between a source and drain channel and a gate channel |
+| capacitors | 45.5 to 59.9 | xpc1 (prep) left of the axis, xpc2 (pren) right of it, 7.3 um apart |
+| resistors | 61.4 to 152.4 | from the left: dummy, the two halves of xpr2, dummy, xra, xrb, dummy, the two halves of xpr1, dummy |
+| top | 152.4 to 154.5 | vdda star, vss and vdda rings |
+
+Each device drops its source and drain strips in metal1 to its own metal2 row in the channel below its row and raises its gate to a row of the channel above. A net that reaches more than one channel joins on a vertical metal3 spine. A net of the left half and its mirrored twin (dp and dn, xn and xp, yn and yp, latn and latp) share a row on opposite sides of the axis, and their spines lie at mirrored x. The script stops with an error when two nets of one row overlap or two spines come closer than 0.7 um.
+
+The preamp loads are res_high_po_1p41 of 160 um, each drawn as two 80 um halves joined in metal1 at the bottom, which LVS merges in series. The cal loads are single 86.4 um stripes of res_high_po_2p85.
+
+## Matching
+
+- The cal loads xra and xrb are the two middle stripes of their group, with a dummy stripe of the same size at both ends. cala and calb leave the bottom of their stripes on metal3 lines at x = -2.125 um and 2.125 um that run straight down between the capacitors to the pair's gate rows. Both lines end at the same height, so the routes are mirror images of equal length.
+- The preamp pair is one row of fingers in the order ABBAABBA T ABBAABBA (A a finger of xpm1, B of xpm2, T the tail xpm3), with one dummy finger at each end and the ptaps placed symmetrically. Each device therefore has its centroid on the tail, and a linear gradient along the row leaves no difference between them.
+- The preamp loads lie beside the cal loads in the same band, xpr2 left and xpr1 right, each with its two halves side by side and a dummy outside. The band-limit capacitors are mirror images except the bottom-plate strap that the generator puts on the right of each.
+- The StrongARM, its output buffers and their wiring are mirror images about the axis. The latch tail xsm0 sits on the axis, with the four fingers of xsm1 on its left and those of xsm2 on its right, then xsm3 and xsm4.
+- The rows of xp and xn cross the axis, so each has a vss shield row on its far side, and the clock (clki) and the NAND-latch inputs (latn, latp) run on rows that span the same width on both sides, so every spine of xp, xn, dp and dn crosses them alike.
+
+## Supplies, star points and taps
+
+C extraction does not show resistance, so the supply wiring of the loads and the preamp is drawn as a star (design review, round four, case 5):
+
+- vdda reaches the four load resistors from one point on the axis above the resistor band. Separate metal2 branches go to the tops of xra and xrb and to the tops of the vdda halves of xpr1 and xpr2, and the point has one connection, straight up, to the vdda ring.
+- vss of the preamp (the tail source and the bottom plates of both capacitors) meets on one short metal2 row under the pair, which reaches the ptap ring through a single metal3 spine on the axis.
+
+The ptap ring with metal1 runs round the block 1.0 um inside its edge, and a metal2 vdda ring runs outside it. The latch's vss row and the dummy rows end on the ptap ring, and the pfets' vdda row and the vdda star end on the vdda ring. The latch rows carry their own ptaps and ntaps, and four ptaps in the pair row keep every nfet within 15 um of a tap (LU.2).
+
+## Area and extracted capacitance
+
+signoff reports comparator.area_um2 = 11,278 um2 and 382.5 fF of wiring in build/extracted/comparator.spice, which `signoff extract signoff/comparator.toml comparator` wrote from the GDS of this version. The sums below are over every capacitor on the net (to vss and coupling to other nets):
+
+| Net | Extracted wiring capacitance (fF) |
+|---|---|
+| xp, xn | 17.35, 17.31 |
+| dp, dn | 11.29, 11.28 |
+| yp, yn | 9.7, 9.8 |
+| prep, pren | 58.9, 61.3 |
+| cala, calb | 28.1, 25.4 |
+| latp, latn | 9.6, 13.1 |
+
+cala and calb differ by 2.7 fF on 0.5 pF lines, and prep and pren by 2.4 fF against 0.4 pF of band limit, which moves no DC level. latn is heavier than latp because its spine lies on the left and the NAND latch on the right, after the buffers that keep it off the regenerating nodes.
+
+## Sign-off runs
+
+`signoff run signoff/comparator.toml -j 2` on this version ended SIGNOFF PASS. DRC took 4 s (KLayout deck and Magic's full rules, no violation), LVS 1 s (40 devices and 7 ports match, the parallel fingers and series halves merged and the shorted dummies dropped) and extraction 1 s.
+
+The planted layout fault, tests/faults/comparator_drain_open.patch, leaves the drain of one xpm2 finger without its metal1 stub. The same run plants it in a copy, rebuilds with `make layout` and catches it by LVS in 2 s (19 nfets in the layout against 18).

@@ -139,7 +139,7 @@ Tests: `test_post_comp_preamp` (a gain of 10.3, poles at 10 MHz and 14.5 MHz in 
 
 ## Comparator decisions
 
-The comp_resolve deck writes resolve.txt with v(vdda), v(clk), v(q), both cal lines, i(vddc) and the latch nodes v(xcomp.xlatch.xp) and v(xcomp.xlatch.xn). V is v(vdda) at the first point, and the evaluating edges are the rising clk edges.
+The comp_resolve deck writes resolve.txt with v(vdda), v(clk), v(q), both cal lines, i(vddc) and the latch nodes v(xcomp.xp) and v(xcomp.xn). V is v(vdda) at the first point, and the evaluating edges are the rising clk edges.
 
 - Decision k is q read 30 ns after evaluating edge k and is 1 above V/2. The expected decisions are 1, 1, 0, 0, 1, 1, since the 0.1 mV trim changes sign after the second and the fourth.
 - A decision that repeats the one before must also keep q above 80% of V (below 20% for a 0) from 5 ns before its edge to its read, so a glitch at a repeating edge is caught.
@@ -162,7 +162,7 @@ Tests: `test_post_comp_resolve` (fall 1.8 ns and rise 1.7 ns in both orders, and
 
 ## Noise
 
-The noise deck writes noise_ac.txt, the ac sweep from 1 Hz to 1 GHz with only cala driven, and noise_totals.txt, a print of every integrated total in ngspice's noise2 plot. The gain and bw_hz are taken as for the preamp. The latch samples the whole output noise, so input_uv is onoise_total over the low-frequency gain. cal_load_pct is the share of the two cal_load resistors (onoise_total_r.xcomp.xload.xra.x0.rbody and its xrb twin) in the output noise power, and pair_pct that of the input pair xm1 and xm2.
+The noise deck writes noise_ac.txt, the ac sweep from 1 Hz to 1 GHz with only cala driven, and noise_totals.txt, a print of every integrated total in ngspice's noise2 plot. The gain and bw_hz are taken as for the preamp. The latch samples the whole output noise, so input_uv is onoise_total over the low-frequency gain. cal_load_pct is the share of the two cal_load resistors (onoise_total_r.xcomp.xra.x0.rbody and its xrb twin) in the output noise power, and pair_pct that of the input pair xpm1 and xpm2.
 
 Poly resistors that make no noise in .noise would leave input_uv low without any error. When cal_load_pct is under 1% the script fails after printing the other figures, and input_uv is not printed. A note says that input_uv is a .noise estimate.
 
