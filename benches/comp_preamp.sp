@@ -17,19 +17,17 @@ cla cala 0 0.5p
 clb calb 0 0.5p
 
 * DUT
-xcomp cala calb clk q vtail vdda 0 comparator
+* The comparator's ground returns through vssc, which carries the preamp tail current while
+* the latch is in reset, since the extracted tail device has no name to probe.
+xcomp cala calb clk q vtail vdda vssc comparator
+vssc vssc 0 0
 vdda vdda 0 {vdd}
 vclk clkd 0 0
 rclk clkd clk 200
 cq q 0 10f
 
-* ESTIMATED WIRING
-* Inside the comparator, until its extraction replaces it.
-cwcp xcomp.prep 0 10f
-cwcn xcomp.pren 0 10f
-cwclp xcomp.latp 0 3f
-cwcln xcomp.latn 0 3f
-
+* The NAND latch is given a state, since at its metastable point it draws 35 uA through vssc.
+.nodeset v(q)=0
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 .control
 set wr_singlescale
@@ -38,7 +36,7 @@ set numdgt=12
 
 * OPERATING POINT
 op
-print v(cala) v(calb) v(xcomp.prep) v(xcomp.pren) v(xcomp.ptail) @m.xcomp.xpm3.msky130_fd_pr__nfet_01v8[id] > preamp_op.txt
+print v(cala) v(calb) v(xcomp.prep) v(xcomp.pren) v(xcomp.ptail) i(vssc) > preamp_op.txt
 
 * GAIN AND BANDWIDTH
 ac dec 20 1k 1g

@@ -33,13 +33,6 @@ vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 cq q 0 10f
 
-* ESTIMATED WIRING
-* Inside the comparator, until its extraction replaces it.
-cwcp xcomp.prep 0 10f
-cwcn xcomp.pren 0 10f
-cwclp xcomp.latp 0 3f
-cwcln xcomp.latn 0 3f
-
 .ic v(q)=0
 .options reltol=1e-4
 .tran 0.1n {6*period+60n}

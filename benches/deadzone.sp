@@ -29,13 +29,6 @@ xcomp cala calb clk q vtail vdda 0 comparator
 vdda vdda 0 {vdd}
 cq q 0 10f $ logic input and wire
 
-* ESTIMATED WIRING
-* Inside the comparator, until its extraction replaces it.
-cwcp xcomp.prep 0 10f
-cwcn xcomp.pren 0 10f
-cwclp xcomp.latp 0 3f
-cwcln xcomp.latn 0 3f
-
 .ic v(q)=0
 .options reltol=1e-4
 

@@ -23,13 +23,6 @@ xcomp cala calb clk q vtail vdda 0 comparator
 vdda vdda 0 {vdd}
 cq q 0 10f
 
-* ESTIMATED WIRING
-* Inside the comparator, until its extraction replaces it.
-cwcp xcomp.prep 0 10f
-cwcn xcomp.pren 0 10f
-cwclp xcomp.latp 0 3f
-cwcln xcomp.latn 0 3f
-
 .options sparse
 
 .control

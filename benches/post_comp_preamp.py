@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from verso import blocks, measure, post
 from verso.waves import read_wrdata
 
-TAIL_CURRENT = "@m.xcomp.xpm3.msky130_fd_pr__nfet_01v8[id]"
+TAIL_CURRENT = "i(vssc)"
 OPERATING_POINT = ("v(cala)", "v(calb)", "v(xcomp.prep)", "v(xcomp.pren)", "v(xcomp.ptail)",
                    TAIL_CURRENT)
 

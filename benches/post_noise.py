@@ -9,9 +9,6 @@ from verso import blocks, measure, post
 from verso.waves import read_wrdata
 
 TOTAL = "onoise_total"
-CAL_LOAD = ("onoise_total_r.xcomp.xra.x0.rbody", "onoise_total_r.xcomp.xrb.x0.rbody")
-PAIR = ("onoise_total.m.xcomp.xpm1.msky130_fd_pr__nfet_01v8",
-        "onoise_total.m.xcomp.xpm2.msky130_fd_pr__nfet_01v8")
 
 
 def phasor(waves, node):
@@ -25,6 +22,8 @@ def main():
     parser.add_argument("--ac", default="noise_ac.txt", help="ac sweep in the run folder")
     parser.add_argument("--totals", default="noise_totals.txt",
                         help="print of the noise2 plot in the run folder")
+    parser.add_argument("--netlist", default="cells.spice",
+                        help="netlist of the simulated cells, which names the cal loads and the pair")
     args = parser.parse_args()
 
     # GAIN
@@ -39,9 +38,13 @@ def main():
     # NOISE
     # The latch samples the whole output noise, so it is referred to the input by the
     # low-frequency gain.
-    totals = measure.read_values(post.run_file(args.totals), (TOTAL, *CAL_LOAD, *PAIR), "noise total")
-    noise = blocks.noise_shares(totals[TOTAL], gain, [totals[name] for name in CAL_LOAD],
-                                [totals[name] for name in PAIR])
+    netlist = post.run_file(args.netlist)
+    if not netlist.is_file():
+        raise post.PostError(f"{netlist}: no netlist to name the noise sources")
+    cal_load, pair = blocks.comparator_noise_sources(netlist.read_text())
+    totals = measure.read_values(post.run_file(args.totals), (TOTAL, *cal_load, *pair), "noise total")
+    noise = blocks.noise_shares(totals[TOTAL], gain, [totals[name] for name in cal_load],
+                                [totals[name] for name in pair])
     post.figure("output_uv", noise.output * 1e6)
     post.figure("cal_load_pct", noise.cal_load_pct)
     post.figure("pair_pct", noise.pair_pct)

@@ -152,6 +152,8 @@ proc halves {items} {
 }
 
 # CHANNELS
+# A spine is keyed by its net, or by NET/PART where one net has two spines, and reaches every
+# channel where its net has a row, or only those that spine_channels lists.
 # A channel is a list of rows of metal2, each row a list of nets whose spans must not overlap.
 # A row "-" is a vss shield across the block, put on both sides of the regenerating nodes so that
 # xp and xn see the same neighbours.
@@ -160,6 +162,7 @@ array set channel_y {}
 array set channel_rows {}
 array set spine {}
 array set spine_ends {}
+array set spine_channels {}
 
 proc channel {name base rows} {
     set ::channel_y($name) $base
@@ -193,12 +196,16 @@ proc draw_channels {} {
         lassign $e chan net x
         lappend xs($chan,$net) $x
     }
-    foreach {net x} [array get ::spine] {
+    foreach {key x} [array get ::spine] {
+        set net [lindex [split $key /] 0]
         foreach chan [array names ::channel_rows] {
+            if {[info exists ::spine_channels($key)] && [lsearch -exact $::spine_channels($key) $chan] < 0} {
+                continue
+            }
             if {[info exists xs($chan,$net)]} {
                 lappend xs($chan,$net) $x
                 via2 $x [row_y $chan $net]
-                lappend ::spine_ends($net) [row_y $chan $net]
+                lappend ::spine_ends($key) [row_y $chan $net]
             }
         }
     }
@@ -398,10 +405,10 @@ lappend track_ends [list p1 vtail -1.0] [list p1 vtail 1.0]
 
 # The clock and the NAND latch inputs cross the latch on rows that span the same width on both
 # sides of the axis, so every spine of xp, xn, dp and dn crosses them alike.
-foreach chan {c1 c3} {
+foreach chan {c1 c3} reach {19.0 14.5} {
     lappend track_ends [list $chan clki [expr {-$spine(clki)}]]
     foreach net {latn latp} {
-        lappend track_ends [list $chan $net -30.0] [list $chan $net 30.0]
+        lappend track_ends [list $chan $net -$reach] [list $chan $net $reach]
     }
 }
 
@@ -477,10 +484,16 @@ foreach net {cala calb} x {-2.125 2.125} {
 }
 
 # PREAMP OUTPUTS
-# prep on the left, pren on the right: load top, capacitor top plate, pair drains and latch gates.
+# prep on the left, pren on the right. An outer spine joins the load, the capacitor's top plate
+# and the pair's drains. An inner spine takes each output from the drain row down to the latch's
+# gates inside the mirrored part of the latch rows, since a route past the clock buffer or the
+# NAND latch couples one side to a clock and the other to q.
 foreach net {prep pren} side {-1 1} {
     set xs [expr {$side * 21.1}]
     set spine($net) $xs
+    set spine_channels($net) {p0}
+    set spine($net/latch) [expr {$side * 6.6}]
+    set spine_channels($net/latch) {p0 c1}
     set x [expr {$side * 12.715}]
     via1 $x $ytop_pad
     via2 $xs $ytop_pad

@@ -21,7 +21,7 @@ RUNS = (
      "benches/post_unit_mismatch.py --file unit_cells.txt"),
     ("deadzone", "benches/deadzone.sp", "deadzone.txt", "benches/post_deadzone.py --file deadzone.txt"),
     ("noise", "benches/noise.sp", "noise_totals.txt",
-     "benches/post_noise.py --ac noise_ac.txt --totals noise_totals.txt"),
+     "benches/post_noise.py --ac noise_ac.txt --totals noise_totals.txt --netlist {netlist}"),
 )
 
 # The trim search steps the cal-line currents by 0.1 uA for each mV, so its half-width in mV is a
@@ -34,6 +34,7 @@ def block_figures(name, deck, output, post_command, folder, header, netlist):
     run_folder.mkdir(exist_ok=True)
     run_deck(ROOT / deck, run_folder, header, netlist, outputs=[output], name=name)
     environment = dict(os.environ, SIGNOFF_DIR=str(run_folder))
+    post_command = post_command.format(netlist=Path(netlist).resolve())
     command = [sys.executable] + [str(ROOT / part) if part.endswith(".py") else part for part in post_command.split()]
     done = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=ROOT)
     (run_folder / "post.log").write_text(done.stdout + done.stderr)

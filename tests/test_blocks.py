@@ -118,7 +118,7 @@ def test_gate_crossings_both_directions():
 # PREAMP RECORDS
 OPERATING_POINT = {
     "v(cala)": 1.4865, "v(calb)": 1.4865, "v(xcomp.prep)": 1.2626, "v(xcomp.pren)": 1.2426,
-    "v(xcomp.ptail)": 0.7329, "@m.xcomp.xpm3.msky130_fd_pr__nfet_01v8[id]": 29.491e-6,
+    "v(xcomp.ptail)": 0.7329, "i(vssc)": 29.491e-6,
 }
 
 
@@ -387,9 +387,65 @@ NOISE_TOTALS = {
 }
 
 
-def noise_run(folder, totals=NOISE_TOTALS, gain=10.3):
+NOISE_NETLIST = """* cells of the run
+.subckt comparator cala calb comp_clk q vtail vdda vss
+xra cala vdda vss sky130_fd_pr__res_high_po_2p85 l=86.4
+xrb calb vdda vss sky130_fd_pr__res_high_po_2p85 l=86.4
+xpm1 pren calb ptail vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8
+xpm2 prep cala ptail vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8
+xpr1 pren vdda vss sky130_fd_pr__res_high_po_1p41 l=160
+.ends
+"""
+
+# an extraction: renumbered devices, split fingers, a shorted dummy, a continued line and a
+# device of another cell on nets of the same names
+EXTRACTED_NETLIST = """* extracted
+.subckt comparator cala calb comp_clk q vtail vdda vss
+X3 prep cala ptail vss sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=2
+X7 pren calb ptail vss sky130_fd_pr__nfet_01v8 w=6 l=2
+X9 prep cala
++ ptail vss sky130_fd_pr__nfet_01v8 w=6 l=2
+X19 pren net_9 vss sky130_fd_pr__res_high_po_1p41 l=80
+X43 vdda cala vss sky130_fd_pr__res_high_po_2p85 l=86.4
+X46 vss vss vss sky130_fd_pr__res_high_po_2p85 l=86.4
+X59 vdda calb vss sky130_fd_pr__res_high_po_2p85 l=86.4
+.ends comparator
+.subckt bias_gen iref vbn vbc vtail vdda vss
+X1 cala calb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X2 cala vdda vss sky130_fd_pr__res_high_po_2p85 l=10
+.ends bias_gen
+"""
+
+
+def noise_run(folder, totals=NOISE_TOTALS, gain=10.3, netlist=NOISE_NETLIST):
     write_ac(folder / "noise_ac.txt", gain, 10e6, 1e9, start=1, stop=1e9, per_decade=10)
     write_values(folder / "noise_totals.txt", totals)
+    if netlist is not None:
+        (folder / "cells.spice").write_text(netlist)
+
+
+def test_noise_sources_of_the_schematic():
+    cal_load, pair = blocks.comparator_noise_sources(NOISE_NETLIST)
+    assert cal_load == ["onoise_total_r.xcomp.xra.x0.rbody", "onoise_total_r.xcomp.xrb.x0.rbody"]
+    assert pair == ["onoise_total.m.xcomp.xpm2.msky130_fd_pr__nfet_01v8",
+                    "onoise_total.m.xcomp.xpm1.msky130_fd_pr__nfet_01v8"]
+
+
+def test_noise_sources_of_an_extraction():
+    cal_load, pair = blocks.comparator_noise_sources(EXTRACTED_NETLIST)
+    assert cal_load == ["onoise_total_r.xcomp.x43.x0.rbody", "onoise_total_r.xcomp.x59.x0.rbody"]
+    assert pair == ["onoise_total.m.xcomp.x3.msky130_fd_pr__nfet_01v8",
+                    "onoise_total.m.xcomp.x9.msky130_fd_pr__nfet_01v8",
+                    "onoise_total.m.xcomp.x7.msky130_fd_pr__nfet_01v8"]
+
+
+def test_noise_sources_need_the_comparator_and_both_lines():
+    with pytest.raises(MeasurementError, match="no comparator subcircuit"):
+        blocks.comparator_noise_sources(EXTRACTED_NETLIST.replace(".subckt comparator", ".subckt other"))
+    with pytest.raises(MeasurementError, match="no cal load on calb"):
+        blocks.comparator_noise_sources(EXTRACTED_NETLIST.replace("X59 vdda calb", "X59 vdda net_3"))
+    with pytest.raises(MeasurementError, match="no preamp pair device on calb"):
+        blocks.comparator_noise_sources(EXTRACTED_NETLIST.replace("X7 pren calb", "X7 pren net_4"))
 
 
 # NOISE
@@ -425,6 +481,14 @@ def test_post_noise_missing_total(tmp_path):
     result, figures = records.run_post("post_noise.py", tmp_path)
     assert result.returncode == 1
     assert "missing onoise_total_r.xcomp.xrb.x0.rbody" in result.stderr
+    assert "input_uv" not in figures
+
+
+def test_post_noise_missing_netlist(tmp_path):
+    noise_run(tmp_path, netlist=None)
+    result, figures = records.run_post("post_noise.py", tmp_path)
+    assert result.returncode == 1
+    assert "no netlist to name the noise sources" in result.stderr
     assert "input_uv" not in figures
 
 

@@ -198,6 +198,48 @@ def noise_shares(total, gain, cal_load, pair):
     return Noise(total, total / gain, cal_load_pct, pair_pct)
 
 
+def comparator_noise_sources(netlist, instance="xcomp"):
+    """Noise-total names of the comparator's cal loads and of its preamp pair, found by their nets.
+
+    The cal loads are the res_high_po devices on cala or calb and the pair the nfets that cala or
+    calb gates, so the names hold on the schematic and on an extraction that renumbers devices.
+    """
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body = None
+    for line in lines:
+        words = line.lower().split()
+        if words[:2] == [".subckt", "comparator"]:
+            body = []
+        elif body is not None and words[:1] == [".ends"]:
+            break
+        elif body is not None and words and words[0].startswith("x"):
+            body.append(words)
+    if body is None:
+        raise MeasurementError("the netlist holds no comparator subcircuit")
+
+    cal_load, pair = {}, {}
+    for words in body:
+        models = [k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+        if not models:
+            continue
+        name, nets, model = words[0], words[1:models[0]], words[models[0]]
+        if model.startswith("sky130_fd_pr__res_high_po") and len(nets) == 3:
+            for line_name in {"cala", "calb"} & set(nets[:2]):
+                cal_load.setdefault(line_name, []).append(f"onoise_total_r.{instance}.{name}.x0.rbody")
+        elif model == "sky130_fd_pr__nfet_01v8" and len(nets) == 4 and nets[1] in ("cala", "calb"):
+            pair.setdefault(nets[1], []).append(f"onoise_total.m.{instance}.{name}.msky130_fd_pr__nfet_01v8")
+    for kind, found in (("cal load", cal_load), ("preamp pair device", pair)):
+        for line_name in ("cala", "calb"):
+            if line_name not in found:
+                raise MeasurementError(f"the comparator has no {kind} on {line_name}")
+    return cal_load["cala"] + cal_load["calb"], pair["cala"] + pair["calb"]
+
+
 # UNIT CELLS
 @dataclass(frozen=True)
 class Cells:

@@ -86,18 +86,30 @@ The cal-line settling exceeds the 110 ns line of the architecture's budget. The 
 
 The floorplan and the matching are in doc/layout.md. signoff/comparator.toml signs the drawn block off on its own: DRC (KLayout and Magic), LVS against cells/comparator.spice, C extraction, and one row, comparator_offset, the signed dead-zone half-width of the extracted comparator with no mismatch, at most 0.3 mV in magnitude at every corner. Its bench, comp_offset, holds only the extracted comparator. The tail takes its bias from a kit nfet of the bias diode's size fed by a bench reference of 31.25 uA with 10 Mohm in parallel, and the cal lines have the same sources and 0.5 pF loads as the deadzone bench.
 
-`signoff run signoff/comparator.toml -j 2` on this version ended SIGNOFF PASS:
+In `signoff run signoff/comparator.toml -j 2` on this version, comp_offset read first flip points of -0.016 mV and swapped ones of 0.016 mV at tt, ss_cold and ff_hot, so comparator_offset is 0.016 mV at every corner, one search step, as on the schematic (0.016 mV in a `--schematic` run of the same bench at ff_hot). ngspice's `rusage all` gives 2.2 s to 2.6 s of analysis time for the 20 decisions of a run. Two layouts before this one read more, and the design notes say why: -1.20 mV at tt, then 0.17 mV at ff_hot, which already turned the 0.1 mV decisions of comp_resolve wrong.
 
-| Figure | tt | ss_cold | ff_hot |
+signoff/verso_steer.toml carries the comparator's layout key, so deadzone, noise, comp_preamp, comp_resolve, calibration and rank simulate the extraction, and the benches no longer add estimated wiring inside the comparator. One `signoff sim signoff/verso_steer.toml BENCH --corner tt` run of each gave, on the extraction and on the schematic (`--schematic`, which now runs without the estimated wiring):
+
+| Figure at tt | Extracted | Schematic | Bench |
 |---|---|---|---|
-| comparator_offset, extracted (mV) | 0.109 | 0.047 | 0.172 |
-| First flip point, extracted (mV) | -0.109 | -0.047 | -0.172 |
-| comp_offset on the schematic (mV) | | | 0.016 |
-| ngspice analysis time of the 20 decisions (s) | 2.5 | 2.6 | 2.2 |
+| Preamp output common mode (V) | 1.249 | 1.253 | comp_preamp |
+| Preamp tail current (uA) | 29.49 | 29.49 | comp_preamp |
+| Preamp gain | 10.38 | 10.31 | comp_preamp |
+| Preamp bandwidth (MHz) | 8.8 | 10.3 | comp_preamp |
+| Cal line settling to 1e-4 (ns) | 168 | 147 | comp_preamp |
+| Preamp output settling to 1e-4 (ns) | 208 | 182 | comp_preamp |
+| q delay after the evaluating edge (ns) | 3.95 | 1.77 | comp_resolve |
+| Winning node dip (V) | 0.88 | 0.89 | comp_resolve |
+| Comparator power without the cal lines (uW) | 57 | 55 | comp_resolve |
+| Input noise, .noise estimate (uV rms) | 77.4 | 81.9 | noise |
+| Dead-zone mean over 50 samples (mV) | -0.134 | 0.204 | deadzone |
+| Dead-zone sigma over 50 samples (mV) | 0.977 | 0.836 | deadzone |
+| Half-widths over 1.56 mV (samples of 50) | 4 | 2 | deadzone |
+| Calibrated INL, three samples (LSB) | 0.274, 0.226, 0.245 | | calibration |
 
-The schematic figure is one `signoff sim signoff/comparator.toml comp_offset --corner ff_hot --schematic` run, and the analysis times are from ngspice's `rusage all` in `signoff sim` runs of comp_offset at each corner. Both flip points move by the same amount with opposite signs, so the extracted offset is static.
+The schematic column of comp_resolve and noise is from the Results table above, and the rest from `--schematic` runs of this version. The split preamp loads add one contact resistance to each (0.7%), which lowers the output common mode by 4 mV and raises the gain, and 57 fF of wiring on each preamp output against the 10 fF estimated lowers its bandwidth. The latch outputs carry 18 fF of wiring against the 3 fF estimated, so q comes later, still far inside the 30 ns that comparator_resolve allows.
 
-The first drawn version read -1.20 mV at tt. Its clock line ran beside xn and not beside xp (1.82 fF against 0.17 fF), its rows of devices were offset from the axis by 0.25 um, and the preamp outputs ran next to the latch's regenerating nodes. The fix is in the layout note: vss shields on both sides of the xp and xn rows, rows placed symmetric about the axis, and clock and NAND-latch rows that span the same width on both sides. xp and xn now carry 17.35 fF and 17.31 fF of wiring, dp and dn 11.29 fF and 11.28 fF.
+The extraction splits the preamp pair into 16 fingers and the latch pair into 8, and every finger draws its own mismatch, so the 50 extracted samples are other dies than the schematic's 50. A sigma from 50 samples is uncertain by about 10%, so the two sigmas (0.977 mV and 0.836 mV) differ by about one and a half standard errors of their difference, and both means lie within two standard errors of zero. dead_zone (at most 3.1 mV) is met on both. The 50 extracted runs took 302 s of ngspice analysis time against 148 s on the schematic. In the calibration run at tt the extracted comparator gave offsets of -1.23 mV, -0.48 mV and -1.11 mV and noise of 77.2 uV to 78.1 uV in the three samples, with unit sigmas of 1.94%, 1.79% and 1.85%.
 
 ## Testbenches
 

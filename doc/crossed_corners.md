@@ -13,7 +13,7 @@ The specification's rows hold from 1.71 V to 1.89 V and from -40 C to 85 C. The 
 | ss_cold_rc_low | ss | 1.71 | -40 | low |
 | ff_hot_rc_high | ff | 1.89 | 85 | high |
 
-The benches are driver, bias, comp_preamp, comp_resolve, noise, deadzone, unit_mismatch, clock_gate and core_settle, each run once at every corner with no mismatch. The configuration carries the layout key of array_core, so core_settle and unit_mismatch simulate its extraction, as signoff/array_core.toml and signoff/verso_steer.toml do.
+The benches are driver, bias, comp_preamp, comp_resolve, noise, deadzone, unit_mismatch, clock_gate and core_settle, each run once at every corner with no mismatch. The configuration carries the layout keys of array_core and of the comparator, so core_settle and unit_mismatch simulate the core's extraction and comp_preamp, comp_resolve, noise and deadzone the comparator's, as signoff/verso_steer.toml does. The table below predates the comparator's layout key, and `make crossed` has not been rerun since.
 
 ## Results
 

@@ -19,7 +19,7 @@ Failures met while sizing the comparator, with their cause and fix. Figures are 
 - **Both outputs low for a moment.** At ff_hot the winning node dipped to 0.76 V before it recovered, both buffered outputs fell, and q glitched for about 0.5 ns when a decision repeated. The StrongARM tail was weakened (W 1 um, L 0.5 um), the pfet cross pair doubled to W 4 um, and the first buffer inverter was skewed to switch near 0.68 V. The winning node now stays above 0.89 V, and comp_resolve checks that q holds through repeated decisions.
 - **Preamp gain at ff_hot.** Loads of 34 kohm gave a gain of 7.7 at ff_hot, below the 8 that the dead-zone budget assumes for the latch. The loads were lengthened to 37 kohm (gain 8.5 at ff_hot, 10.3 at tt).
 - **Cal-line settling.** The cal lines settle to 1e-4 in 121 ns to 176 ns and the preamp output in 149 ns to 221 ns, beyond the 110 ns line of the architecture's budget. The 96 um2 input pair adds about 0.6 pF to each line with its Miller capacitance, and the 10 MHz output pole adds a second time constant. Both are kept, for matching and noise, because the decision comes 1.28 us after the select.
-- **Systematic offset of the first layout.** The first extraction of the drawn comparator read a dead-zone half-width of -1.20 mV with no mismatch at tt, against 0.3 mV allowed (comp_offset in signoff/comparator.toml). The clock row above the pfets ran next to the xn row only (1.82 fF to xn against 0.17 fF to xp), the preamp output row lay next to the xp row, and each device row started 0.25 um off the axis, because the placement put the whole gap after each device. Devices are now centred in their slots, vss shield rows sit on the far side of the xp and xn rows, and the clock and NAND-latch rows span the same width on both sides of the axis. The offset reads 0.109 mV at tt, 0.047 mV at ss_cold and 0.172 mV at ff_hot.
+- **Systematic offset of the drawn comparator.** The first extraction read a dead-zone half-width of -1.20 mV with no mismatch at tt, against 0.3 mV allowed (comp_offset in signoff/comparator.toml). The clock row above the pfets ran next to the xn row only (1.82 fF to xn against 0.17 fF to xp), the preamp output row lay next to the xp row, and each device row started 0.25 um off the axis, because the placement put the whole gap after each device. With devices centred in their slots, vss shields beside the xp and xn rows and the clock and NAND-latch rows spanning the same width on both sides, it read 0.05 mV to 0.17 mV, and comp_resolve on the extraction then decided a 0.1 mV input wrongly at tt. Runs with groups of extracted capacitors removed put the rest on the preamp outputs: prep's route to the latch gates passed the clock buffer (0.31 fF to comp_clk, 0.11 fF to clkb, none on pren) and pren's passed the NAND latch (0.61 fF to q and qb). Each output now drops to the latch on a spine inside the mirrored part of the rows, and the offset is within one search step (0.016 mV) at every corner.
 
 ## DAC core
 

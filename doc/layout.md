@@ -105,6 +105,7 @@ The preamp loads are res_high_po_1p41 of 160 um, each drawn as two 80 um halves 
 - The preamp loads lie beside the cal loads in the same band, xpr2 left and xpr1 right, each with its two halves side by side and a dummy outside. The band-limit capacitors are mirror images except the bottom-plate strap that the generator puts on the right of each.
 - The StrongARM, its output buffers and their wiring are mirror images about the axis. The latch tail xsm0 sits on the axis, with the four fingers of xsm1 on its left and those of xsm2 on its right, then xsm3 and xsm4.
 - The rows of xp and xn cross the axis, so each has a vss shield row on its far side, and the clock (clki) and the NAND-latch inputs (latn, latp) run on rows that span the same width on both sides, so every spine of xp, xn, dp and dn crosses them alike.
+- prep and pren have two spines each. The outer one (x = -21.1 um and 21.1 um) joins the load, the capacitor's top plate and the pair's drain row. The inner one (x = -6.6 um and 6.6 um) takes the output from the drain row down to the latch's gate row, so the preamp outputs never pass the clock buffer or the NAND latch, the two parts of the block that are not mirrored.
 
 ## Supplies, star points and taps
 
@@ -117,21 +118,21 @@ The ptap ring with metal1 runs round the block 1.0 um inside its edge, and a met
 
 ## Area and extracted capacitance
 
-signoff reports comparator.area_um2 = 11,278 um2 and 382.5 fF of wiring in build/extracted/comparator.spice, which `signoff extract signoff/comparator.toml comparator` wrote from the GDS of this version. The sums below are over every capacitor on the net (to vss and coupling to other nets):
+signoff reports comparator.area_um2 = 11,278 um2 and 370.5 fF of wiring in build/extracted/comparator.spice, which `signoff extract signoff/comparator.toml comparator` wrote from the GDS of this version. The sums below are over every capacitor on the net (to vss and coupling to other nets):
 
 | Net | Extracted wiring capacitance (fF) |
 |---|---|
-| xp, xn | 17.35, 17.31 |
-| dp, dn | 11.29, 11.28 |
-| yp, yn | 9.7, 9.8 |
-| prep, pren | 58.9, 61.3 |
+| xp, xn | 17.53, 17.48 |
+| dp, dn | 11.30, 11.29 |
+| yp, yn | 9.74, 9.78 |
+| prep, pren | 57.1, 59.5 |
 | cala, calb | 28.1, 25.4 |
-| latp, latn | 9.6, 13.1 |
+| latp, latn | 18.1, 18.4 |
 
-cala and calb differ by 2.7 fF on 0.5 pF lines, and prep and pren by 2.4 fF against 0.4 pF of band limit, which moves no DC level. latn is heavier than latp because its spine lies on the left and the NAND latch on the right, after the buffers that keep it off the regenerating nodes.
+Every coupling between a net of the mirrored part and another net equals that of the mirror image within 0.04 fF, except those of the clock buffer and the NAND latch: clkb couples 0.03 fF to xn and none to xp, and latn couples 0.075 fF to xp against 0.040 fF from latp to xn. cala and calb differ by 2.7 fF on 0.5 pF lines, and prep and pren by 2.4 fF against 0.4 pF of band limit, which moves no DC level. The 57 fF on each preamp output, against the 10 fF that the schematic benches estimated, lowers the preamp bandwidth from 10.0 MHz to 8.8 MHz at tt (doc/comparator.md).
 
 ## Sign-off runs
 
 `signoff run signoff/comparator.toml -j 2` on this version ended SIGNOFF PASS. DRC took 4 s (KLayout deck and Magic's full rules, no violation), LVS 1 s (40 devices and 7 ports match, the parallel fingers and series halves merged and the shorted dummies dropped) and extraction 1 s.
 
-The planted layout fault, tests/faults/comparator_drain_open.patch, leaves the drain of one xpm2 finger without its metal1 stub. The same run plants it in a copy, rebuilds with `make layout` and catches it by LVS in 2 s (19 nfets in the layout against 18).
+The planted layout fault, tests/faults/comparator_drain_open.patch, leaves the drain of one xpm2 finger without its metal1 stub. The same run plants it in a copy, rebuilds with `make layout` and catches it by LVS (19 nfets in the layout against 18). It also plants tests/faults/preamp_load_short.patch, which draws the outer half of xpr2 60 um long and writes xpr2 as 140 um in the schematic, so LVS passes, and comparator_offset catches it at every corner (5.11 mV to 8.45 mV). The two faults took 11 s together.

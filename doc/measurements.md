@@ -116,7 +116,7 @@ Tests: `test_post_driver_higher_crossing` (0.36 V and 0.21 V in both orders), `t
 
 ## Preamp
 
-The comp_preamp deck writes three files. preamp_op.txt holds the operating point (v(cala), v(calb), the preamp outputs, its tail node and the tail device's drain current). preamp_ac.txt holds the ac sweep from 1 kHz to 1 GHz at 20 points a decade, and preamp_tran.txt holds the 2 mV trim step at 20 ns.
+The comp_preamp deck writes three files. preamp_op.txt holds the operating point (v(cala), v(calb), the preamp outputs, its tail node and i(vssc), the current of the comparator's ground). With comp_clk low the latch draws only leakage, so i(vssc) is the preamp tail current to within a few nA, and it holds on the extraction, whose devices have no stable names. preamp_ac.txt holds the ac sweep from 1 kHz to 1 GHz at 20 points a decade, and preamp_tran.txt holds the 2 mV trim step at 20 ns.
 
 - The gain is |v(prep) - v(pren)| over |v(calb) - v(cala)| at the first frequency of the sweep.
 - bw_hz is the first frequency where that ratio falls through its first value over sqrt(2), and cal_bw_hz is the same for the cal-line difference alone. The crossing is interpolated linearly in frequency, as ngspice's meas does on an ac sweep.
@@ -162,7 +162,7 @@ Tests: `test_post_comp_resolve` (fall 1.8 ns and rise 1.7 ns in both orders, and
 
 ## Noise
 
-The noise deck writes noise_ac.txt, the ac sweep from 1 Hz to 1 GHz with only cala driven, and noise_totals.txt, a print of every integrated total in ngspice's noise2 plot. The gain and bw_hz are taken as for the preamp. The latch samples the whole output noise, so input_uv is onoise_total over the low-frequency gain. cal_load_pct is the share of the two cal_load resistors (onoise_total_r.xcomp.xra.x0.rbody and its xrb twin) in the output noise power, and pair_pct that of the input pair xpm1 and xpm2.
+The noise deck writes noise_ac.txt, the ac sweep from 1 Hz to 1 GHz with only cala driven, and noise_totals.txt, a print of every integrated total in ngspice's noise2 plot. The gain and bw_hz are taken as for the preamp. The latch samples the whole output noise, so input_uv is onoise_total over the low-frequency gain. cal_load_pct is the share of the two cal-load resistors in the output noise power, and pair_pct that of the input pair. The script names them from the netlist that the run simulated (cells.spice in the run folder, or `--netlist`): the cal loads are the res_high_po devices of the comparator on cala or calb, and the pair the nfets that cala or calb gates, so the names hold on the schematic (onoise_total_r.xcomp.xra.x0.rbody and so on) and on an extraction whose devices are renumbered and whose pair is split into fingers.
 
 Poly resistors that make no noise in .noise would leave input_uv low without any error. When cal_load_pct is under 1% the script fails after printing the other figures, and input_uv is not printed. A note says that input_uv is a .noise estimate.
 
@@ -174,7 +174,7 @@ Poly resistors that make no noise in .noise would leave input_uv low without any
 | bw_hz | 3 dB frequency of the preamp, Hz |
 | cal_load_pct, pair_pct | shares of the cal loads and of the input pair in the output noise power, % |
 
-Tests: `test_post_noise`, `test_post_noise_silent_cal_load` (0.898% fails), `test_post_noise_missing_total`, `test_post_noise_garbled_total`, `test_noise_shares_need_noise`.
+Tests: `test_post_noise`, `test_post_noise_silent_cal_load` (0.898% fails), `test_post_noise_missing_total`, `test_post_noise_missing_netlist`, `test_post_noise_garbled_total`, `test_noise_shares_need_noise`, `test_noise_sources_of_the_schematic`, `test_noise_sources_of_an_extraction`, `test_noise_sources_need_the_comparator_and_both_lines`.
 
 ## Unit cells
 
@@ -288,6 +288,7 @@ Tests: `test_worse_of_two_steps` (RC outputs with tau of 0.3 ns and 0.2 ns in bo
 | rank | `python3 benches/post_rank.py --waves rank.txt` |
 | bias | `python3 benches/post_bias.py --waves bias.txt` |
 | deadzone | `python3 benches/post_deadzone.py --file deadzone.txt` |
+| comp_offset (signoff/comparator.toml) | `python3 benches/post_deadzone.py --file deadzone.txt` |
 | driver | `python3 benches/post_driver.py --waves driver.txt` |
 | comp_preamp | `python3 benches/post_comp_preamp.py --op preamp_op.txt --ac preamp_ac.txt --tran preamp_tran.txt` |
 | comp_resolve | `python3 benches/post_comp_resolve.py --waves resolve.txt` |
