@@ -67,7 +67,7 @@ The project adds rows of its own for the design review's cases and the blocks' b
 | model_settling, levels 5 ns after each launch, model against transistors (LSB) | at most 0.5, tt | 0.0071 | | |
 | residual_gap, largest residual bin of the model against the transistors' (dB) | at most 3, tt | 9.89, missed | | |
 
-In signoff/array_core.toml the drawn core passes DRC (KLayout and Magic), LVS (593 devices, 329 ports) and extraction (2,207 fF of wiring, 10,483 um2), and the planted layout fault is caught by LVS (doc/layout.md). In signoff/comparator.toml the drawn comparator passes DRC, LVS (40 devices, 7 ports) and extraction (370.5 fF of wiring, 11,278 um2), its systematic offset on the extraction with no mismatch reads 0.016 mV (one search step) at every corner against 0.3 mV, its planted layout fault is caught by LVS, and the short preamp load fails that offset row (doc/comparator.md). signoff/verso_steer.toml simulates the comparator's extraction in every bench that holds it. In signoff/verso_steer.toml three planted faults are caught, each a patch in tests/faults/ applied to a copy: the enable latch of the clock gate on the wrong clock phase fails clock_gate_pulse at every corner (pulses of 0.24 ns to 0.29 ns), a preamp load drawn 140 um long against 160 um for its pair fails inl_calibrated (comparator offsets of 6.3 mV to 7.8 mV and calibrated INL of 0.55 to 0.67 LSB over the three samples, on the schematic before the comparator was drawn), and ties broken against index order in the sort fail logic_bench (188 maps of 200 differ from the model's). The model fault (the settling time constant ten times too long) is planted in extra/records.toml against model_settling_mismatch and runs with `make records`, outside CI, where it failed that row on both samples (2.13 and 2.09 LSB against 0.5, doc/recorded_runs.md). Whole-circuit rows with runs of their own, rank_tie_without_sink, step_edge_delay_sweep and the model on two mismatch samples, run with `make records`, and doc/recorded_runs.md keeps their results, misses too. The crossed corners are in doc/crossed_corners.md. Rows not yet built or not yet met are listed in signoff/pending with their reasons; `make test` prints the list before the sign-off runs, and `signoff run` prints each failing item with its pending reason.
+In signoff/array_core.toml the drawn core passes DRC (KLayout and Magic), LVS (593 devices, 329 ports) and extraction (2,207 fF of wiring, 10,483 um2), and the planted layout fault is caught by LVS (doc/layout.md). In signoff/comparator.toml the drawn comparator passes DRC, LVS (40 devices, 7 ports) and extraction (370.5 fF of wiring, 11,278 um2), its systematic offset on the extraction with no mismatch reads 0.016 mV (one search step) at every corner against 0.3 mV, its planted layout fault is caught by LVS, and the short preamp load fails that offset row (doc/comparator.md). signoff/verso_steer.toml simulates the comparator's extraction in every bench that holds it. In signoff/verso_steer.toml three planted faults are caught, each a patch in tests/faults/ applied to a copy: the enable latch of the clock gate on the wrong clock phase fails clock_gate_pulse at every corner (pulses of 0.24 ns to 0.29 ns), a preamp load drawn 130 um long against 160 um for its pair, in the schematic and the layout alike, fails inl_calibrated (comparator offsets of 9.4 mV to 10.3 mV and calibrated INL of 0.72 to 0.78 LSB over the three samples, in a `signoff sim` of calibration at tt on a patched copy of this version), and ties broken against index order in the sort fail logic_bench (188 maps of 200 differ from the model's). The model fault (the settling time constant ten times too long) is planted in extra/records.toml against model_settling_mismatch and runs with `make records`, outside CI, where it failed that row on both samples (2.13 and 2.09 LSB against 0.5, doc/recorded_runs.md). Whole-circuit rows with runs of their own, rank_tie_without_sink, step_edge_delay_sweep and the model on two mismatch samples, run with `make records`, and doc/recorded_runs.md keeps their results, misses too. The crossed corners are in doc/crossed_corners.md. Rows not yet built or not yet met are listed in signoff/pending with their reasons; `make test` prints the list before the sign-off runs, and `signoff run` prints each failing item with its pending reason.
 
 ## Running it
 

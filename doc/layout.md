@@ -135,4 +135,4 @@ Every coupling between a net of the mirrored part and another net equals that of
 
 `signoff run signoff/comparator.toml -j 2` on this version ended SIGNOFF PASS. DRC took 4 s (KLayout deck and Magic's full rules, no violation), LVS 1 s (40 devices and 7 ports match, the parallel fingers and series halves merged and the shorted dummies dropped) and extraction 1 s.
 
-The planted layout fault, tests/faults/comparator_drain_open.patch, leaves the drain of one xpm2 finger without its metal1 stub. The same run plants it in a copy, rebuilds with `make layout` and catches it by LVS (19 nfets in the layout against 18). It also plants tests/faults/preamp_load_short.patch, which draws the outer half of xpr2 60 um long and writes xpr2 as 140 um in the schematic, so LVS passes, and comparator_offset catches it at every corner (5.11 mV to 8.45 mV). The two faults took 11 s together.
+The planted layout fault, tests/faults/comparator_drain_open.patch, leaves the drain of one xpm2 finger without its metal1 stub. The same run plants it in a copy, rebuilds with `make layout` and catches it by LVS (19 nfets in the layout against 18). It also plants tests/faults/preamp_load_short.patch, which draws the outer half of xpr2 50 um long and writes xpr2 as 130 um in the schematic, so LVS passes, and comparator_offset catches it at every corner (7.95 mV to 13.14 mV, inside the search's 16 mV range). The two faults took 15 s together. A load of 120 um pushed the offset at ff_hot past the search range, where the run fails with an error, which is no catch.
