@@ -7,11 +7,6 @@ rla cala vdda 10k
 rlb calb vdda 10k
 bq qi vss v = (1 - stub_stuck)*V(vdda,vss)*0.5*(1 + tanh((V(calb) - V(cala) - stub_offset)/1u))
 rq qi q 1k
-* inner nets that a bench may load with estimated wiring
-rprep prep vss 1meg
-rpren pren vss 1meg
-rlatp latp vss 1meg
-rlatn latn vss 1meg
 .ends
 
 .subckt bias_gen iref vbn vbc vtail vdda vss

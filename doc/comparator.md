@@ -11,7 +11,7 @@ The comparator is one flat leaf, cells/comparator.spice, drawn by layout/compara
 | StrongARM | xci1, xci2 (clock buffer), xsm0 to xsm10, xsb1 to xsb4 (output buffers) | inputs prep and pren, clock comp_clk, outputs latp and latn |
 | NAND latch | xhp1 to xhp4, xhn1 to xhn4 | set by latn, reset by latp, output q |
 
-The preamp sees calb on its positive input, so a lower V(cala) drives prep up, the StrongARM pulls latn low and the NAND latch sets q. The 0.5 pF of switch drains and wiring on each cal line belongs to the array and is placed in the testbenches. Where a bench simulates the schematic, it also carries the estimated wiring inside the comparator (10 fF on each preamp output, 3 fF on each latch output), since LVS refuses ideal elements inside the leaf.
+The preamp sees calb on its positive input, so a lower V(cala) drives prep up, the StrongARM pulls latn low and the NAND latch sets q. The 0.5 pF of switch drains and wiring on each cal line belongs to the array and is placed in the testbenches. Every bench that holds the comparator simulates its extraction, since signoff/verso_steer.toml carries its layout key, so no wiring inside it is estimated. Before it was drawn, the benches added 10 fF on each preamp output and 3 fF on each latch output, outside the leaf because LVS refuses ideal elements.
 
 ## Operation
 
