@@ -1,5 +1,4 @@
 comparator front end, operating point, gain, bandwidth and settling
-.include cells/comparator.spice
 
 * BIAS
 xbias iref vbn vbc vtail vdda 0 bias_gen
@@ -18,12 +17,17 @@ cla cala 0 0.5p
 clb calb 0 0.5p
 
 * DUT
-xcomp cala calb clk q vtail vdda 0 comparator
+* The comparator's ground returns through vssc, which carries the preamp tail current while
+* the latch is in reset, since the extracted tail device has no name to probe.
+xcomp cala calb clk q vtail vdda vssc comparator
+vssc vssc 0 0
 vdda vdda 0 {vdd}
 vclk clkd 0 0
 rclk clkd clk 200
 cq q 0 10f
 
+* The NAND latch is given a state, since at its metastable point it draws 35 uA through vssc.
+.nodeset v(q)=0
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 .control
 set wr_singlescale
@@ -32,7 +36,7 @@ set numdgt=12
 
 * OPERATING POINT
 op
-print v(cala) v(calb) v(xcomp.prep) v(xcomp.pren) v(xcomp.xpre.tail) @m.xcomp.xpre.xm3.msky130_fd_pr__nfet_01v8[id] > preamp_op.txt
+print v(cala) v(calb) v(xcomp.prep) v(xcomp.pren) v(xcomp.ptail) i(vssc) > preamp_op.txt
 print @m.xbias.xmir_a.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmir_a.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmir_b.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmir_b.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmirc.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmirc.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xpd.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbias.xpd.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbias.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbias.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbias.xtail.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xtail.msky130_fd_pr__nfet_01v8[vdsat] > tail_branch_op.txt
 
 * GAIN AND BANDWIDTH

@@ -1,5 +1,4 @@
 comparator decision time at 0.1 mV input
-.include cells/comparator.spice
 
 .param period=160n
 .param trim=10n
@@ -41,8 +40,8 @@ cq q 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-save vdda clk q cala calb vddc#branch xcomp.xlatch.xp xcomp.xlatch.xn
+save vdda clk q cala calb vddc#branch xcomp.xp xcomp.xn
 run
-wrdata resolve.txt v(vdda) v(clk) v(q) v(cala) v(calb) i(vddc) v(xcomp.xlatch.xp) v(xcomp.xlatch.xn)
+wrdata resolve.txt v(vdda) v(clk) v(q) v(cala) v(calb) i(vddc) v(xcomp.xp) v(xcomp.xn)
 .endc
 .end

@@ -1,5 +1,4 @@
 comparator input noise, .noise estimate
-.include cells/comparator.spice
 
 * BIAS
 xbias iref vbn vbc vtail vdda 0 bias_gen

@@ -22,7 +22,7 @@ The two supplies may also differ within that range, and the pfet switch gates sw
 | ss_cold_a1v89_d1v71 | ss | 1.89 | 1.71 | -40 | high |
 | ss_cold_a1v71_d1v89 | ss | 1.71 | 1.89 | -40 | high |
 
-The benches are driver, bias, comp_preamp, comp_resolve, noise, deadzone, unit_mismatch, clock_gate and core_settle, each run once at every crossing with no mismatch, and driver, deadzone and step at the corners with split supplies. The rows of the other benches name the six crossings, since their decks have one supply. The configuration carries the layout key of array_core, so core_settle and unit_mismatch simulate its extraction, as signoff/array_core.toml and signoff/verso_steer.toml do.
+The benches are driver, bias, comp_preamp, comp_resolve, noise, deadzone, unit_mismatch, clock_gate and core_settle, each run once at every crossing with no mismatch, and driver, deadzone and step at the corners with split supplies. The rows of the other benches name the six crossings, since their decks have one supply. The configuration carries the layout keys of array_core and of the comparator, so core_settle and unit_mismatch simulate the core's extraction and comp_preamp, comp_resolve, noise and deadzone the comparator's, as signoff/verso_steer.toml does. The results of the comparator benches below were made on the comparator's schematic, before its layout key, and `make crossed` has not been rerun since.
 
 ## Results
 
