@@ -18,12 +18,13 @@ def phasor(waves, node):
 def main():
     parser = argparse.ArgumentParser(description="Input-referred noise of the comparator front end")
     parser.add_argument("--least-cal-load-pct", type=float, default=1.0,
-                        help="smallest share of the cal loads in the output noise power")
+                        help="smallest share of the cal loads in the comparator's output noise power")
     parser.add_argument("--ac", default="noise_ac.txt", help="ac sweep in the run folder")
     parser.add_argument("--totals", default="noise_totals.txt",
                         help="print of the noise2 plot in the run folder")
     parser.add_argument("--netlist", default="cells.spice",
                         help="netlist of the simulated cells, which names the cal loads and the pair")
+    parser.add_argument("--comparator", default="xcomp", help="instance of the comparator in the deck")
     args = parser.parse_args()
 
     # GAIN
@@ -37,28 +38,33 @@ def main():
 
     # NOISE
     # The latch samples the whole output noise, so it is referred to the input by the
-    # low-frequency gain.
+    # low-frequency gain. input_uv is the comparator's own devices, and input_total_uv adds the two
+    # cells, bias_gen and the deck's resistors, which a pair test sees.
     netlist = post.run_file(args.netlist)
     if not netlist.is_file():
         raise post.PostError(f"{netlist}: no netlist to name the noise sources")
     cal_load, pair = blocks.comparator_noise_sources(netlist.read_text())
     totals = measure.read_values(post.run_file(args.totals), (TOTAL, *cal_load, *pair), "noise total")
-    noise = blocks.noise_shares(totals[TOTAL], gain, [totals[name] for name in cal_load],
+    powers = blocks.noise_by_block(measure.read_all_values(post.run_file(args.totals), "noise total"))
+    if args.comparator not in powers:
+        raise post.PostError(f"the noise totals hold no device of {args.comparator}")
+    alone = blocks.noise_shares(powers[args.comparator] ** 0.5, gain, [totals[name] for name in cal_load],
                                 [totals[name] for name in pair])
-    post.figure("output_uv", noise.output * 1e6)
-    post.figure("cal_load_pct", noise.cal_load_pct)
-    post.figure("pair_pct", noise.pair_pct)
+    post.figure("output_uv", totals[TOTAL] * 1e6)
+    post.figure("cal_load_pct", alone.cal_load_pct)
+    post.figure("pair_pct", alone.pair_pct)
 
     # The poly loads must show up as noise sources, or the figure is meaningless.
-    if noise.cal_load_pct < args.least_cal_load_pct:
+    if alone.cal_load_pct < args.least_cal_load_pct:
         raise post.PostError(
-            f"the cal_load resistors make {noise.cal_load_pct:.3g}% of the output noise, less than "
-            f"{args.least_cal_load_pct:g}%, so they are silent in .noise and input_uv is not printed"
+            f"the cal_load resistors make {alone.cal_load_pct:.3g}% of the comparator's output noise, less "
+            f"than {args.least_cal_load_pct:g}%, so they are silent in .noise and input_uv is not printed"
         )
-    post.note("input_uv is a .noise estimate: ngspice devices are silent in transient and it has "
-              "no periodic noise analysis")
-    post.figure("input_uv", noise.input * 1e6)
-
+    post.note("input_uv and input_total_uv are .noise estimates from 1 kHz to 1 GHz: ngspice devices are "
+              "silent in transient and it has no periodic noise analysis")
+    post.figure("input_uv", alone.input * 1e6)
+    post.figure("input_cells_uv", (totals[TOTAL] ** 2 - powers[args.comparator]) ** 0.5 / gain * 1e6)
+    post.figure("input_total_uv", totals[TOTAL] / gain * 1e6)
 
 if __name__ == "__main__":
     post.run(main)

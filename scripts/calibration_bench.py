@@ -72,11 +72,12 @@ def main():
     binary = (need(figures["unit_mismatch"], "unit_mismatch", "lsb1_units"),
               need(figures["unit_mismatch"], "unit_mismatch", "lsb2_units"))
     offset_mv = need(figures["deadzone"], "deadzone", "halfwidth_mv")
-    noise_uv = need(figures["noise"], "noise", "input_uv")
+    noise_uv = need(figures["noise"], "noise", "input_total_uv")
     post.figure("sigma_pct", sigma_pct)
     post.figure("offset_mv", offset_mv)
     post.figure("noise_uv", noise_uv)
-    post.note("noise_uv is a .noise estimate, since ngspice devices are silent in transient")
+    post.note("noise_uv is the .noise estimate of the comparator with the two selected cells, since "
+              "ngspice devices are silent in transient")
 
     # MODEL
     # The binary cells take the unit's sigma scaled by their source area: the 1-LSB cell's two

@@ -459,14 +459,23 @@ def test_comparator_decisions_too_few_edges():
 
 
 # NOISE RECORDS
+# The comparator's devices make 668.3 uV at the output, the two cells and the deck's load
+# 515.5 uV, 844 uV in all. The suffixed lines are parts of a device's total and must not count.
 NOISE_TOTALS = {
     "onoise_total": 844.0e-6,
     "onoise_total_r.xcomp.xra.x0.rbody": 400.0e-6,
+    "onoise_total_r.xcomp.xra.x0.rbody_thermal": 399.0e-6,
     "onoise_total_r.xcomp.xrb.x0.rbody": 300.0e-6,
     "onoise_total.m.xcomp.xpm1.msky130_fd_pr__nfet_01v8": 432.0e-6,
     "onoise_total.m.xcomp.xpm2.msky130_fd_pr__nfet_01v8": 0.0,
     "onoise_total_r.xcomp.xpr1.x0.rbody": 100.0e-6,
+    "onoise_total.m.xcella.xsa.msky130_fd_pr__nfet_01v8": 400.0e-6,
+    "onoise_total.m.xcella.xsa.msky130_fd_pr__nfet_01v8.1overf": 390.0e-6,
+    "onoise_total.m.xcellb.xsa.msky130_fd_pr__nfet_01v8": 300.0e-6,
+    "onoise_total_rlp": 125.347e-6,
+    "onoise_total_rlp_thermal": 125.347e-6,
 }
+COMPARATOR_POWER = 400.0e-6 ** 2 + 300.0e-6 ** 2 + 432.0e-6 ** 2 + 100.0e-6 ** 2
 
 
 NOISE_NETLIST = """* cells of the run
@@ -537,23 +546,46 @@ def test_post_noise(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["gain"] == pytest.approx(10.3, rel=1e-6)
     assert figures["output_uv"] == pytest.approx(844.0)
-    assert figures["input_uv"] == pytest.approx(844.0 / 10.3, rel=1e-6)
-    assert figures["cal_load_pct"] == pytest.approx(100 * (400 ** 2 + 300 ** 2) / 844 ** 2, rel=1e-5)
-    assert figures["pair_pct"] == pytest.approx(100 * 432 ** 2 / 844 ** 2, rel=1e-5)
+    assert figures["input_uv"] == pytest.approx(COMPARATOR_POWER ** 0.5 * 1e6 / 10.3, rel=1e-5)
+    assert figures["input_total_uv"] == pytest.approx(844.0 / 10.3, rel=1e-6)
+    assert figures["input_cells_uv"] == pytest.approx((844.0e-6 ** 2 - COMPARATOR_POWER) ** 0.5 * 1e6 / 10.3,
+                                                      rel=1e-5)
+    assert figures["cal_load_pct"] == pytest.approx(100 * (400e-6 ** 2 + 300e-6 ** 2) / COMPARATOR_POWER, rel=1e-5)
+    assert figures["pair_pct"] == pytest.approx(100 * 432e-6 ** 2 / COMPARATOR_POWER, rel=1e-5)
     assert figures["bw_hz"] == pytest.approx(10e6, rel=1e-2)
-    assert "note: input_uv is a .noise estimate" in result.stdout
+    assert "note: input_uv and input_total_uv are .noise estimates" in result.stdout
 
 
 def test_post_noise_silent_cal_load(tmp_path):
     totals = dict(NOISE_TOTALS)
     totals["onoise_total_r.xcomp.xra.x0.rbody"] = 0.0
-    totals["onoise_total_r.xcomp.xrb.x0.rbody"] = 80e-6
+    totals["onoise_total_r.xcomp.xrb.x0.rbody"] = 40e-6
+    comparator = COMPARATOR_POWER - 400e-6 ** 2 - 300e-6 ** 2 + 40e-6 ** 2
+    totals["onoise_total"] = (844.0e-6 ** 2 - COMPARATOR_POWER + comparator) ** 0.5
     noise_run(tmp_path, totals)
     result, figures = records.run_post("post_noise.py", tmp_path)
     assert result.returncode == 1
-    assert "cal_load resistors make 0.898% of the output noise" in result.stderr
+    assert "cal_load resistors make 0.807% of the comparator's output noise" in result.stderr
     assert "input_uv" not in figures
-    assert figures["cal_load_pct"] == pytest.approx(100 * 80 ** 2 / 844 ** 2, rel=1e-5)
+    assert figures["cal_load_pct"] == pytest.approx(100 * 40e-6 ** 2 / comparator, rel=1e-5)
+
+
+def test_post_noise_unread_source(tmp_path):
+    totals = dict(NOISE_TOTALS)
+    del totals["onoise_total.m.xcellb.xsa.msky130_fd_pr__nfet_01v8"]
+    noise_run(tmp_path, totals)
+    result, figures = records.run_post("post_noise.py", tmp_path)
+    assert result.returncode == 1
+    assert "add up to 87.4% of the output noise power" in result.stderr
+    assert "input_uv" not in figures
+
+
+def test_noise_by_block():
+    powers = blocks.noise_by_block(NOISE_TOTALS)
+    assert powers == {"xcomp": pytest.approx(COMPARATOR_POWER), "xcella": pytest.approx(400e-6 ** 2),
+                      "xcellb": pytest.approx(300e-6 ** 2), "deck": pytest.approx(125.347e-6 ** 2)}
+    with pytest.raises(MeasurementError, match="no onoise_total"):
+        blocks.noise_by_block({name: value for name, value in NOISE_TOTALS.items() if name != "onoise_total"})
 
 
 def test_post_noise_missing_total(tmp_path):

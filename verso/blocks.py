@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -216,6 +217,44 @@ def noise_shares(total, gain, cal_load, pair):
     cal_load_pct = 100 * sum(part ** 2 for part in cal_load) / total ** 2
     pair_pct = 100 * sum(part ** 2 for part in pair) / total ** 2
     return Noise(total, total / gain, cal_load_pct, pair_pct)
+
+
+# Device totals of a noise2 plot: a mosfet's own total (its sources add further suffixes), a kit
+# resistor's body and head, and a resistor of the deck itself.
+_MOSFET_TOTAL = re.compile(r"^onoise_total\.m\.((?:x[^.\s]+\.)+)msky130_fd_pr__\w+$", re.IGNORECASE)
+_KIT_RESISTOR_TOTAL = re.compile(r"^onoise_total_r\.((?:x[^.\s]+\.)+)r(?:body|head)$", re.IGNORECASE)
+_DECK_RESISTOR_TOTAL = re.compile(r"^onoise_total_(r[a-z0-9_]*)$", re.IGNORECASE)
+_PART_SUFFIX = re.compile(r"_(1overf|thermal)$", re.IGNORECASE)
+
+
+def noise_by_block(totals, tolerance=0.02):
+    """Output noise power (V^2) of each top-level instance of the deck, 'deck' for its own devices.
+
+    The device totals must add up to onoise_total squared within tolerance, so a source that is
+    not read fails rather than drops out.
+    """
+    if "onoise_total" not in totals:
+        raise MeasurementError("the noise totals hold no onoise_total")
+    powers = {}
+    for name, value in totals.items():
+        match = _MOSFET_TOTAL.match(name) or _KIT_RESISTOR_TOTAL.match(name)
+        if match:
+            block = match.group(1).split(".")[0]
+        elif _DECK_RESISTOR_TOTAL.match(name) and not _PART_SUFFIX.search(name):
+            block = "deck"
+        else:
+            continue
+        powers[block] = powers.get(block, 0.0) + value ** 2
+    whole = totals["onoise_total"] ** 2
+    if whole <= 0:
+        raise MeasurementError(f"the output noise is {totals['onoise_total']:.4g} V rms, not a noise")
+    found = sum(powers.values())
+    if abs(found - whole) > tolerance * whole:
+        raise MeasurementError(
+            f"the device totals add up to {100 * found / whole:.3g}% of the output noise power, so some "
+            f"sources are not read"
+        )
+    return powers
 
 
 def comparator_noise_sources(netlist, instance="xcomp"):

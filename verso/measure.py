@@ -467,15 +467,34 @@ def read_values(path, keys, what, only=False):
     Every key must be there exactly once. Other names fail when only is set and are skipped
     otherwise. Names match in any case, and vdda#branch stands for i(vdda).
     """
+    wanted = {vector_key(key): key for key in keys}
+    values = {}
+    for name, text, where in _value_lines(path, what):
+        key = vector_key(name)
+        if key not in wanted:
+            if only:
+                raise MeasurementError(f"{where}: unknown key {name!r}")
+            continue
+        values[wanted[key]] = _number(text, where)
+
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise MeasurementError(f"{path}: missing {' '.join(missing)}")
+    return values
+
+
+def read_all_values(path, what):
+    """Every value of a file of 'name = number' lines, by its name as written."""
+    return {name: _number(text, where) for name, text, where in _value_lines(path, what)}
+
+
+def _value_lines(path, what):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such {what} file")
     lines = path.read_text(errors="replace").splitlines()
     if not any(line.strip() for line in lines):
         raise MeasurementError(f"{path}: empty {what} file")
-
-    wanted = {vector_key(key): key for key in keys}
-    values = {}
     seen = set()
     for number, line in enumerate(lines, start=1):
         if not line.strip():
@@ -488,16 +507,7 @@ def read_values(path, keys, what, only=False):
         if key in seen:
             raise MeasurementError(f"{path}:{number}: {name} is given twice")
         seen.add(key)
-        if key not in wanted:
-            if only:
-                raise MeasurementError(f"{path}:{number}: unknown key {name!r}")
-            continue
-        values[wanted[key]] = _number(match.group(2), f"{path}:{number}")
-
-    missing = [key for key in keys if key not in values]
-    if missing:
-        raise MeasurementError(f"{path}: missing {' '.join(missing)}")
-    return values
+        yield name, match.group(2), f"{path}:{number}"
 
 
 # DEAD ZONE
