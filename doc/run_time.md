@@ -144,13 +144,30 @@ Not tried: the sine with fewer lead-in samples (8% of the sine), the model bench
 
 - step: bypass off, chgtol 1e-12, 100 ps step limit. Every figure moved by 0.03 ns or less (settle_up_ns by 0.027 ns), in 39% of the iterations. The 200 ps limit moved settle_up_ns by 0.054 ns and is out.
 - rank: bypass off, chgtol 1e-12, xtrtol 7. sink_diff_pct moved by 0.0013% and the decisions did not change, in 39% of the iterations. out_drop_units moved from 1.983 to 2.003, because bypass no longer biases it. The tester also holds code 0 until the select, so the first 265 ns no longer switch the array (the full-scale steps there had 6.3 timepoints a ns against 3.1 in the quiet pair test). With the array quiet before the select, test_go rises at 52 ns in place of 252 ns, and every window of the measurement moved 200 ns earlier with it. On the same settings the CI run at tt took 45,276 iterations and read sink_diff_pct 0.491447, cal_drop_mv 313.022 and out_drop_units 2.00442 with the select at 265 ns; with the select at 65 ns it took 39,506 iterations and read the same three figures to every digit printed.
-- sine: bypass off, chgtol 1e-12 and the 100 ps step limit. This breaks the rule above: at tt it reads sfdr_dbc 0.72 dB and residual_dbc 0.73 dB higher than the default. With the default the sine takes about 86,000 iterations, and in a whole CI run of this version the three sine runs were still going when signoff stopped them at the 40-minute limit (the machine then showed about 30% of its CPU time stolen by the host, `top`). With chgtol 1e-12 a run takes 40,500 iterations. The difference stands in signoff/pending as sine-solver, so every run prints it, and a later speed-up of the whole circuit should bring the default back.
+- sine: bypass off, chgtol 1e-13 and the 100 ps step limit, chosen against a reference at reltol 1e-5 (the next section). Until then it ran at chgtol 1e-12, which read sfdr_dbc and residual_dbc 0.78 dB and 0.68 dB above the reference at tt.
 - core_settle: KLU and a 50 ps step limit, which moved settle_ns by 0.005 ns in an eighth of the time.
 - deadzone: solver settings unchanged; the decision is read after the second evaluating edge, which moved no flip point in ten samples, in a third of the time.
 
+## The sine against a reference
+
+For the sine's SFDR and residual the rule of the run-time budget is looser than the resolution of 0.1 dB above: a setting is kept where both figures lie within 0.3 dB of a run at reltol 1e-5 with the default chgtol. Two reference runs at tt, reltol 1e-5 with chgtol 1e-12 and with the default, differ by 0.08 dB and 0.28 dB, so that is as close as a reference can say. We ran the reference and two candidates at ss_cold, the corner with the lowest residual, with `signoff sim signoff/verso_steer.toml sine --corner ss_cold` on copies of the project that differed only in the sine's options line, one thread each and three runs side by side. Those copies still held bias_gen's earlier preamp tail branch and the comparator's schematic, which are idle in the sine. The tt rows come from the runs of the earlier sections on the same sine.
+
+| Corner | Setting | Iterations | Elapsed (s) | sfdr_dbc | residual_dbc | residual_rms_lsb |
+|---|---|---|---|---|---|---|
+| tt | reltol 1e-5, chgtol default (reference) | 156,252 | | 55.14 | 67.72 | |
+| tt | reltol 1e-4, chgtol 1e-12 (before) | 40,507 | | 55.92 | 68.40 | 0.0423 |
+| tt | reltol 1e-4, chgtol 1e-13 (chosen) | 55,826 | | 55.33 | 67.66 | 0.0420 |
+| tt | reltol 1e-4, chgtol 5e-14 | 64,301 | | 55.21 | 67.49 | 0.0421 |
+| ss_cold | reltol 1e-5, chgtol default (reference) | 162,123 | 2,466 | 55.81 | 68.33 | 0.0473 |
+| ss_cold | reltol 1e-4, chgtol 1e-12 (before, CI run) | | | 55.78 | 66.32 | 0.062 |
+| ss_cold | reltol 1e-4, chgtol 1e-13 (chosen) | 58,220 | 869 | 55.82 | 68.21 | 0.0481 |
+| ss_cold | reltol 1e-4, chgtol 5e-14 | 66,494 | 1,002 | 55.81 | 68.25 | 0.0488 |
+
+At chgtol 1e-13 both figures lie within 0.19 dB of the reference at tt and within 0.12 dB at ss_cold, in 36% of the reference's iterations. chgtol 1e-12 read the residual 2.0 dB low at ss_cold and 0.7 dB high at tt, so the earlier CI figures of the residual were off by more than the gap between corners. chgtol 5e-14 is no closer to the reference and costs 15% more, so 1e-13 is kept for the sine and for the model bench's transistor record. The model record at tt then read residual_transistor_dbc 67.53 against 67.31 at chgtol 1e-12, in 54,082 transient iterations against 38,700 (`signoff sim signoff/verso_steer.toml model --corner tt`).
+
 ## The model bench's transistor record
 
-benches/model_sine.sp runs the cut-down circuit (array_core extracted, driver_bank, clock_buffer, bias_gen and the on[] source in d_cosim) with the sine bench's settings. At tt one run took 1,242 s through signoff with other jobs on the machine: 24 s to read the deck, 127 s for the 65 operating points of the cell currents (ngspice starts every operating point afresh, 39 iterations each) and 1,089 s for the transient (38,700 iterations, 9,654 accepted and 869 rejected timepoints, 4.0 iterations a timepoint). Loading the devices took 74% of the transient and factoring 11%. A clock period holds 134 timepoints, 25 in the ns after a falling edge, 23 after a rising edge and 85 at the 100 ps step limit, so the cut-down circuit costs as many iterations a ns as the whole sine; only its shorter record (two lead-in samples in place of eight) saves time.
+benches/model_sine.sp runs the cut-down circuit (array_core extracted, driver_bank, clock_buffer, bias_gen and the on[] source in d_cosim) with the sine bench's settings. At tt and chgtol 1e-12 one run took 1,242 s through signoff with other jobs on the machine: 24 s to read the deck, 127 s for the 65 operating points of the cell currents (ngspice starts every operating point afresh, 39 iterations each) and 1,089 s for the transient (38,700 iterations, 9,654 accepted and 869 rejected timepoints, 4.0 iterations a timepoint). Loading the devices took 74% of the transient and factoring 11%. A clock period holds 134 timepoints, 25 in the ns after a falling edge, 23 after a rising edge and 85 at the 100 ps step limit, so the cut-down circuit costs as many iterations a ns as the whole sine; only its shorter record (two lead-in samples in place of eight) saves time.
 
 | Setting, tt | Transient iterations | residual_dbc | residual_rms_lsb | Settled levels |
 |---|---|---|---|---|
