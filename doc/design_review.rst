@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and arithmetic only, with concrete cases worked through headroom, timing, budgets and the logic's sequences. The table keeps each fault that held, its fix in the design and the test or run that now covers it. A second reading of the plan and the specification added case 10. A second round, held after the whole DAC first ran on transistors, read the netlists, benches, logic and one whole CI run against the specification and added cases 11 to 16. A third round, held when every row of the specification had been built, read a clean-clone CI run and worked cases with operating points of single blocks. Its cases carry their number in that round (3.1 and so on).
+The plan was reviewed before any circuit existed, by reading and arithmetic only, with concrete cases worked through headroom, timing, budgets and the logic's sequences. The table keeps each fault that held, its fix in the design and the test or run that now covers it. A second reading of the plan and the specification added case 10. A second round, held after the whole DAC first ran on transistors, read the netlists, benches, logic and one whole CI run against the specification and added cases 11 to 16. A third round, held when every row of the specification had been built, added cases 3.1 to 3.6. A third round, held when every row of the specification had been built, read a clean-clone CI run and worked cases with operating points of single blocks. Its cases carry their number in that round (3.1 and so on).
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,11 @@ The plan was reviewed before any circuit existed, by reading and arithmetic only
      - bias_gen's preamp tail branch ran out of headroom. Its pfet mirror (W 4 um, L 1 um) needed 1.46 V of source-gate voltage at tt, which put the cascode xmirc in triode at every corner and left the tail current set by the supply: 29.5 uA at tt and 26.7 uA at ss_cold, 16% short. preamp_gain still passed, so no row saw it.
      - The mirror is a low-Vt pfet (pfet_01v8_lvt, W 16 um, L 2 um) and the cascode stays, so every device of the branch keeps at least 91 mV above Vdsat at every locked and crossed corner and the tail carries 30.4 uA to 32.0 uA (doc/design_notes.md).
      - comp_preamp prints tail_ua and tail_margin_mv, and the project rows preamp_tail_current (within 5% of 31.25 uA) and preamp_tail_margin (at least 50 mV) hold them at every corner, in signoff/verso_steer.toml and at the crossings of extra/crossed.toml (doc/crossed_corners.md).
+   * - 3.2
+     - medium
+     - The noise bench put ideal current sources on the cal lines, so the reported 81.9 uV left out the two selected cells. With two core cells and bias_gen in their place the input-referred noise from 1 kHz to 1 GHz is about 330 uV at tt, mostly the source halves' 1/f noise, and that is what the calibration's model should take.
+     - Two cells of the core (core_slice) with bias_gen sit on the cal lines in the noise bench, the band is stated (1 kHz to 1 GHz), and the bench prints the comparator alone (input_uv) and the total (input_total_uv). The calibration bench feeds the total to the model.
+     - noise at every corner (76.1 uV alone, 311.0 uV in all at tt); calibration's three samples with the total, inl_calibrated met (0.277 to 0.294 LSB at tt, `signoff sim`).
    * - 3.3
      - medium
      - Every deck tied vdda and vddd to one supply, so no row saw them apart. The pfet switch gates swing to vddd while their n-well sits at vdda, and at ff_hot with vddd at 1.71 V and vdda at 1.89 V an off cal switch leaks far more than with equal supplies.

@@ -117,11 +117,11 @@ The extraction splits the preamp pair into 16 fingers and the latch pair into 8,
 |---|---|---|
 | deadzone | bias_gen and comparator, trim search | first_flip_mv, swapped_flip_mv, decisions, and halfwidth_mv from benches/post_deadzone.py |
 | comp_offset (signoff/comparator.toml) | the extracted comparator alone, its tail from a bench diode, the same trim search | as deadzone |
-| noise | bias_gen and comparator, StrongARM in reset, .noise | input_uv, gain, output_uv, bw_hz, cal_load_pct, pair_pct from benches/post_noise.py |
+| noise | bias_gen, two cells of the core on the cal lines and the comparator, StrongARM in reset, .noise | input_uv, input_cells_uv, input_total_uv, gain, output_uv, bw_hz, cal_load_pct, pair_pct from benches/post_noise.py |
 | comp_preamp | bias_gen and comparator, operating point, .ac and a 2 mV trim step | gain, bw_hz, cal_bw_hz, settle_ns, cal_settle_ns and the bias levels from benches/post_comp_preamp.py |
 | comp_resolve | bias_gen and comparator, trim of 0.1 mV changing sign every two decisions | decisions_ok, q_rise_ns, q_fall_ns, resolve_ns, winner_dip_v, power_uw from benches/post_comp_resolve.py |
 
-The noise, comp_preamp and comp_resolve decks write their waveforms and values to the run folder, and their post scripts compute every figure (the Measurements note, sections Preamp, Comparator decisions and Noise). All benches use bias_gen with a bench reference of 31.25 uA (an ideal source from vdda with 10 Mohm in parallel), 3 pF on vbn and on vbc for the array's gates, a 31.25 uA source with 10 Mohm in parallel on each cal line for the cells, and 0.5 pF on each line. comp_clk comes from a pulse source with 0.2 ns edges through 200 ohm, and q is loaded by 10 fF.
+The noise, comp_preamp and comp_resolve decks write their waveforms and values to the run folder, and their post scripts compute every figure (the Measurements note, sections Preamp, Comparator decisions and Noise). All benches use bias_gen with a bench reference of 31.25 uA (an ideal source from vdda with 10 Mohm in parallel), 3 pF on vbn and on vbc for the array's gates, a 31.25 uA source with 10 Mohm in parallel on each cal line for the cells (the noise bench has two cells of the core there, written as core_slice), and 0.5 pF on each line. comp_clk comes from a pulse source with 0.2 ns edges through 200 ohm, and q is loaded by 10 fF.
 
 ### Dead-zone search
 
@@ -131,6 +131,8 @@ The search is benches/deadzone_search.inc, which the deadzone and comp_offset de
 
 ### Noise
 
-.noise runs from 1 Hz to 1 GHz with the output across the preamp outputs and the StrongARM held in reset as its load. The StrongARM decides within 2 ns, so it samples the whole output noise, and input_uv is the integrated output noise over the low-frequency gain. For a single pole this equals the input density over the noise bandwidth (pi/2 times the 3 dB bandwidth). Above 1 GHz less than 1% of the noise power remains.
+Two cells of the core (core_slice, with bias_gen) sit on the cal lines as in a pair test, one switched onto cala and one onto calb, and an ac-only source on cala marks the input. .noise runs from 1 kHz to 1 GHz with the output across the preamp outputs and the StrongARM held in reset as its load. The lower end is about the inverse of a calibration (0.9 ms to 5 ms), below which the cells' 1/f noise is a slow offset of the whole sort. The StrongARM decides within 2 ns, so it samples the whole output noise, and each noise is the integrated output noise over the low-frequency gain. Above 1 GHz less than 1% of the noise power remains.
 
-The post script checks that the cal-load resistors appear as noise sources (45% of the output noise power at tt, the input pair most of the rest) and fails otherwise. Devices are silent in transient and ngspice has no periodic noise analysis, so the figure is a .noise estimate and a note says so. It leaves out the StrongARM's own noise during regeneration.
+The bench prints the comparator alone (input_uv, the specification's comparator_noise row) and with the cells (input_total_uv), and the calibration bench's model takes the total (the design review, round three, case 2). In one `signoff sim signoff/verso_steer.toml noise --corner tt` run on the extracted comparator the comparator alone read 76.1 uV and the total 311.0 uV, of which 301.5 uV come from the cells and bias_gen, mostly the source halves' 1/f noise. The calibration run at tt with the total (`signoff sim signoff/verso_steer.toml calibration --corner tt`) gave calibrated INL of 0.277, 0.291 and 0.294 LSB on its three samples, whose unit sigmas were 2.13%, 1.83% and 2.19% and whose noise was 309 uV to 315 uV.
+
+The post script checks that the cal-load resistors appear as noise sources (47% of the comparator's own output noise power at tt, the input pair most of the rest) and fails otherwise. Devices are silent in transient and ngspice has no periodic noise analysis, so the figures are .noise estimates and a note says so. They leave out the StrongARM's own noise during regeneration.

@@ -167,19 +167,25 @@ Tests: `test_post_comp_resolve` (fall 1.8 ns and rise 1.7 ns in both orders, and
 
 ## Noise
 
-The noise deck writes noise_ac.txt, the ac sweep from 1 Hz to 1 GHz with only cala driven, and noise_totals.txt, a print of every integrated total in ngspice's noise2 plot. The gain and bw_hz are taken as for the preamp. The latch samples the whole output noise, so input_uv is onoise_total over the low-frequency gain. cal_load_pct is the share of the two cal-load resistors in the output noise power, and pair_pct that of the input pair. The script names them from the netlist that the run simulated (cells.spice in the run folder, or `--netlist`): the cal loads are the res_high_po devices of the comparator on cala or calb, and the pair the nfets that cala or calb gates, so the names hold on the schematic (onoise_total_r.xcomp.xra.x0.rbody and so on) and on an extraction whose devices are renumbered and whose pair is split into fingers.
+The noise deck writes noise_ac.txt, the ac sweep from 1 Hz to 1 GHz with only cala driven (an ac-only current source, since the two cells carry the DC), and noise_totals.txt, a print of every integrated total in ngspice's noise2 plot from 1 kHz to 1 GHz. The gain and bw_hz are taken as for the preamp. The latch samples the whole output noise, so a noise is referred to the input by the low-frequency gain.
 
-Poly resistors that make no noise in .noise would leave input_uv low without any error. When cal_load_pct is under 1% the script fails after printing the other figures, and input_uv is not printed. A note says that input_uv is a .noise estimate.
+The device totals of the noise2 plot are grouped by the top-level instance they sit in: a mosfet's own total (onoise_total.m.PATH.msky130_fd_pr__MODEL, whose sources carry further suffixes), a kit resistor's body and head (onoise_total_r.PATH.rbody and .rhead) and the deck's own resistors (onoise_total_rNAME, without the _1overf and _thermal parts). The groups must add up to onoise_total squared within 2%, so a source the script does not read fails the run rather than drops out. input_uv is the comparator's own group over the gain, input_total_uv is onoise_total over the gain, and input_cells_uv is the rest (the two cells, bias_gen and the deck's resistors).
+
+cal_load_pct is the share of the two cal-load resistors in the comparator's own output noise power, and pair_pct that of the input pair. The script names them from the netlist that the run simulated (cells.spice in the run folder, or `--netlist`): the cal loads are the res_high_po devices of the comparator on cala or calb, and the pair the nfets that cala or calb gates, so the names hold on the schematic (onoise_total_r.xcomp.xra.x0.rbody and so on) and on an extraction whose devices are renumbered and whose pair is split into fingers.
+
+Poly resistors that make no noise in .noise would leave input_uv low without any error. When cal_load_pct is under 1% the script fails after printing the other figures, and input_uv is not printed. A note says that the noise figures are .noise estimates.
 
 | Figure | Meaning |
 |---|---|
-| input_uv | input-referred noise, uV rms |
-| output_uv | integrated output noise across the preamp outputs, uV rms |
+| input_uv | input-referred noise of the comparator's own devices, uV rms |
+| input_total_uv | input-referred noise with the two selected cells and bias_gen, uV rms |
+| input_cells_uv | the part of input_total_uv that is not the comparator's, uV rms |
+| output_uv | integrated output noise across the preamp outputs, all sources, uV rms |
 | gain | low-frequency gain from the cal lines to the preamp outputs |
 | bw_hz | 3 dB frequency of the preamp, Hz |
-| cal_load_pct, pair_pct | shares of the cal loads and of the input pair in the output noise power, % |
+| cal_load_pct, pair_pct | shares of the cal loads and of the input pair in the comparator's output noise power, % |
 
-Tests: `test_post_noise`, `test_post_noise_silent_cal_load` (0.898% fails), `test_post_noise_missing_total`, `test_post_noise_missing_netlist`, `test_post_noise_garbled_total`, `test_noise_shares_need_noise`, `test_noise_sources_of_the_schematic`, `test_noise_sources_of_an_extraction`, `test_noise_sources_need_the_comparator_and_both_lines`.
+Tests: `test_post_noise` (668 uV of the comparator and 844 uV in all, with suffixed parts that must not count), `test_post_noise_silent_cal_load` (0.807% fails), `test_post_noise_unread_source` (a cell left out adds up to 87.4% and fails), `test_noise_by_block`, `test_post_noise_missing_total`, `test_post_noise_missing_netlist`, `test_post_noise_garbled_total`, `test_noise_shares_need_noise`, `test_noise_sources_of_the_schematic`, `test_noise_sources_of_an_extraction`, `test_noise_sources_need_the_comparator_and_both_lines`.
 
 ## Unit cells
 

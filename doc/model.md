@@ -59,4 +59,14 @@ The residual matches the output to the ideal hold in gain and delay at the carri
 
 On a mismatch sample the static errors of the identity map set the largest bin, and the pole moves it even less. The model bench therefore also prints half_period_error_lsb, the largest difference between model and transistors of the mean level over the ns centred 5 ns after each launching edge, where the step row asks for 0.5 LSB. The project rows model_settling (CI, tt) and model_settling_mismatch (`make records`, samples 1 and 2) hold it to 0.5 LSB.
 
-The model fault (tests/faults/model_tau_long.patch, tau ten times too long) is planted in extra/records.toml against model_settling_mismatch. It is not in CI, because there it would need a model run of its own, about 25 minutes, on a run-time sum that is already over the budget (doc/run_time.md). In the `make records` run of this version it failed model_settling_mismatch on both samples, with 2.13 and 2.09 LSB (doc/recorded_runs.md).
+## Full-scale step
+
+scripts/model_step.py predicts a step the model was not fitted on. It runs the kick and charge decks of the model bench (benches/core_kick.sp, benches/core_charge.sp), which give tau, the kick and the drain charge, and a transistor step of array_core (extracted) and bias_gen into the board load, every cell moved from outn to outp and back with each level held 40 ns (benches/model_step.sp, with the same gate edges and 1.6 kohm as the kick runs). At codes 0 and 255 every cell sits on the same output, so every drain is at the same level in both states and the output conductance changes only the total current, which the model takes from the kick run's operating point at code 255. The bench prints the level difference between model and transistors over the ns centred 5 ns after each launch, and the project row model_step holds the worse of the two to 0.5 LSB at tt.
+
+One `signoff sim signoff/verso_steer.toml model_step --corner tt` run gave tau 0.134 ns, 0.0016 LSB after the up step and 0.00001 LSB after the down step, in 72 s of CPU time.
+
+## The model fault
+
+The model fault (tests/faults/model_tau_long.patch) makes the fit of the core step return a settling time constant ten times too long. It is a fault of signoff/verso_steer.toml against model_step, so CI catches it: on a patched copy model_step read 6.23 LSB with tau at 1.34 ns (`signoff sim` at tt). The same patch is planted in extra/records.toml against model_settling_mismatch, where in the `make records` run of the version before model_step it failed both samples, with 2.13 and 2.09 LSB (doc/recorded_runs.md).
+
+With the sine's solver setting at chgtol 1e-13 (doc/run_time.md) one `signoff sim signoff/verso_steer.toml model --corner tt` run read the transistor residual at 67.53 dBc and the model's at 77.29 dBc, 9.76 dB apart, with sfdr_gap_db 0.55 dB, level_error_lsb 0.0063 and half_period_error_lsb 0.0067.

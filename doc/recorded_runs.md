@@ -42,7 +42,7 @@ The model is fed the sample's own 63 cell currents from the operating points of 
 
 ## The model fault
 
-tests/faults/model_tau_long.patch makes the model take the settling time constant ten times too long. In the same `make records` run, with the patch applied to a copy, model_settling_mismatch failed on both samples, so the fault was caught (SIGNOFF PASS records, faults 1 of 1):
+tests/faults/model_tau_long.patch makes the model take the settling time constant ten times too long. The patch was then written against scripts/model_bench.py, and now changes the fit in verso/model.py, so that CI catches it through model_step as well (doc/model.md); `make records` has not been run on that form. In the same `make records` run, with the patch applied to a copy, model_settling_mismatch failed on both samples, so the fault was caught (SIGNOFF PASS records, faults 1 of 1):
 
 | Sample | Model tau (ns) | half_period_error_lsb | level_error_lsb | residual_gap_db |
 |---|---|---|---|---|
