@@ -36,6 +36,8 @@ Failures met while bringing up the bias, the array and the drivers, with their c
 - **CI over its run-time budget.** The first whole CI run with the extracted core in sine, step and rank and the solver settings of doc/run_time.md added up to 171.3 minutes of runs, against the budget of 170. Two benches spent time that their figures did not need: rank left the array idle for its first 265 ns, a start kept from the first version whose tester switched codes there, and deadzone waited for the eighth evaluating edge in every step of its trim search, although each step starts from an operating point where the cal lines are settled. rank now selects at 65 ns and deadzone reads the second edge. rank read the same three figures to every digit printed and deadzone the same flip points in ten samples, and the next CI run added up to 149.2 minutes with the same figures.
 - **Tie of two equal cells missed.** With the sink removed, rank_tie_without_sink read decisions (0, 1) instead of a tie on the extracted core with chgtol 1e-12. The two cells differ by 0.03 uV on the cal lines, so the decision rests on microvolts that the solver's charge tolerance and the time of the select both move: the default chgtol tied on the same deck, and this version ties with the earlier select. The row stays in `make records`, and doc/recorded_runs.md keeps the three runs; no row that CI judges rests on so small a difference.
 
+- **Residual 2 dB low at ss_cold.** The sine ran at chgtol 1e-12 to fit the run-time budget, which read residual_dbc 0.7 dB high at tt against a run at reltol 1e-5. At ss_cold the same setting read 66.32 dBc against 68.33 dBc at reltol 1e-5, so the residual's spread over the corners was mostly the solver's. chgtol stops the truncation-error control from scaling with the charge of a capacitance below it, and at 1e-12 that covers every cascode drain and driver node. The sine and the model's transistor sine now run at chgtol 1e-13, within 0.2 dB of the reference at tt and ss_cold, and the rank bench's smaller circuit pays for the extra iterations (doc/run_time.md).
+
 - **Preamp tail branch in triode.** bias_gen copied one unit through an nfet pair with its cascode (xmirc) into a pfet diode of W 4 um, L 1 um, which needed a source-gate voltage of 1.46 V at tt and left its drain at 0.34 V. xmirc was in triode at every corner and the copy at the edge of it, so the current was set by the supply headroom: the preamp tail carried 29.5 uA at tt, 26.7 uA at ss_cold and 30.7 uA at ff_hot, and preamp_gain still passed. Plain ngspice operating points of bias_gen and the preamp gave xmirc's Vds less Vdsat from 0 V at ff_hot to -0.25 V at ss_hot. A standard pfet four times wider still needs 1.34 V at ss_cold, too much for the cascode, and dropping the cascode left the copy's drain free between 0.37 V and 0.72 V, which gave 29.9 uA to 33.3 uA over the locked and crossed corners, outside 5% of a unit (comp_preamp, `signoff sim`). The mirror is now a low-Vt pfet (pfet_01v8_lvt, W 16 um, L 2 um) with the cascode kept, so the copy's drain sits at the reference's again. The output device is 1.6% wider, because the preamp tail's drain sits 0.1 V to 0.4 V below that of its diode and loses about that much current. comp_preamp now prints the least Vds less Vdsat of the branch, and the rows preamp_tail_current and preamp_tail_margin hold it: 30.4 uA to 32.0 uA and at least 91 mV at every locked and crossed corner.
 
 ## clock_buffer
