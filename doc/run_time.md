@@ -204,3 +204,14 @@ CPU time is user plus system time of the ngspice process, read from /proc every 
 Both decks read sink_diff_pct 0.49146 (0.491462 in the row), cal_drop_mv 313.02, out_drop_units 2.0044 (2.00442) and decisions (1, 0), so they agree to every digit printed and well within the 0.01% and 0.02 units that the rows resolve. The whole-circuit run repeated the figures and the 34,077 iterations of the xtrtol 7 run above. The figures agree because a gate draws no DC current, so a held line sits at exactly vddd or vss in both decks, and the cell currents and cal-line levels come from the same devices. The held lines differ only in how a kick through a switch's gate-drain capacitance settles, and the windows lie far from any edge.
 
 The iterations differ by 56 (0.16%), since the time step is set by the clk edges and the bridges in both decks, and only the ck edges before the select move fewer driver nodes here. The saving is in the cost of an iteration. In the two runs made side by side the matrix load took 134 s against 378 s and factoring 28 s against 58 s, and the analysis 5.9 ms an iteration against 15.7 ms. A rank run at tt now takes a third to three eighths of the CPU time of the whole-circuit deck. The whole-circuit deck took 995 s of elapsed time for the same 34,077 iterations in the table of XSPICE's transient tolerance, beside four to seven other runs, so the cost of an iteration depends on what else the machine runs, and decks are best compared side by side, as here.
+
+After the merge with bias_gen's new tail branch and the comparator's extraction, one `signoff sim signoff/verso_steer.toml rank --corner CORNER` run at each corner gave:
+
+| Corner | sink_diff_pct | out_drop_units | Decisions | Whole circuit, last CI run of the earlier version |
+|---|---|---|---|---|
+| tt | 0.4920 | 2.0044 | (1, 0) | 0.491, 2.004 |
+| ss_cold | 0.4688 | 2.0044 | (1, 0) | 0.468, 2.004 |
+| ff_hot | 0.4951 | 1.9877 | (1, 0) | 0.495, 2.000 |
+
+The two columns come from different versions, so they are not a comparison within the rows' resolution. out_drop_units at ff_hot moved by 0.012 units, inside the row's 1.98 to 2.02, and was not traced further: the whole-circuit deck was not run at ff_hot on this version.
+
