@@ -24,49 +24,13 @@ set yswitch {49.83 48.23 46.63 45.03}  ;# rows of the outp, outn, cala and calb 
 set ytop 51.93
 
 # HELPERS
-proc um {v} {format %.3fum $v}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source layout/helpers.tcl
 
 proc via12 {x y} {
     via1 $x $y
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc vline {layer x y1 y2 w} {
-    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
-}
-
-proc hline {layer y x1 x2 w} {
-    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
-}
-
-# tap strip of psd or nsd, 0.44 um across, with contacts and a metal1 rail
-proc tap {kind x1 y1 x2 y2} {
-    rect ${kind}d $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {set end {0.25 0.135}} else {set end {0.135 0.25}}
-    lassign $end ex ey
-    rect li [expr {$x1 + $ex - 0.08}] [expr {$y1 + $ey - 0.08}] [expr {$x2 - $ex + 0.08}] [expr {$y2 - $ey + 0.08}]
-    rect ${kind}c [expr {$x1 + $ex}] [expr {$y1 + $ey}] [expr {$x2 - $ex}] [expr {$y2 - $ey}]
-    rect mcon [expr {$x1 + $ex}] [expr {$y1 + $ey}] [expr {$x2 - $ex}] [expr {$y2 - $ey}]
-    rect m1 [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
 }
 
 # one generator call a size; every instance is then placed by its origin
