@@ -26,8 +26,10 @@ vclk clkd 0 0
 rclk clkd clk 200
 cq q 0 10f
 
-* The NAND latch is given a state, since at its metastable point it draws 35 uA through vssc.
+* The NAND latch is held in one state, since at its metastable point it draws up to 35 uA through
+* vssc. The nodeset alone left q at 0.78 V at ss_cold, so 10 kohm to ground holds it low.
 .nodeset v(q)=0
+rq q 0 10k
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 .control
 set wr_singlescale
@@ -36,7 +38,7 @@ set numdgt=12
 
 * OPERATING POINT
 op
-print v(cala) v(calb) v(xcomp.prep) v(xcomp.pren) v(xcomp.ptail) i(vssc) > preamp_op.txt
+print v(cala) v(calb) v(xcomp.prep) v(xcomp.pren) v(xcomp.ptail) i(vssc) v(q) > preamp_op.txt
 print @m.xbias.xmir_a.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmir_a.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmir_b.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmir_b.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmirc.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmirc.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xpd.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbias.xpd.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbias.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbias.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbias.xtail.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xtail.msky130_fd_pr__nfet_01v8[vdsat] > tail_branch_op.txt
 
 * GAIN AND BANDWIDTH

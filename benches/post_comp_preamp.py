@@ -10,7 +10,7 @@ from verso.waves import read_wrdata
 
 TAIL_CURRENT = "i(vssc)"
 OPERATING_POINT = ("v(cala)", "v(calb)", "v(xcomp.prep)", "v(xcomp.pren)", "v(xcomp.ptail)",
-                   TAIL_CURRENT)
+                   TAIL_CURRENT, "v(q)")
 TAIL_BRANCH = {"xmir_a": "nfet_01v8", "xmir_b": "nfet_01v8", "xmirc": "nfet_01v8", "xpd": "pfet_01v8_lvt",
                "xpo": "pfet_01v8_lvt", "xtail": "nfet_01v8"}
 
@@ -42,6 +42,11 @@ def main():
     post.figure("pre_cm_v", common)
     post.figure("pair_vds_v", common - point["v(xcomp.ptail)"])
     post.figure("tail_vds_v", point["v(xcomp.ptail)"])
+    # A latch between its states draws crowbar current through the same ground as the tail.
+    vdd = post.supply_volts()
+    if 0.1 * vdd < point["v(q)"] < 0.9 * vdd:
+        raise post.PostError(f"q sits at {point['v(q)']:.3g} V, between the latch's states, so "
+                             f"{TAIL_CURRENT} is not the tail current alone")
     post.figure("tail_ua", point[TAIL_CURRENT] * 1e6)
 
     # TAIL BRANCH

@@ -129,7 +129,7 @@ def test_gate_crossings_both_directions():
 # PREAMP RECORDS
 OPERATING_POINT = {
     "v(cala)": 1.4865, "v(calb)": 1.4865, "v(xcomp.prep)": 1.2626, "v(xcomp.pren)": 1.2426,
-    "v(xcomp.ptail)": 0.7329, "i(vssc)": 29.491e-6,
+    "v(xcomp.ptail)": 0.7329, "i(vssc)": 29.491e-6, "v(q)": 0.002,
 }
 TAIL_BRANCH = {                         # name: (model, vds, vdsat); xmirc has the least margin
     "xmir_a": ("nfet_01v8", 0.331, 0.187), "xmir_b": ("nfet_01v8", 0.331, 0.187),
@@ -256,6 +256,18 @@ def test_post_comp_preamp_missing_operating_point(tmp_path):
     result, figures = records.run_post("post_comp_preamp.py", tmp_path)
     assert result.returncode == 1
     assert "missing v(xcomp.ptail)" in result.stderr and not figures
+
+
+@pytest.mark.parametrize("level, fails", [(0.002, False), (1.795, False), (0.78, True), (0.2, True), (1.6, True)])
+def test_post_comp_preamp_latch_between_states(tmp_path, level, fails):
+    preamp_run(tmp_path, op={**OPERATING_POINT, "v(q)": level})
+    result, figures = records.run_post("post_comp_preamp.py", tmp_path)
+    if fails:
+        assert result.returncode == 1
+        assert "between the latch's states" in result.stderr and "tail_ua" not in figures
+    else:
+        assert result.returncode == 0, result.stderr
+        assert figures["tail_ua"] == pytest.approx(29.491)
 
 
 def test_post_comp_preamp_garbled_operating_point(tmp_path):

@@ -75,15 +75,15 @@ On a fresh machine of this kind (the tools below installed), two commands do the
 
 | Command | What it does |
 |---|---|
-| `make sine` | installs the Python packages, builds the controller for co-simulation and the layout of array_core, runs the sine bench at tt on the extracted core and prints SFDR, the residual and power |
-| `make test` | installs and builds the same and the layout of array_core, runs the Python and Icarus tests, then `signoff run` whole on signoff/array_core.toml and signoff/verso_steer.toml |
+| `make sine` | installs the Python packages, builds the controller for co-simulation and the layouts of array_core and the comparator, runs the sine bench at tt on their extractions and prints SFDR, the residual and power |
+| `make test` | installs and builds the same, runs the Python and Icarus tests, then `signoff run` whole on signoff/array_core.toml, signoff/comparator.toml and signoff/verso_steer.toml |
 
 Other targets, outside CI:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws array_core with Magic into build/gds/array_core.gds |
-| `make layout-png` | draws doc/array_core_layout.png from that GDS |
+| `make layout` | draws array_core and the comparator with Magic into build/gds/ |
+| `make layout-png` | draws doc/array_core_layout.png and doc/comparator_layout.png from those GDS files |
 | `make flow` | the controller through the stock OpenROAD flow into build/flow (doc/flow.md) |
 | `make records` | the whole-circuit rows kept out of CI for run time, the model on two mismatch samples and the planted model fault among them (doc/recorded_runs.md) |
 | `make crossed` | the short block benches at the crossed corners of supply, temperature and process, and driver, deadzone and step with vdda and vddd apart (doc/crossed_corners.md) |
@@ -138,10 +138,10 @@ rank and sine dominated this run. Each held the 65 latch drivers, the extracted 
 |---|---|
 | doc/design_review.rst | faults found in the plan, their fixes and the runs that cover them |
 | doc/design_notes.md | design failures met while building, with cause and fix |
-| doc/comparator.md | comparator topology, sizes and figures |
+| doc/comparator.md | comparator topology, sizes, figures on the schematic and the extraction |
 | doc/logic.md | controller ports, timing and co-simulation |
 | doc/measurements.md | definitions of the measured figures and their tests |
-| doc/layout.md | floorplan, matching, area and extracted wiring of array_core |
+| doc/layout.md | floorplan, matching, area and extracted wiring of array_core and the comparator |
 | doc/residual.md | what the sine's residual shows, and the bias kickback behind it |
 | doc/run_time.md | where the time of the whole-circuit benches goes, and the solver settings chosen by measurement |
 | doc/recorded_runs.md | results of the rows kept out of CI (`make records`) |

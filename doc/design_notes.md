@@ -57,6 +57,8 @@ Failures met while drawing array_core, with their cause and fix. Figures are fro
 - **Magic log of 2 MB.** Every `box` call printed the box, which made the build log too large to read. The script uses `box values`.
 - **Driver bench on the whole core.** With array_core in place of the single switch quad, the driver bench held about 600 devices and took 3 min 50 s at tt against 8 s. It now holds core_slice, one cell of the core written by the same generator from the same sizes, and takes 11 s with the same crossing (0.354 V) and drain (1.553 V).
 
+- **Tail current read through a metastable latch.** comp_preamp reads the preamp tail from the current of the comparator's ground, since the extracted tail device has no stable name. In the first CI run with the drawn comparator preamp_tail_current failed at ss_cold with 34.4 uA, while the tail device itself carried 30.4 uA: the operating point had put the RS latch at its metastable point (q at 0.78 V), and its crowbar current returned through the same ground. A nodeset on q did not keep the solver away from that point. The deck now holds q low through 10 kohm, and the post script fails when q lies between the latch's states. The row then read 30.37 uA at ss_cold.
+
 ## Model
 
 Failures met while bringing the model of verso/model.py up against the transistors, with their cause and fix. Figures are from the model bench (scripts/model_bench.py) at tt on the nominal circuit, and from scratch runs of its block decks with the same header, where the text says so.

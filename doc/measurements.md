@@ -118,7 +118,7 @@ Tests: `test_post_driver_higher_crossing` (0.36 V and 0.21 V in both orders), `t
 
 ## Preamp
 
-The comp_preamp deck writes three files. preamp_op.txt holds the operating point (v(cala), v(calb), the preamp outputs, its tail node and i(vssc), the current of the comparator's ground). With comp_clk low the latch draws only leakage, so i(vssc) is the preamp tail current to within a few nA, and it holds on the extraction, whose devices have no stable names. preamp_ac.txt holds the ac sweep from 1 kHz to 1 GHz at 20 points a decade, and preamp_tran.txt holds the 2 mV trim step at 20 ns.
+The comp_preamp deck writes three files. preamp_op.txt holds the operating point (v(cala), v(calb), the preamp outputs, its tail node and i(vssc), the current of the comparator's ground). With comp_clk low and the RS latch in one of its states the latch draws only leakage, so i(vssc) is the preamp tail current to within a few nA, and it holds on the extraction, whose devices have no stable names. At its metastable point the latch draws crowbar current through the same ground: at ss_cold the operating point first landed there with q at 0.78 V and read 34.4 uA against 30.4 uA in the tail device, so the deck holds q low through 10 kohm and the script fails when v(q) lies between 10% and 90% of the supply (`test_post_comp_preamp_latch_between_states`). preamp_ac.txt holds the ac sweep from 1 kHz to 1 GHz at 20 points a decade, and preamp_tran.txt holds the 2 mV trim step at 20 ns.
 
 - The gain is |v(prep) - v(pren)| over |v(calb) - v(cala)| at the first frequency of the sweep.
 - bw_hz is the first frequency where that ratio falls through its first value over sqrt(2), and cal_bw_hz is the same for the cal-line difference alone. The crossing is interpolated linearly in frequency, as ngspice's meas does on an ac sweep.
