@@ -20,6 +20,7 @@ Failures met while sizing the comparator, with their cause and fix. Figures are 
 - **Preamp gain at ff_hot.** Loads of 34 kohm gave a gain of 7.7 at ff_hot, below the 8 that the dead-zone budget assumes for the latch. The loads were lengthened to 37 kohm (gain 8.5 at ff_hot, 10.3 at tt).
 - **Cal-line settling.** The cal lines settle to 1e-4 in 121 ns to 176 ns and the preamp output in 149 ns to 221 ns, beyond the 110 ns line of the architecture's budget. The 96 um2 input pair adds about 0.6 pF to each line with its Miller capacitance, and the 10 MHz output pole adds a second time constant. Both are kept, for matching and noise, because the decision comes 1.28 us after the select.
 - **Systematic offset of the drawn comparator.** The first extraction read a dead-zone half-width of -1.20 mV with no mismatch at tt, against 0.3 mV allowed (comp_offset in signoff/comparator.toml). The clock row above the pfets ran next to the xn row only (1.82 fF to xn against 0.17 fF to xp), the preamp output row lay next to the xp row, and each device row started 0.25 um off the axis, because the placement put the whole gap after each device. With devices centred in their slots, vss shields beside the xp and xn rows and the clock and NAND-latch rows spanning the same width on both sides, it read 0.05 mV to 0.17 mV, and comp_resolve on the extraction then decided a 0.1 mV input wrongly at tt. Runs with groups of extracted capacitors removed put the rest on the preamp outputs: prep's route to the latch gates passed the clock buffer (0.31 fF to comp_clk, 0.11 fF to clkb, none on pren) and pren's passed the NAND latch (0.61 fF to q and qb). Each output now drops to the latch on a spine inside the mirrored part of the rows, and the offset is within one search step (0.016 mV) at every corner.
+- **Tail current read through a metastable latch.** comp_preamp reads the preamp tail from the current of the comparator's ground, since the extracted tail device has no stable name. In the first CI run with the drawn comparator preamp_tail_current failed at ss_cold with 34.4 uA, while the tail device itself carried 30.4 uA: the operating point had put the RS latch at its metastable point (q at 0.78 V), and its crowbar current returned through the same ground. A nodeset on q did not keep the solver away from that point. The deck now holds q low through 10 kohm, and the post script fails when q lies between the latch's states. The row then read 30.37 uA at ss_cold.
 
 ## DAC core
 
@@ -56,8 +57,6 @@ Failures met while drawing array_core, with their cause and fix. Figures are fro
 - **Dummy ring off point symmetry.** The top dummy row sat at 11.7 um against the 11.8 um that mirrors the bottom row about the source centre, so the dummies were 0.05 um off the symmetry of the halves. The top dummy row and its rail are now placed as mirrors of the bottom ones, and everything above them moved up by 0.23 um.
 - **Magic log of 2 MB.** Every `box` call printed the box, which made the build log too large to read. The script uses `box values`.
 - **Driver bench on the whole core.** With array_core in place of the single switch quad, the driver bench held about 600 devices and took 3 min 50 s at tt against 8 s. It now holds core_slice, one cell of the core written by the same generator from the same sizes, and takes 11 s with the same crossing (0.354 V) and drain (1.553 V).
-
-- **Tail current read through a metastable latch.** comp_preamp reads the preamp tail from the current of the comparator's ground, since the extracted tail device has no stable name. In the first CI run with the drawn comparator preamp_tail_current failed at ss_cold with 34.4 uA, while the tail device itself carried 30.4 uA: the operating point had put the RS latch at its metastable point (q at 0.78 V), and its crowbar current returned through the same ground. A nodeset on q did not keep the solver away from that point. The deck now holds q low through 10 kohm, and the post script fails when q lies between the latch's states. The row then read 30.37 uA at ss_cold.
 
 ## Model
 
