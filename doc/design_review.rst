@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and arithmetic only, with concrete cases worked through headroom, timing, budgets and the logic's sequences. The table keeps each fault that held, its fix in the design and the test or run that now covers it. A second reading of the plan and the specification added case 10. A second round, held after the whole DAC first ran on transistors, read the netlists, benches, logic and one whole CI run against the specification and added cases 11 to 16. A third round, held when every row of the specification had been built, added cases 3.1 to 3.6. A third round, held when every row of the specification had been built, read a clean-clone CI run and worked cases with operating points of single blocks. Its cases carry their number in that round (3.1 and so on).
+The plan was reviewed before any circuit existed, by reading and arithmetic only, with concrete cases worked through headroom, timing, budgets and the logic's sequences. The table keeps each fault that held, its fix in the design and the test or run that now covers it. A second reading of the plan and the specification added case 10. A second round, held after the whole DAC first ran on transistors, read the netlists, benches, logic and one whole CI run against the specification and added cases 11 to 16. A third round, held when every row of the specification had been built, read a clean-clone CI run and worked cases with operating points of single blocks. Its cases carry their number in that round (3.1 and so on).
 
 .. list-table::
    :header-rows: 1

@@ -7,67 +7,80 @@ The circuits are hand-written SPICE, the controller is synthesisable SystemVeril
  iref ─> bias_gen ─ vbn, vbc ─> array_core (drawn) ─> outp, outn
             │ vtail              │ cala, calb   ^ gp, gn, ga, gb
             v                    v              │
-        comparator <─────────────┘          driver_bank (65 latch_driver) <── ck ── clock_buffer <── clk
-        (cal_load, preamp, strongarm, rs_latch)  ^ on[64:0], sel_a, sel_b           ^ clk_en
+    comparator (drawn) <─────────┘          driver_bank (65 latch_driver) <── ck ── clock_buffer <── clk
+    (cal loads, preamp, StrongARM, RS latch)     ^ on[64:0], sel_a, sel_b           ^ clk_en
             │ q            ^ comp_clk            │                                 │
             v              │                     │                                 │
  code ─> verso_steer_ctrl ─┴─────────────────────┴─────────────────────────────────┘
 ```
 
-dac_top (cells/dac_top.spice) holds exactly five blocks: bias_gen, array_core, driver_bank, clock_buffer and comparator. Six MSBs drive 63 unary cells of 4 LSB (31.25 uA each) and two LSBs drive binary cells of 1 and 2 LSB, for 1.992 mA full scale. array_core is the drawn core: 65 NMOS source-plus-cascode stacks, each unit split into two halves placed point-symmetric about the array centre, and one quad of PMOS switches (outP, outN, calA, calB) on each cascode drain. scripts/gen_array_netlists.py writes array_core, driver_bank and dac_top from one set of device sizes, and layout/array_core.tcl draws the core from the kit's device generators (doc/layout.md). Each latch driver captures its bit on the falling clock edge in a master-slave stage and crosses its switch gates low. clock_buffer latches clk_en while clk is low, so the controller can stop ck without cutting a pulse.
+dac_top (cells/dac_top.spice) holds exactly five blocks: bias_gen, array_core, driver_bank, clock_buffer and comparator. Six MSBs drive 63 unary cells of 4 LSB (31.25 uA each) and two LSBs drive binary cells of 1 and 2 LSB, for 1.992 mA full scale. array_core is the drawn core: 65 NMOS source-plus-cascode stacks, each unit split into two halves placed point-symmetric about the array centre, and one quad of PMOS switches (outP, outN, calA, calB) on each cascode drain. scripts/gen_array_netlists.py writes array_core, driver_bank, dac_top and the rank bench's comparator path from one set of device sizes, and layout/array_core.tcl draws the core from the kit's device generators (doc/layout.md). The comparator is one flat leaf (cal loads, preamp, StrongARM and RS latch), drawn by layout/comparator.tcl with its matched parts in common centroid and mirrored about one axis (doc/comparator.md). Each latch driver captures its bit on the falling clock edge in a master-slave stage and crosses its switch gates low. clock_buffer latches clk_en while clk is low, so the controller can stop ck without cutting a pulse.
 
 ## Results
 
-Every figure below comes from the third `.ci/run` of doc/run_time.md, on a clean clone of this version with an empty HOME and the locked limits beside it, whose lock check passed; the fourth, on the version with these documents, gave the same spec/values.csv (`make test`: `signoff run` on signoff/array_core.toml, then on signoff/verso_steer.toml, 8 jobs on 8 cores). array_core is simulated from its extraction (wiring capacitance of the drawn layout) in every bench that holds it: sine, step, rank, unit_mismatch, calibration, model and core_settle. The other blocks are transistor schematics with junction areas and estimated wiring. The INL rows come from the model (verso/model.py) at the unit sigma, dead zone and noise that the calibration bench simulates at each of three fixed-seed mismatch samples, and the model rows compare the model with a transistor sine of the cut-down circuit (doc/model.md). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow. doc/datasheet.md gathers the figures with power, calibration time and area.
+Every figure below comes from the last `.ci/run` of this version, on a clean clone with an empty HOME and the locked limits beside it, pinned to two cores (`taskset -c 0,1`, so signoff ran two jobs and the flow two threads), whose lock check passed (`make test`: `signoff run` on signoff/array_core.toml, signoff/comparator.toml and signoff/verso_steer.toml). array_core and the comparator are simulated from their extractions (wiring capacitance of the drawn layouts) in every bench that holds them. bias_gen, driver_bank and clock_buffer are transistor schematics with junction areas and estimated wiring. signoff labels every row of signoff/verso_steer.toml "on the schematic", since that configuration's kind has no layout of its own. The INL rows come from the model (verso/model.py) at the unit sigma, dead zone and noise that the calibration bench simulates at each of three fixed-seed mismatch samples, and the model rows compare the model with a transistor sine of the cut-down circuit (doc/model.md). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow. doc/datasheet.md gathers the figures with power, calibration time and area.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sfdr, 10.9375 MHz at 100 MS/s, 0 dBFS (dBc) | at least 45 | 55.92 | 55.78 | 55.98 |
-| sfdr_typical (dBc) | at least 45, tt | 55.92 | | |
-| sfdr_stretch (dBc) | at least 52, tt, stretch | 55.92 | | |
-| power, full-scale sine (mW) | at most 11, tt | 4.94 (4.15 analog, 0.79 logic estimate) | 4.69 | 5.23 |
+| sfdr, 10.9375 MHz at 100 MS/s, 0 dBFS (dBc) | at least 45 | 55.27 | 55.85 | 55.98 |
+| sfdr_typical (dBc) | at least 45, tt | 55.27 | | |
+| sfdr_stretch (dBc) | at least 52, tt, stretch | 55.27 | | |
+| power, full-scale sine (mW) | at most 11, tt | 4.95 (4.16 analog, 0.79 logic estimate) | | |
 | settle, full-scale step to 0.39 mV (ns) | at most 5, extracted array | 1.430 | 1.657 | 1.295 |
-| dead_zone, sigma of the half-width over 50 samples (mV) | at most 3.1, tt | 0.836 | | |
-| comparator_noise, .noise estimate (uV rms) | reported | 81.9 | 65.7 | 100.1 |
+| dead_zone, sigma of the half-width over 50 samples (mV) | at most 3.1, tt | 0.848 | | |
+| comparator_noise, comparator alone, .noise estimate from 1 kHz to 1 GHz (uV rms) | reported | 76.1 | 60.3 | 92.7 |
 | rank, cells 0.5% apart in both orders | 1 | 1 | 1 | 1 |
 | bias_stability, vbn overshoot on a 10% iref step (%) | at most 10 | 0.0001 | 0.0003 | 0.00001 |
 | logic_reset, unknown outputs after reset | 0 | 0 | | |
-| inl_calibrated, mean max \|INL\| of 100 model arrays after calibration, three samples (LSB) | at most 0.5, tt | 0.265, 0.235, 0.242 | | |
-| inl_calibrated_stretch (LSB) | at most 0.3, tt, stretch | 0.265, 0.235, 0.242 | | |
-| inl_uncalibrated, the same before calibration (LSB) | reported | 0.554, 0.505, 0.530 | | |
-| model_agreement, model SFDR against the cut-down transistor sine (dB) | at most 3, tt | 0.47 | | |
+| inl_calibrated, mean max \|INL\| of 100 model arrays after calibration, three samples (LSB) | at most 0.5, tt | 0.277, 0.291, 0.294 | | |
+| inl_calibrated_stretch (LSB) | at most 0.3, tt, stretch | 0.277, 0.291, 0.294 | | |
+| inl_uncalibrated, the same before calibration (LSB) | reported | 0.592, 0.531, 0.626 | | |
+| model_agreement, model SFDR against the cut-down transistor sine (dB) | at most 3, tt | 0.55 | | |
 | logic_bench, maps that differ from the model's over 200 arrays | 0 | 0 | | |
 | flow_setup, worst of ss_100C_1v60 and ff_n40C_1v95 with 5% derate (ns) | at least 0 | 0.355 | | |
 | flow_hold (ns) | at least 0 | 0.159 | | |
 | flow_violations, routing, antenna and open nets | 0 | 0 | | |
 
-residual_gap is the one row that is missed: the model's largest residual bin reads 77.20 dBc against 67.31 dBc in the transistors at tt, and four attempts with the mechanisms that the model lacked are in doc/model.md. At tt the transistor SFDR of the cut-down sine (55.42 dBc) and the model's (55.89 dBc) both sit on the quantization floor of the 64 codes, so model_agreement cannot tell a right model from a wrong one, and the residual and level rows compare the two instead.
+The sine runs at chgtol 1e-13, which reads sfdr_dbc and residual_dbc within 0.19 dB of a run at reltol 1e-5 at tt and within 0.12 dB at ss_cold (doc/run_time.md). Its SFDR sits on the quantization limit of its 64 codes (55.83 dBc), so the row cannot show the analog part, and the residual row below does. The calibration bench feeds the model the noise of the comparator with the two selected cells (309 uV to 315 uV), four times the comparator's own, and the stretch row of 0.3 LSB is met with 0.006 LSB to spare on the third sample.
 
-The sine's SFDR sits on the quantization limit of its 64 codes (55.83 dBc), so the row cannot show the analog part; the residual row below does. The sine runs with chgtol 1e-12, which reads SFDR and the residual about 0.7 dB higher than the default setting at tt; that difference stands in signoff/pending as sine-solver (doc/run_time.md).
+residual_gap is the one row that is missed: the model's largest residual bin reads 77.29 dBc against 67.53 dBc in the transistors at tt, and four attempts with the mechanisms that the model lacked are in doc/model.md. At tt the transistor SFDR of the cut-down sine and the model's both sit on the quantization floor of the 64 codes, so model_agreement cannot tell a right model from a wrong one, and the residual, level and step rows compare the two instead.
 
 The project adds rows of its own for the design review's cases and the blocks' budgets:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| residual, largest bin of the output less the ideal zero-order hold (dBc) | at least 60 | 68.40 | 66.32 | 68.21 |
-| residual_rms_lsb (reported) | | 0.042 | 0.062 | 0.039 |
-| drain_headroom, lowest switching drain (V) | at least 0.55 | 1.558 | 1.418 | 1.675 |
+| residual, largest bin of the output less the ideal zero-order hold (dBc) | at least 60 | 67.46 | 68.44 | 68.42 |
+| drain_headroom, lowest switching drain (V) | at least 0.55 | 1.558 | 1.421 | 1.675 |
 | driver_crossing, out-switch gate crossing (V) | at most 0.9 | 0.354 | 0.374 | 0.371 |
 | clock_gate_pulse, shortest ck pulse or gap (ns) | at least 4 | 4.968 | 4.923 | 4.980 |
 | clock_gate_faults, ck periods that differ from the latched clk_en | 0 | 0 | 0 | 0 |
-| rank_sink_difference (%) | 0.45 to 0.55 | 0.491 | 0.468 | 0.495 |
-| rank_out_drop, selected pair leaving the outputs (units) | 1.98 to 2.02 | 2.004 | 2.004 | 2.000 |
-| unit_current_sigma, three fixed-seed samples (%) | at most 2.5, tt | 1.94, 1.79, 1.85 | | |
-| comparator_resolve, q after the evaluating edge at 0.1 mV (ns) | at most 30 | 1.77 | 2.00 | 1.54 |
+| rank_sink_difference (%) | 0.45 to 0.55 | 0.492 | 0.469 | 0.495 |
+| rank_out_drop, selected pair leaving the outputs (units) | 1.98 to 2.02 | 2.004 | 2.004 | 1.988 |
+| unit_current_sigma, three fixed-seed samples (%) | at most 2.5, tt | 2.13, 1.83, 2.19 | | |
+| comparator_resolve, q after the evaluating edge at 0.1 mV (ns) | at most 30 | 3.95 | 4.99 | 3.31 |
 | comparator_decisions, both signs at 0.1 mV | 1 | 1 | 1 | 1 |
-| preamp_gain | at least 8 | 10.3 | 12.1 | 8.5 |
+| preamp_gain | at least 8 | 10.8 | 13.3 | 8.8 |
+| preamp_tail_current (uA) | 29.69 to 32.81 | 31.26 | 30.37 | 32.21 |
+| preamp_tail_margin, least Vds less Vdsat in the tail branch (mV) | at least 50 | 144 | 195 | 93 |
+| deadzone_pair_ties, share of 50 dies that tie a 0.5% pair | reported, tt | 0.04 | | |
 | cosim_code, cosim_pair_selects | 90, 1 | 90, 1 | | |
 | core_settle, array_core alone into the board load (ns), signoff/array_core.toml | at most 1.5 | 0.832 | 0.862 | 0.815 |
+| comparator_offset, the extracted comparator alone with no mismatch (mV), signoff/comparator.toml | -0.3 to 0.3 | 0.016 | 0.016 | 0.016 |
 | model_levels, settled levels of the 64 codes, model against transistors (LSB) | at most 0.1, tt | 0.0063 | | |
-| model_settling, levels 5 ns after each launch, model against transistors (LSB) | at most 0.5, tt | 0.0071 | | |
-| residual_gap, largest residual bin of the model against the transistors' (dB) | at most 3, tt | 9.89, missed | | |
+| model_settling, levels 5 ns after each launch, model against transistors (LSB) | at most 0.5, tt | 0.0067 | | |
+| model_step, full-scale step the model was not fitted on, 5 ns after each launch (LSB) | at most 0.5, tt | 0.0016 | | |
+| residual_gap, largest residual bin of the model against the transistors' (dB) | at most 3, tt | 9.76, missed | | |
 
-In signoff/array_core.toml the drawn core passes DRC (KLayout and Magic), LVS (593 devices, 329 ports) and extraction (2,207 fF of wiring, 10,483 um2), and the planted layout fault is caught by LVS (doc/layout.md). In signoff/comparator.toml the drawn comparator passes DRC, LVS (40 devices, 7 ports) and extraction (370.5 fF of wiring, 11,278 um2), its systematic offset on the extraction with no mismatch reads 0.016 mV (one search step) at every corner against 0.3 mV, its planted layout fault is caught by LVS, and the short preamp load fails that offset row (doc/comparator.md). signoff/verso_steer.toml simulates the comparator's extraction in every bench that holds it. In signoff/verso_steer.toml three planted faults are caught, each a patch in tests/faults/ applied to a copy: the enable latch of the clock gate on the wrong clock phase fails clock_gate_pulse at every corner (pulses of 0.24 ns to 0.29 ns), a preamp load drawn 130 um long against 160 um for its pair, in the schematic and the layout alike, fails inl_calibrated (comparator offsets of 9.4 mV to 10.3 mV and calibrated INL of 0.72 to 0.78 LSB over the three samples, in a `signoff sim` of calibration at tt on a patched copy of this version), and ties broken against index order in the sort fail logic_bench (188 maps of 200 differ from the model's). The model fault (the settling time constant ten times too long) is planted in extra/records.toml against model_settling_mismatch and runs with `make records`, outside CI, where it failed that row on both samples (2.13 and 2.09 LSB against 0.5, doc/recorded_runs.md). Whole-circuit rows with runs of their own, the pair test on the whole circuit (rank_whole, rank_whole_sink_difference and rank_tie_without_sink), step_edge_delay_sweep and the model on two mismatch samples, run with `make records`, and doc/recorded_runs.md keeps their results, misses too. The crossed corners are in doc/crossed_corners.md. Rows not yet built or not yet met are listed in signoff/pending with their reasons; `make test` prints the list before the sign-off runs, and `signoff run` prints each failing item with its pending reason.
+In signoff/array_core.toml the drawn core passes DRC (KLayout and Magic), LVS (593 devices, 329 ports) and extraction (2,207 fF of wiring, 10,483 um2), and its planted layout fault (cell 17's drain track left off its switch quad) is caught by LVS (doc/layout.md). In signoff/comparator.toml the drawn comparator passes DRC, LVS (40 devices, 7 ports) and extraction (370.5 fF of wiring, 11,278 um2), its planted layout fault (one finger of the preamp pair with its drain left unconnected) is caught by LVS, and the short preamp load below fails its offset row with 7.95 mV to 13.14 mV (doc/comparator.md). In signoff/verso_steer.toml four planted faults are caught, each a patch in tests/faults/ applied to a copy:
+
+| Fault | Caught by |
+|---|---|
+| the clock gate's enable latch on the wrong clock phase | clock_gate_pulse at every corner, pulses of 0.24 ns to 0.29 ns |
+| one preamp load drawn 130 um long against 160 um, in the schematic and the layout | inl_calibrated, 0.75 to 0.90 LSB over the three samples |
+| ties broken against index order in the sort | logic_bench, 188 maps of 200 differ from the model's |
+| the model's settling time constant ten times too long | model_step, 6.23 LSB |
+
+Whole-circuit rows with runs of their own, the pair test on the whole circuit (rank_whole, rank_whole_sink_difference and rank_tie_without_sink), step_edge_delay_sweep and the model on two mismatch samples, run with `make records`, and doc/recorded_runs.md keeps their results, misses too. The crossed corners, and the split supplies, are in doc/crossed_corners.md. Rows not yet met are listed in signoff/pending with their reasons. `make test` prints the list before the sign-off runs, and `signoff run` prints each failing item with its pending reason.
 
 ## Running it
 

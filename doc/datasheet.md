@@ -39,42 +39,45 @@ vdda and vddd are independent within 1.71 V to 1.89 V. With one at 1.71 V and th
 
 ## Performance
 
-Every figure below comes from the `.ci/run` of the README's Results section, the third of doc/run_time.md, through `signoff run signoff/verso_steer.toml` on a clean clone. The fourth run gave the same figures. Transistor figures hold array_core as extracted from its layout (wiring capacitance) and the other blocks as schematics with junction areas and estimated wiring. Model figures come from verso/model.py with parameters from block runs of the same command.
+Every figure below comes from the `.ci/run` of the README's Results section, through `signoff run signoff/verso_steer.toml` on a clean clone. Transistor figures hold array_core and the comparator as extracted from their layouts (wiring capacitance) and the other blocks as schematics with junction areas and estimated wiring. Model figures come from verso/model.py with parameters from block runs of the same command.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SFDR, 10.9375 MHz at 100 MS/s, 0 dBFS (dBc) | at least 45, stretch 52 at tt | 55.92 | 55.78 | 55.98 | transistors, extracted array, sine bench |
-| largest residual bin, output less the ideal hold (dBc) | at least 60 (project) | 68.40 | 66.32 | 68.21 | transistors, extracted array, sine bench |
+| SFDR, 10.9375 MHz at 100 MS/s, 0 dBFS (dBc) | at least 45, stretch 52 at tt | 55.27 | 55.85 | 55.98 | transistors, extracted array, sine bench |
+| largest residual bin, output less the ideal hold (dBc) | at least 60 (project) | 67.46 | 68.44 | 68.42 | transistors, extracted array, sine bench |
 | full-scale step settled to 0.5 LSB (ns) | at most 5 | 1.430 | 1.657 | 1.295 | transistors, extracted array, step bench |
-| power, full-scale sine (mW) | at most 11 at tt | 4.94 | 4.69 | 5.23 | transistors, and an OpenSTA estimate for the controller |
-| dead-zone half-width, sigma of 50 fixed-seed samples (mV) | at most 3.1 | 0.836 | | | transistors, deadzone bench |
-| comparator input noise, rms (uV) | reported | 81.9 | 65.7 | 100.1 | .noise of the comparator, an estimate |
-| two cells 0.5% apart ranked in both orders | ranked | ranked | ranked | ranked | transistors, extracted array, rank bench |
+| power, full-scale sine (mW) | at most 11 at tt | 4.95 | 4.71 | 5.23 | transistors, and an OpenSTA estimate for the controller |
+| dead-zone half-width, sigma of 50 fixed-seed samples (mV) | at most 3.1 | 0.848 | | | transistors, extracted comparator, deadzone bench |
+| comparator input noise alone, rms, 1 kHz to 1 GHz (uV) | reported | 76.1 | 60.3 | 92.7 | .noise of the extracted comparator, an estimate |
+| comparator input noise with the two selected cells (uV) | reported (project) | 311.0 | 355.6 | 270.2 | .noise of the comparator, two core cells and bias_gen, an estimate |
+| two cells 0.5% apart ranked in both orders | ranked | ranked | ranked | ranked | transistors, extracted array and comparator, rank bench |
 | bias overshoot on a 10% iref step (%) | at most 10 | 0.0001 | 0.0003 | 0.00001 | transistors, bias bench |
-| unit current sigma, three fixed-seed samples (%) | at most 2.5 (project) | 1.94, 1.79, 1.85 | | | transistors, extracted array |
-| model SFDR against transistors (dB) | at most 3 | 0.47 | | | model against the cut-down transistor sine |
-| largest residual bin, model against transistors (dB) | at most 3 (project) | 9.89, missed | | | model against the cut-down transistor sine |
+| preamp tail current (uA) | 29.69 to 32.81 (project) | 31.26 | 30.37 | 32.21 | transistors, comp_preamp bench |
+| unit current sigma, three fixed-seed samples (%) | at most 2.5 (project) | 2.13, 1.83, 2.19 | | | transistors, extracted array |
+| model SFDR against transistors (dB) | at most 3 | 0.55 | | | model against the cut-down transistor sine |
+| largest residual bin, model against transistors (dB) | at most 3 (project) | 9.76, missed | | | model against the cut-down transistor sine |
+| model full-scale step against transistors, 5 ns after each launch (LSB) | at most 0.5 (project) | 0.0016 | | | model against the transistor step of the core |
 | controller maps that differ from the model's, 200 arrays | 0 | 0 | | | Icarus, RTL and synthesised netlist |
 | controller outputs unknown after reset | 0 | 0 | | | Icarus, RTL and synthesised netlist |
 | controller setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.355 | | | stock OpenROAD flow, routed |
 | controller hold slack (ns) | at least 0 | 0.159 | | | stock OpenROAD flow, routed |
 | routing, antenna and open-net violations | 0 | 0 | | | stock OpenROAD flow, routed |
 
-The sine's 64 codes set a quantization floor of 55.83 dBc, so SFDR at every corner sits on that floor and the residual row shows the analog part. The model's largest residual bin lies 9.89 dB below the transistors', so the model leaves out a mechanism of about 3e-4 of the carrier at the third harmonic (doc/model.md). The sine runs with a charge tolerance that reads both figures about 0.7 dB higher than ngspice's default at tt (doc/run_time.md).
+The sine's 64 codes set a quantization floor of 55.83 dBc, so SFDR at every corner sits on that floor and the residual row shows the analog part. The sine runs at a charge tolerance that reads both figures within 0.2 dB of a run at reltol 1e-5 at tt and ss_cold (doc/run_time.md). The model's largest residual bin lies 9.76 dB below the transistors', so the model leaves out a mechanism of about 3e-4 of the carrier at the third harmonic (doc/model.md).
 
 ## Linearity and calibration
 
 INL is given against the endpoint line, in LSB of the mean step, from the model. At each of three fixed-seed mismatch samples at tt the calibration bench simulates the unit currents, the comparator's dead zone and its noise, and the model then draws and calibrates 100 arrays at those figures (doc/model.md).
 
-| Sample | Unit sigma (%) | Comparator offset (mV) | Noise (uV rms) | Mean max \|INL\| before (LSB) | Mean max \|INL\| after (LSB) | Mean comparisons |
+| Sample | Unit sigma (%) | Comparator offset (mV) | Noise with the cells (uV rms) | Mean max \|INL\| before (LSB) | Mean max \|INL\| after (LSB) | Mean comparisons |
 |---|---|---|---|---|---|---|
-| 1 | 1.94 | -0.27 | 82.7 | 0.554 | 0.265 | 285 |
-| 2 | 1.79 | 1.14 | 81.4 | 0.505 | 0.235 | 193 |
-| 3 | 1.85 | 0.98 | 81.8 | 0.530 | 0.242 | 204 |
+| 1 | 2.13 | -0.39 | 315.4 | 0.592 | 0.277 | 271 |
+| 2 | 1.83 | 0.86 | 311.8 | 0.531 | 0.291 | 213 |
+| 3 | 2.19 | -1.02 | 309.0 | 0.626 | 0.294 | 215 |
 
-The limit is 0.5 LSB after calibration, with a stretch goal of 0.3 LSB, and both are met. A dead zone makes ties, and tied cells are not sorted further, so a die with a wider dead zone takes fewer comparisons.
+The limit is 0.5 LSB after calibration, with a stretch goal of 0.3 LSB, and both are met. The noise is that of the comparator with the two selected cells and bias_gen, mostly the source halves' 1/f noise, about four times the comparator's own (the design review, round three, case 2). A dead zone makes ties, and tied cells are not sorted further, so a die with a wider dead zone takes fewer comparisons.
 
-The comparator's offset leaves a dead zone in which a pair ties, whichever order the cells take on the cal lines. Two cells 0.5% apart differ by 1.5625 mV on the cal lines (0.5% of 31.25 uA on the nominal 10 kohm loads), so a die whose dead-zone half-width exceeds that ties them, in a calibration and in a pair test on the test pins alike. In 50 fixed-seed mismatch samples at tt, 5 dies (10%) tie a 0.5% pair (row deadzone_pair_ties, reported). The dead-zone sigma of the same run is 0.854 mV, so 99% of dies rank a pair that differs by 2.576 sigma or more, 2.20 mV on the cal lines or 0.70% of a unit. The run is `signoff sim signoff/verso_steer.toml deadzone --corner tt --samples 50` on the schematic of this version (115 CPU seconds), whose bias_gen differs from that of the CI run above, where the sigma read 0.836 mV. A tie is the design's rule and not an error: the sort keeps tied cells in index order, and the calibrated INL above already includes the dead zone of each sample.
+The comparator's offset leaves a dead zone in which a pair ties, whichever order the cells take on the cal lines. Two cells 0.5% apart differ by 1.5625 mV on the cal lines (0.5% of 31.25 uA on the nominal 10 kohm loads), so a die whose dead-zone half-width exceeds that ties them, in a calibration and in a pair test on the test pins alike. In the 50 fixed-seed mismatch samples of the deadzone bench at tt, on the extracted comparator in the CI run above, 2 dies (4%) tie a 0.5% pair (row deadzone_pair_ties, reported). The dead-zone sigma of the same run is 0.848 mV, so 99% of dies rank a pair that differs by 2.576 sigma or more, 2.18 mV on the cal lines or 0.70% of a unit. An earlier run of the comparator's schematic, `signoff sim signoff/verso_steer.toml deadzone --corner tt --samples 50` with another bias_gen and so other draws, gave 5 dies (10%) and a sigma of 0.854 mV, so the share of ties rests on a few dies either way. A tie is the design's rule and not an error: the sort keeps tied cells in index order, and the calibrated INL above already includes the dead zone of each sample.
 
 A comparison takes 265 clock cycles, so a calibration takes about 0.5 ms to 0.8 ms at 100 MHz on these dies. The bounds are 0.17 ms when every pair ties and 5.2 ms for the worst order of the sort (doc/logic.md). Over the 200 arrays of the logic bench, which include those extremes, the controller took 32,554 comparisons and 8,697,229 cycles, 0.43 ms an array on average, and wrote the model's map in every case.
 
@@ -82,7 +85,7 @@ A comparison takes 265 clock cycles, so a calibration takes about 0.5 ms to 0.8 
 
 ## Dynamic performance
 
-The plots are drawn by scripts/plot_datasheet.py from the third run's own records: the sine and the step at tt, and for the INL plot one model array (seed 1) at the figures of calibration sample 1. The layout picture is drawn by scripts/plot_layout.py from the GDS (`make layout-png`).
+The plots are drawn by scripts/plot_datasheet.py from the records that the CI run above left: the sine and the step at tt, and for the INL plot one model array (seed 1) at the figures of calibration sample 1. The layout pictures are drawn by scripts/plot_layout.py from the GDS files (`make layout-png`).
 
 ![Sine spectrum and residual](sine_spectrum.png)
 
@@ -92,11 +95,11 @@ The plots are drawn by scripts/plot_datasheet.py from the third run's own record
 
 | Supply (mW) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vdda | 3.76 | 3.56 | 3.96 |
+| vdda | 3.77 | 3.58 | 3.97 |
 | vddd, latch drivers and clock buffer | 0.33 | 0.29 | 0.41 |
 | iref | 0.06 | 0.05 | 0.06 |
 | controller, estimate | 0.79 | 0.79 | 0.79 |
-| total | 4.94 | 4.69 | 5.23 |
+| total | 4.95 | 4.71 | 5.23 |
 
 The analog figures are the mean supply power of the sine bench. The controller's figure is an OpenSTA estimate on the synthesised netlist with the activity of the tt run and the tt_025C_1v80 Liberty, so it is the same at every corner. During a calibration the array is idle and the controller's clock gate opens for three edges of each comparison.
 
@@ -114,3 +117,5 @@ The analog figures are the mean supply power of the sine bench. The controller's
 The estimates come from scripts/area_estimate.py, which sums the drawn area of every device in the schematic and doubles it. The controller's core area is that of the flow's floorplan at 40% utilization. Its 1,507 flops (synthesis, doc/logic.md) hold the map, the sort's list and its copy, the range stack and the sequencer.
 
 ![Layout of array_core](array_core_layout.png)
+
+![Layout of the comparator](comparator_layout.png)
