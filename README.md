@@ -60,7 +60,7 @@ The project adds rows of its own for the design review's cases and the blocks' b
 | comparator_resolve, q after the evaluating edge at 0.1 mV (ns) | at most 30 | 3.95 | 4.99 | 3.31 |
 | comparator_decisions, both signs at 0.1 mV | 1 | 1 | 1 | 1 |
 | preamp_gain | at least 8 | 10.8 | 13.3 | 8.8 |
-| preamp_tail_current (uA) | 29.69 to 32.81 | 31.26 | 30.37 | 32.21 |
+| preamp_tail_current (uA) | 29.69 to 32.81 | 31.26 | 30.37 | 32.20 |
 | preamp_tail_margin, least Vds less Vdsat in the tail branch (mV) | at least 50 | 144 | 195 | 93 |
 | deadzone_pair_ties, share of 50 dies that tie a 0.5% pair | reported, tt | 0.04 | | |
 | cosim_code, cosim_pair_selects | 90, 1 | 90, 1 | | |
@@ -122,28 +122,28 @@ Other targets, outside CI:
 
 ## Run times
 
-Elapsed time of every run in the last `.ci/run` on a clean clone (the fourth of doc/run_time.md, with the same figures as the Results section's), from the files that each run left in build/signoff/ (`python3 scripts/run_times.py build/signoff/array_core build/signoff/verso_steer`: a run lasts from its deck or command line to the last file it wrote, and the checks other than spec are taken from report.json). Each ngspice run is single-threaded, and signoff ran 8 at a time on 8 cores, beside the flow, which ran on 8 threads of its own. From the boot of the machine to the end of the run the host took 0.8% of the CPU time as steal (/proc/stat).
+The budget is counted in CPU time, user plus system. The last `.ci/run` on a clean clone, pinned to two cores (`taskset -c 0,1 bash .ci/run`, so `JOBS` and the flow's threads were 2), took 63.4 minutes of wall time and ended by printing the CPU time of every process it waited for: 120.8 minutes of user time and 1.1 minutes of system time, 121.9 minutes in all against the budget of 170. The table gives each bench's CPU time in that run, read by scripts/cpu_sampler.py, which ran beside it on a third core and sampled the user and system time of every process of the clone from /proc five times a second (`python3 scripts/run_times.py --cpu TABLE`). It accounts for 119.7 of the 121.9 minutes; processes shorter than its interval and the last fifth of a second of each process are missed.
 
-| Configuration | Bench or check | Runs | Longest run (s) | All runs (s) |
+| Configuration | Bench or check | Runs | Longest run, CPU (s) | All runs, CPU (s) |
 |---|---|---|---|---|
-| array_core | core_settle | 3 | 39 | 116 |
-| array_core | drc, lvs, pex, faults | 4 | 18 | 52 |
-| verso_steer | sine | 3 | 1582 | 4596 |
-| verso_steer | rank | 3 | 1405 | 4030 |
-| verso_steer | model | 1 | 1673 | 1673 |
-| verso_steer | flow | 1 | 1236 | 1236 |
-| verso_steer | step | 3 | 268 | 781 |
-| verso_steer | deadzone | 50 | 7 | 275 |
-| verso_steer | clock_gate | 3 | 48 | 130 |
-| verso_steer | calibration | 3 | 15 | 43 |
-| verso_steer | driver, comp_resolve, comp_preamp, bias, noise, unit_mismatch | 18 | 27 | 131 |
-| verso_steer | logic, logic_pair, logic_smoke | 3 | 83 | 103 |
-| verso_steer | faults | 1 | 79 | 79 |
-| all | | 96 | 1673 (27.9 min) | 13,245 (220.8 min) |
+| verso_steer | sine | 3 | 960 | 2,785 |
+| verso_steer | flow | 1 | 1,486 | 1,486 |
+| verso_steer | model | 1 | 1,043 | 1,043 |
+| verso_steer | rank | 3 | 214 | 610 |
+| verso_steer | step | 3 | 141 | 402 |
+| verso_steer | deadzone | 50 | 6 | 203 |
+| verso_steer | model_step | 1 | 108 | 108 |
+| verso_steer | clock_gate | 3 | 19 | 50 |
+| verso_steer | logic, logic_pair, logic_smoke | 3 | 44 | 52 |
+| verso_steer | calibration, driver, comp_resolve, comp_preamp, unit_mismatch, noise, bias | 21 | 6 | 64 |
+| verso_steer | faults (four planted faults) | 1 | 175 | 175 |
+| array_core | core_settle | 3 | 19 | 52 |
+| comparator | comp_offset | 3 | 3 | 8 |
+| all three | drc, faults of the drawn blocks, and the cell netlists | 7 | 12 | 42 |
+| | set-up: pip, netlists, logic, layouts, pytest and Icarus tests | 1 | 97 | 97 |
+| all | | | 1,486 (24.8 min) | 7,180 (119.7 min) |
 
-The longest run is 28 minutes, under the limit of 40, but the runs add up to 221 minutes, over the budget of 170, and the overrun stands in signoff/pending as run-time. Three earlier `.ci/run`s of the same decks on this machine added up to 197, 205 and 224 minutes. The same runs take less time on a quieter machine: the sine at tt took 40,507 iterations in 1,541 s in the third run and 1,147 s beside five other runs (doc/run_time.md), so a third of each whole-circuit run in CI is the load of 8 ngspice runs and the flow's threads on 8 cores. The model bench and the flow, which came with the model and the calibration logic, add about 48 minutes. The whole `.ci/run` took 39 minutes of wall time, 1 min 40 s of it in the Python tests (pytest's own count). On a machine with 2 cores signoff runs 2 at a time (`JOBS` is the core count), and the sign-off alone would take 220.8 / 2 = 110 minutes at this run's cost, or about 85 minutes at the quieter cost, so CI's two hours are not assured; no run on 2 cores was made.
-
-rank and sine dominated this run. Each held the 65 latch drivers, the extracted core and the co-simulated logic, about 3,100 BSIM4 devices, and the clock edges and bridges set the time step. rank has since moved to the comparator path (744 devices), which took a third to three eighths of the whole circuit's CPU time at tt for the same figures (doc/run_time.md). The model bench's transistor record is the same circuit without the comparator and the controller, and costs as much a ns. doc/run_time.md gives where the time goes and the settings chosen by measurement; one of them, the sine's chgtol, moves the sine's figures by more than their resolution and stands in signoff/pending.
+The longest run is the flow at 24.8 CPU minutes, under the limit of 40. The first `.ci/run` of this version on two cores, which failed on one row that its fix then mended (doc/design_notes.md), took 62.2 minutes of wall time and 116.9 CPU minutes in the sampler's count. The sine is a third of the work: each run holds the 65 latch drivers, the extracted core and comparator and the co-simulated logic, about 3,100 BSIM4 devices, at a charge tolerance chosen against a reltol-1e-5 reference (doc/run_time.md). rank runs on the comparator path (744 devices) at a third of the whole circuit's CPU time for the same figures, and the whole-circuit pair test is in `make records`. doc/run_time.md gives where the time goes and the settings chosen by measurement.
 
 ## Documents
 

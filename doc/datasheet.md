@@ -52,7 +52,7 @@ Every figure below comes from the `.ci/run` of the README's Results section, thr
 | comparator input noise with the two selected cells (uV) | reported (project) | 311.0 | 355.6 | 270.2 | .noise of the comparator, two core cells and bias_gen, an estimate |
 | two cells 0.5% apart ranked in both orders | ranked | ranked | ranked | ranked | transistors, extracted array and comparator, rank bench |
 | bias overshoot on a 10% iref step (%) | at most 10 | 0.0001 | 0.0003 | 0.00001 | transistors, bias bench |
-| preamp tail current (uA) | 29.69 to 32.81 (project) | 31.26 | 30.37 | 32.21 | transistors, comp_preamp bench |
+| preamp tail current (uA) | 29.69 to 32.81 (project) | 31.26 | 30.37 | 32.20 | transistors, comp_preamp bench |
 | unit current sigma, three fixed-seed samples (%) | at most 2.5 (project) | 2.13, 1.83, 2.19 | | | transistors, extracted array |
 | model SFDR against transistors (dB) | at most 3 | 0.55 | | | model against the cut-down transistor sine |
 | largest residual bin, model against transistors (dB) | at most 3 (project) | 9.76, missed | | | model against the cut-down transistor sine |

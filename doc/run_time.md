@@ -140,6 +140,17 @@ Every figure of the four runs was the same. The sine at tt takes 40,507 iteratio
 
 Not tried: the sine with fewer lead-in samples (8% of the sine), the model bench's 63 cell currents from one operating point in place of 63 (about 2 minutes), the flow's threads matched to the cores left free, and a smaller controller, since each iteration of detailed routing costs about two minutes on three threads whatever its violation count (doc/flow.md).
 
+## CPU time of one CI run
+
+The budget is counted in CPU time, user plus system, since the elapsed times above count the wait of 8 runs and the flow's threads on 8 cores as well as their work (the design review, round three, case 5). `.ci/run` ends by printing the CPU time of every process it waited for (bash's `times`), and scripts/cpu_sampler.py, started beside a run, reads the user and system time of every process of the clone from /proc five times a second and files it under the run folder that the process works for (its SIGNOFF_DIR, or its working folder). Two `.ci/run`s of this version on clean clones, pinned to two cores with `taskset -c 0,1` and with the sampler on a third core:
+
+| Run | Wall time (min) | CPU time, `times` (min) | CPU time, sampler (min) | sine, three runs (s) | model (s) | flow (s) | rank, three runs (s) | Longest run (min) |
+|---|---|---|---|---|---|---|---|---|
+| first, preamp_tail_current failed at ss_cold | 62.2 | not printed, the run stopped at the failure | 116.9 | 2,853 | 917 | 1,374 | 595 | 22.9 |
+| second, the README's figures | 63.4 | 121.9 | 119.7 | 2,785 | 1,043 | 1,486 | 610 | 24.8 |
+
+Against the built specification's 167 CPU minutes on 8 cores and 143 on two (the design review's measurement), the sine at chgtol 1e-13 costs about 1.4 times its earlier iterations, and rank on the comparator path a third of the whole circuit's CPU time. The two-core wall time leaves 57 minutes of CI's two hours.
+
 ## Chosen settings
 
 - step: bypass off, chgtol 1e-12, 100 ps step limit. Every figure moved by 0.03 ns or less (settle_up_ns by 0.027 ns), in 39% of the iterations. The 200 ps limit moved settle_up_ns by 0.054 ns and is out.
