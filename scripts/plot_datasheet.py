@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from verso import codes, measure, model
 from verso.waves import read_wrdata
 
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 from model_bench import read_print  # noqa: E402
 
 PERIODS = 64

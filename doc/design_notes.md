@@ -60,7 +60,7 @@ Failures met while drawing array_core, with their cause and fix. Figures are fro
 
 ## Model
 
-Failures met while bringing the model of verso/model.py up against the transistors, with their cause and fix. Figures are from the model bench (scripts/model_bench.py) at tt on the nominal circuit, and from scratch runs of its block decks with the same header, where the text says so.
+Failures met while bringing the model of verso/model.py up against the transistors, with their cause and fix. Figures are from the model bench (benches/model_bench.py) at tt on the nominal circuit, and from scratch runs of its block decks with the same header, where the text says so.
 
 - **Residual of a first-order model far below the transistors.** A model of the zero-order hold with first-order settling and the cells' output conductance left a residual of about 120 dBc, while the transistor sine reads 67 to 68 dBc at bin 21. Output conductance compresses both outputs alike and cancels in the difference, and a linear settling only filters the hold. The bias kick of doc/residual.md was added as an equation: every drain move changes all cell currents through the bias lines by delta(t) = q h(t), with h fitted from a step of the core into the board load (benches/core_kick.sp). The settled levels of the 64 codes then follow the transistors with a correlation of 0.997 and a slope of 0.96 (cut-down record at tt), so the kick itself is right.
 - **Kick and drain charge cancelling in the model.** The drain charge of the switching cells (benches/core_charge.sp, outputs held by sources) opposes the kick at bin 21. With both, the model's largest residual bin sits 8 to 10 dB below the transistors'. A second estimate of the drain charge from the areas of two core steps under the board load agrees with the held-output one (15.1 fF against 14.6 fF a unit, near less far share), so a third mechanism of about 4e-4 of the carrier at bin 21 is still missing from the model. residual_gap stays in signoff/pending with the attempts in doc/model.md.

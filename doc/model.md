@@ -23,11 +23,11 @@ With no dead zone and no noise the sort equals numpy's stable argsort (tests/tes
 
 ## Calibration bench
 
-scripts/calibration_bench.py runs at each of three fixed-seed mismatch samples at tt. It simulates unit_mismatch, deadzone and noise through the sample's header and netlist, takes sigma_pct, halfwidth_mv and input_uv from their own post scripts, and then draws 100 arrays at that sigma (seed 1), calibrates each with that offset and noise, and prints the mean of the maximum |INL| before and after.
+benches/calibration_bench.py runs at each of three fixed-seed mismatch samples at tt. It simulates unit_mismatch, deadzone and noise through the sample's header and netlist, takes sigma_pct, halfwidth_mv and input_uv from their own post scripts, and then draws 100 arrays at that sigma (seed 1), calibrates each with that offset and noise, and prints the mean of the maximum |INL| before and after.
 
 ## Model bench
 
-scripts/model_bench.py runs at tt on the nominal circuit. Its transistor record is benches/model_sine.sp: array_core (extracted), driver_bank, clock_buffer and bias_gen, fed by the on[] source of benches/stim/on_source.v with the controller's identity map, the board load of the sine bench and the cal lines held at vdda. The same deck first takes the 63 unary currents (one cell at a time on cala at 1.75 V) and the output conductance, so the model holds the same array as the record. The binary cells are read from the settled levels of codes 0, 1 and 2 at the start of the record. The bench then fails unless the model's settled level of every one of the 64 samples lies within 0.1 LSB of the record's, and prints both SFDRs, both residuals and their differences.
+benches/model_bench.py runs at tt on the nominal circuit. Its transistor record is benches/model_sine.sp: array_core (extracted), driver_bank, clock_buffer and bias_gen, fed by the on[] source of benches/stim/on_source.v with the controller's identity map, the board load of the sine bench and the cal lines held at vdda. The same deck first takes the 63 unary currents (one cell at a time on cala at 1.75 V) and the output conductance, so the model holds the same array as the record. The binary cells are read from the settled levels of codes 0, 1 and 2 at the start of the record. The bench then fails unless the model's settled level of every one of the 64 samples lies within 0.1 LSB of the record's, and prints both SFDRs, both residuals and their differences.
 
 At tt the transistor SFDR sits on the quantization floor of the 64 codes, so sfdr_gap_db (the specification's row) cannot tell a right model from a wrong one, and the residual_gap row compares the largest residual bins instead.
 
@@ -61,7 +61,7 @@ On a mismatch sample the static errors of the identity map set the largest bin, 
 
 ## Full-scale step
 
-scripts/model_step.py predicts a step the model was not fitted on. It runs the kick and charge decks of the model bench (benches/core_kick.sp, benches/core_charge.sp), which give tau, the kick and the drain charge, and a transistor step of array_core (extracted) and bias_gen into the board load, every cell moved from outn to outp and back with each level held 40 ns (benches/model_step.sp, with the same gate edges and 1.6 kohm as the kick runs). At codes 0 and 255 every cell sits on the same output, so every drain is at the same level in both states and the output conductance changes only the total current, which the model takes from the kick run's operating point at code 255. The bench prints the level difference between model and transistors over the ns centred 5 ns after each launch, and the project row model_step holds the worse of the two to 0.5 LSB at tt.
+benches/model_step.py predicts a step the model was not fitted on. It runs the kick and charge decks of the model bench (benches/core_kick.sp, benches/core_charge.sp), which give tau, the kick and the drain charge, and a transistor step of array_core (extracted) and bias_gen into the board load, every cell moved from outn to outp and back with each level held 40 ns (benches/model_step.sp, with the same gate edges and 1.6 kohm as the kick runs). At codes 0 and 255 every cell sits on the same output, so every drain is at the same level in both states and the output conductance changes only the total current, which the model takes from the kick run's operating point at code 255. The bench prints the level difference between model and transistors over the ns centred 5 ns after each launch, and the project row model_step holds the worse of the two to 0.5 LSB at tt.
 
 One `signoff sim signoff/verso_steer.toml model_step --corner tt` run gave tau 0.134 ns, 0.0016 LSB after the up step and 0.00001 LSB after the down step, in 72 s of CPU time.
 
