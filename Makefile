@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/verso_steer.toml
-CONFIGS := signoff/array_core.toml signoff/comparator.toml $(CONFIG)
+CONFIGS := signoff/array_core.toml signoff/comparator.toml signoff/bias_gen.toml signoff/clock_buffer.toml signoff/driver_bank.toml $(CONFIG)
 JOBS ?= $(shell nproc)
 
 .PHONY: all deps netlists sine test test-python signoff records crossed clean
@@ -21,9 +21,9 @@ build/.deps: requirements.txt
 	touch $@
 
 # GENERATED NETLISTS
-netlists: cells/array_core.spice cells/core_slice.spice cells/driver_bank.spice cells/dac_top.spice benches/rank_path.spice
+netlists: cells/array_core.spice cells/core_slice.spice cells/driver_bank.spice cells/dac_top.spice benches/rank_path.spice benches/bias_load.inc
 
-cells/array_core.spice cells/core_slice.spice cells/driver_bank.spice cells/dac_top.spice benches/rank_path.spice: scripts/gen_array_netlists.py
+cells/array_core.spice cells/core_slice.spice cells/driver_bank.spice cells/dac_top.spice benches/rank_path.spice benches/bias_load.inc: scripts/gen_array_netlists.py
 	$(PYTHON) scripts/gen_array_netlists.py
 
 # MAIN JOB

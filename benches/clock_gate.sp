@@ -1,5 +1,6 @@
 clock gate, ck pulses of clock_buffer around clk_en edges at the logic's timing and at the latch's worst timing
 .param period=10n first_rise=5.05n ramp=0.2n logic=0.3n after=0.1n before=0.1n before_fall=0.1n
+.include cells/latch_driver.spice
 
 * CLK_EN EDGES
 * Rising clk edges cross vdd/2 at first_rise + k period. clk_en falls and rises again at the

@@ -7,8 +7,7 @@ comparator decision time at 0.1 mV input
 xbias iref vbn vbc vtail vdda 0 bias_gen
 iref vdda iref 31.25u
 rref vdda iref 10meg
-cgn vbn 0 3p
-cgc vbc 0 3p
+.include benches/bias_load.inc
 
 * CAL LINES
 * The trim is 0.1 mV at the cal inputs and changes sign 5 ns after the second and fourth decisions.

@@ -8,8 +8,7 @@ comparator dead zone, trim search on the cal-line currents
 xbias iref vbn vbc vtail vdda 0 bias_gen
 iref vdda iref 31.25u
 rref vdda iref 10meg
-cgn vbn 0 3p $ array source gates, estimated
-cgc vbc 0 3p $ array cascode gates, estimated
+.include benches/bias_load.inc
 
 * CAL LINES
 * Each source stands for a unit cell with its output resistance. The capacitors are the

@@ -3,6 +3,7 @@ driver slice, crossing of the switch gates and the drain of one core cell
 xbias iref vbn vbc vtail vdda 0 bias_gen
 xclk clkin vddd ck vddd 0 clock_buffer
 xdrv on ck 0 0 gp0 gn0 ga0 gb0 vddd 0 latch_driver
+.include benches/bias_load.inc
 
 * CELL 0 OF THE CORE
 xcell vbn vbc gp0 gn0 ga0 gb0 d0 outp outn cala calb vdda 0 core_slice
@@ -18,7 +19,7 @@ rref vdda iref 10meg
 * LOADS
 * the other 64 driver clocks and the clock wire
 cck ck 0 0.6p
-* gate wiring up to the core, as in driver_bank
+* gate wiring up to the core, estimated
 cwgp gp0 0 1f
 cwgn gn0 0 1f
 cwga ga0 0 1f

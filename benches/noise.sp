@@ -5,8 +5,7 @@ comparator input noise with two cells of the core on the cal lines, .noise estim
 xbias iref vbn vbc vtail vdda 0 bias_gen
 iref vdda iref 31.25u
 rref vdda iref 10meg
-cgn vbn 0 3p $ the other cells' source gates, estimated
-cgc vbc 0 3p $ the other cells' cascode gates, estimated
+.include benches/bias_load.inc
 
 * CAL LINES
 * Cell a is switched onto cala and cell b onto calb, as in a pair test. ia carries no DC and only

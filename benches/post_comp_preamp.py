@@ -30,7 +30,7 @@ def main():
                         help="settling band as a fraction of the step")
     parser.add_argument("--op", default="preamp_op.txt", help="operating point in the run folder")
     parser.add_argument("--branch", default="tail_branch_op.txt",
-                        help="operating point of bias_gen's tail branch in the run folder")
+                        help="operating point of the copies of bias_gen's tail branch in the run folder")
     parser.add_argument("--ac", default="preamp_ac.txt", help="ac sweep in the run folder")
     parser.add_argument("--tran", default="preamp_tran.txt", help="trim step in the run folder")
     args = parser.parse_args()
@@ -50,11 +50,12 @@ def main():
     post.figure("tail_ua", point[TAIL_CURRENT] * 1e6)
 
     # TAIL BRANCH
-    inner = {name: f"@m.xbias.{name}.msky130_fd_pr__{kind}" for name, kind in TAIL_BRANCH.items()}
-    keys = [f"{device}[{value}]" for device in inner.values() for value in ("vds", "vdsat")]
+    # Extraction renames bias_gen's devices, so the deck reads each one on a copy held at its nets.
+    copies = {name: f"@m.{name}_copy.msky130_fd_pr__{kind}" for name, kind in TAIL_BRANCH.items()}
+    keys = [f"{copy}[{value}]" for copy in copies.values() for value in ("vds", "vdsat")]
     branch = measure.read_values(post.run_file(args.branch), keys, "tail branch operating point")
     margin, device = blocks.saturation_margin(
-        {name: (branch[f"{device}[vds]"], branch[f"{device}[vdsat]"]) for name, device in inner.items()})
+        {name: (branch[f"{copy}[vds]"], branch[f"{copy}[vdsat]"]) for name, copy in copies.items()})
     post.figure("tail_margin_mv", margin * 1e3)
     post.note(f"the smallest margin of the tail branch is that of {device}")
 

@@ -15,8 +15,7 @@ xpd npd npd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32
 xpo vtail npd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16.25 l=2 ad=4.71 as=4.71 pd=33.08 ps=33.08 $ 1.6% wider, as the preamp tail's drain sits 0.1 V to 0.4 V below xtail's
 xtail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode the preamp tail scales from
 
-* DECOUPLING
-xrf iref vbc vss sky130_fd_pr__res_high_po_0p35 l=20 $ with xcc, about 40 ns, keeps array kickback off the reference node
-xcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.1 pF, holds vbn against drain kickback through the array
-xcc vbc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.1 pF on the cascode gates
+* VBC FILTER
+* The decoupling of vbn and vbc is drawn in array_core, over its source band.
+xrf iref vbc vss sky130_fd_pr__res_high_po_0p35 l=20 $ 18 kohm, about 40 ns with 2.1 pF on vbc, keeps array kickback off the reference node
 .ends

@@ -22,6 +22,8 @@ set ywell {43.33 51.43}
 set ytap_n {43.85 50.9}
 set yswitch {49.83 48.23 46.63 45.03}  ;# rows of the outp, outn, cala and calb switches
 set ytop 51.93
+set decap_l 2.6                   ;# MIM length of the bias decoupling, same in scripts/gen_array_netlists.py
+set decap_count 6
 
 # HELPERS
 source layout/helpers.tcl
@@ -37,6 +39,15 @@ proc via12 {x y} {
 proc variant {type w l} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 proto w $w l $l nf 1 guard 0 topc 1 botc 0
+    set def [instance list celldef proto]
+    select cell proto
+    delete
+    return $def
+}
+
+proc variant_mim {w l} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 proto w $w l $l
     set def [instance list celldef proto]
     select cell proto
     delete
@@ -265,6 +276,54 @@ for {set c 0} {$c < $slices} {incr c} {
         }
     }
 }
+
+# BIAS DECOUPLING
+# Two rows of MIM capacitors over the source rows, vbn below and vbc above. The
+# top plates join on a metal4 bus along the outer edge of each row. The bottom plates go to vss
+# in the gap between the rows, which is wide enough for the via stacks to keep 1.34 um from capm.
+set decap [variant_mim 30 $decap_l]
+set decap_pitch 33.0
+set xdecap 16.43
+set ydecap_a [expr {1.44 + $decap_l / 2.0}]
+set ydecap_b [expr {$ydecap_a + $decap_l + 3.4}]
+set ygap [expr {$ydecap_a + $decap_l / 2.0 + 1.7}]
+set xbus_end 199.8
+foreach prefix {xdn xdc} y [list $ydecap_a $ydecap_b] side {-1 1} {
+    set ybus [expr {$y + $side * ($decap_l / 2.0 + 0.8)}]
+    for {set k 0} {$k < $decap_count} {incr k} {
+        set x [expr {$xdecap + $k * $decap_pitch}]
+        place $decap $prefix$k 0 $x $y
+        rect m4 [expr {$x - 15.0}] [expr {$y + $side * ($decap_l / 2.0 - 0.4)}] [expr {$x + 13.5}] $ybus
+    }
+    hline m4 $ybus [expr {$xdecap - 15.0}] $xbus_end 0.7
+}
+
+# bottom plates: each pair's contact strips joined across the gap, down to the nearest vss line
+for {set k 0} {$k < $decap_count} {incr k} {
+    set x [expr {$xdecap + $k * $decap_pitch + 15.67}]
+    vline m4 $x [expr {$ydecap_a + $decap_l / 2.0}] [expr {$ydecap_b - $decap_l / 2.0}] 0.48
+    set xgrid [expr {[column [expr {min(63, round(($x - 1.5 - $x0) / $pitch))}]] + 1.5}]
+    via3 $x $ygap
+    hline m3 $ygap [expr {min($x, $xgrid) - 0.3}] [expr {max($x, $xgrid) + 0.3}] 0.6
+    via2 $xgrid $ygap
+}
+
+# vbn: up from the bus to the strap join at the right end
+set yvbn_stack [expr {([lindex $yrail 1] + $yjoin_up) / 2.0}]
+rect m3 [expr {$xjoin - 0.3}] [expr {$yvbn_stack - 0.3}] [expr {$xjoin + 0.3}] [expr {$yvbn_stack + 0.3}]
+via2 $xjoin $yvbn_stack
+via3 $xjoin $yvbn_stack
+vline m4 $xjoin [expr {$ydecap_a - $decap_l / 2.0 - 1.1}] [expr {$yvbn_stack + 0.23}] 0.6
+
+# vbc: the cascode strap runs on to a stack past the last column
+set xvbc_stack 199.5
+set yvbc_stack [expr {[lindex $strap 0] + 0.115}]
+rect m1 [expr {[column 64] + $sd_cascode + 0.2}] [lindex $strap 0] [expr {$xvbc_stack + 0.16}] [lindex $strap 1]
+rect m3 [expr {$xvbc_stack - 0.3}] [expr {$yvbc_stack - 0.3}] [expr {$xvbc_stack + 0.3}] [expr {$yvbc_stack + 0.3}]
+via1 $xvbc_stack $yvbc_stack
+via2 $xvbc_stack $yvbc_stack
+via3 $xvbc_stack $yvbc_stack
+vline m4 $xvbc_stack [expr {$yvbc_stack - 0.23}] [expr {$ydecap_b + $decap_l / 2.0 + 1.1}] 0.6
 
 # OUTPUT
 select top cell

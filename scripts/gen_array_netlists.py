@@ -16,6 +16,10 @@ LSB1_CASCODE = (1.0, 0.5)
 LSB2_CASCODE = (2.0, 0.5)
 SWITCH = (1.0, 0.15)         # triode drop about 0.1 V at 31.25 uA with the gate at 0 V
 DUMMY = SOURCE_HALF
+DECAP = (30.0, 2.6)          # MIM w, l; six a line over the source band, 1.0 pF on each of vbn and vbc
+DECAP_COUNT = 6
+SOURCE_GATES = "1.6p"        # 130 source halves, gate area and overlap
+CASCODE_GATES = "0.9p"       # 65 cascodes
 
 # DUMMY RING
 # One row of dummies above and below the two source rows, one column at each end, and the one
@@ -102,6 +106,11 @@ def array_core():
     lines += ["", "* DUMMY RING"]
     for k in range(DUMMIES):
         lines.append(nfet(f"xdum{k}", "vss", "vss", "vss", DUMMY, "edge dummy, off" if k == 0 else ""))
+
+    lines += ["", "* BIAS DECOUPLING", "* Sized from the residual against decoupling in doc/residual.md."]
+    for prefix, net in (("xdn", "vbn"), ("xdc", "vbc")):
+        for k in range(DECAP_COUNT):
+            lines.append(f"{prefix}{k} {net} vss sky130_fd_pr__cap_mim_m3_1 w={DECAP[0]:g} l={DECAP[1]:g}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -120,17 +129,27 @@ def core_slice():
     return "\n".join(lines) + "\n"
 
 
+def latch_driver_devices():
+    """Ports and device lines of cells/latch_driver.spice, without their notes."""
+    lines = (ROOT / "cells/latch_driver.spice").read_text().splitlines()
+    ports = next(line.split()[2:] for line in lines if line.startswith(".subckt latch_driver "))
+    devices = [line.split("$")[0].split() for line in lines if line[:1].lower() == "x"]
+    return ports, devices
+
+
 def driver_bank():
-    lines = [HEADER + f".subckt driver_bank {driver_bank_ports()}", "", "* DRIVERS"]
-    lines.append("* The binary drivers have no selects, and their cal gate outputs go nowhere.")
+    ports, devices = latch_driver_devices()
+    lines = [HEADER + f".subckt driver_bank {driver_bank_ports()}", "",
+             "* DRIVERS",
+             "* latch_driver expanded 65 times. The binary drivers have their selects tied to vss and",
+             "* their cal gate outputs left open."]
     for k in range(SLICES):
         sa, sb, ga, gb = ((f"sa{k}", f"sb{k}", f"ga{k}", f"gb{k}") if k < UNARY
-                          else ("vss", "vss", f"ga{k}_open", f"gb{k}_open"))
-        lines.append(f"xdrv{k} on{k} ck {sa} {sb} gp{k} gn{k} {ga} {gb} vddd vss latch_driver")
-
-    lines += ["", "* ESTIMATED WIRING", "* gate nets up to the edge of array_core, and the clock net"]
-    lines.append(f"cwck ck vss {CLOCK_WIRE}")
-    lines += gate_wiring(range(SLICES), range(UNARY))
+                          else ("vss", "vss", f"drv{k}_ga", f"drv{k}_gb"))
+        outer = dict(zip(ports, [f"on{k}", "ck", sa, sb, f"gp{k}", f"gn{k}", ga, gb, "vddd", "vss"]))
+        for name, *fields in devices:
+            nets = [outer.get(net, f"drv{k}_{net}") for net in fields[:4]]
+            lines.append(" ".join([f"xdrv{k}_{name}", *nets, *fields[4:]]))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -218,12 +237,23 @@ def rank_path():
     return "\n".join(lines) + "\n"
 
 
+def bias_load():
+    lines = [HEADER + "* ARRAY LOAD ON VBN AND VBC",
+             "* For benches that hold bias_gen without array_core: the gates of the 65 cells, estimated, and",
+             "* the MIM decoupling that array_core holds."]
+    lines += [f"cgn vbn 0 {SOURCE_GATES}", f"cgc vbc 0 {CASCODE_GATES}"]
+    for prefix, net in (("xcdn", "vbn"), ("xcdc", "vbc")):
+        lines.append(f"{prefix} {net} 0 sky130_fd_pr__cap_mim_m3_1 w={DECAP[0]:g} l={DECAP[1]:g} m={DECAP_COUNT}")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     (ROOT / "cells/array_core.spice").write_text(array_core())
     (ROOT / "cells/core_slice.spice").write_text(core_slice())
     (ROOT / "cells/driver_bank.spice").write_text(driver_bank())
     (ROOT / "cells/dac_top.spice").write_text(dac_top())
     (ROOT / "benches/rank_path.spice").write_text(rank_path())
+    (ROOT / "benches/bias_load.inc").write_text(bias_load())
 
 
 if __name__ == "__main__":

@@ -53,15 +53,56 @@ def render(gds, output, width):
     return box
 
 
+def place(spec):
+    """CELL=X,Y: build/gds/CELL.gds with its origin at (X, Y) um."""
+    try:
+        name, origin = spec.split("=")
+        x, y = (float(value) for value in origin.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{spec}: expected CELL=X,Y")
+    return name, x, y
+
+
+def assemble(placements, gds_root, output):
+    """One GDS that holds every placed block as an instance, for the picture only."""
+    combined = db.Layout()
+    combined.dbu = 0.001
+    top = combined.create_cell("drawn_blocks")
+    for name, x, y in placements:
+        path = gds_root / f"{name}.gds"
+        if not path.is_file():
+            raise SystemExit(f"{path}: no such GDS")
+        block = db.Layout()
+        block.read(str(path))
+        if len(block.top_cells()) != 1:
+            raise SystemExit(f"{path}: expected one top cell")
+        cell = combined.create_cell(name)
+        cell.copy_tree(block.top_cells()[0])
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    combined.write(str(output))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", type=Path, required=True)
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--gds", type=Path)
+    source.add_argument("--place", type=place, action="append",
+                        help="CELL=X,Y, repeated: build/gds/CELL.gds placed at (X, Y) um")
+    parser.add_argument("--gds-root", type=Path, default=Path("build/gds"))
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--width", type=int, default=1600)
     args = parser.parse_args(argv)
-    if not args.gds.is_file():
-        raise SystemExit(f"{args.gds}: no such GDS")
-    box = render(args.gds, args.output, args.width)
+    gds = args.gds
+    if args.place:
+        gds = args.gds_root / f"{args.output.stem}_picture.gds"
+        assemble(args.place, args.gds_root, gds)
+    if not gds.is_file():
+        raise SystemExit(f"{gds}: no such GDS")
+    try:
+        box = render(gds, args.output, args.width)
+    finally:
+        if args.place:
+            gds.unlink()
     size = args.output.stat().st_size
     print(f"{args.output}: {box.width():.2f} x {box.height():.2f} um, {size / 1000:.0f} kB")
     if size > 200_000:

@@ -30,9 +30,40 @@ def test_array_counts():
         assert core.count(f"\n{prefix}") == 65
     assert "xs63a" in core and "xs63b" in core and "xs64 " in core
     assert "xwa63 d63 vdda cala vdda" in core and "xwb64 d64 vdda calb vdda" in core
-    bank = generator.driver_bank()
-    assert bank.count("latch_driver\n") == 65
-    assert "xdrv63 on63 ck vss vss" in bank and "xdrv64 on64 ck vss vss" in bank
+
+
+# DRIVER BANK
+def test_driver_bank_is_flat_with_latch_driver_sizes():
+    driver = subckt((ROOT / "cells/latch_driver.spice").read_text(), "latch_driver")
+    bank = subckt(generator.driver_bank(), "driver_bank")
+    devices = elements(driver, "x")
+    flat = elements(bank, "x")
+    assert len(devices) == 36 and len(flat) == 65 * 36
+    assert not [line for line in bank[1:] if line and not line.startswith(("x", "*"))]
+    for k in range(65):
+        for name, fields in devices.items():
+            sizes = fields[4:fields.index("$")] if "$" in fields else fields[4:]
+            assert flat[f"xdrv{k}_{name}"][4:] == sizes
+
+
+def test_driver_bank_nets():
+    flat = elements(subckt(generator.driver_bank(), "driver_bank"), "x")
+    assert flat["xdrv5_xtmn"][:4] == ["on5", "ck", "drv5_m", "vss"]
+    assert flat["xdrv5_xckp"][:4] == ["drv5_ckb", "ck", "vddd", "vddd"]
+    assert flat["xdrv5_xgp3"][:4] == ["gp5", "drv5_on_s", "drv5_xp", "vss"]
+    assert flat["xdrv62_xs1p"][1] == "sa62" and flat["xdrv62_xbn"][:2] == ["gb62", "sb62"]
+    for k in (63, 64):
+        assert flat[f"xdrv{k}_xs1p"][1] == "vss" and flat[f"xdrv{k}_xs2n"][1] == "vss"
+        assert flat[f"xdrv{k}_xap"][:2] == [f"drv{k}_ga", "vss"]
+        assert flat[f"xdrv{k}_xbn"][:2] == [f"drv{k}_gb", "vss"]
+
+
+def test_driver_bank_ports_unchanged():
+    ports = generator.driver_bank().splitlines()[1].split()[2:]
+    expected = (["ck"] + [f"on{k}" for k in range(65)] + [f"sa{k}" for k in range(63)]
+                + [f"sb{k}" for k in range(63)] + [f"gp{k}" for k in range(65)] + [f"gn{k}" for k in range(65)]
+                + [f"ga{k}" for k in range(63)] + [f"gb{k}" for k in range(63)] + ["vddd", "vss"])
+    assert ports == expected
 
 
 def test_ports():
@@ -94,9 +125,11 @@ def test_rank_path_holds_code_zero_levels():
 def test_rank_path_keeps_dac_top_wiring():
     path = subckt(generator.rank_path(), "rank_path")
     top = subckt(generator.dac_top(), "dac_top")
-    bank = subckt(generator.driver_bank(), "driver_bank")
-    kept = {name: nets for name, nets in elements(top + bank, "cw").items()
-            if not name.startswith(("cwgp", "cwgn", "cwga", "cwgb")) or name[4:] in ("5", "9")}
+    kept = elements(top, "cw")
+    kept["cwck"] = ["ck", "vss", generator.CLOCK_WIRE]
+    for k in generator.RANK_PAIR:
+        for gate in ("gp", "gn", "ga", "gb"):
+            kept[f"cw{gate}{k}"] = [f"{gate}{k}", "vss", generator.GATE_WIRE]
     assert elements(path, "cw") == kept
     for name in ("xbias", "xcore", "xcomp", "xclock"):
         assert elements(path, name) == elements(top, name)

@@ -141,8 +141,8 @@ TAIL_BRANCH = {                         # name: (model, vds, vdsat); xmirc has t
 def tail_branch_point(branch=TAIL_BRANCH):
     values = {}
     for name, (model, vds, vdsat) in branch.items():
-        values[f"@m.xbias.{name}.msky130_fd_pr__{model}[vds]"] = vds
-        values[f"@m.xbias.{name}.msky130_fd_pr__{model}[vdsat]"] = vdsat
+        values[f"@m.{name}_copy.msky130_fd_pr__{model}[vds]"] = vds
+        values[f"@m.{name}_copy.msky130_fd_pr__{model}[vdsat]"] = vdsat
     return values
 
 
@@ -298,6 +298,16 @@ def test_post_comp_preamp_tail_margin(tmp_path, mirror_vds, worst, margin):
     assert f"that of {worst}" in result.stdout
 
 
+@pytest.mark.parametrize("device", sorted(TAIL_BRANCH))
+def test_post_comp_preamp_reads_every_copy(tmp_path, device):
+    model, _, vdsat = TAIL_BRANCH[device]
+    preamp_run(tmp_path, branch={**TAIL_BRANCH, device: (model, vdsat + 0.010, vdsat)})
+    result, figures = records.run_post("post_comp_preamp.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["tail_margin_mv"] == pytest.approx(10.0)
+    assert f"that of {device}\n" in result.stdout
+
+
 def test_post_comp_preamp_tail_branch_missing(tmp_path):
     preamp_run(tmp_path)
     (tmp_path / "tail_branch_op.txt").unlink()
@@ -310,11 +320,99 @@ def test_post_comp_preamp_tail_branch_missing(tmp_path):
 def test_post_comp_preamp_tail_branch_garbled(tmp_path):
     preamp_run(tmp_path)
     path = tmp_path / "tail_branch_op.txt"
-    path.write_text(path.read_text().replace("xpd.msky130_fd_pr__pfet_01v8_lvt[vdsat] =", "xpd vdsat"))
+    path.write_text(path.read_text().replace("xpd_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat] =", "xpd vdsat"))
     result, figures = records.run_post("post_comp_preamp.py", tmp_path)
     assert result.returncode == 1
     assert "not a 'name = number' line" in result.stderr
     assert "tail_margin_mv" not in figures
+
+
+def test_post_comp_preamp_tail_branch_value_missing(tmp_path):
+    preamp_run(tmp_path)
+    path = tmp_path / "tail_branch_op.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if not line.startswith("@m.xtail_copy") or "[vds]" in line))
+    result, figures = records.run_post("post_comp_preamp.py", tmp_path)
+    assert result.returncode == 1
+    assert "missing @m.xtail_copy.msky130_fd_pr__nfet_01v8[vdsat]" in result.stderr
+    assert "tail_margin_mv" not in figures
+
+
+def test_post_comp_preamp_tail_branch_device_names_refused(tmp_path):
+    preamp_run(tmp_path)
+    path = tmp_path / "tail_branch_op.txt"
+    path.write_text(path.read_text().replace("_copy.", ".").replace("@m.", "@m.xbias."))
+    result, figures = records.run_post("post_comp_preamp.py", tmp_path)
+    assert result.returncode == 1
+    assert "missing @m.xmir_a_copy" in result.stderr and "tail_margin_mv" not in figures
+
+
+@pytest.mark.parametrize("device, vds, vdsat, margin", [
+    ("xmirc", 0.157, 0.270, -113.0),          # Vds and Vdsat swapped
+    ("xmirc", 0.135, 0.0785, 56.5),           # both halved
+    ("xpo", -0.851, 0.324, None),             # opposite signs
+])
+def test_post_comp_preamp_tail_margin_scale_and_order(tmp_path, device, vds, vdsat, margin):
+    branch = {**TAIL_BRANCH, device: (TAIL_BRANCH[device][0], vds, vdsat)}
+    preamp_run(tmp_path, branch=branch)
+    result, figures = records.run_post("post_comp_preamp.py", tmp_path)
+    if margin is None:
+        assert result.returncode == 1
+        assert "conducts backwards" in result.stderr and "tail_margin_mv" not in figures
+    else:
+        assert result.returncode == 0, result.stderr
+        assert figures["tail_margin_mv"] == pytest.approx(margin)
+
+
+# PREAMP DECK
+def spice_cards(path):
+    """Element and dot lines of a SPICE file as lists of lower-case words, remarks dropped."""
+    cards = []
+    for line in path.read_text().lower().splitlines():
+        words = line.split("$")[0].split()
+        if words and not words[0].startswith("*"):
+            cards.append(words)
+    return cards
+
+
+def test_comp_preamp_copies_follow_bias_gen():
+    cell = spice_cards(records.ROOT / "cells/bias_gen.spice")
+    deck = spice_cards(records.ROOT / "benches/comp_preamp.sp")
+    ports = next(card for card in cell if card[0] == ".subckt")[2:]
+    devices = {card[0]: card[1:] for card in cell if card[0] in TAIL_BRANCH}
+    hookup = next(card for card in deck if card[0] == "xbias")
+    assert hookup[-1] == "bias_gen"
+    port_of = dict(zip(hookup[1:-1], ports))
+    followers = {card[1]: card[2:] for card in deck if card[0].startswith("e")}
+
+    def net_in_bias_gen(net):
+        if net == "0":
+            return port_of[net]
+        assert net in followers, f"{net} is not held by a voltage follower"
+        negative, control, control_negative, gain = followers[net]
+        assert (negative, control_negative, float(gain)) == ("0", "0", 1.0)
+        return control.removeprefix("xbias.") if control.startswith("xbias.") else port_of[control]
+
+    assert sorted(devices) == sorted(TAIL_BRANCH)
+    for name, (model, _, _) in TAIL_BRANCH.items():
+        copy = next(card for card in deck if card[0] == f"{name}_copy")
+        assert [net_in_bias_gen(net) for net in copy[1:5]] == devices[name][:4], name
+        assert copy[5] == devices[name][4] == f"sky130_fd_pr__{model}", name
+        assert sorted(copy[6:]) == sorted(devices[name][5:]), name
+
+
+def test_comp_preamp_prints_every_copy():
+    deck = spice_cards(records.ROOT / "benches/comp_preamp.sp")
+    printed = next(card for card in deck if card[0] == "print" and card[-1] == "tail_branch_op.txt")
+    assert printed[-2] == ">"
+    assert sorted(printed[1:-2]) == sorted(key.lower() for key in tail_branch_point())
+
+
+def test_bias_gen_tail_branch_is_the_listed_devices():
+    lines = (records.ROOT / "cells/bias_gen.spice").read_text().splitlines()
+    start = lines.index("* TAIL BIAS BRANCH") + 1
+    end = next(k for k in range(start, len(lines)) if not lines[k].strip())
+    assert sorted(line.split()[0] for line in lines[start:end]) == sorted(TAIL_BRANCH)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])

@@ -24,8 +24,11 @@ def run_search(tmp_path, offset_mv=0.0, stuck=False):
     search = ".include benches/deadzone_search.inc\n"
     assert search in text, "benches/deadzone.sp no longer includes the shared search"
     title, body = text.split("\n", 1)
+    # the stand-in bias needs no array load, and the load's MIM devices need the kit
+    load = ".include benches/bias_load.inc\n"
+    assert load in body
     body = (f".include {STUB}\n.param vdd=1.8\n.param stub_offset={offset_mv * 1e-3} stub_stuck={int(stuck)}\n"
-            + body.replace(search, f".include {ROOT / 'benches' / 'deadzone_search.inc'}\n"))
+            + body.replace(search, f".include {ROOT / 'benches' / 'deadzone_search.inc'}\n").replace(load, ""))
     (tmp_path / "run.sp").write_text(f"{title}\n{body}")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,

@@ -58,6 +58,24 @@ Failures met while drawing array_core, with their cause and fix. Figures are fro
 - **Magic log of 2 MB.** Every `box` call printed the box, which made the build log too large to read. The script uses `box values`.
 - **Driver bench on the whole core.** With array_core in place of the single switch quad, the driver bench held about 600 devices and took 3 min 50 s at tt against 8 s. It now holds core_slice, one cell of the core written by the same generator from the same sizes, and takes 11 s with the same crossing (0.354 V) and drain (1.553 V).
 
+## clock_buffer layout
+
+Failures met while drawing clock_buffer, with their cause and fix. Figures are from `signoff run` or `signoff sim` of signoff/clock_buffer.toml on the extraction named, and from plain ngspice runs of signoff's ss_cold deck where the text says so.
+
+- **Runt ck pulses on the first extraction.** The first layout kept every device at one finger except xb3, put the latch left of xb3 and the gate right of it, and ran every latch node on channel tracks. DRC and LVS passed, but on the clock_gate bench ck reached 0.73 V at tt in the period where clk_en falls 0.3 ns before the rising edge, and at ss_cold that period held a whole pulse. lat carried 5.9 fF of wiring, enl 7.2 fF and la 3.1 fF, so the latch was too slow for the schematic's 0.1 ns to 0.15 ns of setup margin. Folding the large stages, keeping enl's loads next to xe1 and joining the series pairs with a metal1 bar cut this to 2.6 fF, 4.0 fF and 0.46 fF. tt then passed, and ss_cold still showed a 0.55 V runt.
+- **Coupling between lat and enl.** Removing single capacitors from the extraction in plain ngspice runs of the ss_cold deck gave a ck peak of 0.002 V without the 0.71 fF from lat to enl, 0.45 V without clk's coupling to the latch and 0.24 V without enl's capacitance to the rails. lat and enl are the input and output of xe1, whose gain multiplies their coupling. xe1 now sits between the two latch pairs, so the tracks of lat and enl never run side by side, and the clk inverter sits beside the gate. The coupling is 0.28 fF and all three corners pass.
+- **Poly spacing in a shared diffusion.** Two generator cells one strip pitch apart share a diffusion strip, but a gate contact then lies 0.2 um from the neighbour's poly, under poly.2's 0.21 um. The series pairs use separate diffusions with a metal1 bar.
+- **Via cut off the grid.** A drain strap of xb2p at 7.4875 um put its via2 off Magic's 5 nm grid, Magic wrote no cut, and LVS found the drain open. Straps now sit on a 10 nm grid.
+- **N-well notches.** The generator's n-well reaches 0.5 um below a pfet with its gate contact below, past the drawn well, and left notches between devices (nwell.2a). The drawn well now starts 0.6 um below the row.
+
+## bias_gen layout
+
+Failures met while drawing bias_gen, from `signoff run signoff/bias_gen.toml`.
+
+- **Latch-up spacing in the pmos row.** Magic's full rules reported LU.3 (p diffusion more than 15 um from an n-tap) at the top of the 16 um pmos devices, since the row's ntaps were 0.8 um tall at its bottom. The ntaps now run the full height of the row.
+- **A label that hung on the faulted stub.** The iref label first sat on the iref track next to xrf's stub. The planted fault removes that stub, which then cut the label off as well, so the fault opened iref and not only the filter. The label now sits between xcas and xrc.
+- **Device probes lost in extraction.** comp_preamp read the tail branch's margin from `@m.xbias.xmirc...` probes, and extraction renames bias_gen's devices, so the row could not run on the extracted block. The bench now reads copies of the six branch devices, each driven at its terminals by unity-gain sources from bias_gen's nets (doc/layout.md, bias_gen).
+
 ## Model
 
 Failures met while bringing the model of verso/model.py up against the transistors, with their cause and fix. Figures are from the model bench (benches/model_bench.py) at tt on the nominal circuit, and from scratch runs of its block decks with the same header, where the text says so.

@@ -136,3 +136,62 @@ Every coupling between a net of the mirrored part and another net equals that of
 `signoff run signoff/comparator.toml -j 2` on this version ended SIGNOFF PASS. DRC took 4 s (KLayout deck and Magic's full rules, no violation), LVS 1 s (40 devices and 7 ports match, the parallel fingers and series halves merged and the shorted dummies dropped) and extraction 1 s.
 
 The planted layout fault, tests/faults/comparator_drain_open.patch, leaves the drain of one xpm2 finger without its metal1 stub. The same run plants it in a copy, rebuilds with `make layout` and catches it by LVS (19 nfets in the layout against 18). It also plants tests/faults/preamp_load_short.patch, which draws the outer half of xpr2 50 um long and writes xpr2 as 130 um in the schematic, so LVS passes, and comparator_offset catches it at every corner (7.95 mV to 13.14 mV, inside the search's 16 mV range). The two faults took 15 s together. A load of 120 um pushed the offset at ff_hot past the search range, where the run fails with an error, which is no catch.
+
+# clock_buffer layout
+
+clock_buffer is drawn by layout/clock_buffer.tcl from the kit's device generators and signed off alone by signoff/clock_buffer.toml. The block is 23.2 um by 10.3 um (239 um2) and sits above driver_bank at the bank's middle. ck leaves its bottom edge on metal3 on the block's vertical axis, where the bank's ck line is fed.
+
+## Floorplan
+
+The block is a pair of rows in the manner of a standard cell. From the bottom up it holds the vss rail (ptap strip under metal1), a channel of three metal2 tracks, the nfet row, one track between the rows, the pfet row in one n-well, a channel of two tracks and the vddd rail (ntap strip). Each column holds one nfet and the pfet above it, from the left xc2, xl1, xl2, xe1, xk2, xk1, xg2, xg1, xc1, xb1, xb2 and xb3. Sources drop to their rail on metal1, every other terminal reaches its net's track on a metal1 stub, and nets that reach more than one channel join on metal3 spines.
+
+- The last two stages are folded so that no finger is wider than 1.68 um (xb3p 10 fingers of 1.6 um, xb3n 8 of 1 um, xb2p 4 of 1.25 um, xb2n 2 of 1.25 um). LVS merges the fingers, so the schematic keeps its single devices.
+- The latch's series pairs (xl1 with xl2, xk2 with xk1) sit in separate diffusions 1.0 um apart, and a metal1 bar joins their middle strips, so la, lb, ka and kb have no track at all. A shared diffusion at one strip pitch would put a gate contact 0.2 um from the neighbour's poly, under the 0.21 um of poly.2.
+- xe1 sits between the two latch pairs, so lat and enl never run side by side, and the clk inverter xc1 sits beside the gate, away from the latch.
+
+| Port | Layer | Place |
+|---|---|---|
+| ck | metal3 | bottom edge, on the axis |
+| clk | metal3 | top edge, between xg1 and xc1 |
+| clk_en | metal3 | top edge, over the xl1 pair |
+| vddd | metal1 | top rail |
+| vss | metal1 | bottom rail |
+
+The block has no matched devices. What it needs is little wiring on the latch path: the extraction gives lat 1.77 fF, enl 3.85 fF, la 0.46 fF, lb, ka and kb under 0.3 fF, and 0.28 fF between lat and enl, out of 55.9 fF in the block.
+
+## Sign-off
+
+`signoff run signoff/clock_buffer.toml` runs DRC (KLayout and Magic), LVS, C extraction and the clock_gate bench on the extracted block at the three corners. The bench loads ck with one latch driver and 0.6 pF for the other 64 drivers and the wire. Two planted faults are caught: the gate's enable input cut from the latch output in the layout (LVS), and the latch's clock phases exchanged in the schematic and the layout alike (clock_gate_pulse). The figures are in the README.
+
+With the extraction the ck delay from the rising clk edge grows from 0.370 ns to 0.450 ns at tt (0.478 ns to 0.593 ns at ss_cold). The latch also samples clk_en earlier: in plain ngspice runs of signoff's ss_cold deck of the extracted block, moving only the start of the clk_en fall, the gated period stayed clean with the ramp starting 0.30 ns before the clk midpoint (the bench's case), showed a 0.36 V glitch at 0.28 ns and a 0.52 V runt, a fault, at 0.265 ns. The schematic samples 0.15 ns to 0.2 ns before the midpoint. The controller holds clk_en still from 0.3 ns before the rising edge, so about 0.03 ns of setup margin is left at ss_cold on the extracted block.
+
+# bias_gen layout
+
+bias_gen is drawn by layout/bias_gen.tcl from the kit's device generators and signed off alone by signoff/bias_gen.toml. The block is 16.0 um by 34.2 um (547 um2). The decoupling of vbn and vbc is not part of it: array_core holds it over its source band, and bias_gen keeps what must sit beside the reference, the vbc filter resistor xrf among it.
+
+## Floorplan
+
+From the bottom up the block holds a channel of metal2 tracks (vss, nsrc, nmir and the single drains of xtail, xcas and xmirc), the nmos row, a channel for vbn, vbc, iref, vtail, npd and vdda, the lvt pmos row (xpd and xpo, one finger each) in one n-well with a full-height ntap strip at each end, and a channel for the mirror gates. The nmos row reads, from the left, ptap, xtail, xsrc_a, xcas, xsrc_b, xmir_a, xmirc, xmir_b, ptap. xrc and xrf (res_high_po, 0.35 um wide) stand upright right of the pmos row on the substrate, with a ptap strip along the right edge. Nets that reach more than one channel join on metal3 spines, and no spine runs over a resistor body.
+
+| Port | Layer | Place |
+|---|---|---|
+| iref | metal2 | iref track, between xcas and xrc |
+| vbn | metal3 | spine right of xrc |
+| vbc | metal3 | spine right of xrf |
+| vtail | metal2 | vtail track |
+| vdda | metal2 | vdda track |
+| vss | metal2 | vss track |
+
+## Matching
+
+- xcas, xsrc_a and xsrc_b have the sizes and the orientation of array_core's cascode and source halves (nfet 4/0.5 and 2/0.7, the generator's default orientation), so the reference stack copies the unit.
+- The two halves of each branch sit either side of its cascode (xsrc_a and xsrc_b around xcas, xmir_a and xmir_b around xmirc), which keeps the shared drain track short. The row has no dummies.
+- xpd and xpo lie side by side in one well with their sources adjacent.
+
+## Sign-off
+
+`signoff run signoff/bias_gen.toml` runs DRC, LVS (11 devices, 6 ports), C extraction (54.0 fF of wiring) and two benches on the extracted block at the three corners. bias applies a 10% iref step with the array's load on vbn and vbc (benches/bias_load.inc, which scripts/gen_array_netlists.py writes from array_core's decoupling and an estimate of the gates). bias_tail drives a copy of the preamp tail from vtail, its drain on a copy of the preamp pair and loads with both gates on one unit's cal load, so the drain follows the pair at every corner (0.58 V at ss_cold to 0.88 V at ff_hot). The planted fault leaves the iref end of xrf open and is caught by LVS.
+
+In the whole-circuit configuration, extraction renames bias_gen's devices. The tail-branch margin of comp_preamp is therefore read from copies of the six branch devices in the bench, each driven at its four terminals by unity-gain sources from bias_gen's nets, so it reads the same on the schematic and on the extraction (on the schematic at tt the copies and direct probes agreed to all printed digits).
+
+The vbc filter's noise, from a .noise run of the extracted block at tt with 2.1 pF of MIM and 0.9 pF of gate load on vbc (1 Hz to 1 GHz, not a row), is 28.5 uV rms of the 80.6 uV rms total at vbc, 18.6 nV/rtHz, all thermal. The 1/f noise of the source halves dominates the total.
