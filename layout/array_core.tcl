@@ -35,29 +35,7 @@ proc via12 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# one generator call a size; every instance is then placed by its origin
-proc variant {type w l} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 proto w $w l $l nf 1 guard 0 topc 1 botc 0
-    set def [instance list celldef proto]
-    select cell proto
-    delete
-    return $def
-}
-
-proc variant_mim {w l} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 proto w $w l $l
-    set def [instance list celldef proto]
-    select cell proto
-    delete
-    return $def
-}
-
-proc place {def name orient x y} {
-    getcell $def $orient child 0 0 parent [um $x] [um $y]
-    identify $name
-}
+proc mos {type w l} {variant ${type}_01v8 w $w l $l nf 1 guard 0 topc 1 botc 0}
 
 proc column {c} {expr {$::x0 + $c * $::pitch}}
 
@@ -66,12 +44,12 @@ proc column {c} {expr {$::x0 + $c * $::pitch}}
 proc contact_offset {l} {expr {$l / 2.0 + 0.145}}
 
 # DEVICES
-set half [variant nfet 2 0.7]
-set lsb1 [variant nfet 2.17 0.7]
-set cascode_unit [variant nfet 4 0.5]
-set cascode_lsb1 [variant nfet 1 0.5]
-set cascode_lsb2 [variant nfet 2 0.5]
-set switch [variant pfet 1 0.15]
+set half [mos nfet 2 0.7]
+set lsb1 [mos nfet 2.17 0.7]
+set cascode_unit [mos nfet 4 0.5]
+set cascode_lsb1 [mos nfet 1 0.5]
+set cascode_lsb2 [mos nfet 2 0.5]
+set switch [mos pfet 1 0.15]
 set sd_source [contact_offset 0.7]
 set sd_cascode [contact_offset 0.5]
 
@@ -92,9 +70,9 @@ for {set c 0} {$c < $slices} {incr c} {
 set dummy 0
 for {set c -1} {$c <= $slices} {incr c} {
     set x [column $c]
-    place $half xdum$dummy 0 [expr {$x + $offset}] [expr {$ydummy_up + 0.155}]
+    place $half xdum$dummy [expr {$x + $offset}] [expr {$ydummy_up + 0.155}]
     incr dummy
-    place $half xdum$dummy 180 [expr {$x - $offset}] [expr {$ydummy_low - 0.155}]
+    place $half xdum$dummy [expr {$x - $offset}] [expr {$ydummy_low - 0.155}] 180
     incr dummy
     # gate, drain and source of each dummy joined to the outer rail
     rect m1 [expr {$x + $offset - 0.61}] [expr {$ydummy_up + 0.8}] [expr {$x + $offset + 0.61}] [lindex $yrail 2]
@@ -117,7 +95,7 @@ for {set c -1} {$c <= $slices} {incr c} {
 
     # upper half, drain on the right
     lassign $top name def drain source
-    place $def $name 0 $xu [expr {$yup + 0.155}]
+    place $def $name $xu [expr {$yup + 0.155}]
     if {$source eq "vss"} {
         rect m1 [expr {$xu - $sd_source - 0.115}] [lindex $yrail 1] [expr {$xu - $sd_source + 0.115}] [expr {$yup - 0.9}]
     }
@@ -127,7 +105,7 @@ for {set c -1} {$c <= $slices} {incr c} {
 
     # lower half, drain on the left
     lassign $bottom name def drain source
-    place $def $name 180 $xl [expr {$ylow - 0.155}]
+    place $def $name $xl [expr {$ylow - 0.155}] 180
     rect m1 [expr {$xl + $sd_source - 0.115}] [expr {$ylow + 0.9}] [expr {$xl + $sd_source + 0.115}] [lindex $yrail 1]
     if {$drain eq "vss"} {
         rect m1 [expr {$xl - 0.61}] [expr {$ylow - 1.39}] [expr {$xl + 0.61}] [expr {$ylow - 0.8}]
@@ -169,7 +147,7 @@ for {set c 0} {$c < $slices} {incr c} {
     set x [column $c]
     set def [lindex [list $cascode_unit $cascode_lsb1 $cascode_lsb2] [expr {$c < $units ? 0 : $c - 62}]]
     set w [lindex {4 1 2} [expr {$c < $units ? 0 : $c - 62}]]
-    place $def xc$c 0 [expr {$x + $offset + $sd_source - $sd_cascode}] [expr {$ycascode - $w / 2.0 + 0.155}]
+    place $def xc$c [expr {$x + $offset + $sd_source - $sd_cascode}] [expr {$ycascode - $w / 2.0 + 0.155}]
 }
 set strap [list [expr {$ycascode + 0.16}] [expr {$ycascode + 0.39}]]
 rect m1 [expr {[column 0] + $sd_cascode - 0.23}] [lindex $strap 0] [expr {[column 64] + $sd_cascode + 0.23}] [lindex $strap 1]
@@ -260,8 +238,8 @@ for {set c 0} {$c < $slices} {incr c} {
         set dir [lindex $side $r]
         # on its side the pfet's diffusion centre lies 0.18 um from its origin, the gate contact 0.82 um
         set gate [lindex $gates $r]
-        place $switch x[string map {gp wp gn wn ga wa gb wb} $gate]$c [expr {$dir > 0 ? 90 : 270}] \
-            [expr {$s + 0.18 * $dir}] $y
+        place $switch x[string map {gp wp gn wn ga wa gb wb} $gate]$c [expr {$s + 0.18 * $dir}] $y \
+            [expr {$dir > 0 ? 90 : 270}]
         via1 $x [expr {$y + 0.22}]
         via12 [expr {$x + [lindex $source_x $r]}] [expr {$y - 0.22}]
         set xg [expr {$s + 0.82 * $dir}]
@@ -281,7 +259,7 @@ for {set c 0} {$c < $slices} {incr c} {
 # Two rows of MIM capacitors over the source rows, vbn below and vbc above. The
 # top plates join on a metal4 bus along the outer edge of each row. The bottom plates go to vss
 # in the gap between the rows, which is wide enough for the via stacks to keep 1.34 um from capm.
-set decap [variant_mim 30 $decap_l]
+set decap [variant cap_mim_m3_1 w 30 l $decap_l]
 set decap_pitch 33.0
 set xdecap 16.43
 set ydecap_a [expr {1.44 + $decap_l / 2.0}]
@@ -292,7 +270,7 @@ foreach prefix {xdn xdc} y [list $ydecap_a $ydecap_b] side {-1 1} {
     set ybus [expr {$y + $side * ($decap_l / 2.0 + 0.8)}]
     for {set k 0} {$k < $decap_count} {incr k} {
         set x [expr {$xdecap + $k * $decap_pitch}]
-        place $decap $prefix$k 0 $x $y
+        place $decap $prefix$k $x $y
         rect m4 [expr {$x - 15.0}] [expr {$y + $side * ($decap_l / 2.0 - 0.4)}] [expr {$x + 13.5}] $ybus
     }
     hline m4 $ybus [expr {$xdecap - 15.0}] $xbus_end 0.7

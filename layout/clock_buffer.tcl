@@ -6,20 +6,6 @@ cellname rename (UNNAMED) clock_buffer
 # HELPERS
 source layout/helpers.tcl
 
-proc variant {type args} {
-    box values 0 0 0 0
-    eval [list magic::gencell sky130::sky130_fd_pr__$type proto] $args
-    set def [instance list celldef proto]
-    select cell proto
-    delete
-    return $def
-}
-
-proc place {def name x y} {
-    getcell $def 0 child 0 0 parent [um $x] [um $y]
-    identify $name
-}
-
 # COLUMNS
 # Each column holds an nfet and the pfet above it: name, finger width, fingers, left strip, gate
 # and right strip, and "out" where the gate contact faces away from the channel between the rows.

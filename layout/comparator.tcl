@@ -6,21 +6,6 @@ cellname rename (UNNAMED) comparator
 # HELPERS
 source layout/helpers.tcl
 
-# one generator call a size; every instance is then placed by its origin
-proc variant {type args} {
-    box values 0 0 0 0
-    eval [list magic::gencell sky130::sky130_fd_pr__$type proto] $args
-    set def [instance list celldef proto]
-    select cell proto
-    delete
-    return $def
-}
-
-proc place {def name x y} {
-    getcell $def 0 child 0 0 parent [um $x] [um $y]
-    identify $name
-}
-
 # DEVICE ROWS
 # Every transistor is one finger from the generator, gate contact on top. Its two source and drain
 # strips drop in metal1 to a channel of metal2 rows below the device row, and its gate rises in

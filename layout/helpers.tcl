@@ -32,6 +32,21 @@ proc hline {layer y x1 x2 w} {
     rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
 }
 
+# one generator call a size; every instance is then placed by its origin
+proc variant {type args} {
+    box values 0 0 0 0
+    eval [list magic::gencell sky130::sky130_fd_pr__$type proto] $args
+    set def [instance list celldef proto]
+    select cell proto
+    delete
+    return $def
+}
+
+proc place {def name x y {orient 0}} {
+    getcell $def $orient child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
 # tap of psd or nsd with contacts and metal1 over it
 proc tap {kind x1 y1 x2 y2} {
     rect ${kind}d $x1 $y1 $x2 $y2
