@@ -48,12 +48,13 @@ proc variant {type w l} {
 # TRACKS
 # Offsets from the column centre. Every net that leaves its pair of rows has one vertical track in
 # each column, on metal2, or higher where it passes many rows with few landings. sa and sb run on
-# metal4, so that no metal3 runs beside the ck drops. The four gate lines sit where array_core's
-# ports are.
+# metal4, so that no metal3 runs beside the ck drops. The four gate lines leave where array_core's
+# ports are. gn and off_s run on metal3, because on metal2 beside gp and on_s each pair coupled by
+# 1.7 to 2.2 fF while switching in opposite directions.
 array set track {
     on {m2 -0.82}   m {m2 -0.41}      mb {m2 0.0}     ckb {m2 0.82}   m2 {m2 0.41}
-    off_s {m2 -0.41} on_s {m2 -0.82}  nsel {m2 0.0}
-    gp {m2 0.82}    gn {m2 1.27}      ga {m2 -0.82}   gb {m2 -1.27}
+    off_s {m3 -0.41} on_s {m2 -0.82}  nsel {m2 0.0}
+    gp {m2 0.82}    gn {m3 1.27}      ga {m2 -0.82}   gb {m2 -1.27}
     ck {m3 -1.27}   sa {m4 -0.41}     sb {m4 0.41}
 }
 
@@ -88,10 +89,10 @@ set rows {
     {tap ns}
     {xk1p  pfet 0.42 0.5  L -0.550  vddd  on_s  off_s low}
     {xtsp2 pfet 0.84 0.15 L -0.965  off_s ck    mb    low}
-    {xgn1  pfet 0.42 0.35 L -0.140  vddd  off_s gn    low}
+    {xgn1  pfet 0.42 0.3  L -0.140  vddd  off_s gn    low}
     {xgn2  pfet 0.42 0.35 L 0.270   gn    nsel  vddd  {}}
     {xgp2  pfet 0.42 0.35 L 0.270   vddd  nsel  gp    low}
-    {xgp1  pfet 0.42 0.35 L -0.550  gp    on_s  vddd  {}}
+    {xgp1  pfet 0.42 0.3  L -0.550  gp    on_s  vddd  {}}
     {xgn3  nfet 1.0  0.15 L -0.140  gn    off_s xn    up}
     {xgn4  nfet 1.0  0.15 L 0.270   xn    nsel  vss   {}}
     {tap ps}
@@ -307,9 +308,16 @@ proc draw_column {c} {
         if {$net eq "on"} {
             vline m2 $xt [expr {$bottom - 0.16}] $height 0.2
             port_label on$c m2 [expr {$xt - 0.1}] [expr {$height - 0.3}] [expr {$xt + 0.1}] $height
-        } elseif {$net in {gp gn ga gb}} {
+        } elseif {$net eq "gn"} {
+            vline m3 $xt 0.185 [expr {$top + 0.165}] 0.3
+            land2 $xt 0.35
+            vline m2 $xt 0 0.35 0.2
+            port_label $net$c m2 [expr {$xt - 0.1}] 0 [expr {$xt + 0.1}] 0.3
+        } elseif {$net in {gp ga gb}} {
             vline m2 $xt 0 [expr {$top + 0.16}] 0.2
             port_label $net$c m2 [expr {$xt - 0.1}] 0 [expr {$xt + 0.1}] 0.3
+        } elseif {$layer eq "m3"} {
+            vline m3 $xt [expr {$bottom - 0.165}] [expr {$top + 0.165}] 0.3
         } else {
             vline m2 $xt [expr {$bottom - 0.16}] [expr {$top + 0.16}] 0.2
         }

@@ -5,10 +5,10 @@ import records
 from records import ROOT, VDD
 
 NS = 1e-9
-FALLS = 7.05 * NS + 10 * NS * np.arange(7)      # ck at the port, as in the deck
+FALLS = 5.05 * NS + 10 * NS * np.arange(4)      # ck at the port, as in the deck
 RAMP = 0.2 * NS                                 # gate ramps, full swing
-STOP = 65 * NS
-CODES = {"even": [0, 1, 0, 1, 0, 0, 0], "odd": [0, 1, 0, 0, 1, 0, 0]}   # code at each ck fall
+STOP = 37 * NS
+CODES = {"even": [0, 1, 1, 0], "odd": [0, 1, 0, 1]}   # code at each ck fall
 
 
 def gate(time, codes, rise, fall, falls_when_on):
@@ -108,7 +108,7 @@ def test_gate_later_than_the_next_launch_fails(tmp_path):
 
 
 def test_column_that_never_turns_off_fails(tmp_path):
-    write_bank(tmp_path / "bank.txt", codes={1: [0, 1, 1, 1, 1, 1, 1]})
+    write_bank(tmp_path / "bank.txt", codes={1: [0, 1, 1, 1]})
     result, _ = run(tmp_path, "--columns", "3")
     assert result.returncode == 1
     assert "column 1" in result.stderr

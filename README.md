@@ -4,17 +4,19 @@ The circuits are hand-written SPICE, the controller is synthesisable SystemVeril
 ## Block diagram
 
 ```
- iref ─> bias_gen ─ vbn, vbc ─> array_core (drawn) ─> outp, outn
+ iref ─> bias_gen ─ vbn, vbc ─> array_core ─> outp, outn
             │ vtail              │ cala, calb   ^ gp, gn, ga, gb
             v                    v              │
-    comparator (drawn) <─────────┘          driver_bank (65 latch_driver) <── ck ── clock_buffer <── clk
-    (cal loads, preamp, StrongARM, RS latch)     ^ on[64:0], sel_a, sel_b           ^ clk_en
-            │ q            ^ comp_clk            │                                 │
-            v              │                     │                                 │
- code ─> verso_steer_ctrl ─┴─────────────────────┴─────────────────────────────────┘
+       comparator <──────────────┘          driver_bank (65 latch drivers) <── ck ── clock_buffer <── clk
+    (cal loads, preamp, StrongARM, RS latch)     ^ on[64:0], sel_a, sel_b              ^ clk_en
+            │ q            ^ comp_clk            │                                    │
+            v              │                     │                                    │
+ code ─> verso_steer_ctrl ─┴─────────────────────┴────────────────────────────────────┘
 ```
 
-dac_top (cells/dac_top.spice) holds exactly five blocks: bias_gen, array_core, driver_bank, clock_buffer and comparator. Six MSBs drive 63 unary cells of 4 LSB (31.25 uA each) and two LSBs drive binary cells of 1 and 2 LSB, for 1.992 mA full scale. array_core is the drawn core: 65 NMOS source-plus-cascode stacks, each unit split into two halves placed point-symmetric about the array centre, and one quad of PMOS switches (outP, outN, calA, calB) on each cascode drain. scripts/gen_array_netlists.py writes array_core, driver_bank, dac_top and the rank bench's comparator path from one set of device sizes, and layout/array_core.tcl draws the core from the kit's device generators (doc/layout.md). The comparator is one flat leaf (cal loads, preamp, StrongARM and RS latch), drawn by layout/comparator.tcl with its matched parts in common centroid and mirrored about one axis (doc/comparator.md). Each latch driver captures its bit on the falling clock edge in a master-slave stage and crosses its switch gates low. clock_buffer latches clk_en while clk is low, so the controller can stop ck without cutting a pulse.
+Every analog block is drawn by a short Magic script of its own from the kit's device generators and signed off alone by its own configuration in signoff/ (doc/layout.md, doc/drawn_blocks.png).
+
+dac_top (cells/dac_top.spice) holds exactly five blocks: bias_gen, array_core, driver_bank, clock_buffer and comparator. Six MSBs drive 63 unary cells of 4 LSB (31.25 uA each) and two LSBs drive binary cells of 1 and 2 LSB, for 1.992 mA full scale. array_core is the drawn core: 65 NMOS source-plus-cascode stacks, each unit split into two halves placed point-symmetric about the array centre, and one quad of PMOS switches (outP, outN, calA, calB) on each cascode drain. The core also holds the MIM decoupling of vbn and vbc over its source rows. scripts/gen_array_netlists.py writes array_core, driver_bank, dac_top and the rank bench's comparator path from one set of device sizes, and layout/array_core.tcl draws the core (doc/layout.md). The comparator is one flat leaf (cal loads, preamp, StrongARM and RS latch), drawn by layout/comparator.tcl with its matched parts in common centroid and mirrored about one axis (doc/comparator.md). Each latch driver captures its bit on the falling clock edge in a master-slave stage and crosses its switch gates low. driver_bank is a flat leaf of the 65 drivers, which the generator expands from cells/latch_driver.spice, drawn at the core's 3 um pitch so that its gate lines meet the core's ports straight. clock_buffer latches clk_en while clk is low, so the controller can stop ck without cutting a pulse.
 
 ## Results
 
@@ -88,15 +90,15 @@ On a fresh machine of this kind (the tools below installed), two commands do the
 
 | Command | What it does |
 |---|---|
-| `make sine` | installs the Python packages, builds the controller for co-simulation and the layouts of array_core and the comparator, runs the sine bench at tt on their extractions and prints SFDR, the residual and power |
-| `make test` | installs and builds the same, runs the Python and Icarus tests, then `signoff run` whole on signoff/array_core.toml, signoff/comparator.toml and signoff/verso_steer.toml |
+| `make sine` | installs the Python packages, builds the controller for co-simulation and the layouts of the five analog blocks, runs the sine bench at tt and prints SFDR, the residual and power |
+| `make test` | installs and builds the same, runs the Python and Icarus tests, then `signoff run` whole on the configuration of every drawn block (signoff/array_core.toml, comparator.toml, bias_gen.toml, clock_buffer.toml, driver_bank.toml) and on signoff/verso_steer.toml |
 
 Other targets, outside CI:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws array_core and the comparator with Magic into build/gds/ |
-| `make layout-png` | draws doc/array_core_layout.png and doc/comparator_layout.png from those GDS files |
+| `make layout` | draws array_core, the comparator, bias_gen, clock_buffer and driver_bank with Magic into build/gds/ |
+| `make layout-png` | draws doc/array_core_layout.png, doc/comparator_layout.png and doc/drawn_blocks.png (every block side by side) from those GDS files |
 | `make flow` | the controller through the stock OpenROAD flow into build/flow (doc/flow.md) |
 | `make records` | the whole-circuit rows kept out of CI for run time, the model on two mismatch samples and the planted model fault among them (doc/recorded_runs.md) |
 | `make crossed` | the short block benches at the crossed corners of supply, temperature and process, and driver, deadzone and step with vdda and vddd apart (doc/crossed_corners.md) |
@@ -115,8 +117,8 @@ Other targets, outside CI:
 | Yosys | synthesis of the controller to sky130_fd_sc_hd |
 | OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME) | the controller's stock flow for sky130hd, placed, routed and timed at the slow and fast corners |
 | OpenSTA | the controller's power estimate |
-| Magic | drawing array_core from the kit's device generators |
-| signoff | the project's sign-off: it runs the benches at the corners and judges every row, and for array_core runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction |
+| Magic | drawing the analog blocks from the kit's device generators |
+| signoff | the project's sign-off: it runs the benches at the corners and judges every row, and for every drawn block runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction. Only its last line SIGNOFF PASS is signed off |
 | Python 3 with numpy, scipy, matplotlib, pytest | the model, measurements, plots and tests (installed by pip from requirements.txt) |
 | KLayout ($PYTHON_EXE with the klayout module) | the layout picture |
 
@@ -154,8 +156,8 @@ The longest run is the flow at 24.8 CPU minutes, under the limit of 40. The firs
 | doc/comparator.md | comparator topology, sizes, figures on the schematic and the extraction |
 | doc/logic.md | controller ports, timing and co-simulation |
 | doc/measurements.md | definitions of the measured figures and their tests |
-| doc/layout.md | floorplan, matching, area and extracted wiring of array_core and the comparator |
-| doc/residual.md | what the sine's residual shows, and the bias kickback behind it |
+| doc/layout.md | floorplan, matching, area and extracted wiring of every drawn block |
+| doc/residual.md | what the sine's residual shows, the two mechanisms behind it and the decoupling sweep that sized the bias decoupling |
 | doc/run_time.md | where the time of the whole-circuit benches goes, and the solver settings chosen by measurement |
 | doc/recorded_runs.md | results of the rows kept out of CI (`make records`) |
 | doc/crossed_corners.md | the short benches at the crossed corners, with the run's figures |

@@ -57,6 +57,7 @@ Failures met while drawing array_core, with their cause and fix. Figures are fro
 - **Dummy ring off point symmetry.** The top dummy row sat at 11.7 um against the 11.8 um that mirrors the bottom row about the source centre, so the dummies were 0.05 um off the symmetry of the halves. The top dummy row and its rail are now placed as mirrors of the bottom ones, and everything above them moved up by 0.23 um.
 - **Magic log of 2 MB.** Every `box` call printed the box, which made the build log too large to read. The script uses `box values`.
 - **Driver bench on the whole core.** With array_core in place of the single switch quad, the driver bench held about 600 devices and took 3 min 50 s at tt against 8 s. It now holds core_slice, one cell of the core written by the same generator from the same sizes, and takes 11 s with the same crossing (0.354 V) and drain (1.553 V).
+- **More decoupling, worse residual.** Design review round four expected the residual to need about 4 times the 2.1 pF a line of the previous release, from two runs that had shown the residual rising with decoupling. The first sweep, with the capacitors still in bias_gen, gave the opposite at tt and ss_cold: 67.46, 64.89, 63.82 and 63.55 dBc at tt for 2.1, 4.2, 8.4 and 16.8 pF. The bias kick and the drain charge of the switching cells put their third harmonics into the output with opposite signs, and 2.1 pF already lay past the point where the kick cancels part of the drain charge. A second sweep below 2.1 pF, with the decoupling drawn in array_core, put the optimum near 0.9 pF, and the core now holds 1.01 pF a line (75.97 dBc at tt, 70.30 dBc at ss_cold, doc/residual.md).
 
 ## clock_buffer layout
 
@@ -75,6 +76,18 @@ Failures met while drawing bias_gen, from `signoff run signoff/bias_gen.toml`.
 - **Latch-up spacing in the pmos row.** Magic's full rules reported LU.3 (p diffusion more than 15 um from an n-tap) at the top of the 16 um pmos devices, since the row's ntaps were 0.8 um tall at its bottom. The ntaps now run the full height of the row.
 - **A label that hung on the faulted stub.** The iref label first sat on the iref track next to xrf's stub. The planted fault removes that stub, which then cut the label off as well, so the fault opened iref and not only the filter. The label now sits between xcas and xrc.
 - **Device probes lost in extraction.** comp_preamp read the tail branch's margin from `@m.xbias.xmirc...` probes, and extraction renames bias_gen's devices, so the row could not run on the extracted block. The bench now reads copies of the six branch devices, each driven at its terminals by unity-gain sources from bias_gen's nets (doc/layout.md, bias_gen).
+
+## driver_bank layout
+
+Failures met while drawing driver_bank, with their cause and fix. Figures are from `signoff run` and `signoff sim` of signoff/driver_bank.toml on the extraction named, and of copies of it without the layout key for the schematic.
+
+- **Track count.** The first orderings put nine nets through one cut of six metal2 tracks. The fix was seven metal2 offsets at 0.41 to 0.45 um (pads 0.26 um wide clear each other), the select stage below the output stage so that only sa and sb travel far, and ck, sa and sb off metal2.
+- **ck load.** The first extraction gave ck 440 fF of wiring, against the 0.2 pF that the hierarchical schematic estimated, and half of it was coupling to sa and sb, which ran on metal3 beside every ck drop. sa and sb moved to metal4, which brought ck to 338 fF.
+- **via3 landings.** Metal3 pads of 0.33 um under via3 broke the minimum metal3 area (0.24 um2) and the via3 enclosure on two adjacent edges (0.09 um). The pads are 0.5 um square, and the metal2 entry of sa and sb moved 0.1 um lower to keep 0.3 um from the ck line.
+- **Run time.** With a 5 ps step the schematic run at tt was still running after 10 CPU minutes, and the second attempt's five launches at 20 ps took 1,355 CPU seconds for the three corners with extraction. Three launches, a 2 ns tail and steps of at most 50 ps brought the whole run to 600 s. This is still above the 5 CPU minutes wanted for CI, and the step cannot be coarsened further without moving the crossing by more than 0.01 V (see Bench).
+- **ck delay, second attempt.** The schematic met 0.5 ns at every corner (0.41 ns at ss_cold), but each driver's own wiring slowed it by about 2.5 times. Two diagnostic runs of that run's tt deck, with capacitors removed from the extracted netlist, showed where the time went: without every capacitor on ck the delay read 0.683 ns against 0.732 ns, and without every capacitor on the gp and gn lines 0.476 ns. gp and gn of one column ran side by side from the output rows to the bottom edge, coupled by 1.7 fF and switched in opposite directions, and the rising one was pulled up by a 0.42/0.35 pfet. The rest was the inner nets (mb, on_s and off_s carry about 7 fF each on minimum-size devices).
+- **ck delay, third attempt.** The row stays open. It passes at ff_hot (0.465 ns) and misses by 0.12 ns at tt (0.618 ns) and by 0.38 ns at ss_cold (0.878 ns). Moving gn and off_s to metal3 cut the couplings between nets that switch against each other (gp to gn from 1.68 to 0.54 fF, on_s to off_s from 2.23 to 0.93 fF), and with the 0.30 um pull-ups the delay fell by 0.11 ns at tt and 0.18 ns at ss_cold. A further trial with a stronger output stage (xgp1 and xgn1 0.50/0.30, the four pull-downs 1.2/0.15, driver bench crossing 0.418 to 0.445 V, DRC and LVS clean) read 0.605 ns at tt and 0.874 ns at ss_cold on the extracted bank, only 4 to 14 ps better, so it was not kept. The output stage is no longer what limits the delay. The time now lies ahead of it, in the slave (on_s and off_s carry about 7 fF each through 0.84 um transmission gates), in mb, and in ck, whose wiring rose from 338 to 406 fF when off_s moved beside its drop.
+- **Next steps, not simulated.** Share diffusion and taps between neighbouring rows to bring the bank from 47 um towards the 25 to 35 um of the estimate in design review round four, which shortens on_s, off_s, mb and every ck drop, place the output stage against the bottom edge directly below the slave, and move off_s away from the ck drop. The last needs another metal3 offset or the ck drop on another layer, since off_s cannot share +0.41 with the m2 net. Whether the slave transmission gates must also grow has not been simulated.
 
 ## Model
 

@@ -39,6 +39,15 @@ Every source half lies within 0.4 um of the ptap between the source rows, and th
 
 The dummy ring holds 139 nfets of the source-half size: 67 above the sources, 67 below, two at each end of the source rows and the spare lower position. Every terminal of a dummy is on vss. LVS drops them as shorted devices, and the generated schematic holds the same 139.
 
+## Bias decoupling
+
+The decoupling of vbn and vbc is part of the core: six cap_mim_m3_1 of 30 um by 2.6 um a line, 1.01 pF on each line, sized from the residual sweep in doc/residual.md. They lie in two rows over the source band, vbn below and vbc above, at a pitch of 33 um, which keeps every capm 1.34 um from the neighbouring bottom plate (capm.11). The MIM layers are free there, since the core wires in metal1 to metal3 and uses metal3 only over the switch row.
+
+- The bottom plates (metal3) are vss. Each capacitor's bottom-plate strip is joined across the 3.4 um gap between the rows on metal4, and a via stack in the middle of the gap drops it to the nearest vss metal2 line. The gap keeps every stack 1.34 um from capm.
+- The top plates of a row join on a metal4 bus along its outer edge. vbn's bus reaches the metal2 jumper of the vbn straps right of column 64 through a via stack, and vbc's bus reaches the vbc strap, which runs on past the last cascode to a stack of its own.
+
+The plates cover the bottom dummy row and parts of both source rows, evenly along the rows except for a 0.6 um gap every 33 um.
+
 ## Matching
 
 The upper half of cell k is centred at (x_k + 0.295, y_up) and its lower half at (x_(64-k) - 0.295, y_low), with x_k = 4.8 + 3k um. The two centres always average to (100.8, 7.1) um, the centre of the source array, for every k and for the pair xs63a and xs63b. A parameter with a linear gradient over the array, p = p0 + g_x x + g_y y, therefore averages to p0 + g_x 100.8 + g_y 7.1 in every cell, and the gradient leaves no error between cells. Because the lower half is rotated, the two halves also have opposite orientations, which cancels first-order effects of the drain-to-source direction. The dummy ring gives every half the same neighbourhood of poly and diffusion at the row ends.
@@ -195,3 +204,142 @@ From the bottom up the block holds a channel of metal2 tracks (vss, nsrc, nmir a
 In the whole-circuit configuration, extraction renames bias_gen's devices. The tail-branch margin of comp_preamp is therefore read from copies of the six branch devices in the bench, each driven at its four terminals by unity-gain sources from bias_gen's nets, so it reads the same on the schematic and on the extraction (on the schematic at tt the copies and direct probes agreed to all printed digits).
 
 The vbc filter's noise, from a .noise run of the extracted block at tt with 2.1 pF of MIM and 0.9 pF of gate load on vbc (1 Hz to 1 GHz, not a row), is 28.5 uV rms of the 80.6 uV rms total at vbc, 18.6 nV/rtHz, all thermal. The 1/f noise of the source halves dominates the total.
+
+# driver_bank layout
+
+driver_bank holds the 65 latch drivers that steer array_core's switches. Its schematic, cells/driver_bank.spice, is a flat leaf written by scripts/gen_array_netlists.py: latch_driver's 36 devices expanded 65 times with their sizes read from cells/latch_driver.spice (device names xdrv{k}_{device}, inner nets drv{k}_{net}), and no estimated wiring. Drivers 63 and 64 have sa and sb on vss and their cal outputs left open. layout/driver_bank.tcl draws it, and signoff/driver_bank.toml signs it off alone (DRC, LVS, C extraction and two rows on the extracted bank).
+
+## Floorplan
+
+The bank is 201.6 um wide, as wide as array_core, and 47.1 um high (9,499 um2). Column c holds driver c and is centred at x = 4.8 + 3c um, array_core's pitch. The column is drawn by one procedure and stepped 65 times, so the same device of every column lies in one row across the bank.
+
+Every device lies on its side. Its source and drain are metal1 strips running along the row above and below its gate line, and its gate contact sits right or left of the diffusion. A strip can reach any track on the far side from the gate contact, and the gate reaches tracks on its own side. Facing strips of one net in neighbouring rows are joined in metal1 (fm, gm, ns1, xp and xn never leave their pair of rows). A strip on vddd or vss joins a metal1 rail that runs the width of the bank.
+
+The rows, from the top, form six well bands:
+
+| Band | Well | Rows (gate line, um from the bottom edge) |
+|---|---|---|
+| master p | n-well | xm1p 44.72, ntap, xfmp1, xfmp2, xtmp 41.01 |
+| master and slave n | substrate | xtmn 39.68, xfmn2, xfmn1, xm1n, xtsn2, xk1n, ptap, xk2n, xtsn1, xm2n, xckn 29.27 |
+| slave and pull-up p | n-well | xckp 27.94, xm2p, xtsp1, xk2p, ntap, xk1p, xtsp2, xgn1, xgn2, xgp2, xgp1 16.83 |
+| pull-down n | substrate | xgn3 15.42, xgn4, ptap, xgp4, xgp3, xs2n, xbn 9.71 |
+| select p | n-well | xbp 8.38, ntap, xs1p, xs2p, xap 4.59 |
+| select n | substrate | xan 3.26, ptap, xs1n 1.55, ptap |
+
+Each net that leaves its pair of rows has one vertical track in every column, at a fixed offset from the column centre:
+
+| Net | Layer | Offset (um) |
+|---|---|---|
+| gb, ck landings | metal2 | -1.27 |
+| on (upper part), on_s, ga (lower part) | metal2 | -0.82 |
+| m (upper part), off_s landings | metal2 | -0.41 |
+| mb (upper part), nsel | metal2 | 0 |
+| m2, sb landings | metal2 | +0.41 |
+| ckb (upper part), gp | metal2 | +0.82 |
+| gn landings, gn port stub | metal2 | +1.27 |
+| ck drop | metal3 | -1.27 |
+| off_s | metal3 | -0.41 |
+| gn | metal3 | +1.27 |
+| sa, sb | metal4 | -0.41, +0.41 |
+
+Nets that share an offset occupy different heights. gn and off_s run on metal3 and come down to metal2 only at their landings, so that neither runs beside the net that switches against it (gp beside gn, on_s beside off_s). gn drops back to metal2 0.35 um above the bottom edge for its port. The row order, the side of each gate contact and the tracks were chosen together so that every strip and gate reaches its track. With one device a row the worst cut has five metal2 nets, plus ck on metal3 and sa and sb on metal4, which pass many rows and land only at their gates.
+
+ck runs on a 1 um metal3 line along the top edge and drops in each column on its own metal3 track to its six gates. The gate lines gp, gn, ga and gb leave the bottom edge on metal2, 0.2 um wide, at x_c + 0.82, x_c + 1.27, x_c - 0.82 and x_c - 1.27, where array_core's gate ports leave its top edge, so the two blocks abut and the lines meet straight. on, sa and sb enter on metal2 at the top edge. sa and sb pass under the ck line and rise to metal4 below it.
+
+| Port | Layer | Where |
+|---|---|---|
+| ck | metal3 | top edge, x = 100.8 um |
+| on0 to on64 | metal2 | top edge, x_c - 0.82 |
+| sa0 to sa62, sb0 to sb62 | metal2 | top edge, x_c - 0.41 and x_c + 0.41 |
+| gp0 to gp64, gn0 to gn64 | metal2 | bottom edge, x_c + 0.82 and x_c + 1.27 (gn from metal3 through a via2 at y = 0.35 um) |
+| ga0 to ga62, gb0 to gb62 | metal2 | bottom edge, x_c - 0.82 and x_c - 1.27 |
+| vddd, vss | metal2 | supply straps at the left end |
+
+Columns 63 and 64 have no ga or gb lines and no sa or sb ports. Their sa and sb tracks end in a metal2 stub on the bottom ptap row, and their cal outputs stay on the joined strips of xap and xan (xbn and xbp).
+
+## Matching
+
+Every column is the same drawing stepped at 3 um, so every driver sees the same devices and the same wiring, and its four gate lines have the same length as those of every other column. The end columns differ only in their neighbours (column 64's gn line has no gb line beside it, and it reads the highest crossing). ck is fed at the middle of its line, so its delay to the two ends is alike. Extraction is capacitance only and ck is one node in it, so no bench can show the skew along the line. By hand, metal3 of about 0.05 ohm/sq gives about 5 ohm along the 100 um from the middle to an end of the 1 um line, and with half of ck's 406 fF of wiring spread along it the delay to an end is about 1 ps.
+
+## Supplies and taps
+
+- Every supply strip joins a full-width metal1 rail. Neighbouring rows that face each other with one supply share one wide rail, and six of those pairs hold a tap row between them (an ntap in each n-well band, a ptap in each substrate band), with one more ptap row along the bottom edge.
+- vddd and vss are joined by metal2 straps at both ends of the bank (x = 0.9 and 2.0 um from each end), landing on every rail and tap row of their net.
+- No diffusion is more than 7 um from a tap row of its well (xgp1, 6.90 um below the ntap row of its band).
+- The rails are 0.26 um wide and fed only from the two ends, so the resistance to the middle column is of the order of 50 ohm on a single rail (0.125 ohm/sq, 100 um by 0.26 um); the tap rows carry more. Extraction is C only, so this drop is not simulated.
+
+## Area and extracted capacitance
+
+build/extracted/driver_bank.spice, written by `signoff extract signoff/driver_bank.toml driver_bank` from this layout, holds 2,340 devices and 14,678 capacitors, 3,920 fF of wiring in all. signoff offers no setting that drops small couplings from its extraction (no coupling threshold among the keys of an analog configuration), so every coupling is kept. The second layout (gn and off_s on metal2) is given beside it.
+
+| Net | Extracted wiring (fF) | Second layout (fF) | Estimate in the old hierarchical schematic |
+|---|---|---|---|
+| ck | 406 | 338 | 200 |
+| gp{k} | 4.4 to 4.5 | 4.7 to 4.9 | 1 |
+| gn{k} | 4.2 to 4.8 | 4.4 to 5.1 | 1 |
+| ga{k}, gb{k} | 1.4 to 2.6 | 1.3 to 2.6 | 1 |
+| sa{k}, sb{k} | 9.0 to 9.8 | 8.6 to 9.3 | none |
+| drv{k}_mb | 7.4 to 7.6 | 7.6 to 7.7 | none |
+| drv{k}_on_s, drv{k}_off_s | 6.7 to 7.2 | 6.9 to 7.3 | none |
+
+The couplings between nets that switch against each other fell, from 1.68 to 0.54 fF between gp and gn of a column and from 2.23 to 0.93 fF between on_s and off_s. off_s on metal3 now runs 0.86 um from the ck drop and couples to it by 1.65 fF, which brought ck from 338 to 406 fF.
+
+## Bench
+
+benches/driver_bank.sp drives the bank alone. clock_buffer (schematic) drives ck from bench clk edges at 100 MHz through 50 ohm, with clk_en high. A resistor cannot stand in for it: 300 ohm into 0.6 pF matches the buffer's 0.40 ns rise at tt but gives a 0.40 ns fall where the buffer gives 0.26 ns, and the delay is counted from the falling edge. Each on input is fed through 200 ohm, even columns from one source and odd columns from another. The first falling ck edge (5 ns) sets code 0 in every column, and the three launches after it are all on, even on and odd off, and odd on and even off. Every column switches both ways, once beside neighbours that move alike (all on) and once against them (the swap). sa and sb are held at vss. The run stops 2 ns after the last launch.
+
+Each gate line carries a bench capacitor for the switch it drives in array_core: the gate of the 1/0.15 pfet switch, 1.0 fF (1.84 fC for a 1.8 V swing at tt with its source at 1.7 V, from an ngspice run of the kit's model), plus the line's wiring in the extracted array_core (gp 0.77 fF, gn 1.16 fF, ga 1.43 fF, gb 1.77 fF), rounded to 1.8, 2.2, 2.4 and 2.8 fF.
+
+benches/post_driver_bank.py reads ck, on, gp and gn of all 65 columns. crossing_v is the highest level at which gp and gn cross over all columns and switching edges (verso.blocks.gate_crossings, as the driver bench uses it for one driver). ck_delay_ns is the longest time from the 50% point of a falling ck edge at the port to the 50% crossing of gp or gn of a column whose sampled code changed there, with the edge direction checked. tests/test_driver_bank_post.py checks both on synthetic records.
+
+The transient takes steps of at most 50 ps with reltol 1e-4, and the record is linearized to 20 ps. The setting was chosen against the old 20 ps step, on the extracted third layout at tt with this launch pattern (`signoff sim` on copies of the configuration that differ only in the deck). A setting was kept only if crossing_v and ck_delay_ns moved by less than 0.01 V and 0.01 ns.
+
+| Step, reltol | crossing_v (V) | ck_delay_ns | CPU time of `signoff sim`, extraction included (s) | Kept |
+|---|---|---|---|---|
+| 20 ps, 1e-4 (reference) | 0.3694 | 0.6170 | 323 | reference |
+| at most 50 ps, 1e-4 | 0.3757 | 0.6184 | 159 | yes |
+| at most 50 ps, 1e-3 | 0.3798 | 0.6197 | 143 | no, crossing moved 10.4 mV |
+| at most 100 ps, 1e-3 | 0.3867 | 0.6282 | 95 | no |
+
+On the second layout, at most 100 ps with reltol 1e-4 moved the crossing by 17 mV (0.2207 against 0.2033 V). The crossing is the sensitive figure, since it is read on the tail of the falling gate. Most of the remaining time is the 50 ps steps between edges, and a shorter clock period would cut it further but would no longer run the latches at 100 MHz.
+
+## Sign-off runs
+
+`signoff run signoff/driver_bank.toml -j 2` on this version ended SIGNOFF OPEN, on the ck delay row alone, which is on the pending list. DRC passed (KLayout deck and Magic's full rules, no violation, 13 s), LVS matched (30 s), and extraction reported 9,499.4 um2 (30 s). The planted fault, tests/faults/driver_bank_gn_open.patch, now stops the metal3 gn line of column 40 short of its landings. The run rebuilt the GDS with `make build/gds/driver_bank.gds` and caught it by LVS in 32 s (port gn40 lacks one nfet and two pfet source/drain terminals). The whole run took 600 s of user and 6 s of system CPU time, against 1,355 s and 11 s for the second attempt with its old bench.
+
+The rows were simulated on the extracted bank at every corner. The same deck on the schematic (a copy of the configuration without the layout key, `signoff sim` at each corner) gives the reference:
+
+| Corner | crossing_v, schematic | crossing_v, extracted (at most 0.9 V) | ck_delay_ns, schematic | ck_delay_ns, extracted (at most 0.5 ns) |
+|---|---|---|---|---|
+| tt | 0.416 | 0.376 | 0.274 | 0.618 |
+| ss_cold | 0.458 | 0.424 | 0.389 | 0.878 |
+| ff_hot | 0.408 | 0.372 | 0.205 | 0.465 |
+
+The ck delay row now passes at ff_hot and misses by 0.12 ns at tt and by 0.38 ns at ss_cold. The longest delay is a rising gate: gn1 at the swap edge at tt and ff_hot, and at ss_cold gp63, an odd column turning off beside even columns that hold. The highest crossing is in column 64, whose gn line has no gb line of a neighbour beside it.
+
+The second attempt (gn and off_s on metal2, 0.42/0.35 pull-ups, five launches at 20 ps) read, extracted, 0.732, 1.055 and 0.548 ns at tt, ss_cold and ff_hot (crossing 0.203, 0.246 and 0.209 V), and 0.290, 0.414 and 0.218 ns on the schematic (crossing 0.348, 0.389 and 0.359 V).
+
+## Third attempt
+
+Two changes, one in the circuit and one in the layout:
+
+- The active pull-ups of the output NANDs, xgp1 and xgn1, are 0.42/0.30 in place of 0.42/0.35. xgp2 and xgn2 are off while nsel is high and keep 0.42/0.35.
+- gn and off_s run on metal3, at their old offsets, so that gp and gn, and on_s and off_s, no longer run side by side on metal2.
+
+The pull-up length was chosen on the driver bench of the whole-circuit configuration (`signoff sim signoff/verso_steer.toml driver --corner C`). A stronger pull-up raises the gate crossing quickly, so the length stopped at 0.30 um:
+
+| Pull-ups xgp1, xgn1 | Corner | driver_delay_ns | crossing_v (at most 0.9 V) | drain_min_v (at least 0.55 V) | cal_leak_na |
+|---|---|---|---|---|---|
+| 0.42/0.35 (before) | tt | 0.674 | 0.359 | 1.553 | 0.0032 |
+| | ss_cold | 0.908 | 0.377 | 1.349 | 0.0000 |
+| | ff_hot | 0.533 | 0.369 | 1.677 | 0.926 |
+| 0.42/0.30 (this version) | tt | 0.672 | 0.429 | 1.547 | 0.0032 |
+| | ss_cold | 0.906 | 0.456 | 1.304 | 0.0000 |
+| | ff_hot | 0.532 | 0.436 | 1.678 | 0.926 |
+| 0.42/0.25 | tt, ss_cold, ff_hot | 0.670, 0.903, 0.531 | 0.501, 0.542, 0.502 | 1.540, 1.248, 1.678 | |
+| 0.84/0.35 | tt, ss_cold, ff_hot | 0.689, 0.928, 0.546 | 0.635, 0.706, 0.613 | 1.520, 1.153, 1.677 | |
+| 0.42/0.15 | tt, ss_cold, ff_hot | 0.666, 0.898, 0.531 | 0.889, 0.908, 0.920 | 1.433, 1.058, 1.646 | |
+| 0.63/0.30 with 1.5 um pull-downs | tt, ss_cold, ff_hot | 0.677, 0.918, 0.534 | 0.430, 0.465, 0.410 | 1.551, 1.308, 1.678 | |
+
+The driver bench's delay hardly moves, since its gate lines carry 1 fF of wiring. On the bank the gain is larger. On the extracted bank at tt, the shorter pull-ups with gn on metal3 read 0.638 ns and 0.476 V (an intermediate bench with the same launches starting at 7 ns and steps of at most 100 ps, so not exactly comparable), and off_s on metal3 as well brought the delay to 0.618 ns with the bench of this version.
+
