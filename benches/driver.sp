@@ -19,11 +19,11 @@ rref vdda iref 10meg
 * LOADS
 * the other 64 driver clocks and the clock wire
 cck ck 0 0.6p
-* gate wiring up to the core, estimated
-cwgp gp0 0 1f
-cwgn gn0 0 1f
-cwga ga0 0 1f
-cwgb gb0 0 1f
+* gate wiring up to the core, from the extraction of driver_bank
+cwgp gp0 0 4.5f
+cwgn gn0 0 4.5f
+cwga ga0 0 2f
+cwgb gb0 0 2f
 rlp vdda outp 50
 rln vdda outn 50
 * the other 62.75 units of the array, on outn as at code 0

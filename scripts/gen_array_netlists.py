@@ -28,8 +28,10 @@ SOURCE_COLUMNS = SLICES
 DUMMIES = 2 * (SOURCE_COLUMNS + 2) + 2 * 2 + 1
 
 # ESTIMATED WIRING
-GATE_WIRE = "1f"
-CLOCK_WIRE = "0.2p"
+# driver_bank's wiring from the extraction of its layout, for the benches that simulate its schematic
+CLOCK_WIRE = "0.41p"
+GATE_WIRE = "4.5f"           # gp and gn
+CAL_GATE_WIRE = "2f"         # ga and gb
 TOP_WIRING = [("cwvbn", "vbn", "50f"), ("cwvbc", "vbc", "50f"), ("cwop", "outp", "50f"),
               ("cwon", "outn", "50f"), ("cwca", "cala", "20f"), ("cwcb", "calb", "20f")]
 
@@ -160,9 +162,21 @@ def gate_wiring(cells, unary_cells):
         lines.append(f"cwgp{k} gp{k} vss {GATE_WIRE}")
         lines.append(f"cwgn{k} gn{k} vss {GATE_WIRE}")
     for k in unary_cells:
-        lines.append(f"cwga{k} ga{k} vss {GATE_WIRE}")
-        lines.append(f"cwgb{k} gb{k} vss {GATE_WIRE}")
+        lines.append(f"cwga{k} ga{k} vss {CAL_GATE_WIRE}")
+        lines.append(f"cwgb{k} gb{k} vss {CAL_GATE_WIRE}")
     return lines
+
+
+def bank_wiring_ports():
+    return " ".join(["ck", bus("gp", SLICES), bus("gn", SLICES), bus("ga", UNARY), bus("gb", UNARY), "vss"])
+
+
+def bank_wiring():
+    lines = [HEADER + f".subckt bank_wiring {bank_wiring_ports()}",
+             "* driver_bank's wiring while the benches simulate its schematic, read from its extraction:",
+             "* ck and the gate lines, but not the drivers' inner nets",
+             f"cwck ck vss {CLOCK_WIRE}", *gate_wiring(range(SLICES), range(UNARY)), ".ends"]
+    return "\n".join(lines) + "\n"
 
 
 def dac_top():
@@ -178,6 +192,7 @@ def dac_top():
         "* ESTIMATED WIRING",
         "* routes outside the drawn core, from bias_gen to its straps, from its edge to the pads and to the comparator",
         *top_wiring(),
+        f"xbankwire {bank_wiring_ports()} bank_wiring",
         ".ends",
     ]) + "\n"
 
@@ -228,7 +243,7 @@ def rank_path():
               f"rgp vddd gp {HOLD_HIGH_GP}", f"rgn gn vss {HOLD_LOW_GN}",
               f"rga vddd ga {HOLD_HIGH_CAL}", f"rgb vddd gb {HOLD_HIGH_CAL}",
               f"cwgp gp vss {GATE_WIRE}", f"cwgn gn vss {GATE_WIRE}",
-              f"cwga ga vss {GATE_WIRE}", f"cwgb gb vss {GATE_WIRE}",
+              f"cwga ga vss {CAL_GATE_WIRE}", f"cwgb gb vss {CAL_GATE_WIRE}",
               ".ends", "",
               ".subckt held_binary gp gn vddd vss",
               f"rgp vddd gp {HOLD_HIGH_GP}", f"rgn gn vss {HOLD_LOW_GN}",
@@ -254,6 +269,7 @@ def main():
     (ROOT / "cells/dac_top.spice").write_text(dac_top())
     (ROOT / "benches/rank_path.spice").write_text(rank_path())
     (ROOT / "benches/bias_load.inc").write_text(bias_load())
+    (ROOT / "benches/bank_wiring.inc").write_text(bank_wiring())
 
 
 if __name__ == "__main__":

@@ -20,6 +20,7 @@ def test_committed_netlists_match_generator():
     assert (ROOT / "cells/core_slice.spice").read_text() == generator.core_slice()
     assert (ROOT / "cells/driver_bank.spice").read_text() == generator.driver_bank()
     assert (ROOT / "cells/dac_top.spice").read_text() == generator.dac_top()
+    assert (ROOT / "benches/bank_wiring.inc").read_text() == generator.bank_wiring()
     assert (ROOT / "benches/rank_path.spice").read_text() == generator.rank_path()
 
 
@@ -129,7 +130,8 @@ def test_rank_path_keeps_dac_top_wiring():
     kept["cwck"] = ["ck", "vss", generator.CLOCK_WIRE]
     for k in generator.RANK_PAIR:
         for gate in ("gp", "gn", "ga", "gb"):
-            kept[f"cw{gate}{k}"] = [f"{gate}{k}", "vss", generator.GATE_WIRE]
+            wire = generator.GATE_WIRE if gate in ("gp", "gn") else generator.CAL_GATE_WIRE
+            kept[f"cw{gate}{k}"] = [f"{gate}{k}", "vss", wire]
     assert elements(path, "cw") == kept
     for name in ("xbias", "xcore", "xcomp", "xclock"):
         assert elements(path, name) == elements(top, name)

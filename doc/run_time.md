@@ -226,3 +226,25 @@ After the merge with bias_gen's new tail branch and the comparator's extraction,
 
 The two columns come from different versions, so they are not a comparison within the rows' resolution. out_drop_units at ff_hot moved by 0.012 units, inside the row's 1.98 to 2.02, and was not traced further: the whole-circuit deck was not run at ff_hot on this version.
 
+
+## Extraction of the drawn blocks in the whole-circuit benches
+
+Each drawn block gets its layout key in signoff/verso_steer.toml only if CI can pay for it. The runs below measured the cost one block at a time: `signoff sim signoff/verso_steer.toml BENCH --corner tt`, each in a clone of its own at the version with the decoupling at 1.01 pF a line and the second layout of driver_bank, whose configuration differed only in its [[cell]] entries. Every run had one core of its own (`taskset`) on a machine whose other cores were busy, and the CPU time is user plus system from `/usr/bin/time`, extraction included.
+
+| Extracted blocks | sine CPU (s) | step CPU (s) | model CPU (s) | rank CPU (s) |
+|---|---|---|---|---|
+| array_core, comparator | 918 | 120 | 919 | 195 |
+| and bias_gen | 851 | not run | not run | not run |
+| and clock_buffer | 809 | 120 | 1,032 | 214 |
+| and driver_bank | 1,419 | 200 | 1,501 | holds no driver_bank |
+
+bias_gen and clock_buffer add 11 and 28 devices with 54 fF and 56 fF of wiring, and the spread of the first three sine rows (809 s to 918 s) is the noise of the measurement on a busy machine. driver_bank adds its 14,287 capacitors on 2,340 devices, and costs 65% more in the sine, 67% in the step and 45% in the model bench.
+
+The same runs read:
+
+| Extracted blocks | sine residual_dbc (bin) | sine sfdr_dbc | step settle_ns | model residual_transistor_dbc, residual_gap_db | rank sink_diff_pct |
+|---|---|---|---|---|---|
+| array_core, comparator | 74.70 (14) | 55.87 | 1.349 | 73.14, 0.07 | 0.4920 |
+| and bias_gen | 75.77 (14) | 55.97 | not run | not run | not run |
+| and clock_buffer | 75.18 (14) | 55.75 | 1.480 | 76.83, 3.67 | 0.4920 |
+| and driver_bank | 61.05 (21) | 55.82 | 1.972 | 60.89, 12.27 | holds no driver_bank |
