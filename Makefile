@@ -21,9 +21,9 @@ build/.deps: requirements.txt
 	touch $@
 
 # GENERATED NETLISTS
-netlists: cells/array_core.spice cells/core_slice.spice cells/driver_bank.spice cells/dac_top.spice benches/rank_path.spice benches/bias_load.inc benches/bank_wiring.inc
+netlists: cells/array_core.spice cells/core_slice.spice cells/driver_bank.spice cells/dac_top.spice benches/rank_path.spice benches/bias_load.inc
 
-cells/array_core.spice cells/core_slice.spice cells/driver_bank.spice cells/dac_top.spice benches/rank_path.spice benches/bias_load.inc benches/bank_wiring.inc: scripts/gen_array_netlists.py
+cells/array_core.spice cells/core_slice.spice cells/driver_bank.spice cells/dac_top.spice benches/rank_path.spice benches/bias_load.inc: scripts/gen_array_netlists.py
 	$(PYTHON) scripts/gen_array_netlists.py
 
 # MAIN JOB

@@ -1,6 +1,5 @@
 sine of the cut-down DAC for the model, with the cell currents of the same sample
 .include cells/driver_bank.spice
-.include benches/bank_wiring.inc
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
@@ -198,20 +197,6 @@ xdrivers ck on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on1
 + gb29 gb30 gb31 gb32 gb33 gb34 gb35 gb36 gb37 gb38 gb39 gb40 gb41 gb42 gb43 gb44 gb45 gb46 gb47
 + gb48 gb49 gb50 gb51 gb52 gb53 gb54 gb55 gb56 gb57 gb58 gb59 gb60 gb61 gb62 vddd 0 driver_bank
 xclock clk clk_en ck vddd 0 clock_buffer
-xbankwire ck gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18
-+ gp19 gp20 gp21 gp22 gp23 gp24 gp25 gp26 gp27 gp28 gp29 gp30 gp31 gp32 gp33 gp34 gp35 gp36 gp37
-+ gp38 gp39 gp40 gp41 gp42 gp43 gp44 gp45 gp46 gp47 gp48 gp49 gp50 gp51 gp52 gp53 gp54 gp55 gp56
-+ gp57 gp58 gp59 gp60 gp61 gp62 gp63 gp64 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12
-+ gn13 gn14 gn15 gn16 gn17 gn18 gn19 gn20 gn21 gn22 gn23 gn24 gn25 gn26 gn27 gn28 gn29 gn30 gn31
-+ gn32 gn33 gn34 gn35 gn36 gn37 gn38 gn39 gn40 gn41 gn42 gn43 gn44 gn45 gn46 gn47 gn48 gn49 gn50
-+ gn51 gn52 gn53 gn54 gn55 gn56 gn57 gn58 gn59 gn60 gn61 gn62 gn63 gn64 ga0 ga1 ga2 ga3 ga4 ga5 ga6
-+ ga7 ga8 ga9 ga10 ga11 ga12 ga13 ga14 ga15 ga16 ga17 ga18 ga19 ga20 ga21 ga22 ga23 ga24 ga25 ga26
-+ ga27 ga28 ga29 ga30 ga31 ga32 ga33 ga34 ga35 ga36 ga37 ga38 ga39 ga40 ga41 ga42 ga43 ga44 ga45
-+ ga46 ga47 ga48 ga49 ga50 ga51 ga52 ga53 ga54 ga55 ga56 ga57 ga58 ga59 ga60 ga61 ga62 gb0 gb1 gb2
-+ gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14 gb15 gb16 gb17 gb18 gb19 gb20 gb21 gb22 gb23
-+ gb24 gb25 gb26 gb27 gb28 gb29 gb30 gb31 gb32 gb33 gb34 gb35 gb36 gb37 gb38 gb39 gb40 gb41 gb42
-+ gb43 gb44 gb45 gb46 gb47 gb48 gb49 gb50 gb51 gb52 gb53 gb54 gb55 gb56 gb57 gb58 gb59 gb60 gb61
-+ gb62 0 bank_wiring
 cwvbn vbn 0 50f
 cwvbc vbc 0 50f
 cwop outp 0 50f

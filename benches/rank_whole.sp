@@ -1,7 +1,6 @@
 rank on the whole circuit, one pair test of cells 5 and 9 with cell 5 made 0.5% larger by a sink on d5
 .param tdelay=0.3n go_at=52n pair_a=5 pair_b=9 sink_frac=0.005
 .include cells/driver_bank.spice
-.include benches/bank_wiring.inc
 .include cells/comparator.spice
 .include cells/dac_top.spice
 .include benches/logic_cosim.spice

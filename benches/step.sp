@@ -1,7 +1,6 @@
 step, full scale up at F_6 and down at F_10 through the whole DAC and its logic
 .param pattern=1 tdelay=0.3n go_at=1 pair_a=0 pair_b=0
 .include cells/driver_bank.spice
-.include benches/bank_wiring.inc
 .include cells/comparator.spice
 .include cells/dac_top.spice
 .include benches/logic_cosim.spice

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and arithmetic only, with concrete cases worked through headroom, timing, budgets and the logic's sequences. The table keeps each fault that held, its fix in the design and the test or run that now covers it. A second reading of the plan and the specification added case 10. A second round, held after the whole DAC first ran on transistors, read the netlists, benches, logic and one whole CI run against the specification and added cases 11 to 16. A third round, held when every row of the specification had been built, read a clean-clone CI run and worked cases with operating points of single blocks. Its cases carry their number in that round (3.1 and so on).
+The plan was reviewed before any circuit existed, by reading and arithmetic only, with concrete cases worked through headroom, timing, budgets and the logic's sequences. The table keeps each fault that held, its fix in the design and the test or run that now covers it. A second reading of the plan and the specification added case 10. A second round, held after the whole DAC first ran on transistors, read the netlists, benches, logic and one whole CI run against the specification and added cases 11 to 16. A third round, held when every row of the specification had been built, read a clean-clone CI run and worked cases with operating points of single blocks. Its cases carry their number in that round (3.1 and so on). A fourth round read the plan for the drawn blocks, margin and modes before any of it was built. Its cases 4.1, 4.2 and 4.5 are built. Cases 4.3 and 4.4 concern the standby mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,18 @@ The plan was reviewed before any circuit existed, by reading and arithmetic only
      - The planted model fault (tau ten times too long) ran only in `make records`, since its row needed the 25-minute model sine.
      - model_step predicts a full-scale step from 0 to 255 and back, which the model was not fitted on, from the kick and charge runs of the core, and compares its levels 5 ns after each launch with the transistor step of array_core and bias_gen into the board load.
      - Project row model_step (at most 0.5 LSB, tt), and tests/faults/model_tau_long.patch as a fault of signoff/verso_steer.toml against it: 0.0016 LSB without the fault, 6.2 LSB with it (`signoff sim` at tt).
+   * - 4.1
+     - high
+     - The residual at ss_cold was about 66 dBc at CI's solver setting of the time, and ten times the decoupling had gained 7.1 dB, so the plan asked for about four times the 2.1 pF a line of bias_gen, 8,800 um2 of MIM, and expected a floor near 70 dBc that no decoupling removes.
+     - The decoupling was sized from measured sweeps (2.1 to 16.8 pF in bias_gen, then 0.70 to 6.95 pF drawn in array_core) at the sine's CI setting, within 0.3 dB of a reltol-1e-5 reference. More than 2.1 pF made the residual worse, because the bias kick cancels part of the drain charge of the switching cells. The core now holds 1.01 pF a line over its source rows, near the fitted optimum of 0.88 pF, and bias_gen holds none. The floor as the decoupling grows is the drain-charge path, 62.7 dBc at tt (doc/residual.md).
+     - The sweeps and the fit in doc/residual.md, and the residual row at every corner in CI.
+   * - 4.2
+     - high
+     - With driver_bank extracted, the whole-circuit benches would cost about 36% more per iteration, past the 40-minute limit for one run and the 170-minute budget.
+     - The cost was measured one block at a time before driver_bank's layout key: bias_gen and clock_buffer cost nothing measurable and are extracted in the whole-circuit benches. driver_bank added 65% to the sine, 67% to the step and 45% to the model bench, about 40 CPU minutes a CI run, so it is signed off in signoff/driver_bank.toml and the whole-circuit benches simulate its schematic with its extracted wiring on ck and the gate lines. signoff has no setting to drop small couplings. A pending row keeps the measured figures.
+     - The README's run-time tables, doc/run_time.md, and the pending row.
+   * - 4.5
+     - medium
+     - In a bank of stepped columns with ck one node, capacitance-only extraction cannot show skew, and a 0.3 mV comparator offset hides in a shared supply strap that no extracted resistance shows.
+     - driver_bank's rows are what capacitance extraction changes: the out-switch gate crossing and the ck-to-gate delay of the extracted bank at every corner, read against the schematic's. The comparator's loads and preamp take their supplies from star points (doc/layout.md).
+     - bank_crossing and bank_ck_delay in signoff/driver_bank.toml. bank_ck_delay is missed at tt and ss_cold after three attempts (0.618 and 0.878 ns against 0.5 ns) and stands in signoff/pending.

@@ -28,7 +28,7 @@ SOURCE_COLUMNS = SLICES
 DUMMIES = 2 * (SOURCE_COLUMNS + 2) + 2 * 2 + 1
 
 # ESTIMATED WIRING
-# driver_bank's wiring from the extraction of its layout, for the benches that simulate its schematic
+# driver_bank's wiring from the extraction of its layout, for the pair of drivers in rank's comparator path
 CLOCK_WIRE = "0.41p"
 GATE_WIRE = "4.5f"           # gp and gn
 CAL_GATE_WIRE = "2f"         # ga and gb
@@ -167,18 +167,6 @@ def gate_wiring(cells, unary_cells):
     return lines
 
 
-def bank_wiring_ports():
-    return " ".join(["ck", bus("gp", SLICES), bus("gn", SLICES), bus("ga", UNARY), bus("gb", UNARY), "vss"])
-
-
-def bank_wiring():
-    lines = [HEADER + f".subckt bank_wiring {bank_wiring_ports()}",
-             "* driver_bank's wiring while the benches simulate its schematic, read from its extraction:",
-             "* ck and the gate lines, but not the drivers' inner nets",
-             f"cwck ck vss {CLOCK_WIRE}", *gate_wiring(range(SLICES), range(UNARY)), ".ends"]
-    return "\n".join(lines) + "\n"
-
-
 def dac_top():
     return HEADER + "\n".join([
         f".subckt dac_top iref clk clk_en comp_clk {bus('on', SLICES)} {bus('sa', UNARY)} {bus('sb', UNARY)} "
@@ -192,7 +180,6 @@ def dac_top():
         "* ESTIMATED WIRING",
         "* routes outside the drawn core, from bias_gen to its straps, from its edge to the pads and to the comparator",
         *top_wiring(),
-        f"xbankwire {bank_wiring_ports()} bank_wiring",
         ".ends",
     ]) + "\n"
 
@@ -269,7 +256,6 @@ def main():
     (ROOT / "cells/dac_top.spice").write_text(dac_top())
     (ROOT / "benches/rank_path.spice").write_text(rank_path())
     (ROOT / "benches/bias_load.inc").write_text(bias_load())
-    (ROOT / "benches/bank_wiring.inc").write_text(bank_wiring())
 
 
 if __name__ == "__main__":

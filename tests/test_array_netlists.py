@@ -20,7 +20,6 @@ def test_committed_netlists_match_generator():
     assert (ROOT / "cells/core_slice.spice").read_text() == generator.core_slice()
     assert (ROOT / "cells/driver_bank.spice").read_text() == generator.driver_bank()
     assert (ROOT / "cells/dac_top.spice").read_text() == generator.dac_top()
-    assert (ROOT / "benches/bank_wiring.inc").read_text() == generator.bank_wiring()
     assert (ROOT / "benches/rank_path.spice").read_text() == generator.rank_path()
 
 
