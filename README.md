@@ -20,7 +20,7 @@ dac_top (cells/dac_top.spice) holds exactly five blocks: bias_gen, array_core, d
 
 ## Results
 
-Every figure below comes from the last `.ci/run` of this version, on a clean clone with an empty HOME and the locked limits beside it, pinned to two cores (`taskset -c 0,1`, so signoff ran two jobs and the flow two threads), whose lock check passed (`make test`: `signoff run` on signoff/array_core.toml, signoff/comparator.toml and signoff/verso_steer.toml). array_core and the comparator are simulated from their extractions (wiring capacitance of the drawn layouts) in every bench that holds them. bias_gen, driver_bank and clock_buffer are transistor schematics with junction areas and estimated wiring. signoff labels every row of signoff/verso_steer.toml "on the schematic", although its benches hold the two extractions, and its notes name the blocks that stay schematics. The INL rows come from the model (verso/model.py) at the unit sigma, dead zone and noise that the calibration bench simulates at each of three fixed-seed mismatch samples, and the model rows compare the model with a transistor sine of the cut-down circuit (doc/model.md). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow. doc/datasheet.md gathers the figures with power, calibration time and area.
+Every figure below comes from the last `.ci/run` of this version, on a clean clone with an empty HOME and the locked limits beside it, pinned to two cores (`taskset -c 0,1`, so signoff ran two jobs and the flow two threads), whose lock check passed (`make test`: `signoff run` on the configuration of every drawn block and on signoff/verso_steer.toml). All five analog blocks are simulated from their extractions (wiring capacitance of the drawn layouts) in every bench that holds them, and only the routes between the blocks are estimated. The block benches of a single driver or cell (driver, clock_gate, noise) hold latch_driver and core_slice, schematics of one driver and one cell with the same sizes, and estimated wiring. signoff labels every row of signoff/verso_steer.toml "on the schematic", although its benches hold the extractions. The INL rows come from the model (verso/model.py) at the unit sigma, dead zone and noise that the calibration bench simulates at each of three fixed-seed mismatch samples, and the model rows compare the model with a transistor sine of the cut-down circuit (doc/model.md). The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow. doc/datasheet.md gathers the figures with power, calibration time and area.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

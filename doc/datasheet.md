@@ -105,16 +105,21 @@ The analog figures are the mean supply power of the sine bench. The controller's
 
 ## Area
 
-| Block | Area (um2) | Source |
-|---|---|---|
-| array_core | 10,483 | drawn, bounding box from the extraction of signoff/array_core.toml |
-| comparator | 11,278 | drawn, bounding box from the extraction of signoff/comparator.toml |
-| verso_steer_ctrl | 174,013 core, 83,496 in cells | routed by the stock flow, 5,837 cells (doc/flow.md) |
-| driver_bank | 6,693 | estimate: device area from the netlist, doubled for wiring |
-| bias_gen | 5,063 | estimate, as above |
-| clock_buffer | 137 | estimate, as above |
+Every analog block is drawn. The areas are the bounding boxes that signoff reports from each block's own configuration.
 
-The estimates come from scripts/area_estimate.py, which sums the drawn area of every device in the schematic and doubles it. The controller's core area is that of the flow's floorplan at 40% utilization. Its 1,507 flops (synthesis, doc/logic.md) hold the map, the sort's list and its copy, the range stack and the sequencer.
+| Block | Area (um2) | Size (um) |
+|---|---|---|
+| array_core, with the bias decoupling | 10,483 | 201.7 by 52.0 |
+| driver_bank | 9,499 | 201.6 by 47.1 |
+| comparator | 11,278 | 73.0 by 154.5 |
+| bias_gen | 548 | 16.0 by 34.2 |
+| clock_buffer | 239 | 23.2 by 10.3 |
+| analog blocks in all | 32,047 | |
+| verso_steer_ctrl | 174,013 core, 83,496 in cells | routed by the stock flow, 5,837 cells (doc/flow.md) |
+
+driver_bank abuts array_core's top edge with its gate lines meeting the core's ports, and clock_buffer sits over the bank's middle, so those three form one 201.6 um wide stack about 109 um tall. The controller's core area is that of the flow's floorplan at 40% utilization. Its 1,507 flops (synthesis, doc/logic.md) hold the map, the sort's list and its copy, the range stack and the sequencer.
+
+![Drawn blocks side by side](drawn_blocks.png)
 
 ![Layout of array_core](array_core_layout.png)
 

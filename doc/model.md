@@ -48,6 +48,17 @@ What the runs show:
 - The drain charge is right to about 4%. The held-output runs give 14.6 fF a unit (near less far), and the difference of the two kick steps under the board load gives 15.1 fF.
 - Bin 29 of the residual agrees within 2 dB, but bin 21 is 4.3e-4 of the carrier in the transistors and 1.3e-4 in the model, at phases 126 and 168 degrees. The kick and the drain charge nearly cancel there, so a third mechanism of about 3e-4 of the carrier at the third harmonic is missing from the model. Code-dependent settling (tau 0.134 ns on the 0-to-128 step and 0.140 ns on 128-to-255) accounts for about 1e-4 by estimate and was not added.
 
+The attempts ran with 2.1 pF of decoupling a line. With the decoupling at 1.01 pF in array_core (doc/residual.md) the model, unchanged, was compared again, each by one `signoff sim signoff/verso_steer.toml model --corner tt`:
+
+| Circuit | Model residual (dBc, bin) | Transistor residual (dBc, bin) | Gap (dB) |
+|---|---|---|---|
+| array_core and the comparator extracted, the other blocks as schematics | 73.16, 21 | 73.14, 14 | 0.07 |
+| bias_gen and clock_buffer extracted as well | 73.16, 21 | 76.83, 14 | 3.67 |
+| and driver_bank's schematic with its extracted wiring on ck and the gate lines | 73.16, 21 | 71.13, 21 | 2.03 |
+| and driver_bank extracted, as in CI | 73.16, 21 | 68.33, 21 | 4.83 |
+
+The model's figure does not move, since its parameters come from array_core and bias_gen alone, while the transistors' moves by 8.5 dB with wiring that the model does not take. At 1.01 pF the bias kick cancels most of the drain charge at bin 21, so the row is as sensitive to small parts of either path as the runs show, and it stays open.
+
 ## Settling check and the model fault
 
 The residual matches the output to the ideal hold in gain and delay at the carrier, so a linear settling pole that is too slow hardly shows in it. We recomputed the model on the record of one `signoff sim signoff/verso_steer.toml model --corner tt` run of this version with tau at 0.134 ns and at ten times that:

@@ -50,16 +50,18 @@ Sizing at the cancellation point relies on two paths that track each other over 
 
 ## With driver_bank extracted
 
-The sweep ran with driver_bank as a schematic, and the whole-circuit benches of CI still simulate it so (README, Run times). Sine runs with the bank's extraction in their place, each a `signoff sim` of the same bench with driver_bank's layout key added, read:
+The sweeps ran with driver_bank as a schematic. CI's whole-circuit benches now simulate its extraction (README, Run times), and sine runs with it, each a `signoff sim` of the same bench, read:
 
-| Bank layout | C (pF) | Corner | residual_dbc, bin, residual_rms_lsb | The same with the bank's schematic |
+| Bank layout | C (pF) | Corner | residual_dbc, bin | The same with the bank's schematic |
 |---|---|---|---|---|
+| third | 1.01 | tt | 67.67, 21 | 75.97, 21 (sweep) |
+| third | 1.01 | ss_cold | 60.62, 14 | 70.30, 14 (sweep) |
+| third | 1.01 | ff_hot | 67.87, 21 | not run |
+| third | 0.70 | tt | 68.03, 14 | 77.86, 14 (sweep) |
+| third | 2.10 | tt | 63.25, 21 | 67.21, 21 (sweep) |
 | second | 1.01 | tt | 61.05, 21 | 75.18, 14 |
-| third | 0.70 | tt | 68.03, 14, 0.0458 | 77.86, 14, 0.0197 (sweep) |
-| third | 2.10 | tt | 63.25, 21, 0.0742 | 67.21, 21, 0.0436 (sweep) |
-| third | 1.01 | ss_cold | 60.62, 14, 0.0913 | 70.30, 14, 0.0340 (sweep) |
 
-The bank's own wiring moves both harmonics. Its gate edges are 2 to 2.5 times slower than on the schematic (doc/layout.md, driver_bank), which changes the drain charge that each switching cell draws and so the balance of the two paths at bin 21. The second harmonic rises as well. In the third layout gn and off_s run on metal3 and gp and on_s on metal2, so the two out switches of a cell are driven through different wiring, and a difference between the outp and outn sides is what an even order points to. The residual row (at least 60 dBc) would hold with 0.62 dB to spare at ss_cold. A bank whose gp and gn paths are drawn alike, and a decoupling sweep on the extracted bank, are the next steps. Neither has been run.
+The bank's own wiring moves both harmonics. Its gate edges are 2 to 2.5 times slower than on the schematic (doc/layout.md, driver_bank), which changes the charge that each switching cell draws while its switches cross, and so the balance of the two paths at bin 21. The third layout, with less coupling between gp and gn, gave 6.6 dB more than the second at tt. The second harmonic rises as well, most at ss_cold, where it sets the residual at 60.62 dBc, 0.62 dB above the row's 60 dBc. In the third layout gn and off_s run on metal3 and gp and on_s on metal2, so the two out switches of a cell are driven through different wiring, and a difference between the outp and outn sides is what an even order points to. A bank whose gp and gn paths are drawn alike, and a decoupling sweep on the extracted bank, are the next steps. Neither has been run.
 
 ## Earlier runs
 

@@ -248,3 +248,5 @@ The same runs read:
 | and bias_gen | 75.77 (14) | 55.97 | not run | not run | not run |
 | and clock_buffer | 75.18 (14) | 55.75 | 1.480 | 76.83, 3.67 | 0.4920 |
 | and driver_bank | 61.05 (21) | 55.82 | 1.972 | 60.89, 12.27 | holds no driver_bank |
+
+Before driver_bank's layout key went in, one whole `.ci/run` on a clean clone of that version (driver_bank's second layout with its first bench), pinned to two cores, took 66.2 minutes of wall time and 117.6 CPU minutes (bash `times`: 116.3 minutes user, 1.3 minutes system). The sampler gave the sine 2,089 s for its three runs (737 s the longest), the flow 1,093 s, the bank bench 1,189 s and the model 881 s. The bank bench of the third layout takes about 600 s for its whole configuration. With the increases above, 65% on the sine, 67% on the step and 45% on the model bench, the key adds about 32 CPU minutes, which puts a CI run near 140 CPU minutes with its longest run, a sine, near 20 minutes, inside the budget of 170 and 40 minutes. The key therefore went in.
