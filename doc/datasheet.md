@@ -39,31 +39,31 @@ vdda and vddd are independent within 1.71 V to 1.89 V. With one at 1.71 V and th
 
 ## Performance
 
-Every figure below comes from the `.ci/run` of the README's Results section, through `signoff run signoff/verso_steer.toml` on a clean clone. Transistor figures hold array_core and the comparator as extracted from their layouts (wiring capacitance) and the other blocks as schematics with junction areas and estimated wiring. Model figures come from verso/model.py with parameters from block runs of the same command.
+Every figure below comes from the `.ci/run` of the README's Results section, through `signoff run signoff/verso_steer.toml` on a clean clone. Transistor figures hold every analog block as extracted from its layout (wiring capacitance), with only the routes between the blocks estimated. Model figures come from verso/model.py with parameters from block runs of the same command.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SFDR, 10.9375 MHz at 100 MS/s, 0 dBFS (dBc) | at least 45, stretch 52 at tt | 55.27 | 55.85 | 55.98 | transistors, extracted array, sine bench |
-| largest residual bin, output less the ideal hold (dBc) | at least 60 (project) | 67.46 | 68.44 | 68.42 | transistors, extracted array, sine bench |
-| full-scale step settled to 0.5 LSB (ns) | at most 5 | 1.430 | 1.657 | 1.295 | transistors, extracted array, step bench |
-| power, full-scale sine (mW) | at most 11 at tt | 4.95 | 4.71 | 5.23 | transistors, and an OpenSTA estimate for the controller |
-| dead-zone half-width, sigma of 50 fixed-seed samples (mV) | at most 3.1 | 0.848 | | | transistors, extracted comparator, deadzone bench |
+| SFDR, 10.9375 MHz at 100 MS/s, 0 dBFS (dBc) | at least 45, stretch 52 at tt | 55.85 | 55.66 | 55.92 | transistors, every block extracted, sine bench |
+| largest residual bin, output less the ideal hold (dBc) | at least 60 (project) | 67.67 | 60.62 | 67.87 | transistors, every block extracted, sine bench |
+| full-scale step settled to 0.5 LSB (ns) | at most 5 | 1.888 | 2.219 | 1.642 | transistors, every block extracted, step bench |
+| power, full-scale sine (mW) | at most 11 at tt | 5.21 | 4.94 | 5.52 | transistors, and an OpenSTA estimate for the controller |
+| dead-zone half-width, sigma of 50 fixed-seed samples (mV) | at most 3.1 | 0.845 | | | transistors, extracted comparator, deadzone bench |
 | comparator input noise alone, rms, 1 kHz to 1 GHz (uV) | reported | 76.1 | 60.3 | 92.7 | .noise of the extracted comparator, an estimate |
 | comparator input noise with the two selected cells (uV) | reported (project) | 311.0 | 355.6 | 270.2 | .noise of the comparator, two core cells and bias_gen, an estimate |
 | two cells 0.5% apart ranked in both orders | ranked | ranked | ranked | ranked | transistors, extracted array and comparator, rank bench |
-| bias overshoot on a 10% iref step (%) | at most 10 | 0.0001 | 0.0003 | 0.00001 | transistors, bias bench |
-| preamp tail current (uA) | 29.69 to 32.81 (project) | 31.26 | 30.37 | 32.20 | transistors, comp_preamp bench |
-| unit current sigma, three fixed-seed samples (%) | at most 2.5 (project) | 2.13, 1.83, 2.19 | | | transistors, extracted array |
-| model SFDR against transistors (dB) | at most 3 | 0.55 | | | model against the cut-down transistor sine |
-| largest residual bin, model against transistors (dB) | at most 3 (project) | 9.76, missed | | | model against the cut-down transistor sine |
-| model full-scale step against transistors, 5 ns after each launch (LSB) | at most 0.5 (project) | 0.0016 | | | model against the transistor step of the core |
+| bias overshoot on a 10% iref step (%) | at most 10 | 1.0e-7 | 8.7e-7 | 0 | transistors, extracted bias_gen, bias bench |
+| preamp tail current (uA) | 29.69 to 32.81 (project) | 31.26 | 30.37 | 32.20 | transistors, extracted bias_gen and comparator, comp_preamp bench |
+| unit current sigma, three fixed-seed samples (%) | at most 2.5 (project) | 2.14, 1.95, 2.39 | | | transistors, extracted array |
+| model SFDR against transistors (dB) | at most 3 | 0.04 | | | model against the cut-down transistor sine |
+| largest residual bin, model against transistors (dB) | at most 3 (project) | 4.83, missed | | | model against the cut-down transistor sine |
+| model full-scale step against transistors, 5 ns after each launch (LSB) | at most 0.5 (project) | 0.0019 | | | model against the transistor step of the core |
 | controller maps that differ from the model's, 200 arrays | 0 | 0 | | | Icarus, RTL and synthesised netlist |
 | controller outputs unknown after reset | 0 | 0 | | | Icarus, RTL and synthesised netlist |
 | controller setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.355 | | | stock OpenROAD flow, routed |
 | controller hold slack (ns) | at least 0 | 0.159 | | | stock OpenROAD flow, routed |
 | routing, antenna and open-net violations | 0 | 0 | | | stock OpenROAD flow, routed |
 
-The sine's 64 codes set a quantization floor of 55.83 dBc, so SFDR at every corner sits on that floor and the residual row shows the analog part. The sine runs at a charge tolerance that reads both figures within 0.2 dB of a run at reltol 1e-5 at tt and ss_cold (doc/run_time.md). The model's largest residual bin lies 9.76 dB below the transistors', so the model leaves out a mechanism of about 3e-4 of the carrier at the third harmonic (doc/model.md).
+The sine's 64 codes set a quantization floor of 55.83 dBc, so SFDR at every corner sits on that floor and the residual row shows the analog part. The sine runs at a charge tolerance that reads both figures within 0.2 dB of a run at reltol 1e-5 at tt and ss_cold (doc/run_time.md). At ss_cold the residual's largest bin is the second harmonic, 0.62 dB above the row, which the extracted driver_bank brings (doc/residual.md). The model's largest residual bin lies 4.83 dB above the transistors' at tt, missing the project's 3 dB (doc/model.md).
 
 ## Linearity and calibration
 
@@ -71,13 +71,13 @@ INL is given against the endpoint line, in LSB of the mean step, from the model.
 
 | Sample | Unit sigma (%) | Comparator offset (mV) | Noise with the cells (uV rms) | Mean max \|INL\| before (LSB) | Mean max \|INL\| after (LSB) | Mean comparisons |
 |---|---|---|---|---|---|---|
-| 1 | 2.13 | -0.39 | 315.4 | 0.592 | 0.277 | 271 |
-| 2 | 1.83 | 0.86 | 311.8 | 0.531 | 0.291 | 213 |
-| 3 | 2.19 | -1.02 | 309.0 | 0.626 | 0.294 | 215 |
+| 1 | 2.14 | -0.39 | 309.6 | 0.604 | 0.282 | 272 |
+| 2 | 1.95 | 0.86 | 315.7 | 0.556 | 0.254 | 218 |
+| 3 | 2.39 | -1.02 | 311.9 | 0.675 | 0.309 | 221 |
 
-The limit is 0.5 LSB after calibration, with a stretch goal of 0.3 LSB, and both are met. The noise is that of the comparator with the two selected cells and bias_gen, mostly the source halves' 1/f noise, about four times the comparator's own (the design review, round three, case 2). A dead zone makes ties, and tied cells are not sorted further, so a die with a wider dead zone takes fewer comparisons.
+The limit is 0.5 LSB after calibration, met on every sample. The stretch goal of 0.3 LSB is met on the first two samples and missed on the third (0.309 LSB), the sample with the largest unit sigma. The noise is that of the comparator with the two selected cells and bias_gen, mostly the source halves' 1/f noise, about four times the comparator's own (the design review, round three, case 2). A dead zone makes ties, and tied cells are not sorted further, so a die with a wider dead zone takes fewer comparisons.
 
-The comparator's offset leaves a dead zone in which a pair ties, whichever order the cells take on the cal lines. Two cells 0.5% apart differ by 1.5625 mV on the cal lines (0.5% of 31.25 uA on the nominal 10 kohm loads), so a die whose dead-zone half-width exceeds that ties them, in a calibration and in a pair test on the test pins alike. In the 50 fixed-seed mismatch samples of the deadzone bench at tt, on the extracted comparator in the CI run above, 2 dies (4%) tie a 0.5% pair (row deadzone_pair_ties, reported). The dead-zone sigma of the same run is 0.848 mV, so 99% of dies rank a pair that differs by 2.576 sigma or more, 2.18 mV on the cal lines or 0.70% of a unit. An earlier run of the comparator's schematic, `signoff sim signoff/verso_steer.toml deadzone --corner tt --samples 50` with another bias_gen and so other draws, gave 5 dies (10%) and a sigma of 0.854 mV, so the share of ties rests on a few dies either way. A tie is the design's rule and not an error: the sort keeps tied cells in index order, and the calibrated INL above already includes the dead zone of each sample.
+The comparator's offset leaves a dead zone in which a pair ties, whichever order the cells take on the cal lines. Two cells 0.5% apart differ by 1.5625 mV on the cal lines (0.5% of 31.25 uA on the nominal 10 kohm loads), so a die whose dead-zone half-width exceeds that ties them, in a calibration and in a pair test on the test pins alike. In the 50 fixed-seed mismatch samples of the deadzone bench at tt, on the extracted comparator in the CI run above, 2 dies (4%) tie a 0.5% pair (row deadzone_pair_ties, reported). The dead-zone sigma of the same run is 0.845 mV, so 99% of dies rank a pair that differs by 2.576 sigma or more, 2.18 mV on the cal lines or 0.70% of a unit. An earlier run of the comparator's schematic, `signoff sim signoff/verso_steer.toml deadzone --corner tt --samples 50` with another bias_gen and so other draws, gave 5 dies (10%) and a sigma of 0.854 mV, so the share of ties rests on a few dies either way. A tie is the design's rule and not an error: the sort keeps tied cells in index order, and the calibrated INL above already includes the dead zone of each sample.
 
 A comparison takes 265 clock cycles, so a calibration takes about 0.5 ms to 0.8 ms at 100 MHz on these dies. The bounds are 0.17 ms when every pair ties and 5.2 ms for the worst order of the sort (doc/logic.md). Over the 200 arrays of the logic bench, which include those extremes, the controller took 32,554 comparisons and 8,697,229 cycles, 0.43 ms an array on average, and wrote the model's map in every case.
 
@@ -96,12 +96,12 @@ The plots are drawn by scripts/plot_datasheet.py from the records that the CI ru
 | Supply (mW) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vdda | 3.77 | 3.58 | 3.97 |
-| vddd, latch drivers and clock buffer | 0.33 | 0.29 | 0.41 |
+| vddd, latch drivers and clock buffer | 0.59 | 0.52 | 0.70 |
 | iref | 0.06 | 0.05 | 0.06 |
 | controller, estimate | 0.79 | 0.79 | 0.79 |
-| total | 4.95 | 4.71 | 5.23 |
+| total | 5.21 | 4.94 | 5.52 |
 
-The analog figures are the mean supply power of the sine bench. The controller's figure is an OpenSTA estimate on the synthesised netlist with the activity of the tt run and the tt_025C_1v80 Liberty, so it is the same at every corner. During a calibration the array is idle and the controller's clock gate opens for three edges of each comparison.
+The analog figures are the mean supply power of the sine bench, with driver_bank extracted, whose wiring nearly doubles the vddd figure of its schematic. The controller's figure is an OpenSTA estimate on the synthesised netlist with the activity of the tt run and the tt_025C_1v80 Liberty, so it is the same at every corner. During a calibration the array is idle and the controller's clock gate opens for three edges of each comparison.
 
 ## Area
 

@@ -67,21 +67,23 @@ The capacitances below are wiring only, summed over every capacitor on the net (
 | cala | 79.1 |
 | calb | 71.1 |
 | d5 | 3.8 (every d{k} lies between 3.2 and 3.8) |
-| ns{k} | 10.4 (ns32) to 51.3 (ns62) |
+| ns{k} | 10.9 (ns32) to 51.9 (ns62) |
+| vbn | 201.4, besides its 1.01 pF of MIM |
+| vbc | 137.0, besides its 1.01 pF of MIM |
 
 Each output line carries about 25 fF to the 65 drains and 15 fF to each neighbouring line. The ns tracks differ by their length. By hand, the cascode's transconductance of about 0.4 mS against 51 fF of wiring and some 13 fF of device capacitance puts the ns pole near 1 GHz, far above the 100 MS/s update.
 
 ## Sign-off runs
 
-In the run of `make test` on this version (`.ci/run` on a clean clone, 8 jobs on 8 cores), `signoff run signoff/array_core.toml` ended SIGNOFF PASS. DRC took 12.5 s (KLayout deck and Magic's full rules, no violation), LVS 10.2 s (593 devices and 329 ports match, the dummies dropped) and extraction 10.2 s, which reported 2,207 fF of wiring in the block and an area of 10,483 um2.
+In the last `.ci/run` of this version (clean clone, two cores), `signoff run signoff/array_core.toml` ended SIGNOFF PASS. DRC took 9.6 s (KLayout deck and Magic's full rules, no violation), LVS 5.2 s (605 devices, the twelve decoupling MIMs among them, and 329 ports match, the dummies dropped) and extraction 5.0 s, which reported 2,395 fF of wiring in the block and an area of 10,483 um2.
 
 The configuration's one row, core_settle (benches/core_settle.sp on the extracted core: every gate driven from two bench sources with a real source impedance, code 0 to 255 and back, 50 ohm and 2 pF a side), read, in ns:
 
 | Corner | settle_up_ns | settle_down_ns | settle_ns (at most 1.5) |
 |---|---|---|---|
-| tt | 0.802 | 0.832 | 0.832 |
-| ss_cold | 0.846 | 0.862 | 0.862 |
-| ff_hot | 0.754 | 0.815 | 0.815 |
+| tt | 0.807 | 0.836 | 0.836 |
+| ss_cold | 0.850 | 0.866 | 0.866 |
+| ff_hot | 0.758 | 0.819 | 0.819 |
 
 The planted layout fault, tests/faults/array_core_drain_open.patch, stops the drain track of cell 17 below its switch quad. The same run plants it in a copy, rebuilds with `make layout` and catches it by LVS in 11 s (port d17 lacks four pfet source/drain terminals). Applied by hand to a copy of the project, it fails `signoff extract` the same way.
 

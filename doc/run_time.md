@@ -229,7 +229,7 @@ The two columns come from different versions, so they are not a comparison withi
 
 ## Extraction of the drawn blocks in the whole-circuit benches
 
-Each drawn block gets its layout key in signoff/verso_steer.toml only if CI can pay for it. The runs below measured the cost one block at a time: `signoff sim signoff/verso_steer.toml BENCH --corner tt`, each in a clone of its own at the version with the decoupling at 1.01 pF a line and the second layout of driver_bank, whose configuration differed only in its [[cell]] entries. Every run had one core of its own (`taskset`) on a machine whose other cores were busy, and the CPU time is user plus system from `/usr/bin/time`, extraction included.
+Each drawn block gets its layout key in signoff/verso_steer.toml only if CI can pay for it. The runs below measured the cost one block at a time: `signoff sim signoff/verso_steer.toml BENCH --corner tt`, each in a clone of its own at the version with the decoupling at 1.01 pF a line and the second layout of driver_bank, whose configuration differed only in its [[cell]] entries. The last row is the third layout of driver_bank, run later in the same way but on a shared group of cores. Every other run had one core of its own (`taskset`) on a machine whose other cores were busy, and the CPU time is user plus system from `/usr/bin/time`, extraction included.
 
 | Extracted blocks | sine CPU (s) | step CPU (s) | model CPU (s) | rank CPU (s) |
 |---|---|---|---|---|
@@ -237,6 +237,7 @@ Each drawn block gets its layout key in signoff/verso_steer.toml only if CI can 
 | and bias_gen | 851 | not run | not run | not run |
 | and clock_buffer | 809 | 120 | 1,032 | 214 |
 | and driver_bank | 1,419 | 200 | 1,501 | holds no driver_bank |
+| and driver_bank, third layout | 1,336 | not run at tt (232 at ss_cold) | 1,488 | holds no driver_bank |
 
 bias_gen and clock_buffer add 11 and 28 devices with 54 fF and 56 fF of wiring, and the spread of the first three sine rows (809 s to 918 s) is the noise of the measurement on a busy machine. driver_bank adds its 14,287 capacitors on 2,340 devices, and costs 65% more in the sine, 67% in the step and 45% in the model bench.
 
@@ -248,5 +249,6 @@ The same runs read:
 | and bias_gen | 75.77 (14) | 55.97 | not run | not run | not run |
 | and clock_buffer | 75.18 (14) | 55.75 | 1.480 | 76.83, 3.67 | 0.4920 |
 | and driver_bank | 61.05 (21) | 55.82 | 1.972 | 60.89, 12.27 | holds no driver_bank |
+| and driver_bank, third layout | 67.67 (21) | 55.85 | not run at tt (2.219 at ss_cold) | 68.33, 4.83 | holds no driver_bank |
 
 Before driver_bank's layout key went in, one whole `.ci/run` on a clean clone of that version (driver_bank's second layout with its first bench), pinned to two cores, took 66.2 minutes of wall time and 117.6 CPU minutes (bash `times`: 116.3 minutes user, 1.3 minutes system). The sampler gave the sine 2,089 s for its three runs (737 s the longest), the flow 1,093 s, the bank bench 1,189 s and the model 881 s. The bank bench of the third layout takes about 600 s for its whole configuration. With the increases above, 65% on the sine, 67% on the step and 45% on the model bench, the key adds about 32 CPU minutes, which puts a CI run near 140 CPU minutes with its longest run, a sine, near 20 minutes, inside the budget of 170 and 40 minutes. The key therefore went in.
