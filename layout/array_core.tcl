@@ -35,8 +35,6 @@ proc via12 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc mos {type w l} {variant ${type}_01v8 w $w l $l nf 1 guard 0 topc 1 botc 0}
-
 proc column {c} {expr {$::x0 + $c * $::pitch}}
 
 # The generator puts the gate at the origin in x, the diffusion 0.155 um below it in y (nfet, gate

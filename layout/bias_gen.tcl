@@ -55,21 +55,6 @@ array set channel_y {}
 array set channel_rows {}
 array set spine {}
 
-proc channel {name base rows} {
-    set ::channel_y($name) $base
-    set ::channel_rows($name) $rows
-    return [expr {$base + ([llength $rows] - 1) * $::pitch}]
-}
-
-proc row_y {chan net} {
-    set i 0
-    foreach r $::channel_rows($chan) {
-        if {[lsearch -exact $r $net] >= 0} {return [expr {$::channel_y($chan) + $i * $::pitch}]}
-        incr i
-    }
-    error "net $net has no row in channel $chan"
-}
-
 proc draw_channels {} {
     # stubs, with a check that no two nets' stubs meet
     array set xs {}

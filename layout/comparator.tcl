@@ -101,21 +101,6 @@ array set spine {}
 array set spine_ends {}
 array set spine_channels {}
 
-proc channel {name base rows} {
-    set ::channel_y($name) $base
-    set ::channel_rows($name) $rows
-    return [expr {$base + ([llength $rows] - 1) * $::pitch}]
-}
-
-proc row_y {chan net} {
-    set i 0
-    foreach r $::channel_rows($chan) {
-        if {[lsearch -exact $r $net] >= 0} {return [expr {$::channel_y($chan) + $i * $::pitch}]}
-        incr i
-    }
-    error "net $net has no row in channel $chan"
-}
-
 # extra track ends: ring joins and other fixed points, as channel net x
 set track_ends {}
 

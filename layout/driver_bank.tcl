@@ -36,15 +36,6 @@ proc land3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-proc variant {type w l} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 proto w $w l $l nf 1 guard 0 topc 1 botc 0
-    set def [instance list celldef proto]
-    select cell proto
-    delete
-    return $def
-}
-
 # TRACKS
 # Offsets from the column centre. Every net that leaves its pair of rows has one vertical track in
 # each column, on metal2, or higher where it passes many rows with few landings. sa and sb run on
@@ -174,7 +165,7 @@ set height [expr {$yck + 1.0}]
 array set def {}
 foreach row $rows {
     lassign $row name type w l
-    if {$name ne "tap" && ![info exists def($type,$w,$l)]} {set def($type,$w,$l) [variant $type $w $l]}
+    if {$name ne "tap" && ![info exists def($type,$w,$l)]} {set def($type,$w,$l) [mos $type $w $l]}
 }
 
 # diffusion ends of a row about its column centre

@@ -47,6 +47,9 @@ proc place {def name x y {orient 0}} {
     identify $name
 }
 
+# one finger, gate contact on top, no guard ring
+proc mos {type w l} {variant ${type}_01v8 w $w l $l nf 1 guard 0 topc 1 botc 0}
+
 # tap of psd or nsd with contacts and metal1 over it
 proc tap {kind x1 y1 x2 y2} {
     rect ${kind}d $x1 $y1 $x2 $y2
@@ -62,4 +65,22 @@ proc port_label {name layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     port make
+}
+
+# CHANNELS
+# A channel is a list of rows of metal2, each a list of nets whose spans must not overlap. The
+# script that uses them sets pitch, channel_y and channel_rows.
+proc channel {name base rows} {
+    set ::channel_y($name) $base
+    set ::channel_rows($name) $rows
+    return [expr {$base + ([llength $rows] - 1) * $::pitch}]
+}
+
+proc row_y {chan net} {
+    set i 0
+    foreach r $::channel_rows($chan) {
+        if {[lsearch -exact $r $net] >= 0} {return [expr {$::channel_y($chan) + $i * $::pitch}]}
+        incr i
+    }
+    error "net $net has no row in channel $chan"
 }
