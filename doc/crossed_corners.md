@@ -22,7 +22,7 @@ The two supplies may also differ within that range, and the pfet switch gates sw
 | ss_cold_a1v89_d1v71 | ss | 1.89 | 1.71 | -40 | high |
 | ss_cold_a1v71_d1v89 | ss | 1.71 | 1.89 | -40 | high |
 
-The benches are driver, bias, comp_preamp, comp_resolve, noise, deadzone, unit_mismatch, clock_gate and core_settle, each run once at every crossing with no mismatch, and driver, deadzone and step at the corners with split supplies. The rows of the other benches name the six crossings, since their decks have one supply. The configuration carries the layout keys of array_core and of the comparator, so core_settle and unit_mismatch simulate the core's extraction and comp_preamp, comp_resolve, noise and deadzone the comparator's, as signoff/verso_steer.toml does. The results of the comparator benches below were made on the comparator's schematic, before its layout key, and `make crossed` has not been rerun since.
+The benches are driver, bias, comp_preamp, comp_resolve, noise, deadzone, unit_mismatch, clock_gate and core_settle, each run once at every crossing with no mismatch, and driver, deadzone and step at the corners with split supplies. The rows of the other benches name the six crossings, since their decks have one supply. The configuration carries the layout keys of every drawn block (array_core, the comparator, bias_gen, driver_bank and clock_buffer), as signoff/verso_steer.toml does, so each bench simulates the extraction of the drawn blocks it holds. The results below were made when fewer blocks had keys, as each section says, and `make crossed` has not been rerun since the keys were added.
 
 ## Results
 
@@ -58,7 +58,7 @@ The dead-zone row and the unit-sigma row are statistics over fixed-seed mismatch
 
 ## Split supplies
 
-From `signoff sim extra/crossed.toml step driver deadzone --corner ff_hot_a1v89_d1v71,ff_hot_a1v71_d1v89,ss_cold_a1v89_d1v71,ss_cold_a1v71_d1v89 -j 2` on this version: 12 runs, 4 min 35 s of wall time and 8 min 56 s of CPU time (user and system of the command). step holds the extracted array_core and the other blocks as schematics, and driver and deadzone hold schematics. Each step run took 109 s to 131 s of ngspice analysis time (its rusage). The locked corners' columns are from `signoff sim signoff/verso_steer.toml driver --corner tt,ss_cold,ff_hot` on this version and, for settle_ns, from the CI run of the datasheet.
+From `signoff sim extra/crossed.toml step driver deadzone --corner ff_hot_a1v89_d1v71,ff_hot_a1v71_d1v89,ss_cold_a1v89_d1v71,ss_cold_a1v71_d1v89 -j 2`, run when array_core was the only drawn block: 12 runs, 4 min 35 s of wall time and 8 min 56 s of CPU time (user and system of the command). step holds the extracted array_core and the other blocks as schematics, and driver and deadzone hold schematics. Each step run took 109 s to 131 s of ngspice analysis time (its rusage). The locked corners' columns are from `signoff sim signoff/verso_steer.toml driver --corner tt,ss_cold,ff_hot` on the same design and, for settle_ns, from the CI run of that design, with driver_bank's schematic. With every block extracted the step settles in 2.219 ns at ss_cold and 1.642 ns at ff_hot with equal supplies (the datasheet's Performance table), and the split corners have not been run with the extracted blocks.
 
 | Bench | Figure | Row | ff_hot | ff_hot_a1v89_d1v71 | ff_hot_a1v71_d1v89 | ss_cold | ss_cold_a1v89_d1v71 | ss_cold_a1v71_d1v89 |
 |---|---|---|---|---|---|---|---|---|
