@@ -58,7 +58,7 @@ The dead-zone row and the unit-sigma row are statistics over fixed-seed mismatch
 
 ## Split supplies
 
-From `signoff sim extra/crossed.toml step driver deadzone --corner ff_hot_a1v89_d1v71,ff_hot_a1v71_d1v89,ss_cold_a1v89_d1v71,ss_cold_a1v71_d1v89 -j 2`, run when array_core was the only drawn block: 12 runs, 4 min 35 s of wall time and 8 min 56 s of CPU time (user and system of the command). step holds the extracted array_core and the other blocks as schematics, and driver and deadzone hold schematics. Each step run took 109 s to 131 s of ngspice analysis time (its rusage). The locked corners' columns are from `signoff sim signoff/verso_steer.toml driver --corner tt,ss_cold,ff_hot` on the same design and, for settle_ns, from the CI run of that design, with driver_bank's schematic. With every block extracted the step settles in 2.219 ns at ss_cold and 1.642 ns at ff_hot with equal supplies (the datasheet's Performance table), and the split corners have not been run with the extracted blocks.
+From `signoff sim extra/crossed.toml step driver deadzone --corner ff_hot_a1v89_d1v71,ff_hot_a1v71_d1v89,ss_cold_a1v89_d1v71,ss_cold_a1v71_d1v89 -j 2`, run when array_core was the only drawn block: 12 runs, 4 min 35 s of wall time and 8 min 56 s of CPU time (user and system of the command). step holds the extracted array_core and the other blocks as schematics, and driver and deadzone hold schematics. Each step run took 109 s to 131 s of ngspice analysis time (its rusage). The locked corners' columns are from `signoff sim signoff/verso_steer.toml driver --corner tt,ss_cold,ff_hot` on the same design and, for settle_ns, from the CI run of that design, with driver_bank's schematic.
 
 | Bench | Figure | Row | ff_hot | ff_hot_a1v89_d1v71 | ff_hot_a1v71_d1v89 | ss_cold | ss_cold_a1v89_d1v71 | ss_cold_a1v71_d1v89 |
 |---|---|---|---|---|---|---|---|---|

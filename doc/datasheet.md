@@ -35,7 +35,7 @@ A code sampled at rising edge k reaches the output after the falling edge that f
 
 The corners of every bench are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.89 V, 85 C, low resistors and capacitors).
 
-vdda and vddd are independent within 1.71 V to 1.89 V. With one at 1.71 V and the other at 1.89 V, at ff_hot and at ss_cold, no row moved past its limit in the split-supply runs of doc/crossed_corners.md, which held the extracted array_core in the step and every other block, driver_bank among them, as a schematic: the full-scale step settled in 1.29 ns to 1.65 ns, the lowest switching drain stayed at 1.40 V or above, the out-switch gates crossed at 0.41 V or below and the comparator decided within one search step. With every block extracted the step settles more slowly: 2.219 ns at ss_cold with equal supplies (Performance table) against 1.657 ns with the schematics of doc/crossed_corners.md, and the extracted driver_bank's ck-to-gate delay alone grows by 0.49 ns there (row bank_ck_delay, 0.878 ns at ss_cold against 0.389 ns on the schematic). The split supplies have not been run with the extracted blocks. The switch gates swing to vddd while the switches' n-well sits at vdda, so an off cal switch leaks 11.7 nA at ff_hot with vddd at 1.71 V and vdda at 1.89 V, against 0.93 nA with both at 1.89 V (driver bench, schematic). The design review (round three, case 3) worked 21.6 nA for that split, against 2.7 nA with equal supplies, from an operating point of one switch. Either figure is under 0.07% of a unit and nearly the same for every cell.
+vdda and vddd are independent within 1.71 V to 1.89 V. With one at 1.71 V and the other at 1.89 V, at ff_hot and at ss_cold, no row moved past its limit in the split-supply runs of doc/crossed_corners.md, which held the extracted array_core in the step and every other block, driver_bank among them, as a schematic: the full-scale step settled in 1.29 ns to 1.65 ns, the lowest switching drain stayed at 1.40 V or above, the out-switch gates crossed at 0.41 V or below and the comparator decided within one search step. With every block extracted the step settles more slowly: 2.219 ns at ss_cold with equal supplies (Performance table) against 1.657 ns with the schematics of doc/crossed_corners.md. The split supplies have not been run with the extracted blocks. The switch gates swing to vddd while the switches' n-well sits at vdda, so an off cal switch leaks 11.7 nA at ff_hot with vddd at 1.71 V and vdda at 1.89 V, against 0.93 nA with both at 1.89 V (driver bench, schematic). The design review (round three, case 3) worked 21.6 nA for that split, against 2.7 nA with equal supplies, from an operating point of one switch. Either figure is under 0.07% of a unit and nearly the same for every cell.
 
 ## Performance
 

@@ -1,6 +1,6 @@
 # Recorded runs
 
-Seven project rows add whole-circuit runs of their own, two rank runs, two step runs and two runs of the model bench on mismatch samples, and are kept out of CI for run time. The planted model fault runs there too. `make records` runs them through extra/records.toml at tt with every drawn block extracted (array_core, the comparator, bias_gen, driver_bank and clock_buffer), and this note keeps each result, misses included, with the blocks that each run simulated as schematics. The decks and post scripts are those of CI.
+Seven project rows add whole-circuit runs of their own, two rank runs, two step runs and two runs of the model bench on mismatch samples, and are kept out of CI for run time. The planted model fault runs there too. `make records` runs them through extra/records.toml at tt with every drawn block extracted, and this note keeps each result, misses included. The decks and post scripts are those of CI. Every result below was made when array_core was the only block with a layout key, so those runs held the extracted core and every other block as a schematic; `make records` has not run since the other blocks got theirs.
 
 | Row | Limit | Result | Verdict |
 |---|---|---|---|
@@ -12,11 +12,11 @@ Seven project rows add whole-circuit runs of their own, two rank runs, two step 
 | model_levels_mismatch, settled levels of the 64 codes, model against transistors (LSB) | at most 0.1 on the same samples | 0.0065 and 0.0066 | met |
 | model_settling_mismatch, levels 5 ns after each launching edge, model against transistors (LSB) | at most 0.5 on the same samples | 0.0084 and 0.0077 | met |
 
-The first two rows come from the runs in The whole-circuit pair test below. The others come from one run of `make records` made before driver_bank, clock_buffer, bias_gen and the comparator had layout keys in extra/records.toml, so its decks held the extracted array_core and every other block as a schematic. `make records` has not run since those keys were added. The step runs read settle_ns 1.429 ns and 1.432 ns, as the CI run of the same design at the bench's own delay of 0.3 ns (1.430 ns). The rank run read sink_diff_pct 1.0e-5 and out_drop_units 1.9996.
+The first two rows come from the runs in The whole-circuit pair test below. The others come from one run of `make records`. The step runs read settle_ns 1.429 ns and 1.432 ns, as the CI run of the same design at the bench's own delay of 0.3 ns (1.430 ns). The rank run read sink_diff_pct 1.0e-5 and out_drop_units 1.9996.
 
 ## The whole-circuit pair test
 
-rank once ran on the whole circuit in CI, with the rows rank and rank_sink_difference at every corner. CI's rank now runs on the comparator path (doc/run_time.md), and the whole-circuit deck, benches/rank_whole.sp, runs in `make records` as rank_whole, with the same post script, the same two limits at tt, and rank_tie_without_sink at sink_frac 0. `make records` has not run it yet. Its last results on the whole circuit, all with the extracted core and the other blocks as schematics:
+rank once ran on the whole circuit in CI, with the rows rank and rank_sink_difference at every corner. CI's rank now runs on the comparator path (doc/run_time.md), and the whole-circuit deck, benches/rank_whole.sp, runs in `make records` as rank_whole, with the same post script, the same two limits at tt, and rank_tie_without_sink at sink_frac 0. `make records` has not run it yet. Its last results on the whole circuit:
 
 | Run | Corner | sink_diff_pct | cal_drop_mv | out_drop_units | Decisions |
 |---|---|---|---|---|---|
@@ -61,6 +61,6 @@ The row was missed once, on an earlier version, and met in two other runs:
 | `signoff sim extra/records.toml rank --corner tt --at sink_frac=0`, same deck, chgtol edited in a copy | select at 265 ns | default, 1e-14 | 9.6e-6 | (1, 1) | 1 |
 | `make records`, the run of the first table | select at 65 ns | 1e-12 | 9.5e-6 | (1, 1) | 1 |
 
-All three ran at tt with the extracted core and the other blocks as schematics. With the sink removed, cells 5 and 9 differ by 0.00001% on the cal lines, about 0.03 uV of the 313 mV drop, and with no mismatch the comparator's dead zone came out as one trim step (0.016 mV) at every crossed corner (doc/crossed_corners.md). A decision then rests on microvolts on the two lines at the evaluating edge, where the extracted core loads cala and calb unequally (79.1 fF and 71.1 fF of wiring, and 1.43 fF against 0.15 fF of coupling to vbc). The miss gave 0 with cell 5 on calA and 1 with cell 9 on calA, so the lines saw a difference that moved with the swap, which an offset of the comparator cannot do, and the static levels do not show it. The solver's charge tolerance and the time of the select both moved that difference across zero, so the row shows that the logic's tie rule holds when the comparator sees two equal lines, but no run here shows a margin. A real die has a dead zone of 0.84 mV sigma (row dead_zone) and 82 uV rms of noise, against which such a difference is nothing; the tie rule is also tested in the logic's own benches.
+All three ran at tt. With the sink removed, cells 5 and 9 differ by 0.00001% on the cal lines, about 0.03 uV of the 313 mV drop, and with no mismatch the comparator's dead zone came out as one trim step (0.016 mV) at every crossed corner (doc/crossed_corners.md). A decision then rests on microvolts on the two lines at the evaluating edge, where the extracted core loads cala and calb unequally (79.1 fF and 71.1 fF of wiring, and 1.43 fF against 0.15 fF of coupling to vbc). The miss gave 0 with cell 5 on calA and 1 with cell 9 on calA, so the lines saw a difference that moved with the swap, which an offset of the comparator cannot do, and the static levels do not show it. The solver's charge tolerance and the time of the select both moved that difference across zero, so the row shows that the logic's tie rule holds when the comparator sees two equal lines, but no run here shows a margin. A real die has a dead zone of 0.84 mV sigma (row dead_zone) and 82 uV rms of noise, against which such a difference is nothing; the tie rule is also tested in the logic's own benches.
 
 The rank row itself, with the sink's 0.5%, was met at every corner in the last CI run, on the whole circuit.
