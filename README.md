@@ -128,31 +128,31 @@ Other targets, outside CI:
 
 ## Run times
 
-The budget is counted in CPU time, user plus system. The last `.ci/run` on a clean clone of this version, pinned to two cores (`taskset -c 0,1 bash .ci/run`, so `JOBS` and the flow's threads were 2), took 74.1 minutes of wall time and ended by printing the CPU time of every process it waited for: 138.0 minutes of user time and 1.0 minute of system time, 139.0 minutes in all against the budget of 170. The table gives each bench's CPU time in that run, read by scripts/cpu_sampler.py, which ran beside it on a third core and sampled the user and system time of every process of the clone from /proc five times a second (`python3 scripts/run_times.py --cpu TABLE`). It accounts for 136.3 of the 139.0 minutes; processes shorter than its interval and the last fifth of a second of each process are missed.
+The budget is counted in CPU time, user plus system. The last `.ci/run` on a clean clone of this version, with the locked limits beside it and pinned to two cores (`taskset -c 0,1 bash .ci/run`, so `JOBS` and the flow's threads were 2), took 68.6 minutes of wall time and ended by printing the CPU time of every process it waited for: 128.4 minutes of user time and 1.6 minutes of system time, 130.0 minutes in all against the budget of 170. The table gives each bench's CPU time in that run, read by scripts/cpu_sampler.py, which ran beside it on a third core and sampled the user and system time of every process of the clone from /proc five times a second (`python3 scripts/run_times.py --cpu TABLE`). It accounts for 127.4 of the 130.0 minutes; processes shorter than its interval and the last fifth of a second of each process are missed. The run before it, of the same circuits with no lock beside it, took 144.0 CPU minutes (`times`) and 76.0 minutes of wall time, so the machine's load moves these figures by about a tenth.
 
 | Configuration | Bench or check | Runs | Longest run, CPU (s) | All runs, CPU (s) |
 |---|---|---|---|---|
-| verso_steer | sine | 3 | 1,285 | 3,719 |
-| verso_steer | flow | 1 | 1,106 | 1,106 |
-| verso_steer | model | 1 | 1,078 | 1,078 |
-| verso_steer | rank | 3 | 182 | 533 |
-| verso_steer | step | 3 | 189 | 511 |
-| driver_bank | driver_bank | 3 | 150 | 433 |
-| verso_steer | deadzone | 50 | 5 | 149 |
-| verso_steer | model_step | 1 | 50 | 50 |
-| verso_steer | logic, logic_pair, logic_smoke | 3 | 19 | 24 |
-| verso_steer | calibration, driver, comp_resolve, comp_preamp, unit_mismatch, noise, bias | 21 | 5 | 48 |
-| verso_steer | faults (three planted faults) | 1 | 104 | 104 |
-| clock_buffer | clock_gate | 3 | 25 | 73 |
-| array_core | core_settle | 3 | 18 | 53 |
-| comparator | comp_offset | 3 | 2 | 7 |
-| bias_gen | bias, bias_tail | 6 | 1 | 3 |
-| all five drawn blocks | drc, faults and the cell netlists | 15 | 61 | 166 |
-| verso_steer | cells: the extractions for the whole-circuit benches | 1 | 18 | 18 |
-| | set-up: pip, netlists, logic, layouts, pytest and Icarus tests | 1 | 101 | 101 |
-| all | | | 1,285 (21.4 min) | 8,178 (136.3 min) |
+| verso_steer | sine | 3 | 1,165 | 3,471 |
+| verso_steer | flow | 1 | 1,075 | 1,075 |
+| verso_steer | model | 1 | 1,059 | 1,059 |
+| verso_steer | step | 3 | 187 | 519 |
+| driver_bank | driver_bank | 3 | 159 | 427 |
+| verso_steer | rank | 3 | 144 | 393 |
+| verso_steer | deadzone | 50 | 4 | 164 |
+| verso_steer | model_step | 1 | 43 | 43 |
+| verso_steer | logic, logic_pair, logic_smoke | 3 | 21 | 27 |
+| verso_steer | calibration, driver, comp_resolve, comp_preamp, unit_mismatch, noise, bias | 21 | 6 | 57 |
+| verso_steer | faults (three planted faults) | 1 | 92 | 92 |
+| clock_buffer | clock_gate | 3 | 15 | 44 |
+| array_core | core_settle | 3 | 10 | 28 |
+| comparator | comp_offset | 3 | 3 | 8 |
+| bias_gen | bias, bias_tail | 6 | 0.5 | 1 |
+| all five drawn blocks | drc, faults and the cell netlists | 15 | 50 | 144 |
+| verso_steer | cells: the extractions for the whole-circuit benches | 1 | 15 | 15 |
+| | set-up: pip, netlists, logic, layouts, pytest and Icarus tests | 1 | 77 | 77 |
+| all | | | 1,165 (19.4 min) | 7,645 (127.4 min) |
 
-The longest run is a sine at 21.4 CPU minutes, under the limit of 40. Each sine holds every drawn block as extracted, about 3,100 BSIM4 devices with some 20,000 wiring capacitors, and the co-simulated logic, at a charge tolerance chosen against a reltol-1e-5 reference (doc/run_time.md). rank runs on the comparator path (744 devices), and the whole-circuit pair test is in `make records`. doc/run_time.md gives where the time goes and the settings chosen by measurement.
+The longest run is a sine at 19.4 CPU minutes, under the limit of 40. Each sine holds every drawn block as extracted, about 3,100 BSIM4 devices with some 20,000 wiring capacitors, and the co-simulated logic, at a charge tolerance chosen against a reltol-1e-5 reference (doc/run_time.md). rank runs on the comparator path (744 devices), and the whole-circuit pair test is in `make records`. doc/run_time.md gives where the time goes and the settings chosen by measurement.
 
 ### Cost of each extraction
 

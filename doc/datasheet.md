@@ -21,7 +21,7 @@ The IP is two parts. dac_top (cells/dac_top.spice) holds the analog blocks: bias
 | test_go, test_a[5:0], test_b[5:0] | verso_steer_ctrl | in | a rise of test_go compares cells test_a and test_b; ignored while cal_busy is high |
 | test_done, test_first, test_second | verso_steer_ctrl | out | the two decisions of the last pair test |
 
-A code sampled at rising edge k reaches the output after the falling edge that follows edge k + 1, so the latency is 1.5 clock periods to the launch. With every block extracted the output crosses its midpoint 0.99 ns after the launching edge at tt, 1.28 ns at ss_cold and 0.78 ns at ff_hot (edge_ns of the step bench, printed and not judged, from a two-core `.ci/run` of the design of the Performance table on a clean clone, whose step read the same settling figures to every digit). With driver_bank's schematic in its place the crossing came 0.61 ns after the edge at tt (step_edge_delay_sweep, doc/recorded_runs.md), and the drawn bank's ck-to-gate delay alone is 0.34 ns longer than its schematic's at tt (row bank_ck_delay, 0.618 ns against 0.274 ns, pending).
+A code sampled at rising edge k reaches the output after the falling edge that follows edge k + 1, so the latency is 1.5 clock periods to the launch. With every block extracted the output crosses its midpoint 0.99 ns after the launching edge at tt, 1.28 ns at ss_cold and 0.78 ns at ff_hot (edge_ns of the step bench in the run of the Performance table, printed and not judged). With driver_bank's schematic in its place the crossing came 0.61 ns after the edge at tt (step_edge_delay_sweep, doc/recorded_runs.md), and the drawn bank's ck-to-gate delay alone is 0.34 ns longer than its schematic's at tt (row bank_ck_delay, 0.618 ns against 0.274 ns, pending).
 
 ## Operating conditions
 
